@@ -1,0 +1,165 @@
+"""Two-input NPCPL module: Q = B_i ? A_i : A_j and its complement, each restored by an inverter."""
+
+import math
+
+from .draw import Drawing, LayoutError
+from .primitives import Sizes, gate, hwire, mos, pin_stub, poly_contact, poly_stub, via1, vwire, wire_between
+from .template import Frame
+
+CONFIGS = {
+    "npx_and2": {"A_i": "A", "A_j": "VSS", "B_i": "B"},
+    "npx_or2": {"A_i": "A", "A_j": "VDD", "B_i": "B_N"},
+    "npx_xor2": {"A_i": "A", "A_j": "A_N", "B_i": "B_N"},
+}
+
+# widths in um; every length is the kit's minimum
+SIZES = {
+    "pass": 0.50,
+    "inverter_n": 2.00,
+    "inverter_p": 0.30,
+}
+
+PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"]
+
+# metal2 tracks of the cell
+TRACK = {
+    "Y_N": 5, "Y": 6, "B_bar": 5,
+    "left_top": 8, "left_mid": 7, "left_bottom": 6,
+    "gap": 10,
+    "right_top": 12, "right_mid": 13, "right_bottom": 14,
+    "left_strip": 9, "right_strip": 11,
+}
+
+
+def complement(net):
+    pairs = {"VDD": "VSS", "VSS": "VDD"}
+    if net in pairs:
+        return pairs[net]
+    return net[:-2] if net.endswith("_N") else net + "_N"
+
+
+def strips(config):
+    """The two pass strips as (top, middle, bottom) nets, left strip first.
+
+    A strip tied to VDD goes on the VDD side and one tied to VSS on the VSS side, so that
+    both ties reach their rails in Metal1 without crossing.
+    """
+    true_strip = (config["A_i"], "Q", config["A_j"])
+    false_strip = (complement(config["A_i"]), "Q_N", complement(config["A_j"]))
+    if true_strip[2] == "VSS":
+        return false_strip, true_strip
+    return true_strip, false_strip
+
+
+def generate(kit, name, config=None, sizes=None):
+    config = config or CONFIGS[name]
+    sizes = sizes or SIZES
+    frame = Frame(kit)
+    rules = Sizes(kit)
+    drawing = Drawing(kit, name)
+    track = frame.track
+    wire_pitch = rules.wire_pitch
+    row = rules.row_pitch
+    b_i = config["B_i"]
+    b_bar = complement(b_i)
+
+    # rows from the bottom
+    margin = max(rules.wire / 2, rules.poly_pad / 2) + max(rules.m1_space, rules.poly_space) / 2
+    y_gate1_pad = frame.up(margin)
+    y_out1 = y_gate1_pad + wire_pitch
+    y_out2 = y_out1 + 4 * row
+    y_gate2_pad = y_out2 + wire_pitch
+    y_bbar_pad = y_gate2_pad + wire_pitch
+    y_bottom = y_bbar_pad + wire_pitch
+    y_top = y_bottom + 4 * row
+
+    left, right = strips(config)
+    jumpers = [net for net in (left[0], left[2]) if net in (right[0], right[2]) and net not in ("VDD", "VSS")]
+    y_jumpers = [y_top + wire_pitch * (index + 1) for index in range(len(jumpers))]
+    highest = max([y_top + rules.active_end] + [y + rules.wire / 2 for y in y_jumpers])
+    rows = math.ceil(round((highest + rules.m1_space / 2) / frame.row_grid, 6))
+    height = frame.draw(drawing, rows)
+    pin_top = height - rules.m2_space / 2
+    pin_bottom = rules.m2_space / 2
+
+    # restoring inverters: Y_N from Q below, Y from Q_N above
+    pmos_x = frame.pmos_left
+    nmos_x = frame.nmos_left
+    if pmos_x + sizes["inverter_p"] > frame.pmos_right or nmos_x + sizes["inverter_n"] > frame.nmos_right:
+        raise LayoutError(f"{name}: inverter does not fit the column")
+    prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, sizes["inverter_p"], fingers=2, gates=False)
+    nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, sizes["inverter_n"], fingers=2, gates=False)
+    for y in gates:
+        gate(drawing, pmos_x - rules.endcap, nmos_x + sizes["inverter_n"] + rules.endcap, y)
+    pad_x = frame.snap_mid(pmos_x + sizes["inverter_p"], nmos_x)
+    poly_stub(drawing, pad_x, gates[0], y_gate1_pad)
+    poly_stub(drawing, pad_x, gates[1], y_gate2_pad)
+    poly_contact(drawing, pad_x, y_gate1_pad)
+    poly_contact(drawing, pad_x, y_gate2_pad)
+    for index in (0, 2):
+        hwire(drawing, pcuts[index][0], ncuts[index][1], prows[index])
+    hwire(drawing, 0, pcuts[1][1], prows[1])
+    hwire(drawing, ncuts[1][0], frame.pitch, nrows[1])
+    outputs = {"Y_N": y_out1, "Y": y_out2}
+    for net, y in outputs.items():
+        x = track(TRACK[net])
+        via1(drawing, x, y)
+        pin_stub(drawing, net, x, pin_bottom, y)
+
+    # pass strips with shared gates: B_i above the middle row, its complement below
+    width = sizes["pass"]
+    left_x = track(TRACK["left_strip"]) - width / 2
+    right_x = track(TRACK["right_strip"]) - width / 2
+    srows, sgates, lcuts = mos(drawing, "n", left_x, y_bottom, width, fingers=2, gates=False)
+    _, _, rcuts = mos(drawing, "n", right_x, y_bottom, width, fingers=2, gates=False)
+    for y in sgates:
+        gate(drawing, left_x - rules.endcap, right_x + width + rules.endcap, y)
+    gap_x = track(TRACK["gap"])
+    poly_contact(drawing, gap_x, sgates[1], upright=True)
+    via1(drawing, gap_x, sgates[1])
+    pin_stub(drawing, b_i, gap_x, pin_top, sgates[1])
+    poly_stub(drawing, gap_x, sgates[0], y_bbar_pad)
+    poly_contact(drawing, gap_x, y_bbar_pad)
+    bar_x = track(TRACK["B_bar"])
+    wire_between(drawing, gap_x, bar_x, y_bbar_pad)
+    via1(drawing, bar_x, y_bbar_pad)
+    pin_stub(drawing, b_bar, bar_x, pin_top, y_bbar_pad)
+
+    # strip rows out to their tracks or rails
+    levels = {"top": srows[2], "mid": srows[1], "bottom": srows[0]}
+    taps = {"VDD": 0.0, "VSS": frame.pitch}
+    places = {}
+    for side, nets, centre in (("left", left, track(TRACK["left_strip"])), ("right", right, track(TRACK["right_strip"]))):
+        for level, net in zip(("top", "mid", "bottom"), nets):
+            y = levels[level]
+            if net in taps:
+                wire_between(drawing, centre, taps[net], y)
+                continue
+            x = track(TRACK[f"{side}_{level}"])
+            wire_between(drawing, centre, x, y)
+            via1(drawing, x, y)
+            places.setdefault(net, []).append((x, y, level))
+
+    # pass nodes down to the inverter gates
+    gate_pads = {"Q": y_gate1_pad, "Q_N": y_gate2_pad}
+    for net, y_pad in gate_pads.items():
+        (x, y, _), = places[net]
+        vwire(drawing, x, y, y_pad)
+        via1(drawing, x, y_pad)
+        wire_between(drawing, pad_x, x, y_pad)
+
+    # inputs: the top rows run to the pins, the bottom rows join them by jumpers
+    for net, y_jump in zip(jumpers, y_jumpers):
+        xs = [x for x, _, _ in places[net]]
+        wire_between(drawing, min(xs), max(xs), y_jump)
+        for x, y, level in places[net]:
+            via1(drawing, x, y_jump)
+            if level == "bottom":
+                vwire(drawing, x, y, y_jump)
+    for net in (left[0], right[0]):
+        x, y, _ = next(place for place in places[net] if place[2] == "top")
+        pin_stub(drawing, net, x, pin_top, y)
+    for net in (left[2], right[2]):
+        if net not in taps and net not in jumpers:
+            raise LayoutError(f"{name}: bottom net {net} reaches no pin")
+    return drawing
