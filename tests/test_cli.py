@@ -1,0 +1,65 @@
+from flupa.cli import main
+
+
+def test_cell_writes_four_views(tmp_path, capsys):
+    assert main(["cell", "xor2", "--out", str(tmp_path)]) == 0
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
+    assert written == ["cdl/npx_xor2.cdl", "gds/npx_xor2.gds", "lef/npx_xor2.lef", "verilog/npx_xor2.v"]
+
+
+def test_unknown_cell(tmp_path, capsys):
+    assert main(["cell", "xor9", "--out", str(tmp_path / "out")]) != 0
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("flupa: unknown cell 'xor9'") and "\n" not in error
+    assert not (tmp_path / "out").exists()
+
+
+def test_unwritable_out(tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder")
+    assert main(["cell", "and2", "--out", str(blocker / "out")]) != 0
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("flupa: cannot write to") and "\n" not in error
+    assert blocker.read_text() == "not a folder"
+
+
+def test_failed_write_leaves_nothing(tmp_path, capsys, monkeypatch):
+    import flupa.build as build
+    calls = []
+    real = build.os.replace
+
+    def failing_replace(source, target):
+        calls.append(target)
+        if len(calls) == 3:
+            raise OSError(28, "No space left on device")
+        return real(source, target)
+
+    monkeypatch.setattr(build.os, "replace", failing_replace)
+    assert main(["cell", "or2", "--out", str(tmp_path)]) != 0
+    assert "No space left on device" in capsys.readouterr().err
+    # the first two views were renamed before the failure; no temporary file is left beside them
+    assert not [path for path in tmp_path.rglob(".*") if path.is_file()]
+
+
+def test_missing_kit_file(tmp_path, capsys, monkeypatch):
+    root = tmp_path / "pdk"
+    (root / "ihp-sg13g2").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    assert main(["cell", "and2", "--out", str(tmp_path / "out")]) != 0
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("flupa: missing kit file") and "\n" not in error
+    assert not (tmp_path / "out").exists()
+
+
+def test_wrong_kit(tmp_path, capsys):
+    assert main(["cell", "and2", "--kit", "nokit", "--out", str(tmp_path / "out")]) != 0
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_check_passes_signoff_through(monkeypatch):
+    import flupa.cli as cli
+    seen = []
+    monkeypatch.setattr(cli.subprocess, "call", lambda command: seen.append(command) or 3)
+    assert main(["check", "somewhere"]) == 3
+    assert seen == [["signoff", "run", "signoff/npcpl.toml", "--only", "drawn", "-D", "build=somewhere"]]
