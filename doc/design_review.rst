@@ -1,0 +1,133 @@
+Design review
+=============
+
+Before design work the plan went to reviewers who had no part in it and were given only the
+requirements and the plan. Items DR1 to DR14 are their findings. Items R2-1 to R2-4 come from a
+second reading of the plan and the specification, in which nothing was simulated. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row
+marked not yet covered names a part that is not built, and that part is a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Taken at the DC pass level (0.98 V typ, 0.96 V slow) the noise margins stay above 30% of VDD
+       even with Wn at the kit minimum, so the Wn fault cannot fail and the margin at speed (NM_H near
+       0.07 V at slow) is hidden.
+     - high
+     - V_OH of a pass node is its level 1 ns after the input edge, everywhere.
+     - not yet covered: the nm bench, the Wn fault and a test that V_OH at 1 ns is below the DC level
+       (study:nm, fault:inverter_wn)
+   * - DR2
+     - The switching-point target had two readings (0.49 V from DC, 0.34 V from the 1 ns level) and
+       under the second stays 9 to 13% of VDD away for Wn/Wp from 16 to 128.
+     - high
+     - VThn is taken at the same 1 ns level. The switching-point row is a stretch row and the noise
+       margin gates.
+     - not yet covered: the vm bench and a hand calculation of equation (1) (study:vm)
+   * - DR3
+     - Liberty functions on the true rails time the wrong rail. In npx_and2, Y is driven through the
+       network fed by A_N, and STA was 34% optimistic on a two-stage chain.
+     - high
+     - Each output's function and arcs are written on the rails that physically drive it.
+     - not yet covered: signoff's arcs check and the slice STA comparison (view:liberty,
+       slice:sta_vs_transistor)
+   * - DR4
+     - npx_lat has no logic state at power-up. Q and Q_N float near 0.63 V (typ) and 0.90 V (slow).
+     - high
+     - signoff ``start`` sets the four storage nets to state 0, and the characteriser preloads them.
+     - not yet covered: signoff's logic check on npx_lat and the phase faults (cell:npx_lat)
+   * - DR5
+     - 20 minutes on 8 cores is 80 minutes on 2, over the 60-minute limit.
+     - high
+     - Budgets are in core-minutes, 100 in all.
+     - ``.ci/run`` prints its wall time and the core count.
+   * - DR6
+     - npx_cmp42 over every side state on a 7 by 7 grid is 7,840 transients a corner, 46 minutes.
+     - high
+     - The slowest side state of each arc is found once, then a 5 by 5 grid is swept in it.
+     - not yet covered: a test of the side-state choice in both orders (view:liberty)
+   * - DR7
+     - Critical-charge bisection over every node, state, polarity and corner at 14 steps is 221
+       core-minutes, and npx_cmp42 alone exceeds signoff's 30-minute bench limit.
+     - high
+     - Only the polarity that can upset the node, 8 log steps, benches split by cell and corner.
+     - not yet covered: the qcrit run count and a bisection bound test (study:qcrit)
+   * - DR8
+     - ngspice runs two threads by default, so a pool sized to the cores oversubscribes them.
+     - medium
+     - ``set num_threads=1`` in the project's ``.spiceinit`` and in signoff's ``[spice] init``.
+     - ``tests/test_setup.py`` reads both. The test that every deck the project writes starts
+       ngspice with one thread comes with the first deck (view:liberty).
+   * - DR9
+     - A 0.44 um rail leaves a Via1 pad on track 1 0.155 um from the rail, under M1.b.
+     - medium
+     - Rails are 0.38 um wide, and the reserved buses take tracks 1 to 3 and 17 to 19.
+     - The abutment array npx_abut draws a Via1 on tracks 1 and 19 beside every rail, clean in the
+       kit's DRC in ``signoff run``. ``tests/test_template.py`` fails a rail 0.01 um too wide.
+   * - DR10
+     - The supply current of a stage holding a degraded high falls from 1.5 uA at 1 ns to 1 nA at DC,
+       and each input edge draws about 5.6 fC from its driver.
+     - medium
+     - Liberty leakage at the DC operating point, the 2 ns static current as a study figure, energy from
+       the edge to 2 ns after it with the input charge included.
+     - not yet covered: signoff's arcs check and a hand calculation of the static current
+       (view:liberty, study:static_current)
+   * - DR11
+     - Retention specified at the least leaky hot corner (ss) never flipped within 20 us, but flipped
+       after 2.9 us at ff, 1.32 V, 125 C.
+     - medium
+     - Retention is measured at ff, 1.32 V, 125 C.
+     - not yet covered: the retention bench (study:retention)
+   * - DR12
+     - A node held by a 9.6 um nMOS did not upset at 100 fC, so the bisection had no bracket.
+     - low
+     - Such a node prints 100 with a no-upset flag and meets the target.
+     - not yet covered: the bisection bound test of DR7 (study:qcrit)
+   * - DR13
+     - npx_lat is a two-stage register and was to be compared with one dlhq_1.
+     - low
+     - It is compared with two dlhq_1 in series on the two phases.
+     - not yet covered: the comparison table (study:compare)
+   * - DR14
+     - With A_j tied to VSS and B_i = B_N the module computes A & !B, not AND.
+     - low
+     - The fault patches say so and claim nothing else.
+     - not yet covered: the two npx_or2 fault entries (fault:or2_tie_layout, fault:or2_tie_both)
+   * - R2-1
+     - npx_lat can meet setup and retention apart and still lose a stored 1. A write at the setup
+       limit leaves the storage node just past the switching point (about 0.50 V against 0.47 V at
+       typ), so it holds for far less than a full write that starts 0.27 V above it.
+     - high
+     - The retention bench starts from a write at the Liberty setup limit and the minimum phase
+       width, with the opposite D held during the hold time. The setup and phase-width limits grow
+       until 100 ns is met.
+     - not yet covered: the retention bench (study:retention)
+   * - R2-2
+     - A transient starts from the operating point, where a high pass node sits at 0.98 V rather than
+       its working 0.74 V, so the printed critical charge is near twice the real one. For npx_lat the
+       operating point is no stored state at all.
+     - high
+     - The pulse is applied 1 ns after the input edge that raises the node. npx_lat is written by a
+       real phase pulse and struck after the phase falls.
+     - not yet covered: the qcrit bench (study:qcrit)
+   * - R2-3
+     - An input rail held by an ideal source absorbs the whole pulse and prints 100 fC with the
+       no-upset flag, and the source also props up the pass nodes behind it.
+     - high
+     - In the qcrit bench every input rail is driven by an npx restoring inverter and every output is
+       loaded by one sg13g2_inv_1, as the reference is.
+     - not yet covered: the qcrit bench (study:qcrit)
+   * - R2-4
+     - npx_cmp42 alone needs 384 struck cases, 6,144 runs and over 50 core-minutes at both corners,
+       against 40 for every cell and 30 minutes for one bench.
+     - high
+     - The lowest charge found so far is kept for each node. Each further state is run once just below
+       it, and bisected only if it upsets.
+     - not yet covered: the qcrit run count against its budget (study:qcrit_budget)

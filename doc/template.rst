@@ -1,0 +1,116 @@
+Datapath template
+=================
+
+Every cell is one bit column wide. Bits run side by side horizontally, the cells of one bit are stacked
+in a column, and data flows vertically through them. The VDD rail runs down the left edge and the VSS
+rail down the right edge, both on Metal1, so odd bits are mirrored about the vertical axis and
+neighbouring bits share a rail. All x values below are measured from the VDD edge of an unmirrored
+cell. They are computed at build time from the kit's rule table and technology LEF by
+``flupa/template.py``, and ``tests/test_template.py`` reads them back from the drawn GDS.
+
+.. image:: npx_xor2.png
+   :alt: npx_xor2 as drawn by flupa, VDD edge on the left
+
+The picture shows npx_xor2 as drawn by ``make``, rendered by ``tools/picture.py`` with KLayout and the
+kit's layer colours. It shows NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2.
+
+Column
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - bit pitch
+     - 9.60 um, 20 Metal2 tracks of 0.48 um, track 0 on the VDD edge
+   * - cell height
+     - a multiple of 0.42 um (the Metal1 and Metal3 pitch)
+   * - rails
+     - Metal1, 0.38 um wide, centred on each edge (x = -0.19 to 0.19 and 9.41 to 9.79)
+   * - supply straps
+     - Metal2, 0.30 um wide, on tracks 0 and 20, joined to the rails by a Via1 in the middle of
+       every 0.42 um of height
+   * - ntap1
+     - Activ from x = -0.15 to 0.15 under the VDD rail, held 0.24 um back from the top and bottom
+       edges (NW.e), with a contact on the rail in the middle of every 0.42 um that it covers
+   * - ptap1
+     - Activ from x = 9.45 to 9.75 under the VSS rail, held back in the same way, inside pSD from
+       x = 9.42 to 9.78
+   * - NWell
+     - x = -0.39 to 2.105, the whole height of the cell
+   * - pSD over the pMOS band
+     - x = 0.395 to 2.095, the whole height of the cell
+   * - pMOS band
+     - Activ between x = 0.695 and 1.795
+   * - nMOS region
+     - Activ between x = 2.415 and 9.12
+
+The pMOS band starts where a pMOS contact keeps M1.b from a Via1 pad on track 1. pSD encloses the
+band by pSD.i, NWell encloses it by NW.c and reaches the pSD edge, and nMOS Activ keeps NW.d from the
+well and pSD.j from pSD. The ntap1 and ptap1 strips run down every cell, so each cell ties its own well
+and substrate and LU.a is met inside it. Because the wells, implants and tap strips are the same in
+every cell and run its whole height, cells stack into a continuous column and abut their mirrored
+neighbours on either rail.
+
+Tracks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - tracks
+     - use
+   * - 0 and 20
+     - VDD and VSS straps, on the edges
+   * - 1 to 3 and 17 to 19
+     - reserved buses that pass over every cell: operands X, X_N, Y, Y_N and result R, R_N.
+       No cell draws Metal2 on them.
+   * - 4 to 16
+     - the cell's own Metal2 wiring and its pins
+
+A Via1 on track 1 or 19 keeps M1.b to the rail. The abutment array draws one beside each rail of every
+column to show this in the kit's DRC.
+
+Pins
+----
+
+Signal pins are Metal2 on a cell track, running from 0.105 um inside the top or bottom edge (half of
+the Metal2 spacing, so that stacked cells never touch) to the first via of the net. Inputs enter at
+the top and outputs leave at the bottom. Each pin shape is drawn on the Metal2 pin purpose (10/2) and
+labelled with texttype 25 in the top cell. VDD and VSS are pins on both the rail and the strap. Cells
+leave Metal3 free for the channels between rows of a slice.
+
+Cells are LEF blocks (CLASS BLOCK, no SITE). Area is always the LEF size, width times height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - LEF size (um)
+     - area (um2)
+   * - npx_and2
+     - 9.60 by 4.20
+     - 40.32
+   * - npx_or2
+     - 9.60 by 4.20
+     - 40.32
+   * - npx_xor2
+     - 9.60 by 5.04
+     - 48.38
+   * - sg13g2_xor2_1 (kit, for comparison)
+     - 3.84 by 3.78
+     - 14.52
+
+The sizes are those of ``lef/*.lef`` as written by ``make`` and compared with a fresh build by
+signoff's rebuilt check in the run of ``.ci/run`` on 2026-12-19. The module cells are three times the
+area of the kit's XOR2 because the column reserves six bus tracks and both rails on every cell.
+
+Abutment array
+--------------
+
+``npx_abut`` is the array on which abutment is judged. Its bottom row is 19 columns long, drawn
+alternately as they are and mirrored, and its cell order follows an Eulerian circuit over pairs of
+cells, so that every ordered pair of the three cells meets once across a shared VSS rail and once
+across a shared VDD rail. A second row above puts every cell over every other. Its schematic is written
+by ``flupa/array.py`` from the same placement list, never from the layout.
