@@ -85,7 +85,7 @@ def generate(kit, name, config=None, sizes=None):
     # restoring inverters: Y_N from Q below, Y from Q_N above
     pmos_x = frame.pmos_left
     nmos_x = frame.nmos_left
-    if pmos_x + sizes["inverter_p"] > frame.pmos_right or nmos_x + sizes["inverter_n"] > frame.nmos_right:
+    if pmos_x + sizes["inverter_p"] > frame.pmos_right + 1e-9 or nmos_x + sizes["inverter_n"] > frame.nmos_right + 1e-9:
         raise LayoutError(f"{name}: inverter does not fit the column")
     prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, sizes["inverter_p"], fingers=2, gates=False)
     nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, sizes["inverter_n"], fingers=2, gates=False)

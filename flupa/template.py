@@ -1,7 +1,7 @@
 import math
 
-from .draw import Drawing, LayoutError
-from .primitives import Sizes, tap_strip, via1
+from .draw import LayoutError
+from .primitives import Sizes, tap_strip
 
 TRACKS = 20
 RESERVED_TRACKS = (1, 2, 3, 17, 18, 19)

@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
 import klayout.lay as lay
 
 from flupa.rules import Kit
