@@ -20,7 +20,7 @@ cells: $(VENV)/installed
 
 # copy the rebuilt LEF and Verilog over the committed views
 views: cells
-	cp $(BUILD)/lef/npx_*2.lef lef/
+	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/verilog/*.v verilog/
 
 test: $(VENV)/installed

@@ -6,7 +6,8 @@ in a column, and data flows vertically through them. The VDD rail runs down the 
 rail down the right edge, both on Metal1, so odd bits are mirrored about the vertical axis and
 neighbouring bits share a rail. All x values below are measured from the VDD edge of an unmirrored
 cell. They are computed at build time from the kit's rule table and technology LEF by
-``flupa/template.py``, and ``tests/test_template.py`` reads them back from the drawn GDS.
+``flupa/template.py``. ``tests/test_template.py`` compares them with a hand calculation from the rule
+values, and reads the NWell and pSD edges of every cell back from its GDS.
 
 .. image:: npx_xor2.png
    :alt: npx_xor2 as drawn by flupa, VDD edge on the left

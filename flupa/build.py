@@ -1,3 +1,4 @@
+import datetime
 import os
 import tempfile
 from pathlib import Path
@@ -20,13 +21,9 @@ def gds_bytes(drawing):
     library.add(drawing.cell, *drawing.cell.dependencies(True))
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "out.gds"
-        library.write_gds(str(path), timestamp=_epoch())
+        # a fixed timestamp keeps rebuilt GDS byte for byte the same
+        library.write_gds(str(path), timestamp=datetime.datetime(2000, 1, 1))
         return path.read_bytes()
-
-
-def _epoch():
-    import datetime
-    return datetime.datetime(2000, 1, 1)
 
 
 def cell_views(kit, kind):
@@ -47,15 +44,20 @@ def array_views(kit, drawings):
     drawing = array.generate(kit, drawings)
     ports = {name: CELLS[name].inputs + list(CELLS[name].outputs) + CELLS[name].supplies for name in drawings}
     directions = {"VDD": "INOUT", "VSS": "INOUT"}
+    # test structures stay out of the library folders, so that lef/*.lef is the library
     return {
-        f"gds/{array.NAME}.gds": gds_bytes(drawing),
-        f"cdl/{array.NAME}.spice": array.schematic(drawing, ports).encode(),
-        f"lef/{array.NAME}.lef": views.lef(drawing, directions, ["VDD", "VSS"]).encode(),
+        f"array/{array.NAME}.gds": gds_bytes(drawing),
+        f"array/{array.NAME}.spice": array.schematic(drawing, ports).encode(),
+        f"array/{array.NAME}.lef": views.lef(drawing, directions, ["VDD", "VSS"]).encode(),
     }
 
 
 def write_all(out, files):
-    """Write every view, or none: each goes to a temporary file first and all are renamed at the end."""
+    """Write every view, or none.
+
+    Each view goes to a temporary file first and all are renamed at the end. When a rename fails,
+    the views already renamed are put back as they were, and views that did not exist are removed.
+    """
     out = Path(out)
     try:
         out.mkdir(parents=True, exist_ok=True)
@@ -64,6 +66,7 @@ def write_all(out, files):
     except OSError as error:
         raise BuildError(f"cannot write to {out}: {error.strerror}") from None
     staged = []
+    backups = []
     try:
         for relative, data in files.items():
             target = out / relative
@@ -72,12 +75,29 @@ def write_all(out, files):
             with os.fdopen(handle, "wb") as stream:
                 stream.write(data)
         for temporary, target in staged:
+            backup = None
+            if target.exists():
+                backup = tempfile.mktemp(dir=target.parent, prefix=f".{target.name}.old.")
+                os.link(target, backup)
+            backups.append((target, backup))
             os.replace(temporary, target)
     except OSError as error:
+        for target, backup in backups:
+            if backup is None:
+                if target.exists():
+                    target.unlink()
+            elif target.exists() and os.path.samefile(backup, target):
+                # the rename that failed left the old view in place; rename would not drop a second link
+                os.unlink(backup)
+            else:
+                os.replace(backup, target)
         for temporary, _ in staged:
             if os.path.exists(temporary):
                 os.unlink(temporary)
         raise BuildError(f"cannot write to {out}: {error.strerror}") from None
+    for _, backup in backups:
+        if backup is not None:
+            os.unlink(backup)
     return [out / relative for relative in files]
 
 

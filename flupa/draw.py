@@ -32,7 +32,7 @@ class Drawing:
         return (x0, y0, x1, y1)
 
     def label(self, layer, text, x, y):
-        number, texttype = self.kit.layer(layer, "text") if f"{layer}.text" in self.kit.layers else (self.kit.layer(layer)[0], 25)
+        number, texttype = self.kit.layer(layer, "text")
         self.cell.add(gdstk.Label(text, (self.snap(x), self.snap(y)), layer=number, texttype=texttype))
 
     def pin(self, layer, net, x0, y0, x1, y1):

@@ -65,7 +65,7 @@ class Frame:
             raise LayoutError("rail too wide for a via1 on track 1")
         if self.track(1) - sizes.m2_width / 2 - STRAP_WIDTH / 2 < sizes.m2_space - 1e-9:
             raise LayoutError("strap too wide for a bus on track 1")
-        if self.psd_left < sizes.tap_width / 2 + self.kit.rule("pSD.d1"):
+        if self.psd_left < sizes.tap_width / 2 + self.kit.rule("pSD.d1") - 1e-9:
             raise LayoutError("pSD edge too close to the ntap1 strip")
 
     def draw(self, drawing, rows):

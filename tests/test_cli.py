@@ -23,22 +23,36 @@ def test_unwritable_out(tmp_path, capsys):
     assert blocker.read_text() == "not a folder"
 
 
-def test_failed_write_leaves_nothing(tmp_path, capsys, monkeypatch):
+def failing_third_rename(monkeypatch):
     import flupa.build as build
     calls = []
     real = build.os.replace
 
-    def failing_replace(source, target):
+    def replace(source, target):
         calls.append(target)
         if len(calls) == 3:
             raise OSError(28, "No space left on device")
         return real(source, target)
 
-    monkeypatch.setattr(build.os, "replace", failing_replace)
+    monkeypatch.setattr(build.os, "replace", replace)
+
+
+def test_failed_write_leaves_nothing(tmp_path, capsys, monkeypatch):
+    failing_third_rename(monkeypatch)
     assert main(["cell", "or2", "--out", str(tmp_path)]) != 0
     assert "No space left on device" in capsys.readouterr().err
-    # the first two views were renamed before the failure; no temporary file is left beside them
-    assert not [path for path in tmp_path.rglob(".*") if path.is_file()]
+    assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
+
+
+def test_failed_write_keeps_the_old_views(tmp_path, capsys, monkeypatch):
+    assert main(["cell", "or2", "--out", str(tmp_path)]) == 0
+    before = {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
+    (tmp_path / "lef" / "npx_or2.lef").write_text("old view")
+    before[tmp_path / "lef" / "npx_or2.lef"] = b"old view"
+    failing_third_rename(monkeypatch)
+    assert main(["cell", "or2", "--out", str(tmp_path)]) != 0
+    after = {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
+    assert after == before
 
 
 def test_missing_kit_file(tmp_path, capsys, monkeypatch):

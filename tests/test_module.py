@@ -28,3 +28,8 @@ def test_every_pin_is_drawn_once(drawings):
     for name, drawing in drawings.items():
         nets = [net for net, layer, _ in drawing.pins if layer == "Metal2" and net not in ("VDD", "VSS")]
         assert sorted(nets) == ["A", "A_N", "B", "B_N", "Y", "Y_N"], name
+
+
+def test_bottom_net_without_a_pin(kit):
+    with pytest.raises(LayoutError, match="bottom net C reaches no pin"):
+        module.generate(kit, "npx_probe", config={"A_i": "A", "A_j": "C", "B_i": "B"})

@@ -1,3 +1,5 @@
+import copy
+
 import klayout.db as kdb
 import pytest
 
@@ -34,6 +36,16 @@ def test_strap_just_too_wide(kit, monkeypatch):
     monkeypatch.setattr(template, "STRAP_WIDTH", 0.35)
     with pytest.raises(LayoutError, match="strap too wide"):
         Frame(kit)
+
+
+def test_psd_just_too_close_to_the_ntap(kit):
+    # pSD starts pSD.i left of the pMOS band at 0.695 and must stay 0.15 + 0.03 from the ntap1 strip
+    changed = copy.copy(kit)
+    changed.rules = dict(kit.rules, pSD_i=0.515)
+    Frame(changed)
+    changed.rules = dict(kit.rules, pSD_i=0.52)
+    with pytest.raises(LayoutError, match="pSD edge too close"):
+        Frame(changed)
 
 
 def edges(kit, drawing, tmp_path, layer):

@@ -18,7 +18,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all the set-u
     make          # virtual environment, then every cell with its GDS, CDL, LEF and Verilog in build/
     make test     # unit tests
 
-`make` installs gdstk, networkx and klayout from PyPI into `.venv`, and `make test` adds pytest. KLayout,
+Either command first installs gdstk, networkx, klayout and pytest from PyPI into `.venv`. KLayout,
 Magic, Netgen, ngspice 45 and the kit are taken from the machine.
 
 The project also needs `signoff`, the machine's sign-off command, which runs the kit's DRC and LVS, the
@@ -38,7 +38,7 @@ error and a non-zero exit, and leaves no view behind.
 
 | target | what it does |
 |---|---|
-| `make` | draws every cell and the abutment array into `build/` |
+| `make` | draws every cell into `build/` and the abutment array into `build/array/` |
 | `make views` | copies the rebuilt LEF and Verilog over the committed ones in `lef/` and `verilog/` |
 | `make test` | unit tests |
 | `make signoff` | `signoff run signoff/npcpl.toml`, every check |
