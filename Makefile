@@ -3,10 +3,11 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
 CONFIG := signoff/npcpl.toml
+CORNERS ?= typ,slow
 
-.PHONY: all cells views test signoff check clean
+.PHONY: all cells extract char views test signoff check clean
 
-all: cells
+all: char
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -18,15 +19,25 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(PYTHON) -m flupa.cli library --out $(BUILD)
 
-# copy the rebuilt LEF and Verilog over the committed views
-views: cells
+# the netlists that characterisation and signoff simulate
+extract: cells
+	signoff extract $(CONFIG)
+
+# Liberty of every cell at every corner, in $(BUILD)/lib
+char: extract
+	$(PYTHON) -m flupa.cli char --corner $(CORNERS) --build $(BUILD)
+
+# copy the rebuilt LEF and Liberty over the committed views, then the Verilog that takes its delays from them
+views: char
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m flupa.cli library --out $(BUILD)
 	cp $(BUILD)/verilog/*.v verilog/
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: char
 	signoff run $(CONFIG)
 
 check: cells

@@ -1,11 +1,13 @@
 import datetime
 import os
+import sys
 import tempfile
 from pathlib import Path
 
 import gdstk
 
-from . import array, views
+from . import array, netlist, views
+from .char import CharError, corners, liberty
 from .library import CELLS, lookup
 from .rules import Kit
 
@@ -26,17 +28,36 @@ def gds_bytes(drawing):
         return path.read_bytes()
 
 
-def cell_views(kit, kind):
+TIMING_CORNER = "typ"
+
+
+def typical_delays():
+    """Arc delays of the committed typical Liberty at the middle of each table, by cell; none without the file."""
+    corner = corners.load()[TIMING_CORNER]
+    path = ROOT / corner.liberty
+    if not path.is_file():
+        return corner.liberty, {}
+    try:
+        return corner.liberty, liberty.arc_delays(liberty.parse(path.read_text(), corner.liberty))
+    except CharError as error:
+        raise BuildError(str(error)) from None
+
+
+def cell_views(kit, kind, delays=None):
     drawing = kind.generate(kit)
-    schematic = ROOT / "cells" / f"{kind.name}.spice"
-    if not schematic.is_file():
-        raise BuildError(f"{kind.name}: no schematic {schematic}")
-    inputs = kind.inputs
+    path = ROOT / "cells" / f"{kind.name}.spice"
+    if not path.is_file():
+        raise BuildError(f"{kind.name}: no schematic {path}")
+    schematic = netlist.read(path)
+    functions = {output: netlist.output_function(schematic, output).verilog() for output in kind.outputs}
+    source, arcs = delays or typical_delays()
+    if kind.name not in arcs:
+        print(f"flupa: {kind.name} is not in {source}, so its Verilog has no delays yet", file=sys.stderr)
     return drawing, {
         f"gds/{kind.name}.gds": gds_bytes(drawing),
-        f"cdl/{kind.name}.cdl": views.cdl(schematic.read_text(), kind.directions).encode(),
+        f"cdl/{kind.name}.cdl": views.cdl(path.read_text(), kind.directions).encode(),
         f"lef/{kind.name}.lef": views.lef(drawing, kind.directions, kind.ports).encode(),
-        f"verilog/{kind.name}.v": views.verilog(kind.name, inputs, kind.outputs).encode(),
+        f"verilog/{kind.name}.v": views.verilog(kind.name, kind.inputs, functions, arcs.get(kind.name), source).encode(),
     }
 
 
@@ -104,8 +125,9 @@ def write_all(out, files):
 def build_cells(names, out, kit_name="ihp-sg13g2"):
     kit = Kit(kit_name)
     files = {}
+    delays = typical_delays()
     for name in names:
-        _, views_of_cell = cell_views(kit, lookup(name))
+        _, views_of_cell = cell_views(kit, lookup(name), delays)
         files.update(views_of_cell)
     return write_all(out, files)
 
@@ -114,8 +136,9 @@ def build_library(out, kit_name="ihp-sg13g2"):
     kit = Kit(kit_name)
     files = {}
     drawings = {}
+    delays = typical_delays()
     for name, kind in CELLS.items():
-        drawing, views_of_cell = cell_views(kit, kind)
+        drawing, views_of_cell = cell_views(kit, kind, delays)
         drawings[name] = drawing
         files.update(views_of_cell)
     files.update(array_views(kit, drawings))

@@ -3,7 +3,9 @@ import subprocess
 import sys
 
 from .build import BuildError, build_cells, build_library
-from .library import UnknownCell
+from .char import CharError
+from .library import CELLS, UnknownCell
+from .netlist import NetlistError
 from .rules import KitError
 
 
@@ -24,6 +26,13 @@ def main(argv=None):
     check.add_argument("folder", nargs="?", default="build")
     check.add_argument("--config", default="signoff/npcpl.toml")
 
+    char = commands.add_parser("char", help="characterise cells on their extracted netlists and write Liberty")
+    char.add_argument("name", nargs="?", help="one cell (default: every cell of the library)")
+    char.add_argument("--corner", default=None, help="corners, such as typ,slow (default: every corner)")
+    char.add_argument("--build", default="build", help="folder with extracted/ and lef/ (default build)")
+    char.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    char.add_argument("--config", default=None, help="configuration that lists the corners")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "cell":
@@ -34,9 +43,24 @@ def main(argv=None):
             print(f"{len(written)} views written to {args.out}")
         elif args.command == "check":
             return check_command(args)
-    except (BuildError, KitError, UnknownCell) as error:
+        elif args.command == "char":
+            return char_command(args)
+    except (BuildError, KitError, UnknownCell, CharError, NetlistError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
+    return 0
+
+
+def char_command(args):
+    from .char import corners, run
+    table = corners.load(args.config) if args.config else corners.load()
+    chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
+    names = [args.name] if args.name else list(CELLS)
+    if args.jobs is not None and args.jobs < 1:
+        raise CharError("--jobs must be at least 1")
+    results, written, lacking, wall = run.timed(names, chosen, args.build, args.jobs)
+    for line in run.report(results, written, lacking, wall):
+        print(line)
     return 0
 
 

@@ -1,0 +1,170 @@
+"""The characterisation testbench: one deck for a cell and corner, and the commands of each run."""
+
+from dataclasses import dataclass, field
+
+START = 0.1e-9
+HISTORY = 2e-9
+WINDOW = 2e-9
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def node(port):
+    return port.lower()
+
+
+def source(port):
+    return "v" + port.lower()
+
+
+def load(port):
+    return "cload_" + port.lower()
+
+
+def init_lines(kit):
+    osdi = kit.path / "libs.tech" / "ngspice" / "osdi"
+    return ["set num_threads=1"] + [f"osdi {osdi / name}" for name in OSDI]
+
+
+def deck(cell, ports, inputs, outputs, netlist, corner, kit):
+    models = kit.path / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f"* {cell} characterisation at {corner.name}: {corner.describe()}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".include {netlist}",
+        f".temp {corner.temp:g}",
+        ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 noinit",
+        f"xdut {' '.join(node(port) for port in ports)} {cell}",
+        f"vvdd vdd 0 {corner.vdd:g}",
+        "vvss vss 0 0",
+    ]
+    lines += [f"{source(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
+    lines += [f"{load(pin)} {node(pin)} 0 1f" for pin in outputs]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Event:
+    """An edge on one input pair in one side state, reached from DC or from an earlier edge.
+
+    pair is the true pin of the switching pair and rising says whether it rises. side holds the
+    other true pins' values. history is 'dc' (the edge leaves the DC operating point), 'own' (the
+    pair made the opposite edge 2 ns before) or the true pin of a side pair that entered its value
+    2 ns before.
+    """
+    pair: str
+    rising: bool
+    side: tuple
+    history: str = "dc"
+
+    def state(self, pairs, after=False):
+        values = dict(self.side)
+        values[self.pair] = int(self.rising) if after else int(not self.rising)
+        full = {}
+        for true, value in values.items():
+            full[true] = value
+            if true in pairs:
+                full[pairs[true]] = 1 - value
+        return full
+
+    def label(self):
+        side = " ".join(f"{pin}={value}" for pin, value in self.side)
+        edge = "rises" if self.rising else "falls"
+        start = {"dc": "from DC", "own": "after its own edge"}.get(self.history, f"after {self.history} switched")
+        return f"{self.pair} {edge}, {side}, {start}".replace(", ,", ",")
+
+
+@dataclass
+class Timing:
+    edge_start: float
+    full: float
+    stop: float
+    points: dict = field(default_factory=dict)
+
+    @property
+    def middle(self):
+        return self.edge_start + self.full / 2
+
+    @property
+    def window(self):
+        return self.edge_start, self.middle + WINDOW
+
+
+def waveforms(event, pairs, vdd, slew):
+    """PWL points of every input source, and the timing of the measured edge."""
+    full = slew / (SLEW_HIGH - SLEW_LOW)
+    before = event.state(pairs)
+    after = event.state(pairs, after=True)
+    if event.history == "dc":
+        edge_start = START
+        start = dict(before)
+        early = {}
+    else:
+        edge_start = START + HISTORY
+        early_pins = {event.pair} if event.history == "own" else {event.history}
+        early = {pin for pin in before if pin in early_pins or pins_partner(pin, pairs) in early_pins}
+        start = {pin: (1 - value if pin in early else value) for pin, value in before.items()}
+    points = {}
+    for pin in before:
+        level = start[pin] * vdd
+        wave = [(0.0, level)]
+        if pin in early:
+            wave += [(START, level), (START + full, before[pin] * vdd)]
+        if after[pin] != before[pin]:
+            wave += [(edge_start, before[pin] * vdd), (edge_start + full, after[pin] * vdd)]
+        wave.append((1.0, after[pin] * vdd))
+        points[pin] = wave
+    timing = Timing(edge_start, full, edge_start + full / 2 + WINDOW, points)
+    return timing
+
+
+def pins_partner(pin, pairs):
+    for true, complement in pairs.items():
+        if pin == true:
+            return complement
+        if pin == complement:
+            return true
+    return None
+
+
+def run_commands(event, pairs, switching, vdd, slew, load_value, outputs):
+    """Commands of one transient, and the names of the figures it prints.
+
+    switching maps each output that the event switches to 'rise' or 'fall'.
+    """
+    timing = waveforms(event, pairs, vdd, slew)
+    commands = []
+    for pin, wave in timing.points.items():
+        values = " ".join(f"{time:.6g} {level:.6g}" for time, level in wave)
+        commands.append(f"alter @{source(pin)}[pwl] = [ {values} ]")
+    for pin in outputs:
+        commands.append(f"alter {load(pin)} = {load_value:.6g}")
+    step = max(timing.full / 20, 1e-12)
+    commands.append(f"tran {step:.4g} {timing.stop:.6g} 0 {min(step * 5, 20e-12):.4g}")
+    after = timing.edge_start * 0.999
+    trigger = "rise" if event.rising else "fall"
+    names = []
+    for output, edge in switching.items():
+        delay, slew_name = f"d_{node(output)}", f"s_{node(output)}"
+        commands.append(f"meas tran {delay} trig v({node(event.pair)}) val={vdd / 2:.6g} {trigger}=1 td={after:.6g} "
+                        f"targ v({node(output)}) val={vdd / 2:.6g} {edge}=1 td={after:.6g}")
+        first, second = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+        commands.append(f"meas tran {slew_name} trig v({node(output)}) val={first * vdd:.6g} {edge}=1 td={after:.6g} "
+                        f"targ v({node(output)}) val={second * vdd:.6g} {edge}=1 td={after:.6g}")
+        names += [delay, slew_name]
+    start, stop = timing.window
+    for pin in ["VDD"] + list(timing.points):
+        name = f"q_{node(pin)}"
+        commands.append(f"meas tran {name} integ i({source(pin)}) from={start:.6g} to={stop:.6g}")
+        names.append(name)
+    return commands, names, timing
+
+
+def operating_point(state, vdd):
+    commands = [f"alter @{source(pin)}[pwl] = [ 0 {value * vdd:.6g} 1 {value * vdd:.6g} ]" for pin, value in state.items()]
+    commands.append("op")
+    names = [f"i({source(pin)})" for pin in ["VDD"] + list(state)]
+    return commands, names

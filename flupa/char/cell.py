@@ -1,0 +1,220 @@
+"""Characterisation of one cell at one corner, in one ngspice process."""
+
+import hashlib
+import itertools
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import netlist
+from ..library import lookup
+from ..rules import Kit
+from . import CharError, bench
+from .bench import Event
+from .session import Session
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
+LOADS = (1e-15, 2e-15, 4e-15, 8e-15, 16e-15)
+
+
+@dataclass(frozen=True)
+class Arc:
+    pair: str
+    output: str
+    edge: str
+
+
+def slowest(candidates):
+    """The key of the slowest candidate, from (key, delay) pairs; the first of equal delays wins."""
+    candidates = list(candidates)
+    if not candidates:
+        raise CharError("no candidate side state")
+    worst_key, worst = candidates[0]
+    for key, delay in candidates[1:]:
+        if delay > worst:
+            worst_key, worst = key, delay
+    return worst_key
+
+
+def switching(functions, pairs, event):
+    before, after = event.state(pairs), event.state(pairs, after=True)
+    edges = {}
+    for output, function in functions.items():
+        old, new = function.value(before), function.value(after)
+        if old != new:
+            edges[output] = "rise" if new > old else "fall"
+    return edges
+
+
+def events(functions, pairs):
+    """Every edge of every pair in every side state and history, with the outputs that it switches."""
+    trues = list(pairs)
+    found = []
+    for pair in trues:
+        others = [pin for pin in trues if pin != pair]
+        for rising in (True, False):
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = tuple(zip(others, values))
+                edges = switching(functions, pairs, Event(pair, rising, side))
+                if not edges:
+                    continue
+                for history in ["dc", "own"] + others:
+                    found.append((Event(pair, rising, side, history), edges))
+    return found
+
+
+def lef_area(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"no LEF {path}")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise CharError(f"{path} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+class Characteriser:
+    def __init__(self, name, corner, build, kit_name="ihp-sg13g2", slews=SLEWS, loads=LOADS):
+        self.slews, self.loads = tuple(slews), tuple(loads)
+        self.middle = (self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2])
+        self.kind = lookup(name)
+        self.name = self.kind.name
+        self.corner = corner
+        self.build = Path(build)
+        self.extracted = self.build / "extracted" / f"{self.name}.spice"
+        if not self.extracted.is_file():
+            raise CharError(f"{self.name}: no extracted netlist {self.extracted} (run signoff extract first)")
+        extracted = netlist.parse_ports(self.extracted.read_text(), str(self.extracted))
+        schematic = netlist.read(ROOT / "cells" / f"{self.name}.spice")
+        if extracted != schematic.ports:
+            raise CharError(f"{self.name}: {self.extracted} has ports {' '.join(extracted)}, the schematic {' '.join(schematic.ports)}")
+        self.ports = schematic.ports
+        self.inputs = self.kind.inputs
+        self.outputs = list(self.kind.outputs)
+        self.pairs = netlist.pairs(self.inputs)
+        self.functions = {output: netlist.output_function(schematic, output) for output in self.outputs}
+        for output, function in self.functions.items():
+            netlist.check_function(function, self.kind.outputs[output], self.inputs, f"{self.name} {output}")
+        self.area = lef_area(self.build / "lef" / f"{self.name}.lef")
+        self.kit = Kit(kit_name)
+        self.vdd = corner.vdd
+
+    def run(self, folder):
+        started = time.process_time()
+        deck = bench.deck(self.name, self.ports, self.inputs, self.outputs, self.extracted.resolve(), self.corner, self.kit)
+        session = Session(Path(folder), deck, bench.init_lines(self.kit))
+        try:
+            leakage = self.leakage(session)
+            middle = {}
+            for event, edges in events(self.functions, self.pairs):
+                middle[event] = (edges, self.measure(session, event, edges, *self.middle, leakage))
+            choice = self.choose(middle)
+            tables = self.sweep(session, choice, middle, leakage)
+            capacitance = self.capacitance(middle)
+        finally:
+            spice_seconds = session.close()
+        return {
+            "cell": self.name,
+            "corner": self.corner.name,
+            "vdd": self.vdd,
+            "temp": self.corner.temp,
+            "area": self.area,
+            "netlist": digest(self.extracted),
+            "slews": [value * 1e9 for value in self.slews],
+            "loads": [value * 1e12 for value in self.loads],
+            "inputs": {pin: {"capacitance": capacitance[pin]} for pin in self.inputs},
+            "outputs": self.output_views(choice, tables),
+            "leakage": [{"when": when, "value": value} for when, value in leakage.items()],
+            "choices": {f"{arc.pair} {arc.output} {arc.edge}": event.label() for arc, event in choice.items()},
+            "seconds": spice_seconds + time.process_time() - started,
+        }
+
+    def measure(self, session, event, edges, slew, load_value, leakage):
+        commands, names, timing = bench.run_commands(event, self.pairs, edges, self.vdd, slew, load_value, self.outputs)
+        values = session.values(commands, names)
+        figures = {}
+        for output in edges:
+            figures[output] = {"delay": values[f"d_{bench.node(output)}"], "slew": values[f"s_{bench.node(output)}"]}
+        drawn = {pin: -values[f"q_{bench.node(pin)}"] for pin in timing.points}
+        charge = -values["q_vdd"] + sum(max(0.0, value) for value in drawn.values())
+        start, stop = timing.window
+        before = when(event.state(self.pairs), self.inputs)
+        energy = self.vdd * charge - leakage[before] * 1e-12 * (stop - start)
+        energy -= sum(load_value * self.vdd ** 2 for edge in edges.values() if edge == "rise")
+        return {"outputs": figures, "energy": energy, "drawn": drawn}
+
+    def choose(self, middle):
+        candidates = {}
+        for event, (edges, figures) in middle.items():
+            for output, edge in edges.items():
+                arc = Arc(event.pair, output, edge)
+                candidates.setdefault(arc, []).append((event, figures["outputs"][output]["delay"]))
+        return {arc: slowest(found) for arc, found in candidates.items()}
+
+    def sweep(self, session, choice, middle, leakage):
+        tables = {}
+        for event in dict.fromkeys(choice.values()):
+            edges = middle[event][0]
+            grid = {}
+            for i, slew in enumerate(self.slews):
+                for j, load_value in enumerate(self.loads):
+                    grid[i, j] = self.measure(session, event, edges, slew, load_value, leakage)
+            tables[event] = grid
+        return tables
+
+    def capacitance(self, middle):
+        found = {pin: 0.0 for pin in self.inputs}
+        for event, (edges, figures) in middle.items():
+            moving = {event.pair, self.pairs[event.pair]}
+            for pin in moving:
+                found[pin] = max(found[pin], abs(figures["drawn"][pin]) / self.vdd * 1e12)
+        missing = [pin for pin, value in found.items() if value == 0.0]
+        if missing:
+            raise CharError(f"{self.name}: no edge measured on {', '.join(missing)}")
+        return found
+
+    def leakage(self, session):
+        found = {}
+        for state in netlist.legal_states(self.inputs):
+            commands, names = bench.operating_point(state, self.vdd)
+            values = session.values(commands, names)
+            power = -self.vdd * values[f"i({bench.source('VDD')})"]
+            power -= sum(state[pin] * self.vdd * values[f"i({bench.source(pin)})"] for pin in state)
+            found[when(state, self.inputs)] = power * 1e12
+        return found
+
+    def output_views(self, choice, tables):
+        views = {}
+        for output in self.outputs:
+            function = self.functions[output]
+            arcs = []
+            for pin in [port for port in self.inputs if port in function.pins()]:
+                pair = pin if pin in self.pairs else next(true for true, other in self.pairs.items() if other == pin)
+                arc = {"related": pin, "sense": netlist.sense(function, pin, self.inputs)}
+                for edge in ("rise", "fall"):
+                    key = Arc(pair, output, edge)
+                    if key not in choice:
+                        raise CharError(f"{self.name}: no edge of {pin} makes {output} {edge}")
+                    grid = tables[choice[key]]
+                    arc[f"cell_{edge}"] = self.table(grid, lambda point: point["outputs"][output]["delay"] * 1e9)
+                    arc[f"{edge}_transition"] = self.table(grid, lambda point: point["outputs"][output]["slew"] * 1e9)
+                    # each output that the edge switches carries an equal share of its energy
+                    arc[f"{edge}_power"] = self.table(grid, lambda point: point["energy"] / len(point["outputs"]) * 1e12)
+                arcs.append(arc)
+            views[output] = {"function": function.liberty(), "arcs": arcs}
+        return views
+
+    def table(self, grid, figure):
+        return [[figure(grid[i, j]) for j in range(len(self.loads))] for i in range(len(self.slews))]
+
+
+
+
+def when(state, inputs):
+    return " & ".join(pin if state[pin] else f"!{pin}" for pin in inputs)

@@ -1,0 +1,100 @@
+"""Characterisation of the library: cells and corners spread over a pool of workers."""
+
+import json
+import os
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from ..library import CELLS, lookup
+from . import CharError, liberty
+from .cell import Characteriser, digest
+
+GENERATOR = "flupa char"
+
+
+def _job(name, corner, build, grid):
+    folder = Path(build) / "char" / name / corner.name
+    result = Characteriser(name, corner, build, **grid).run(folder)
+    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def characterise(names, corners, build="build", jobs=None, grid=None):
+    """Characterise every cell at every corner, then write each corner's Liberty file that is complete.
+
+    Returns the results, the Liberty files written, and for each corner the cells that it still lacks.
+    """
+    build = Path(build)
+    grid = grid or {}
+    kinds = [lookup(name) for name in names]
+    for kind in kinds:
+        for corner in corners:
+            # fail on a missing netlist or schematic before any worker starts
+            Characteriser(kind.name, corner, build, **grid)
+    tasks = [(kind.name, corner) for kind in kinds for corner in corners]
+    workers = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    results, failures = [], []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [(name, corner, pool.submit(_job, name, corner, build, grid)) for name, corner in tasks]
+        for name, corner, future in futures:
+            try:
+                results.append(future.result())
+            except CharError as error:
+                failures.append(f"{name} at {corner.name}: {error}")
+    if failures:
+        raise CharError("; ".join(failures))
+    written, lacking = [], {}
+    for corner in corners:
+        path, missing = assemble(corner, build)
+        if path:
+            written.append(path)
+        else:
+            lacking[corner.name] = missing
+    return results, written, lacking
+
+
+def assemble(corner, build):
+    """Write a corner's Liberty file from the stored results, if every cell of the library has a current one."""
+    build = Path(build)
+    results, missing = [], []
+    for name in CELLS:
+        stored = build / "char" / name / corner.name / "result.json"
+        netlist = build / "extracted" / f"{name}.spice"
+        if not stored.is_file() or not netlist.is_file():
+            missing.append(name)
+            continue
+        try:
+            result = json.loads(stored.read_text())
+        except ValueError:
+            raise CharError(f"garbled result {stored}") from None
+        if result.get("netlist") != digest(netlist):
+            missing.append(name)
+            continue
+        results.append(result)
+    if missing:
+        return None, missing
+    target = build / "lib" / Path(corner.liberty).name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    text = liberty.write(corner, results, GENERATOR)
+    handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, target)
+    return target, []
+
+
+def report(results, written, lacking, wall):
+    seconds = sum(result["seconds"] for result in results)
+    lines = [f"char: {len(results)} cell and corner runs, {seconds / 60:.2f} core-minutes, {wall:.0f} s wall"]
+    lines += [f"char: wrote {path}" for path in written]
+    for corner, missing in lacking.items():
+        lines.append(f"char: {corner} Liberty not written, not characterised yet: {', '.join(missing)}")
+    return lines
+
+
+def timed(names, corners, build="build", jobs=None, grid=None):
+    started = time.monotonic()
+    results, written, lacking = characterise(names, corners, build, jobs, grid)
+    return results, written, lacking, time.monotonic() - started

@@ -1,0 +1,317 @@
+"""Hand-written schematics: devices, restoring inverters, pass networks and the functions they compute."""
+
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+SUPPLIES = {"VDD": 1, "VSS": 0}
+DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+
+
+@dataclass
+class Schematic:
+    name: str
+    ports: list
+    devices: list
+
+
+def _size(text):
+    match = re.fullmatch(r"([\d.]+(?:e[-+]?\d+)?)(u|n)?", text.lower())
+    if not match:
+        raise ValueError(text)
+    scale = {"u": 1.0, "n": 1e-3, None: 1e6}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def parse(text, origin="schematic"):
+    """The first subcircuit of a SPICE text, with its MOS devices; widths in um."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    name, ports, devices = None, None, []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise NetlistError(f"{origin}: a second .subckt inside {name}")
+            if len(words) < 3:
+                raise NetlistError(f"{origin}: .subckt without ports")
+            name, ports = words[1], words[2:]
+        elif keyword == ".ends":
+            if name is None:
+                raise NetlistError(f"{origin}: .ends before .subckt")
+            return Schematic(name, ports, devices)
+        elif name is None:
+            raise NetlistError(f"{origin}: line outside the subcircuit: {line}")
+        elif keyword.startswith("x") and len(words) >= 6 and words[5] in DEVICES:
+            parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            try:
+                width = _size(parameters["w"]) * int(parameters.get("m", "1"))
+            except (KeyError, ValueError):
+                raise NetlistError(f"{origin}: device {words[0]} has no readable w") from None
+            devices.append(Device(words[0], DEVICES[words[5]], *words[1:5], width))
+        else:
+            raise NetlistError(f"{origin}: unreadable line: {line}")
+    raise NetlistError(f"{origin}: no complete .subckt")
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no schematic {path}")
+    return parse(path.read_text(), str(path))
+
+
+class Expression:
+    """A Boolean expression over pin names: ('pin', name), ('not', x), ('and', [..]) or ('or', [..])."""
+
+    def __init__(self, tree):
+        self.tree = tree
+
+    def value(self, pins, tree=None):
+        tree = self.tree if tree is None else tree
+        kind = tree[0]
+        if kind == "pin":
+            return pins[tree[1]]
+        if kind == "not":
+            return 1 - self.value(pins, tree[1])
+        values = [self.value(pins, part) for part in tree[1]]
+        return int(all(values)) if kind == "and" else int(any(values))
+
+    def pins(self, tree=None):
+        tree = self.tree if tree is None else tree
+        if tree[0] == "pin":
+            return [tree[1]]
+        parts = [tree[1]] if tree[0] == "not" else tree[1]
+        found = []
+        for part in parts:
+            found += [pin for pin in self.pins(part) if pin not in found]
+        return found
+
+    def text(self, negate="!"):
+        return self._render(self.tree, negate)[0]
+
+    def _render(self, tree, negate):
+        """Text of a subtree and whether it can stand without parentheses."""
+        kind = tree[0]
+        if kind == "pin":
+            return tree[1], True
+        if kind == "not":
+            inner, atomic = self._render(tree[1], negate)
+            return (f"{negate}{inner}" if atomic else f"{negate}({inner})"), True
+        if len(tree[1]) == 1:
+            return self._render(tree[1][0], negate)
+        parts = []
+        for part in tree[1]:
+            text, atomic = self._render(part, negate)
+            parts.append(text if atomic else f"({text})")
+        return (" & " if kind == "and" else " | ").join(parts), False
+
+    def liberty(self):
+        return self.text("!")
+
+    def verilog(self):
+        return self.text("~")
+
+
+def inverters(schematic):
+    """Restoring inverters as {output: input}: an nMOS to VSS and a pMOS to VDD sharing gate and drain."""
+    found = {}
+    for n, p in itertools.product(schematic.devices, repeat=2):
+        if n.kind != "n" or p.kind != "p" or n.gate != p.gate:
+            continue
+        n_out = {n.drain, n.source} - {"VSS"}
+        p_out = {p.drain, p.source} - {"VDD"}
+        if len(n_out) == 1 and n_out == p_out:
+            found[n_out.pop()] = n.gate
+    return found
+
+
+def pass_devices(schematic, node):
+    """nMOS devices that pass a value onto a node: (gate, other terminal)."""
+    restoring = set()
+    for output, gate in inverters(schematic).items():
+        restoring |= {device.name for device in schematic.devices if device.gate == gate and output in (device.drain, device.source)}
+    found = []
+    for device in schematic.devices:
+        if device.kind != "n" or device.name in restoring:
+            continue
+        if device.drain == node:
+            found.append((device.gate, device.source))
+        elif device.source == node:
+            found.append((device.gate, device.drain))
+    return found
+
+
+def output_function(schematic, output):
+    """The function of an output on the rails that drive its pass network.
+
+    The output is the complement of its pass node, and the pass node carries the value of whichever
+    device conducts. A network with a device tied to VDD is written as the OR of gate & !source, and
+    any other as the complement of the OR of gate & source, so that a tie to a supply never puts its
+    gate rail into the function.
+    """
+    restoring = inverters(schematic)
+    if output not in restoring:
+        raise NetlistError(f"{schematic.name}: output {output} is not driven by a restoring inverter")
+    return Expression(_complement(schematic, restoring[output], depth=0))
+
+
+def _network(schematic, node, depth):
+    if depth >= 2:
+        raise NetlistError(f"{schematic.name}: more than two pass devices in series before {node}")
+    devices = pass_devices(schematic, node)
+    if not devices:
+        raise NetlistError(f"{schematic.name}: pass node {node} has no pass device")
+    return devices
+
+
+def _value(schematic, net, depth, negate):
+    if net in SUPPLIES:
+        return SUPPLIES[net] ^ int(negate)
+    if net in schematic.ports:
+        return ("not", ("pin", net)) if negate else ("pin", net)
+    restoring = inverters(schematic)
+    if net in restoring:
+        # a restored net starts a new stage, so its series count starts again
+        inner = restoring[net]
+        return _true(schematic, inner, 0) if negate else _complement(schematic, inner, 0)
+    if negate:
+        return _complement(schematic, net, depth)
+    return _true(schematic, net, depth)
+
+
+def _terms(schematic, node, depth, negate):
+    terms = []
+    for gate, source in _network(schematic, node, depth):
+        if gate in SUPPLIES:
+            raise NetlistError(f"{schematic.name}: pass device on {node} has its gate tied to {gate}")
+        value = _value(schematic, source, depth + 1, negate)
+        control = _value(schematic, gate, 0, negate=False)
+        if value == 1:
+            terms.append(control)
+        elif value != 0:
+            terms.append(("and", [control, value]))
+    return terms
+
+
+def _true(schematic, node, depth):
+    return ("or", _terms(schematic, node, depth, negate=False))
+
+
+def _complement(schematic, node, depth):
+    sources = {source for _, source in _network(schematic, node, depth)}
+    if "VDD" in sources:
+        return ("or", _terms(schematic, node, depth, negate=True))
+    return ("not", _true(schematic, node, depth))
+
+
+def pairs(ports):
+    """Dual-rail input pairs as {true: complement}, for every port X that has an X_N."""
+    return {port: f"{port}_N" for port in ports if f"{port}_N" in ports}
+
+
+def legal_states(inputs):
+    """Every assignment of the inputs in which each pair holds complementary values."""
+    pair_map = pairs(inputs)
+    trues = list(pair_map)
+    single = [pin for pin in inputs if pin not in pair_map and pin not in pair_map.values()]
+    for values in itertools.product((0, 1), repeat=len(trues) + len(single)):
+        state = {}
+        for pin, value in zip(trues + single, values):
+            state[pin] = value
+            if pin in pair_map:
+                state[pair_map[pin]] = 1 - value
+        yield state
+
+
+def sense(expression, pin, inputs):
+    """Timing sense of an output for a rising edge on a pin, with its pair partner switching too."""
+    partner = {**pairs(inputs), **{value: key for key, value in pairs(inputs).items()}}.get(pin)
+    directions = set()
+    for state in legal_states(inputs):
+        if state[pin] != 0:
+            continue
+        after = dict(state, **{pin: 1})
+        if partner:
+            after[partner] = 0
+        before_value, after_value = expression.value(state), expression.value(after)
+        if after_value != before_value:
+            directions.add("rise" if after_value > before_value else "fall")
+    if directions == {"rise"}:
+        return "positive_unate"
+    if directions == {"fall"}:
+        return "negative_unate"
+    if directions:
+        return "non_unate"
+    raise NetlistError(f"{pin} never changes the output")
+
+
+def parse_ports(text, origin="netlist"):
+    """Ports of the first subcircuit of any SPICE text, such as an extracted netlist."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 3:
+                raise NetlistError(f"{origin}: .subckt without ports")
+            return words[2:]
+    raise NetlistError(f"{origin}: no .subckt")
+
+
+class _Bit:
+    def __init__(self, value):
+        self.value = int(value)
+
+    def __and__(self, other):
+        return _Bit(self.value & other.value)
+
+    def __or__(self, other):
+        return _Bit(self.value | other.value)
+
+    def __xor__(self, other):
+        return _Bit(self.value ^ other.value)
+
+    def __invert__(self):
+        return _Bit(1 - self.value)
+
+
+def evaluate(text, state):
+    """Value of a Verilog expression of pins (~ & ^ |, with Verilog's precedence) in one input state."""
+    if not re.fullmatch(r"[\w\s~&|^()]*", text):
+        raise NetlistError(f"cannot read the function {text!r}")
+    try:
+        result = eval(text, {"__builtins__": {}}, {pin: _Bit(value) for pin, value in state.items()})
+    except (SyntaxError, NameError, TypeError) as error:
+        raise NetlistError(f"cannot read the function {text!r}: {error}") from None
+    if not isinstance(result, _Bit):
+        raise NetlistError(f"cannot read the function {text!r}")
+    return result.value
+
+
+def check_function(expression, intended, inputs, label):
+    """Stop when the schematic's function differs from the cell's in a legal input state."""
+    for state in legal_states(inputs):
+        if expression.value(state) != evaluate(intended, state):
+            values = " ".join(f"{pin}={state[pin]}" for pin in pairs(inputs))
+            raise NetlistError(f"{label}: the schematic gives {expression.liberty()}, which differs from {intended} at {values}")
