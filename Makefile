@@ -27,12 +27,13 @@ extract: cells
 char: extract
 	$(PYTHON) -m flupa.cli char --corner $(CORNERS) --build $(BUILD)
 
-# copy the rebuilt LEF and Liberty over the committed views, then the Verilog that takes its delays from them
+# copy the rebuilt LEF and Liberty over the committed views, then the Verilog and the cell figures that follow them
 views: char
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	$(PYTHON) -m flupa.cli library --out $(BUILD)
 	cp $(BUILD)/verilog/*.v verilog/
+	$(PYTHON) tools/celltable.py
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

@@ -82,3 +82,102 @@ Sizes
 
 The skew pulls the switching point of each restoring inverter down toward half of (VDD - VThn). The
 noise-margin and switching-point studies that set the final sizes are not built yet.
+
+Functions on the driving rails
+------------------------------
+
+Each output is written in Liberty and Verilog on the input rails that drive its pass network, as read
+from the schematic by ``flupa/netlist.py``. In npx_and2, for example, Y is restored from Q_N, which
+carries A_N when B is high, so its function is ``B & !A_N`` and its data arc starts at A_N, not at A.
+A network with a device tied to VDD is written as the OR of gate and inverted source over its devices,
+and any other network as the complement of the OR of gate and source, so that the gate of a tie never
+appears in the function. The characteriser stops when a derived function differs from the cell's
+function in any legal input state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Y
+     - Y_N
+   * - npx_and2
+     - ``B & !A_N``
+     - ``!(B & A)``
+   * - npx_or2
+     - ``!(B_N & A_N)``
+     - ``B_N & !A``
+   * - npx_xor2
+     - ``!((B_N & A_N) | (B & A))``
+     - ``!((B_N & A) | (B & A_N))``
+
+In every bench the complement input switches together with its true input, as the ``legal`` setting
+of ``signoff/npcpl.toml`` states, so an arc from A and an arc from A_N describe the same edge.
+
+Characterisation
+----------------
+
+``flupa char`` characterises each cell at each corner in one ngspice process, on the netlist that
+``signoff extract`` writes (``build/extracted``), and writes one Liberty file for each corner in
+``build/lib``. Cells and corners are spread over a pool of workers, one per core. Every ngspice process
+runs one thread, set in its run folder's ``.spiceinit`` and again in its first command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - supply
+     - temperature
+     - Liberty
+   * - typ
+     - mos_tt, res_typ, cap_typ
+     - 1.20 V
+     - 25 C
+     - ``lib/npcpl_typ_1p20V_25C.lib``
+   * - slow
+     - mos_ss, res_wcs, cap_wcs
+     - 1.08 V
+     - 125 C
+     - ``lib/npcpl_slow_1p08V_125C.lib``
+
+The grid holds five input slews (20, 50, 120, 300 and 600 ps, 20 to 80%) and five loads (1, 2, 4, 8
+and 16 fF on each output). Inputs are straight ramps, and delays are taken between the 50% points.
+Every edge of every input pair is first simulated at the middle of the grid in every state of the
+other inputs and from three starting points: the DC operating point, after the same pair made the
+opposite edge 2 ns earlier, and after each other pair entered its value 2 ns earlier. A pass node
+stands at its DC level in the first case and well below it in the others, so the starting point changes
+the delay. For each arc the slowest of these is kept, and only that one is swept over the grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - pin capacitance
+     - the greatest charge drawn by the pin over its swing, over every edge of its pair at the middle
+       of the grid
+   * - leakage
+     - the power delivered by every source, supply and inputs, at the DC operating point of each legal
+       input state; the cell figure is their mean
+   * - energy
+     - VDD times the charge drawn from VDD and from every input that gives charge, from the start of
+       the input ramp to 2 ns after its 50% point, less the leakage over that time and less C times
+       VDD squared for each output that rises; each output that the edge switches carries half of it
+
+A pass input takes its charge from the driving cell rather than from the cell's supply, which is why
+the input charge is counted. It is a large share: in one development run of the testbench
+``tests/cases/energy_and2.sp`` on the extracted npx_and2 at typ, with A rising while B is high, a
+120 ps slew and 4 fF on each output, the inputs gave 7.1 fC and VDD 13.3 fC, so 8.5 of the 18.6 fJ came
+from the inputs. Input edges that switch no output carry no energy in the Liberty files.
+
+The Verilog models take their assignments from the same functions and their path delays from the
+typical Liberty at the middle of each table, written by ``flupa/views.py`` when the cells are built.
+
+Figures at the typical corner
+-----------------------------
+
+The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
+That file was written by `make views` on 2026-12-19, whose `flupa char --corner typ,slow` made six
+cell and corner runs in 1.66 core-minutes (22 s on 8 cores).
+
+.. include:: cell_figures.rst

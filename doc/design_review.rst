@@ -36,8 +36,10 @@ marked not yet covered names a part that is not built, and that part is a row of
        network fed by A_N, and STA was 34% optimistic on a two-stage chain.
      - high
      - Each output's function and arcs are written on the rails that physically drive it.
-     - not yet covered: signoff's arcs check and the slice STA comparison (view:liberty,
-       slice:sta_vs_transistor)
+     - ``flupa/netlist.py`` derives the functions from the schematics, and ``tests/test_netlist.py``
+       checks that npx_and2's Y is written on A_N and B. signoff's liberty, logic and arcs checks pass
+       on those functions at typ and slow. The slice STA comparison is not yet covered
+       (slice:sta_vs_transistor).
    * - DR4
      - npx_lat has no logic state at power-up. Q and Q_N float near 0.63 V (typ) and 0.90 V (slow).
      - high
@@ -52,7 +54,9 @@ marked not yet covered names a part that is not built, and that part is a row of
      - npx_cmp42 over every side state on a 7 by 7 grid is 7,840 transients a corner, 46 minutes.
      - high
      - The slowest side state of each arc is found once, then a 5 by 5 grid is swept in it.
-     - not yet covered: a test of the side-state choice in both orders (view:liberty)
+     - ``tests/test_char.py`` chooses between two unequal candidates in both orders, and
+       ``flupa char`` prints its core-minutes. signoff's arcs check finds each table at the slowest
+       side state.
    * - DR7
      - Critical-charge bisection over every node, state, polarity and corner at 14 steps is 221
        core-minutes, and npx_cmp42 alone exceeds signoff's 30-minute bench limit.
@@ -63,8 +67,9 @@ marked not yet covered names a part that is not built, and that part is a row of
      - ngspice runs two threads by default, so a pool sized to the cores oversubscribes them.
      - medium
      - ``set num_threads=1`` in the project's ``.spiceinit`` and in signoff's ``[spice] init``.
-     - ``tests/test_setup.py`` reads both. The test that every deck the project writes starts
-       ngspice with one thread comes with the first deck (view:liberty).
+     - ``tests/test_setup.py`` reads both. ``tests/test_char.py`` reads the thread count of the
+       characteriser's ngspice process while it runs a transient (one), and of the same deck without
+       the setting (two).
    * - DR9
      - A 0.44 um rail leaves a Via1 pad on track 1 0.155 um from the rail, under M1.b.
      - medium
@@ -77,8 +82,9 @@ marked not yet covered names a part that is not built, and that part is a row of
      - medium
      - Liberty leakage at the DC operating point, the 2 ns static current as a study figure, energy from
        the edge to 2 ns after it with the input charge included.
-     - not yet covered: signoff's arcs check and a hand calculation of the static current
-       (view:liberty, study:static_current)
+     - signoff's arcs check on leakage and energy at typ and slow, and ``tests/test_char.py``, which
+       compares the characteriser's energy with a second testbench. The 2 ns static current and its
+       hand calculation are not yet covered (study:static_current).
    * - DR11
      - Retention specified at the least leaky hot corner (ss) never flipped within 20 us, but flipped
        after 2.9 us at ff, 1.32 V, 125 C.
@@ -99,7 +105,8 @@ marked not yet covered names a part that is not built, and that part is a row of
      - With A_j tied to VSS and B_i = B_N the module computes A & !B, not AND.
      - low
      - The fault patches say so and claim nothing else.
-     - not yet covered: the two npx_or2 fault entries (fault:or2_tie_layout, fault:or2_tie_both)
+     - the fault entries or2_tie_layout (caught by lvs of npx_or2) and or2_tie_both (caught by logic
+       of npx_or2), whose patches say that the cell computes A & !B
    * - R2-1
      - npx_lat can meet setup and retention apart and still lose a stored 1. A write at the setup
        limit leaves the storage node just past the switching point (about 0.50 V against 0.47 V at

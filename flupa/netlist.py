@@ -65,11 +65,15 @@ def parse(text, origin="schematic"):
         elif name is None:
             raise NetlistError(f"{origin}: line outside the subcircuit: {line}")
         elif keyword.startswith("x") and len(words) >= 6 and words[5] in DEVICES:
-            parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            parameters = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:] if "=" in word)}
             try:
-                width = _size(parameters["w"]) * int(parameters.get("m", "1"))
+                width = _size(parameters["w"])
             except (KeyError, ValueError):
                 raise NetlistError(f"{origin}: device {words[0]} has no readable w") from None
+            multiplier = parameters.get("m", "1")
+            if not re.fullmatch(r"\d+(\.0*)?", multiplier) or float(multiplier) < 1:
+                raise NetlistError(f"{origin}: device {words[0]} has m={multiplier}, not a whole number")
+            width *= int(float(multiplier))
             devices.append(Device(words[0], DEVICES[words[5]], *words[1:5], width))
         else:
             raise NetlistError(f"{origin}: unreadable line: {line}")
@@ -178,16 +182,17 @@ def output_function(schematic, output):
     return Expression(_complement(schematic, restoring[output], depth=0))
 
 
-def _network(schematic, node, depth):
+def _network(schematic, node, depth, toward):
     if depth >= 2:
         raise NetlistError(f"{schematic.name}: more than two pass devices in series before {node}")
-    devices = pass_devices(schematic, node)
+    # the walk never steps back through the device that it came by
+    devices = [(gate, other) for gate, other in pass_devices(schematic, node) if other != toward]
     if not devices:
         raise NetlistError(f"{schematic.name}: pass node {node} has no pass device")
     return devices
 
 
-def _value(schematic, net, depth, negate):
+def _value(schematic, net, depth, negate, toward=None):
     if net in SUPPLIES:
         return SUPPLIES[net] ^ int(negate)
     if net in schematic.ports:
@@ -198,16 +203,16 @@ def _value(schematic, net, depth, negate):
         inner = restoring[net]
         return _true(schematic, inner, 0) if negate else _complement(schematic, inner, 0)
     if negate:
-        return _complement(schematic, net, depth)
-    return _true(schematic, net, depth)
+        return _complement(schematic, net, depth, toward)
+    return _true(schematic, net, depth, toward)
 
 
-def _terms(schematic, node, depth, negate):
+def _terms(schematic, node, depth, negate, toward):
     terms = []
-    for gate, source in _network(schematic, node, depth):
+    for gate, source in _network(schematic, node, depth, toward):
         if gate in SUPPLIES:
             raise NetlistError(f"{schematic.name}: pass device on {node} has its gate tied to {gate}")
-        value = _value(schematic, source, depth + 1, negate)
+        value = _value(schematic, source, depth + 1, negate, toward=node)
         control = _value(schematic, gate, 0, negate=False)
         if value == 1:
             terms.append(control)
@@ -216,15 +221,15 @@ def _terms(schematic, node, depth, negate):
     return terms
 
 
-def _true(schematic, node, depth):
-    return ("or", _terms(schematic, node, depth, negate=False))
+def _true(schematic, node, depth, toward=None):
+    return ("or", _terms(schematic, node, depth, False, toward))
 
 
-def _complement(schematic, node, depth):
-    sources = {source for _, source in _network(schematic, node, depth)}
+def _complement(schematic, node, depth, toward=None):
+    sources = {source for _, source in _network(schematic, node, depth, toward)}
     if "VDD" in sources:
-        return ("or", _terms(schematic, node, depth, negate=True))
-    return ("not", _true(schematic, node, depth))
+        return ("or", _terms(schematic, node, depth, True, toward))
+    return ("not", _true(schematic, node, depth, toward))
 
 
 def pairs(ports):
@@ -298,12 +303,13 @@ class _Bit:
 
 def evaluate(text, state):
     """Value of a Verilog expression of pins (~ & ^ |, with Verilog's precedence) in one input state."""
-    if not re.fullmatch(r"[\w\s~&|^()]*", text):
-        raise NetlistError(f"cannot read the function {text!r}")
+    for token in re.findall(r"\w+|\S", text):
+        if token not in state and token not in "~&|^()":
+            raise NetlistError(f"cannot read the function {text!r}: {token!r} is no pin or operator")
     try:
         result = eval(text, {"__builtins__": {}}, {pin: _Bit(value) for pin, value in state.items()})
-    except (SyntaxError, NameError, TypeError) as error:
-        raise NetlistError(f"cannot read the function {text!r}: {error}") from None
+    except SyntaxError as error:
+        raise NetlistError(f"cannot read the function {text!r}: {error.msg}") from None
     if not isinstance(result, _Bit):
         raise NetlistError(f"cannot read the function {text!r}")
     return result.value

@@ -28,9 +28,19 @@ def test_cdl_from_schematic():
 
 
 def test_verilog_model():
-    text = verilog("npx_and2", ["A", "A_N", "B", "B_N"], {"Y": "A & B", "Y_N": "~(A & B)"})
-    assert "module npx_and2 (A, A_N, B, B_N, Y, Y_N);" in text
-    assert "assign Y_N = ~(A & B);" in text
+    inputs, outputs = ["A", "A_N", "B", "B_N"], {"Y": "B & ~A_N", "Y_N": "~(B & A)"}
+    plain = verilog("npx_and2", inputs, outputs)
+    assert "module npx_and2 (A, A_N, B, B_N, Y, Y_N);" in plain
+    assert "assign Y = B & ~A_N;" in plain
+    assert "assign Y_N = ~(B & A);" in plain
+    assert "specify" not in plain and "delays of" not in plain
+
+    delays = [("A_N", "Y", 0.1776, 0.2026), ("B", "Y_N", 0.17, 0.302)]
+    timed = verilog("npx_and2", inputs, outputs, delays, "lib/npcpl_typ_1p20V_25C.lib")
+    assert timed.splitlines()[0].endswith("and the delays of lib/npcpl_typ_1p20V_25C.lib; do not edit")
+    block = timed.split("  specify\n")[1].split("  endspecify\n")[0]
+    assert block.splitlines() == ["    (A_N => Y) = (0.178, 0.203);", "    (B => Y_N) = (0.170, 0.302);"]
+    assert timed.index("assign Y_N") < timed.index("specify") < timed.index("endmodule")
 
 
 def test_short_names():

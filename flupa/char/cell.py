@@ -38,6 +38,28 @@ def slowest(candidates):
     return worst_key
 
 
+def choose(middle):
+    """The slowest event of every arc, from the events measured at the middle grid point."""
+    candidates = {}
+    for event, (edges, figures) in middle.items():
+        for output, edge in edges.items():
+            arc = Arc(event.pair, output, edge)
+            candidates.setdefault(arc, []).append((event, figures["outputs"][output]["delay"]))
+    return {arc: slowest(found) for arc, found in candidates.items()}
+
+
+def pin_capacitance(middle, inputs, pairs, vdd):
+    """Each input's greatest charge over swing, in pF, over the edges of its pair."""
+    found = {pin: 0.0 for pin in inputs}
+    for event, (_, figures) in middle.items():
+        for pin in (event.pair, pairs[event.pair]):
+            found[pin] = max(found[pin], abs(figures["drawn"][pin]) / vdd * 1e12)
+    missing = [pin for pin, value in found.items() if value == 0.0]
+    if missing:
+        raise CharError(f"no edge measured on {', '.join(missing)}")
+    return found
+
+
 def switching(functions, pairs, event):
     before, after = event.state(pairs), event.state(pairs, after=True)
     edges = {}
@@ -90,17 +112,20 @@ class Characteriser:
         self.extracted = self.build / "extracted" / f"{self.name}.spice"
         if not self.extracted.is_file():
             raise CharError(f"{self.name}: no extracted netlist {self.extracted} (run signoff extract first)")
-        extracted = netlist.parse_ports(self.extracted.read_text(), str(self.extracted))
-        schematic = netlist.read(ROOT / "cells" / f"{self.name}.spice")
+        try:
+            extracted = netlist.parse_ports(self.extracted.read_text(), str(self.extracted))
+            schematic = netlist.read(ROOT / "cells" / f"{self.name}.spice")
+            self.functions = {output: netlist.output_function(schematic, output) for output in self.kind.outputs}
+            for output, function in self.functions.items():
+                netlist.check_function(function, self.kind.outputs[output], self.kind.inputs, f"{self.name} {output}")
+        except netlist.NetlistError as error:
+            raise CharError(str(error)) from None
         if extracted != schematic.ports:
             raise CharError(f"{self.name}: {self.extracted} has ports {' '.join(extracted)}, the schematic {' '.join(schematic.ports)}")
         self.ports = schematic.ports
         self.inputs = self.kind.inputs
         self.outputs = list(self.kind.outputs)
         self.pairs = netlist.pairs(self.inputs)
-        self.functions = {output: netlist.output_function(schematic, output) for output in self.outputs}
-        for output, function in self.functions.items():
-            netlist.check_function(function, self.kind.outputs[output], self.inputs, f"{self.name} {output}")
         self.area = lef_area(self.build / "lef" / f"{self.name}.lef")
         self.kit = Kit(kit_name)
         self.vdd = corner.vdd
@@ -114,9 +139,9 @@ class Characteriser:
             middle = {}
             for event, edges in events(self.functions, self.pairs):
                 middle[event] = (edges, self.measure(session, event, edges, *self.middle, leakage))
-            choice = self.choose(middle)
+            choice = choose(middle)
             tables = self.sweep(session, choice, middle, leakage)
-            capacitance = self.capacitance(middle)
+            capacitance = pin_capacitance(middle, self.inputs, self.pairs, self.vdd)
         finally:
             spice_seconds = session.close()
         return {
@@ -149,14 +174,6 @@ class Characteriser:
         energy -= sum(load_value * self.vdd ** 2 for edge in edges.values() if edge == "rise")
         return {"outputs": figures, "energy": energy, "drawn": drawn}
 
-    def choose(self, middle):
-        candidates = {}
-        for event, (edges, figures) in middle.items():
-            for output, edge in edges.items():
-                arc = Arc(event.pair, output, edge)
-                candidates.setdefault(arc, []).append((event, figures["outputs"][output]["delay"]))
-        return {arc: slowest(found) for arc, found in candidates.items()}
-
     def sweep(self, session, choice, middle, leakage):
         tables = {}
         for event in dict.fromkeys(choice.values()):
@@ -167,17 +184,6 @@ class Characteriser:
                     grid[i, j] = self.measure(session, event, edges, slew, load_value, leakage)
             tables[event] = grid
         return tables
-
-    def capacitance(self, middle):
-        found = {pin: 0.0 for pin in self.inputs}
-        for event, (edges, figures) in middle.items():
-            moving = {event.pair, self.pairs[event.pair]}
-            for pin in moving:
-                found[pin] = max(found[pin], abs(figures["drawn"][pin]) / self.vdd * 1e12)
-        missing = [pin for pin, value in found.items() if value == 0.0]
-        if missing:
-            raise CharError(f"{self.name}: no edge measured on {', '.join(missing)}")
-        return found
 
     def leakage(self, session):
         found = {}

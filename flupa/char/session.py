@@ -5,7 +5,9 @@ import subprocess
 from . import CharError
 
 FAILURES = re.compile(r"(?i)^(error|.*\bfailed!|.*no such command|pperror|.*timestep too small|.*singular matrix"
-                      r"|.*simulation\(s\) aborted|warning from checkvalid)")
+                      r"|.*simulation\(s\) aborted|warning from checkvalid|numparam expansion errors|.*run spice anyway)")
+# ngspice asks on the terminal after some netlist errors, and would wait there for ever
+PROMPT = re.compile(r"(?i)(y/n ?\?|\(yes\)\??)\s*$")
 VALUE = re.compile(r"^([\w()]+) = (\S+)$")
 
 
@@ -20,14 +22,20 @@ class Session:
         self.transcript = open(folder / "commands.txt", "w")
         self.log = open(folder / "ngspice.log", "w")
         self.blocks = 0
+        self.pending = ""
+        self.failed = False
         try:
             self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=folder, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise CharError("ngspice is not installed") from None
-        banner = self.run(["set noaskquit", "set num_threads=1"])
-        if not any(line.startswith("Circuit:") for line in banner):
-            raise CharError(f"ngspice did not load {folder / 'deck.cir'}")
+        try:
+            banner = self.run(["set noaskquit", "set num_threads=1"])
+            if not any(line.startswith("Circuit:") for line in banner):
+                self._fail(f"ngspice did not load {folder / 'deck.cir'}")
+        except CharError:
+            self.close()
+            raise
 
     def run(self, commands):
         """Send a block of commands and return what ngspice printed; any error line stops the run."""
@@ -36,24 +44,34 @@ class Session:
         text = "\n".join(commands) + f"\necho {marker}\n"
         self.transcript.write(text)
         try:
-            self.process.stdin.write(text)
+            self.process.stdin.write(text.encode())
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise CharError(f"ngspice ended early; see {self.folder / 'ngspice.log'}") from None
+            self._fail(f"ngspice ended early; see {self.folder / 'ngspice.log'}")
         lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise CharError(f"ngspice ended early; see {self.folder / 'ngspice.log'}")
-            line = line.rstrip("\n")
+        for line in self._lines():
             self.log.write(line + "\n")
             if line.strip() == marker:
-                break
+                return lines
             lines.append(line)
             if FAILURES.match(line.strip()):
-                self.log.flush()
-                raise CharError(f"ngspice: {line.strip()} (block {self.blocks} of {self.folder / 'commands.txt'})")
-        return lines
+                self._fail(f"ngspice: {line.strip()} (block {self.blocks} of {self.folder / 'commands.txt'})")
+
+    def _lines(self):
+        while True:
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                self._fail(f"ngspice ended early; see {self.folder / 'ngspice.log'}")
+            *complete, self.pending = (self.pending + chunk.decode(errors="replace")).split("\n")
+            yield from complete
+            if PROMPT.search(self.pending):
+                self.log.write(self.pending + "\n")
+                self._fail(f"ngspice stopped to ask: {self.pending.strip()}; see {self.folder / 'ngspice.log'}")
+
+    def _fail(self, message):
+        self.failed = True
+        self.log.flush()
+        raise CharError(message)
 
     def values(self, commands, names):
         """Run commands, then print each name and read back its number."""
@@ -72,9 +90,11 @@ class Session:
         return found
 
     def close(self):
-        """Quit ngspice and return the CPU seconds that it used."""
+        """Quit ngspice, or stop it after a failure, and return the CPU seconds that it used."""
+        if self.failed:
+            self.process.kill()
         try:
-            self.process.stdin.write("quit\n")
+            self.process.stdin.write(b"quit\n")
             self.process.stdin.close()
         except BrokenPipeError:
             pass

@@ -1,0 +1,6 @@
+* npx_and2 cut off before its .ends
+.subckt npx_and2 A A_N B B_N Y Y_N VDD VSS
+XMQ1 Q B A VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMQ2 Q B_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMN1 Y_N Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMP1 Y_N Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1

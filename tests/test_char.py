@@ -1,0 +1,250 @@
+import os
+import shutil
+import subprocess
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from flupa.char import CharError, bench, corners, run
+from flupa.char.bench import Event
+from flupa.char.cell import Arc, Characteriser, choose, pin_capacitance, slowest
+from flupa.char.session import Session
+from flupa.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+SMALL = {"slews": (0.05e-9, 0.2e-9), "loads": (2e-15, 8e-15)}
+
+
+@pytest.fixture
+def build(tmp_path):
+    """A build folder whose extracted netlist of npx_and2 is its schematic, to keep the runs short."""
+    folder = tmp_path / "build"
+    (folder / "extracted").mkdir(parents=True)
+    (folder / "lef").mkdir()
+    shutil.copy(ROOT / "cells" / "npx_and2.spice", folder / "extracted" / "npx_and2.spice")
+    shutil.copy(ROOT / "lef" / "npx_and2.lef", folder / "lef" / "npx_and2.lef")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def typ():
+    return corners.load()["typ"]
+
+
+def test_slowest_in_both_orders():
+    assert slowest([("first", 1.0e-10), ("second", 2.0e-10)]) == "second"
+    assert slowest([("second", 2.0e-10), ("first", 1.0e-10)]) == "second"
+    assert slowest([("first", 1.0e-10), ("second", 1.0e-10)]) == "first"
+    with pytest.raises(CharError):
+        slowest([])
+
+
+def figures(delay, drawn):
+    return {"outputs": {"Y": {"delay": delay, "slew": 1e-10}}, "energy": 1e-14, "drawn": drawn}
+
+
+def test_choice_takes_the_slower_side_state_in_both_orders():
+    early = Event("A", True, (("B", 1),), "dc")
+    late = Event("A", True, (("B", 1),), "own")
+    for order in ((early, late), (late, early)):
+        delays = {early: 1.5e-10, late: 1.6e-10}
+        middle = {event: ({"Y": "rise"}, figures(delays[event], {})) for event in order}
+        assert choose(middle) == {Arc("A", "Y", "rise"): late}
+
+
+def test_capacitance_is_the_greatest_in_both_orders():
+    pairs = {"A": "A_N"}
+    low = Event("A", True, (), "dc")
+    high = Event("A", False, (), "dc")
+    charges = {low: {"A": 1.2e-15, "A_N": -2.4e-15}, high: {"A": -6.0e-15, "A_N": 3.6e-15}}
+    for order in ((low, high), (high, low)):
+        middle = {event: ({"Y": "rise"}, figures(1e-10, charges[event])) for event in order}
+        found = pin_capacitance(middle, ["A", "A_N"], pairs, 1.2)
+        assert found == pytest.approx({"A": 0.005, "A_N": 0.003})
+
+
+def test_capacitance_needs_an_edge_on_every_pin():
+    middle = {Event("A", True, (), "dc"): ({"Y": "rise"}, figures(1e-10, {"A": 1e-15, "A_N": 1e-15}))}
+    with pytest.raises(CharError, match="no edge measured on B, B_N"):
+        pin_capacitance(middle, ["A", "A_N", "B", "B_N"], {"A": "A_N", "B": "B_N"}, 1.2)
+
+
+def test_history_edges_come_two_nanoseconds_early():
+    pairs = {"A": "A_N", "B": "B_N"}
+    event = Event("A", True, (("B", 1),), "B")
+    timing = bench.waveforms(event, pairs, 1.2, 0.06e-9)
+    assert timing.points["B"][0] == (0.0, 0.0)
+    assert timing.points["B"][-1] == (1.0, 1.2)
+    assert timing.points["A"][1] == (bench.START + bench.HISTORY, 0.0)
+    own = bench.waveforms(Event("A", False, (("B", 0),), "own"), pairs, 1.2, 0.06e-9)
+    assert [level for _, level in own.points["A"]] == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]
+    assert own.stop == pytest.approx(bench.START + bench.HISTORY + 0.05e-9 + bench.WINDOW)
+
+
+def test_unknown_corner(capsys):
+    with pytest.raises(CharError, match="unknown corner 'nocorner' \\(corners: typ, slow\\)"):
+        corners.select("typ,nocorner", corners.load())
+    assert main(["char", "npx_and2", "--corner", "nocorner"]) == 2
+    error = capsys.readouterr().err.strip()
+    assert error == "flupa: unknown corner 'nocorner' (corners: typ, slow)"
+
+
+def test_garbled_configuration(tmp_path):
+    config = tmp_path / "npcpl.toml"
+    config.write_text("[[corner]\nname = 'typ'\n")
+    with pytest.raises(CharError, match="garbled configuration"):
+        corners.load(config)
+    config.write_text("[[corner]]\nname = 'typ'\nvdd = 1.2\nlib = ['lib/typ.lib']\n")
+    with pytest.raises(CharError, match="lacks 'process'"):
+        corners.load(config)
+
+
+def test_missing_extracted_netlist(build, typ, capsys):
+    (build / "extracted" / "npx_and2.spice").unlink()
+    with pytest.raises(CharError, match="no extracted netlist .*npx_and2.spice \\(run signoff extract first\\)"):
+        Characteriser("npx_and2", typ, build)
+    assert main(["char", "and2", "--corner", "typ", "--build", str(build)]) == 2
+    assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_netlist_without_subcircuit(build, typ):
+    (build / "extracted" / "npx_and2.spice").write_text("* cut off\nX0 VDD q Y_N VDD sg13_lv_pmos w=0.3u l=0.13u\n")
+    with pytest.raises(CharError, match="no .subckt"):
+        Characteriser("npx_and2", typ, build)
+
+
+def test_netlist_with_other_ports(build, typ):
+    (build / "extracted" / "npx_and2.spice").write_text(".subckt npx_and2 A B Y VDD VSS\n.ends npx_and2\n")
+    with pytest.raises(CharError, match="has ports A B Y VDD VSS"):
+        Characteriser("npx_and2", typ, build)
+
+
+def test_garbled_netlist_stops_ngspice(build, typ, tmp_path):
+    path = build / "extracted" / "npx_and2.spice"
+    path.write_text(path.read_text().replace("w=2u", "w=2u l=", 1))
+    with pytest.raises(CharError, match="ngspice"):
+        Characteriser("npx_and2", typ, build, **SMALL).run(tmp_path / "run")
+
+
+def test_missing_lef(build, typ):
+    (build / "lef" / "npx_and2.lef").unlink()
+    with pytest.raises(CharError, match="no LEF"):
+        Characteriser("npx_and2", typ, build)
+
+
+def test_session_stops_on_an_error_line(build, typ, tmp_path):
+    kit = Characteriser("npx_and2", typ, build).kit
+    deck = bench.deck("npx_and2", ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"], ["A", "A_N", "B", "B_N"],
+                      ["Y", "Y_N"], (build / "extracted" / "npx_and2.spice").resolve(), typ, kit)
+    session = Session(tmp_path / "run", deck, bench.init_lines(kit))
+    try:
+        with pytest.raises(CharError, match="no such command"):
+            session.run(["nosuchcommand"])
+        with pytest.raises(CharError, match="gave no value for missing|checkvalid"):
+            session.values(["op"], ["missing"])
+    finally:
+        session.close()
+
+
+def test_one_cell_runs_but_leaves_the_library_alone(build, typ):
+    results, written, lacking, _ = run.timed(["npx_and2"], [typ], build, jobs=1, grid=SMALL)
+    assert written == []
+    assert lacking == {"typ": ["npx_or2", "npx_xor2"]}
+    result = results[0]
+    assert result["seconds"] > 0
+    arcs = {(arc["related"], output): arc for output, view in result["outputs"].items() for arc in view["arcs"]}
+    assert set(arcs) == {("A_N", "Y"), ("B", "Y"), ("A", "Y_N"), ("B", "Y_N")}
+    for arc in arcs.values():
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for row in arc[table]:
+                assert row[1] > row[0]
+
+    # every deck of the run uses one ngspice thread from its start
+    folder = build / "char" / "npx_and2" / "typ"
+    assert (folder / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
+    first_block = (folder / "commands.txt").read_text().split("echo @@end 1")[0]
+    assert "set num_threads=1" in first_block and "tran" not in first_block and "op" not in first_block.split()
+
+
+def test_energy_against_a_second_testbench(build, typ, tmp_path):
+    characteriser = Characteriser("npx_and2", typ, build)
+    deck = bench.deck(characteriser.name, characteriser.ports, characteriser.inputs, characteriser.outputs,
+                      characteriser.extracted.resolve(), typ, characteriser.kit)
+    session = Session(tmp_path / "run", deck, bench.init_lines(characteriser.kit))
+    try:
+        leakage = characteriser.leakage(session)
+        event = Event("A", True, (("B", 1),), "dc")
+        measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, 0.05e-9, 4e-15, leakage)
+    finally:
+        session.close()
+
+    models = characteriser.kit.path / "libs.tech" / "ngspice" / "models"
+    text = (ROOT / "tests" / "cases" / "energy_and2.sp").read_text()
+    text = text.replace("@MODELS@", str(models)).replace("@NETLIST@", str(characteriser.extracted.resolve()))
+    second = tmp_path / "second"
+    second.mkdir()
+    (second / "energy.sp").write_text(text)
+    (second / ".spiceinit").write_text("\n".join(bench.init_lines(characteriser.kit)) + "\n")
+    output = subprocess.run(["ngspice", "-b", "energy.sp"], cwd=second, capture_output=True, text=True).stdout
+    line = next(line for line in output.splitlines() if line.startswith("energy = "))
+    assert measured["energy"] == pytest.approx(float(line.split("=")[1]), rel=0.02)
+
+
+def thread_count(pid):
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except FileNotFoundError:
+        return 0
+    return int(next(line.split()[1] for line in status.splitlines() if line.startswith("Threads:")))
+
+
+def busy_threads(pid, work):
+    counts = []
+    done = threading.Event()
+
+    def watch():
+        while not done.is_set():
+            counts.append(thread_count(pid))
+            time.sleep(0.01)
+
+    watcher = threading.Thread(target=watch)
+    watcher.start()
+    try:
+        work()
+    finally:
+        done.set()
+        watcher.join()
+    return counts
+
+
+PULSES = "alter @va[pwl] = [ " + " ".join(f"{index * 1e-9:g} {1.2 * (index % 2)}" for index in range(40)) + " ]"
+
+
+def test_characteriser_ngspice_runs_one_thread(build, typ, tmp_path):
+    characteriser = Characteriser("npx_and2", typ, build)
+    deck = bench.deck(characteriser.name, characteriser.ports, characteriser.inputs, characteriser.outputs,
+                      characteriser.extracted.resolve(), typ, characteriser.kit)
+    session = Session(tmp_path / "run", deck, bench.init_lines(characteriser.kit))
+    try:
+        counts = busy_threads(session.process.pid, lambda: session.run([PULSES, "tran 1p 40n"]))
+    finally:
+        session.close()
+    assert len(counts) > 5
+    assert max(counts) == 1
+
+
+def test_thread_probe_sees_a_second_thread(build, typ, tmp_path):
+    # the same deck without the setting runs two threads, so the probe above can tell them apart
+    characteriser = Characteriser("npx_and2", typ, build)
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    deck = bench.deck(characteriser.name, characteriser.ports, characteriser.inputs, characteriser.outputs,
+                      characteriser.extracted.resolve(), typ, characteriser.kit)
+    (folder / "deck.cir").write_text(deck.replace(".end\n", f".control\n{PULSES}\ntran 1p 40n\n.endc\n.end\n"))
+    (folder / ".spiceinit").write_text("\n".join(bench.init_lines(characteriser.kit)[1:]) + "\n")
+    process = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder)))
+    counts = busy_threads(process.pid, process.wait)
+    assert max(counts) >= 2

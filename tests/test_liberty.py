@@ -1,0 +1,152 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from flupa.char import CharError, liberty
+from flupa.char.corners import Corner
+from flupa.library import CELLS
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+TYPICAL = "lib/npcpl_typ_1p20V_25C.lib"
+CORNER = Corner("typ", "tt", 1.2, 25.0, "typ", "typ", "lib/npcpl_case_1p20V_25C.lib")
+
+SLEWS = {3: [0.02, 0.12, 0.6], 5: [0.02, 0.05, 0.12, 0.3, 0.6]}
+LOADS = {3: [0.001, 0.004, 0.016], 5: [0.001, 0.002, 0.004, 0.008, 0.016]}
+
+
+def record(cell, slews, loads):
+    def table(base):
+        return [[round(base + 0.01 * row + 0.001 * column, 6) for column in range(len(loads))] for row in range(len(slews))]
+
+    def arc(related, sense, offset):
+        return {
+            "related": related,
+            "sense": sense,
+            "cell_rise": table(0.1 + offset),
+            "rise_transition": table(0.05),
+            "rise_power": table(1.5),
+            "cell_fall": table(0.2 + offset),
+            "fall_transition": table(0.06),
+            "fall_power": table(1.7),
+        }
+
+    return {
+        "cell": cell,
+        "corner": "typ",
+        "area": 20.16,
+        "slews": slews,
+        "loads": loads,
+        "inputs": {"A": {"capacitance": 0.0067}, "A_N": {"capacitance": 0.0063}},
+        "outputs": {
+            "Y": {"function": "!A_N", "arcs": [arc("A_N", "negative_unate", 0.0)]},
+            "Y_N": {"function": "!A", "arcs": [arc("A", "negative_unate", 0.3)]},
+        },
+        "leakage": [{"when": "!A & A_N", "value": 2011.76}, {"when": "A & !A_N", "value": 2477.38}],
+    }
+
+
+# written and read back
+
+@pytest.mark.parametrize(("rows", "columns", "y", "y_n"), [
+    (3, 3, (0.111, 0.211), (0.411, 0.511)),
+    (5, 5, (0.122, 0.222), (0.422, 0.522)),
+    (3, 5, (0.112, 0.212), (0.412, 0.512)),
+])
+def test_written_liberty_reads_back(rows, columns, y, y_n):
+    text = liberty.write(CORNER, [record("npx_buf", SLEWS[rows], LOADS[columns])], "flupa tests")
+    library = liberty.parse(text, "written")
+    assert library.names == ["npcpl_case_1p20V_25C"]
+    assert [cell.names for cell in library.find("cell")] == [["npx_buf"]]
+
+    pins = {pin.names[0]: pin for pin in library.find("cell")[0].find("pin")}
+    timing = pins["Y"].find("timing")[0]
+    assert pins["Y"].attributes["function"] == "!A_N"
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    assert timing.find("cell_rise")[0].attributes["index_2"] == [[", ".join(f"{load:g}" for load in LOADS[columns])]]
+
+    assert liberty.arc_delays(library) == {"npx_buf": [("A_N", "Y", *y), ("A", "Y_N", *y_n)]}
+
+
+def test_write_refuses_another_grid():
+    first = record("npx_buf", SLEWS[5], LOADS[5])
+    second = record("npx_inv", SLEWS[5], LOADS[3])
+    with pytest.raises(CharError, match="npx_inv was characterised on another grid"):
+        liberty.write(CORNER, [first, second], "flupa tests")
+
+
+def test_write_refuses_no_record():
+    with pytest.raises(CharError, match="no cell characterised at typ"):
+        liberty.write(CORNER, [], "flupa tests")
+
+
+# garbled text
+
+def one_arc():
+    return (CASES / "one_arc.lib").read_text()
+
+
+def test_case_reads():
+    assert liberty.arc_delays(liberty.parse(one_arc())) == {"npx_buf": [("A_N", "Y", 0.178, 0.203)]}
+
+
+def unclosed(text):
+    return text.replace('"0.335, 0.387, 0.532" \\\n          );\n        }', '"0.335, 0.387, 0.532" \\\n          );', 1)
+
+
+GARBLED = {
+    "unclosed group": (unclosed, "expected '}' but found 'the end'"),
+    "row with a word": (lambda text: text.replace('"0.095, 0.128', '"0.095, n/a', 1), "cell_rise: values that are not numbers"),
+    "short row": (lambda text: text.replace('"0.112, 0.163, 0.314"', '"0.112, 0.163"', 1), "cell_fall: rows of unequal length"),
+    "no related_pin": (lambda text: text.replace('related_pin : "A_N";', "", 1), "a timing group without related_pin"),
+    "text after the library": (lambda text: text + "cell (npx_inv) {\n}\n", "text after the library group"),
+    "empty": (lambda text: "", "empty Liberty"),
+    "only a comment": (lambda text: "/* npcpl_case_1p20V_25C */\n", "empty Liberty"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_liberty(case):
+    garble, message = GARBLED[case]
+    text = garble(one_arc())
+    assert text != one_arc()
+    with pytest.raises(CharError, match=re.escape(message)):
+        liberty.arc_delays(liberty.parse(text, "one_arc.lib"))
+
+
+def test_complex_attribute_without_its_parenthesis():
+    text = one_arc().replace('index_1 ("0.02, 0.12, 0.6");\n          index_2', 'index_1 ("0.02, 0.12, 0.6";\n          index_2', 1)
+    assert text != one_arc()
+    with pytest.raises(CharError):
+        liberty.parse(text)
+
+
+# committed views
+
+@pytest.fixture(scope="module")
+def typical():
+    return liberty.parse((ROOT / TYPICAL).read_text(), TYPICAL)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+def test_committed_liberty_reads(path):
+    library = liberty.parse(path.read_text(), path.name)
+    assert library.names == [path.stem]
+    assert sorted(cell.names[0] for cell in library.find("cell")) == sorted(CELLS)
+
+
+def test_every_cell_has_a_model():
+    assert sorted(path.stem for path in (ROOT / "verilog").glob("*.v")) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_specify_delays_are_the_liberty_middles(typical, name):
+    text = (ROOT / "verilog" / f"{name}.v").read_text()
+    lines = re.findall(r"^ *\((\w+) => (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", text, re.M)
+    assert len(lines) == text.count("=>")
+
+    arcs = liberty.arc_delays(typical)[name]
+    expected = [(related, output, f"{rise:.3f}", f"{fall:.3f}") for related, output, rise, fall in arcs]
+    assert len({arc[:2] for arc in expected}) == len(expected)
+    assert sorted(lines) == sorted(expected)

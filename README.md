@@ -15,15 +15,17 @@ has a schematic written from its circuit in `cells/`, never from the layout.
 
 On a fresh machine with the kit under `$PDK_ROOT`, two commands do all the set-up:
 
-    make          # virtual environment, then every cell with its GDS, CDL, LEF and Verilog in build/
+    make          # virtual environment, every cell with its GDS, CDL, LEF and Verilog in build/,
+                  # the extracted netlists and the Liberty files of both corners
     make test     # unit tests
 
 Either command first installs gdstk, networkx, klayout and pytest from PyPI into `.venv`. KLayout,
 Magic, Netgen, ngspice 45 and the kit are taken from the machine.
 
 The project also needs `signoff`, the machine's sign-off command, which runs the kit's DRC and LVS, the
-extraction, the LEF and view checks and the simulations against the models. `make signoff` runs it on
-everything just built. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
+extraction, the LEF and view checks and the simulations against the models. `make` calls its
+`signoff extract` for the netlists that the characteriser simulates, and `make signoff` runs the whole
+sign-off on everything just built. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason, and the library is not released while that
 file holds a row.
 
@@ -32,14 +34,24 @@ file holds a row.
     flupa cell xor2 --out build/   # one cell: build/gds, build/cdl, build/lef, build/verilog
     flupa library --out build/     # every cell and the abutment array
     flupa check build/             # signoff's drawn checks on that folder
+    flupa char --corner typ,slow   # Liberty of every cell from build/extracted, in build/lib
+    flupa char xor2 --corner typ   # one cell at one corner
 
 A wrong cell name, an output folder that cannot be written or a missing kit file stops with a one-line
-error and a non-zero exit, and leaves no view behind.
+error and a non-zero exit, and leaves no view behind. `flupa char` stops the same way on an unknown
+corner, a missing or unreadable extracted netlist, or any ngspice error, and prints the core-minutes
+that its ngspice runs used. It writes a corner's Liberty file only when every cell of the library has
+a result for the current netlists. Its run folders are `build/char/CELL/CORNER`, with the deck, every
+command sent to ngspice and its log.
+
+The Verilog models take their path delays from the committed typical Liberty file. A cell that is
+not in that file yet gets a model without delays and a note on the terminal.
 
 | target | what it does |
 |---|---|
-| `make` | draws every cell into `build/` and the abutment array into `build/array/` |
-| `make views` | copies the rebuilt LEF and Verilog over the committed ones in `lef/` and `verilog/` |
+| `make` | draws every cell into `build/` and the abutment array into `build/array/`, extracts them and characterises the cells at typ and slow into `build/lib/` |
+| `make cells` | the drawing alone |
+| `make views` | copies the rebuilt LEF and Liberty over the committed ones in `lef/` and `lib/`, then writes the Verilog from them into `verilog/` |
 | `make test` | unit tests |
 | `make signoff` | `signoff run signoff/npcpl.toml`, every check |
 | `make check` | `flupa check build`, the drawn checks only |
@@ -48,7 +60,7 @@ error and a non-zero exit, and leaves no view behind.
 
 | cell | function | status |
 |---|---|---|
-| npx_and2 | Y = A & B | drawn, DRC, LVS, extraction and LEF pass in signoff; no Liberty yet |
+| npx_and2 | Y = A & B | drawn, characterised at typ and slow; DRC, LVS, LEF, logic, Liberty and arcs pass in signoff |
 | npx_or2 | Y = A \| B | as npx_and2 |
 | npx_xor2 | Y = A ^ B | as npx_and2 |
 
@@ -58,13 +70,15 @@ Everything else that the requirements name is listed in `signoff/pending`, which
 
 | path | contents |
 |---|---|
-| `flupa/` | rules, primitives, template, module generator, abutment array, views, command line |
+| `flupa/` | rules, primitives, template, module generator, abutment array, schematic reader, views, command line |
+| `flupa/char/` | the characteriser: corners, ngspice session, testbench, Liberty writer and reader |
 | `cells/` | schematics, one SPICE file per cell |
-| `lef/`, `verilog/` | committed views, compared with rebuilt ones by signoff |
+| `lef/`, `lib/`, `verilog/` | committed views, compared with rebuilt ones by signoff |
 | `signoff/` | `npcpl.toml` and `pending` |
-| `tests/` | pytest |
-| `tools/` | the picture generator for the documentation |
-| `doc/` | template, design review |
+| `tests/` | pytest; `tests/cases` holds the project's own inputs and `tests/faults` the planted faults |
+| `tools/` | generators of the documentation's picture and cell figures |
+| `doc/` | template, cells, design review |
 
-CI runs `.ci/run`: a fresh virtual environment, `make test`, `make`, then `signoff run
-signoff/npcpl.toml` whole, and it prints the pending list, its wall time and the core count.
+CI runs `.ci/run`: a fresh virtual environment, `make test`, `make` (drawing, extraction and
+characterisation), then `signoff run signoff/npcpl.toml` whole, including the planted faults, and it
+prints the pending list, its wall time and the core count.
