@@ -49,7 +49,7 @@ def parse(text, origin="schematic"):
         elif line and not line.startswith("*"):
             lines.append(line)
     name, ports, devices = None, None, []
-    for number, line in enumerate(lines, 1):
+    for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -173,8 +173,8 @@ def output_function(schematic, output):
 
     The output is the complement of its pass node, and the pass node carries the value of whichever
     device conducts. A network with a device tied to VDD is written as the OR of gate & !source, and
-    any other as the complement of the OR of gate & source, so that a tie to a supply never puts its
-    gate rail into the function.
+    any other as the complement of the OR of gate & source, so that the gate rail of a network's one
+    supply tie never enters the function.
     """
     restoring = inverters(schematic)
     if output not in restoring:

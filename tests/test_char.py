@@ -10,7 +10,6 @@ import pytest
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
 from flupa.char.cell import Arc, Characteriser, choose, pin_capacitance, slowest
-from flupa.char.session import Session
 from flupa.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,10 +134,7 @@ def test_missing_lef(build, typ):
 
 
 def test_session_stops_on_an_error_line(build, typ, tmp_path):
-    kit = Characteriser("npx_and2", typ, build).kit
-    deck = bench.deck("npx_and2", ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"], ["A", "A_N", "B", "B_N"],
-                      ["Y", "Y_N"], (build / "extracted" / "npx_and2.spice").resolve(), typ, kit)
-    session = Session(tmp_path / "run", deck, bench.init_lines(kit))
+    session = Characteriser("npx_and2", typ, build).session(tmp_path / "run")
     try:
         with pytest.raises(CharError, match="no such command"):
             session.run(["nosuchcommand"])
@@ -170,9 +166,7 @@ def test_one_cell_runs_but_leaves_the_library_alone(build, typ):
 
 def test_energy_against_a_second_testbench(build, typ, tmp_path):
     characteriser = Characteriser("npx_and2", typ, build)
-    deck = bench.deck(characteriser.name, characteriser.ports, characteriser.inputs, characteriser.outputs,
-                      characteriser.extracted.resolve(), typ, characteriser.kit)
-    session = Session(tmp_path / "run", deck, bench.init_lines(characteriser.kit))
+    session = characteriser.session(tmp_path / "run")
     try:
         leakage = characteriser.leakage(session)
         event = Event("A", True, (("B", 1),), "dc")
@@ -224,9 +218,7 @@ PULSES = "alter @va[pwl] = [ " + " ".join(f"{index * 1e-9:g} {1.2 * (index % 2)}
 
 def test_characteriser_ngspice_runs_one_thread(build, typ, tmp_path):
     characteriser = Characteriser("npx_and2", typ, build)
-    deck = bench.deck(characteriser.name, characteriser.ports, characteriser.inputs, characteriser.outputs,
-                      characteriser.extracted.resolve(), typ, characteriser.kit)
-    session = Session(tmp_path / "run", deck, bench.init_lines(characteriser.kit))
+    session = characteriser.session(tmp_path / "run")
     try:
         counts = busy_threads(session.process.pid, lambda: session.run([PULSES, "tran 1p 40n"]))
     finally:
@@ -240,9 +232,7 @@ def test_thread_probe_sees_a_second_thread(build, typ, tmp_path):
     characteriser = Characteriser("npx_and2", typ, build)
     folder = tmp_path / "plain"
     folder.mkdir()
-    deck = bench.deck(characteriser.name, characteriser.ports, characteriser.inputs, characteriser.outputs,
-                      characteriser.extracted.resolve(), typ, characteriser.kit)
-    (folder / "deck.cir").write_text(deck.replace(".end\n", f".control\n{PULSES}\ntran 1p 40n\n.endc\n.end\n"))
+    (folder / "deck.cir").write_text(characteriser.deck().replace(".end\n", f".control\n{PULSES}\ntran 1p 40n\n.endc\n.end\n"))
     (folder / ".spiceinit").write_text("\n".join(bench.init_lines(characteriser.kit)[1:]) + "\n")
     process = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=subprocess.DEVNULL,
                                stderr=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder)))

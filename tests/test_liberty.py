@@ -1,10 +1,13 @@
+import json
 import re
 from pathlib import Path
 
 import pytest
 
 from flupa.char import CharError, liberty
+from flupa.char.cell import digest
 from flupa.char.corners import Corner
+from flupa.char.run import assemble
 from flupa.library import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,3 +153,38 @@ def test_specify_delays_are_the_liberty_middles(typical, name):
     expected = [(related, output, f"{rise:.3f}", f"{fall:.3f}") for related, output, rise, fall in arcs]
     assert len({arc[:2] for arc in expected}) == len(expected)
     assert sorted(lines) == sorted(expected)
+
+
+# a corner's file from stored results
+
+def stored(build, cell, netlist_text):
+    netlist = build / "extracted" / f"{cell}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(netlist_text)
+    result = dict(record(cell, SLEWS[3], LOADS[3]), netlist=digest(netlist))
+    folder = build / "char" / cell / "typ"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "result.json").write_text(json.dumps(result))
+    return folder / "result.json"
+
+
+def test_assemble_writes_only_a_complete_current_library(tmp_path):
+    for cell in CELLS:
+        stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    path, missing = assemble(CORNER, tmp_path)
+    assert missing == [] and path == tmp_path / "lib" / "npcpl_case_1p20V_25C.lib"
+    assert [cell.names[0] for cell in liberty.parse(path.read_text()).find("cell")] == list(CELLS)
+
+    # a netlist extracted again after its result was stored makes that result stale
+    (tmp_path / "extracted" / "npx_or2.spice").write_text(".subckt npx_or2 A A_N Y Y_N VDD VSS\n* new\n.ends\n")
+    path.unlink()
+    assert assemble(CORNER, tmp_path) == (None, ["npx_or2"])
+    assert not path.exists()
+
+
+def test_assemble_refuses_a_garbled_result(tmp_path):
+    for cell in CELLS:
+        result = stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    result.write_text('{"cell": ')
+    with pytest.raises(CharError, match="garbled result"):
+        assemble(CORNER, tmp_path)

@@ -71,10 +71,11 @@ class Event:
         return full
 
     def label(self):
-        side = " ".join(f"{pin}={value}" for pin, value in self.side)
-        edge = "rises" if self.rising else "falls"
-        start = {"dc": "from DC", "own": "after its own edge"}.get(self.history, f"after {self.history} switched")
-        return f"{self.pair} {edge}, {side}, {start}".replace(", ,", ",")
+        parts = [f"{self.pair} {'rises' if self.rising else 'falls'}"]
+        if self.side:
+            parts.append(" ".join(f"{pin}={value}" for pin, value in self.side))
+        parts.append({"dc": "from DC", "own": "after its own edge"}.get(self.history, f"after {self.history} switched"))
+        return ", ".join(parts)
 
 
 @dataclass
@@ -100,13 +101,12 @@ def waveforms(event, pairs, vdd, slew):
     after = event.state(pairs, after=True)
     if event.history == "dc":
         edge_start = START
-        start = dict(before)
-        early = {}
+        early = set()
     else:
         edge_start = START + HISTORY
-        early_pins = {event.pair} if event.history == "own" else {event.history}
-        early = {pin for pin in before if pin in early_pins or pins_partner(pin, pairs) in early_pins}
-        start = {pin: (1 - value if pin in early else value) for pin, value in before.items()}
+        moved = event.pair if event.history == "own" else event.history
+        early = {moved, pairs[moved]}
+    start = {pin: (1 - value if pin in early else value) for pin, value in before.items()}
     points = {}
     for pin in before:
         level = start[pin] * vdd
@@ -119,15 +119,6 @@ def waveforms(event, pairs, vdd, slew):
         points[pin] = wave
     timing = Timing(edge_start, full, edge_start + full / 2 + WINDOW, points)
     return timing
-
-
-def pins_partner(pin, pairs):
-    for true, complement in pairs.items():
-        if pin == true:
-            return complement
-        if pin == complement:
-            return true
-    return None
 
 
 def run_commands(event, pairs, switching, vdd, slew, load_value, outputs):

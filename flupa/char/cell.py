@@ -130,10 +130,15 @@ class Characteriser:
         self.kit = Kit(kit_name)
         self.vdd = corner.vdd
 
+    def deck(self):
+        return bench.deck(self.name, self.ports, self.inputs, self.outputs, self.extracted.resolve(), self.corner, self.kit)
+
+    def session(self, folder):
+        return Session(Path(folder), self.deck(), bench.init_lines(self.kit))
+
     def run(self, folder):
         started = time.process_time()
-        deck = bench.deck(self.name, self.ports, self.inputs, self.outputs, self.extracted.resolve(), self.corner, self.kit)
-        session = Session(Path(folder), deck, bench.init_lines(self.kit))
+        session = self.session(folder)
         try:
             leakage = self.leakage(session)
             middle = {}
@@ -201,7 +206,7 @@ class Characteriser:
             function = self.functions[output]
             arcs = []
             for pin in [port for port in self.inputs if port in function.pins()]:
-                pair = pin if pin in self.pairs else next(true for true, other in self.pairs.items() if other == pin)
+                pair = self.pair_of(pin)
                 arc = {"related": pin, "sense": netlist.sense(function, pin, self.inputs)}
                 for edge in ("rise", "fall"):
                     key = Arc(pair, output, edge)
@@ -216,10 +221,14 @@ class Characteriser:
             views[output] = {"function": function.liberty(), "arcs": arcs}
         return views
 
+    def pair_of(self, pin):
+        for true, complement in self.pairs.items():
+            if pin in (true, complement):
+                return true
+        raise CharError(f"{self.name}: input {pin} has no complement, and only dual-rail inputs are characterised")
+
     def table(self, grid, figure):
         return [[figure(grid[i, j]) for j in range(len(self.loads))] for i in range(len(self.slews))]
-
-
 
 
 def when(state, inputs):

@@ -51,8 +51,8 @@ def write(corner, results, generator):
         "  slew_upper_threshold_pct_rise : 80;",
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_derate_from_library : 1;",
-        "  default_max_transition : %.6g;" % slews[-1],
-        f"  nom_process : 1;",
+        f"  default_max_transition : {slews[-1]:.6g};",
+        "  nom_process : 1;",
         f"  nom_voltage : {corner.vdd:g};",
         f"  nom_temperature : {corner.temp:g};",
         f"  operating_conditions ({name}) {{",
@@ -80,6 +80,15 @@ def write(corner, results, generator):
     return "\n".join(lines)
 
 
+def _pin(name, direction):
+    return [
+        f"    pin ({name}) {{",
+        f"      direction : {direction};",
+        '      related_power_pin : "VDD";',
+        '      related_ground_pin : "VSS";',
+    ]
+
+
 def _cell(result, slews, loads):
     leakage = [entry["value"] for entry in result["leakage"]]
     lines = [
@@ -94,20 +103,9 @@ def _cell(result, slews, loads):
         '    pg_pin (VSS) {', '      pg_type : primary_ground;', '      voltage_name : "VSS";', '    }',
     ]
     for pin, figures in result["inputs"].items():
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : input;",
-            '      related_power_pin : "VDD";',
-            '      related_ground_pin : "VSS";',
-            f"      capacitance : {figures['capacitance']:.6g};",
-            "    }",
-        ]
+        lines += _pin(pin, "input") + [f"      capacitance : {figures['capacitance']:.6g};", "    }"]
     for pin, view in result["outputs"].items():
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : output;",
-            '      related_power_pin : "VDD";',
-            '      related_ground_pin : "VSS";',
+        lines += _pin(pin, "output") + [
             f'      function : "{view["function"]}";',
             f"      max_capacitance : {loads[-1]:.6g};",
         ]

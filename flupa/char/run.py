@@ -34,7 +34,7 @@ def characterise(names, corners, build="build", jobs=None, grid=None):
             # fail on a missing netlist or schematic before any worker starts
             Characteriser(kind.name, corner, build, **grid)
     tasks = [(kind.name, corner) for kind in kinds for corner in corners]
-    workers = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    workers = max(1, min(jobs or len(os.sched_getaffinity(0)), len(tasks)))
     results, failures = [], []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [(name, corner, pool.submit(_job, name, corner, build, grid)) for name, corner in tasks]
