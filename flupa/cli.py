@@ -3,7 +3,7 @@ import subprocess
 import sys
 
 from .build import BuildError, build_cells, build_library
-from .char import CharError
+from .char import CharError, corners, run
 from .library import CELLS, UnknownCell
 from .netlist import NetlistError
 from .rules import KitError
@@ -52,7 +52,6 @@ def main(argv=None):
 
 
 def char_command(args):
-    from .char import corners, run
     table = corners.load(args.config) if args.config else corners.load()
     chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
     names = [args.name] if args.name else list(CELLS)
