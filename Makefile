@@ -27,13 +27,14 @@ extract: cells
 char: extract
 	$(PYTHON) -m flupa.cli char --corner $(CORNERS) --build $(BUILD)
 
-# copy the rebuilt LEF and Liberty over the committed views, then the Verilog and the cell figures that follow them
+# copy the rebuilt LEF and Liberty over the committed views, then the Verilog, the cell figures and the picture that follow them
 views: char
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	$(PYTHON) -m flupa.cli library --out $(BUILD)
 	cp $(BUILD)/verilog/*.v verilog/
 	$(PYTHON) tools/celltable.py
+	$(PYTHON) tools/picture.py $(BUILD)/gds/npx_xor2.gds doc/npx_xor2.png
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

@@ -2,10 +2,17 @@ Design review
 =============
 
 Before design work the plan went to reviewers who had no part in it and were given only the
-requirements and the plan. Items DR1 to DR14 are their findings. Items R2-1 to R2-4 come from a
-second reading of the plan and the specification, in which nothing was simulated. Each row gives the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row
-marked not yet covered names a part that is not built, and that part is a row of ``signoff/pending``.
+requirements and the plan. Items DR1 to DR14 are the findings of the first review, DR15 to DR18 of the
+review of the sizing change, and DR19 to DR22 of the review of the full-adder forms and the slice
+plan. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. A row marked not yet covered names a part that is not built, and that part
+is a row of ``signoff/pending``.
+
+The figures in the failing cases (such as the 0.98 and 0.74 V pass levels, the 34% STA error and the
+2.9 us retention time) come from the reviewers' short ngspice runs on hand-built circuits during the
+plan's review. Those runs are not part of the project, and no run of the project has made these
+figures. They stand as estimates until the bench in the last column measures the case.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +35,8 @@ marked not yet covered names a part that is not built, and that part is a row of
      - The switching-point target had two readings (0.49 V from DC, 0.34 V from the 1 ns level) and
        under the second stays 9 to 13% of VDD away for Wn/Wp from 16 to 128.
      - high
-     - VThn is taken at the same 1 ns level. The switching-point row is a stretch row and the noise
-       margin gates.
+     - The switching-point row is a stretch row and the noise margin gates. Its target is half of the
+       1 ns pass level. DR18 replaced the first fix, which took VThn from the same level.
      - not yet covered: the vm bench and a hand calculation of equation (1) (study:vm)
    * - DR3
      - Liberty functions on the true rails time the wrong rail. In npx_and2, Y is driven through the
@@ -138,3 +145,74 @@ marked not yet covered names a part that is not built, and that part is a row of
      - The lowest charge found so far is kept for each node. Each further state is run once just below
        it, and bisected only if it upsets.
      - not yet covered: the qcrit run count against its budget (study:qcrit_budget)
+   * - DR15
+     - Ranked by slow delay times device width, the sizing choice picked pass, Wn and Wp of 1, 1 and
+       0.15 um, whose NM_H at slow clears its limit by 2 mV and whose output critical charge (7.2 to
+       7.5 fC) is below the first sizing's. About 0.1 fF more load in a later cell would fail the row.
+     - high
+     - A point qualifies only with 20 mV above both noise-margin limits at both corners and an output
+       critical charge at least the first sizing's. The least product of slow delay and LEF area wins,
+       and a product within 2% of the least goes to the greater critical charge.
+     - not yet covered: the choice tests of ``flupa size`` and its table in the study (study:sizing)
+   * - DR16
+     - Critical charge at one polarity and 8 steps is still about 12,000 runs and 63 core-minutes, 54
+       of them for npx_cmp42. With characterisation and signoff, CI needs 114 of its 100 core-minutes
+       before the slice and the comparison, and the sizing sweep has no budget.
+     - high
+     - Each node is struck only in the states that bias it differently, checked once against the full
+       set. Every CI step has a budget and the budgets add up to 100 core-minutes. The sweep runs outside
+       CI within 15 core-minutes.
+     - ``.ci/run`` prints its wall time and core count, and ``flupa char`` its core-minutes. Not yet
+       covered: the core-minutes of the critical-charge bench and of the sweep (study:qcrit_budget,
+       study:sizing)
+   * - DR17
+     - The plan gave two figures for the critical-charge reference (17 fC, and 20 or 14 fC). An input
+       held high at slow (11.9 fC) passes against the measured inv_1 reference of 11.2 fC and fails
+       against 13.2 or 14 fC.
+     - medium
+     - Each node is compared with the sg13g2_inv_1 output held at the same level, at the same corner and
+       strike time, in the same run. No fixed figure is used.
+     - not yet covered: the reference printed beside every node by the critical-charge bench
+       (study:qcrit)
+   * - DR18
+     - VThn had three meanings. Taken as VDD minus the 1 ns pass level, which depends on the pass
+       device and its load, it gave two predictions of equation (1) about 60 mV apart for one inverter
+       (switching point 0.450 V at slow).
+     - medium
+     - Equation (1) takes VThn, abs(VThp) and K from DC sweeps of the extracted inverter devices. The
+       1 ns pass level keeps the name V_OH and sets the target (half of it) and the margins.
+     - not yet covered: the hand check of equation (1) in the study (study:vm)
+   * - DR19
+     - OpenSTA's ``write_timing_model`` on two sg13g2_xor2_1 wrote their summed area and no function.
+       The slice's LEF also holds the channel (at least 3.36 um of its height), so signoff's area item
+       fails its 1%, and without functions no sense or missing arc is checked.
+     - high
+     - The project writes the LEF area and each output's function, from the logical netlist, into the
+       timing model. signoff's arcs check still holds the tables to 5%.
+     - not yet covered: signoff's liberty and arcs items of the slice (slice:cmp42_8bit)
+   * - DR20
+     - Bisection in 8 steps, in 8 states of 34 nodes at two corners, is 4,352 runs for npx_cmp42 alone
+       and at least 6,500 for the library, about 100 core-minutes at 0.91 s a run.
+     - high
+     - Only a node's first state is bisected. Every further state runs once just below the lowest
+       charge found (R2-4), with the 1 ps step only around the pulse, about 2,500 runs within 35
+       core-minutes.
+     - not yet covered: the run count and core-minutes that ``flupa qcrit`` prints
+       (study:qcrit_budget)
+   * - DR21
+     - V_OH named no edge for a cell of two stages. At slow the adder's P settles about 0.45 ns after A,
+       so the sum stage's pass node has had 0.55 ns at the 1 ns point and loses 27 to 45 mV against a
+       35 mV margin. The last stage of npx_cmp42 has not switched 1 ns after an X edge.
+     - high
+     - Each stage is timed from the 50% crossing of its own input edge, which for a one-stage cell is
+       the cell's input.
+     - not yet covered: the noise-margin benches naming that edge, and the form comparison (study:nm,
+       study:fa_forms)
+   * - DR22
+     - A node of the first counter of npx_cmp42 that drives the carry mux as data is loaded differently
+       with X4, and reaches C through one device or through P2 depending on it, so holding X4 and CI
+       fixed leaves states unstruck.
+     - medium
+     - A node's states come from its fan-in and from the side inputs along its fan-out, and the reduced
+       set is checked against all 32 states on npx_cmp42.
+     - not yet covered: that check in the critical-charge tests (study:qcrit, cell:npx_cmp42)

@@ -39,17 +39,20 @@ Column
      - Activ from x = 9.45 to 9.75 under the VSS rail, held back in the same way, inside pSD from
        x = 9.42 to 9.78
    * - NWell
-     - x = -0.39 to 2.105, the whole height of the cell
+     - x = -0.39 to 2.155, the whole height of the cell
    * - pSD over the pMOS band
-     - x = 0.395 to 2.095, the whole height of the cell
+     - x = 0.445 to 2.145, the whole height of the cell
    * - pMOS band
-     - Activ between x = 0.695 and 1.795
+     - Activ between x = 0.745 and 1.845
    * - nMOS region
-     - Activ between x = 2.415 and 9.12
+     - Activ between x = 2.465 and 8.855
 
-The pMOS band starts where a pMOS contact keeps M1.b from a Via1 pad on track 1. pSD encloses the
-band by pSD.i, NWell encloses it by NW.c and reaches the pSD edge, and nMOS Activ keeps NW.d from the
-well and pSD.j from pSD. The ntap1 and ptap1 strips run down every cell, so each cell ties its own well
+A bus may drop a Via1 on track 1 or 19, whose Metal1 pad is 0.21 um wide (Via1 with V1.c on each
+side). The pMOS band starts where the Metal1 over a pMOS contact, which reaches M1.c1 past the contact,
+keeps M1.b from that pad on track 1, and the nMOS region ends where the same holds for a pad on track
+19. pSD encloses the band by pSD.i, NWell encloses it by NW.c and reaches the pSD edge, and nMOS Activ
+keeps NW.d from the well and pSD.j from pSD. The edges in the table are those of the cells drawn by
+``make`` in the run of ``.ci/run`` on 2026-12-19 and signed off by its ``signoff run``. The ntap1 and ptap1 strips run down every cell, so each cell ties its own well
 and substrate and LU.a is met inside it. Because the wells, implants and tap strips are the same in
 every cell and run its whole height, cells stack into a continuous column and abut their mirrored
 neighbours on either rail.
@@ -70,14 +73,20 @@ Tracks
    * - 4 to 16
      - the cell's own Metal2 wiring and its pins
 
-A Via1 on track 1 or 19 keeps M1.b to the rail. The abutment array draws one beside each rail of every
-column to show this in the kit's DRC.
+A Via1 on track 1 or 19 keeps M1.b to the rail and to every signal line of a cell, at any height. The
+supply lines are the exception: the inverter's source rows and the tie of a pass strip to VDD or VSS
+cross the track on their way to the rail, so a bus via must avoid those heights. The abutment array
+draws a Via1 beside each rail of every column to show this in the kit's DRC, and
+``tests/test_template.py`` measures the clearance from signal Metal1 to such a pad in every cell.
 
 Pins
 ----
 
 Signal pins are Metal2 on a cell track, running from 0.105 um inside the top or bottom edge (half of
-the Metal2 spacing, so that stacked cells never touch) to the first via of the net. Inputs enter at
+Mn.b) to the first via of the net. Every other shape that does not run the whole height keeps half of
+its layer's spacing from the top and bottom edges on Metal1, Metal2, Activ, GatPoly, Cont and Via1, so
+that stacked cells meet the spacing rules whatever their neighbour draws. Only the rails, straps,
+wells, implants and tap strips run through the edge. Inputs enter at
 the top and outputs leave at the bottom. Each pin shape is drawn on the Metal2 pin purpose (10/2) and
 labelled with texttype 25 in the top cell. VDD and VSS are pins on both the rail and the strap. Cells
 leave Metal3 free for the channels between rows of a slice.
@@ -106,6 +115,11 @@ Cells are LEF blocks (CLASS BLOCK, no SITE). Area is always the LEF size, width 
 The sizes are those of ``lef/*.lef`` as written by ``make`` and compared with a fresh build by
 signoff's rebuilt check in the run of ``.ci/run`` on 2026-12-19. The module cells are three times the
 area of the kit's XOR2 because the column reserves six bus tracks and both rails on every cell.
+
+signoff's ``area_um2`` figure is larger, 42.76 um2 for the 4.20 um cells and 51.31 um2 for npx_xor2,
+because it takes the drawn extent, which runs from the NWell overhang at x = -0.39 to the outer edge
+of the VSS rail at 9.79. Abutting cells share both, so the comparison study and the sizing choice use
+the LEF area.
 
 Abutment array
 --------------

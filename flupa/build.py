@@ -6,12 +6,10 @@ from pathlib import Path
 
 import gdstk
 
-from . import array, netlist, views
+from . import ROOT, array, netlist, views
 from .char import CharError, corners, liberty
 from .library import CELLS, lookup
 from .rules import Kit
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 class BuildError(Exception):
@@ -55,7 +53,7 @@ def cell_views(kit, kind, delays=None):
         print(f"flupa: {kind.name} is not in {source}, so its Verilog has no delays yet", file=sys.stderr)
     return drawing, {
         f"gds/{kind.name}.gds": gds_bytes(drawing),
-        f"cdl/{kind.name}.cdl": views.cdl(path.read_text(), kind.directions).encode(),
+        f"cdl/{kind.name}.cdl": views.cdl(path.read_text(), kind.directions, str(path)).encode(),
         f"lef/{kind.name}.lef": views.lef(drawing, kind.directions, kind.ports).encode(),
         f"verilog/{kind.name}.v": views.verilog(kind.name, kind.inputs, functions, arcs.get(kind.name), source).encode(),
     }

@@ -4,9 +4,11 @@ import sys
 
 from .build import BuildError, build_cells, build_library
 from .char import CharError, corners, run
+from .draw import LayoutError
 from .library import CELLS, UnknownCell
 from .netlist import NetlistError
 from .rules import KitError
+from .views import ViewError
 
 
 def main(argv=None):
@@ -45,7 +47,7 @@ def main(argv=None):
             return check_command(args)
         elif args.command == "char":
             return char_command(args)
-    except (BuildError, KitError, UnknownCell, CharError, NetlistError) as error:
+    except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
     return 0

@@ -19,8 +19,6 @@ SIZES = {
     "inverter_p": 0.30,
 }
 
-PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"]
-
 # metal2 tracks of the cell
 TRACK = {
     "Y_N": 5, "Y": 6, "B_bar": 5,
@@ -51,6 +49,17 @@ def strips(config):
     return true_strip, false_strip
 
 
+def edge_margin(rules):
+    """Height of a row of poly contacts and via1 above the cell edge, so that each layer keeps half its spacing."""
+    return max(
+        rules.poly_pad / 2 + rules.poly_space / 2,
+        rules.cont / 2 + rules.cont_space / 2,
+        rules.wire / 2 + rules.m1_space / 2,
+        rules.via1 / 2 + rules.via1_space / 2,
+        rules.via1 / 2 + rules.m2_via_end + rules.m2_space / 2,
+    )
+
+
 def generate(kit, name, config=None, sizes=None):
     config = config or CONFIGS[name]
     sizes = sizes or SIZES
@@ -63,8 +72,8 @@ def generate(kit, name, config=None, sizes=None):
     b_i = config["B_i"]
     b_bar = complement(b_i)
 
-    # rows from the bottom
-    margin = max(rules.wire / 2, rules.poly_pad / 2) + max(rules.m1_space, rules.poly_space) / 2
+    # rows from the bottom; the outer rows keep half of every spacing from the edges, so stacked cells keep it all
+    margin = edge_margin(rules)
     y_gate1_pad = frame.up(margin)
     y_out1 = y_gate1_pad + wire_pitch
     y_out2 = y_out1 + 4 * row
@@ -76,8 +85,8 @@ def generate(kit, name, config=None, sizes=None):
     left, right = strips(config)
     jumpers = [net for net in (left[0], left[2]) if net in (right[0], right[2]) and net not in ("VDD", "VSS")]
     y_jumpers = [y_top + wire_pitch * (index + 1) for index in range(len(jumpers))]
-    highest = max([y_top + rules.active_end] + [y + rules.wire / 2 for y in y_jumpers])
-    rows = math.ceil(round((highest + rules.m1_space / 2) / frame.row_grid, 6))
+    highest = max([y_top + rules.active_end + rules.active_space / 2, y_top + margin] + [y + margin for y in y_jumpers])
+    rows = math.ceil(round(highest / frame.row_grid, 6))
     height = frame.draw(drawing, rows)
     pin_top = height - rules.m2_space / 2
     pin_bottom = rules.m2_space / 2

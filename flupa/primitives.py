@@ -42,6 +42,8 @@ class Sizes:
         self.m1_area = rule("M1.d")
         self.m2_area = rule("Mn.d")
         self.via_pad = self.via1 + 2 * self.m1_via_end
+        # metal1 past the end cut of a line, which may be a contact or a via1
+        self.wire_end = max(self.m1_cont_end, self.m1_via_end)
         self.poly_pad = self.cont + 2 * self.poly_cont
         self.tap_width = self.cont + 2 * self.active_cont
         # diffusion row centre to gate centre, and active beyond the outer rows
@@ -115,11 +117,11 @@ def poly_contact(drawing, x, y, upright=False):
 
 
 def hwire(drawing, x0, x1, y, width=None):
-    """Horizontal metal1 line; its ends pass the given span by the endcap of a via1."""
+    """Horizontal metal1 line; its ends pass the given span by the endcap of a contact or via1."""
     sizes = Sizes(drawing.kit)
     width = width or sizes.wire
     x0, x1 = sorted((x0, x1))
-    end = sizes.m1_via_end
+    end = sizes.wire_end
     return drawing.rect("Metal1", x0 - end, y - width / 2, x1 + end, y + width / 2)
 
 

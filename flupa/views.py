@@ -3,6 +3,24 @@ import re
 import klayout.db as kdb
 
 METALS = ("Metal1", "Metal2", "Metal3")
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+
+
+class ViewError(Exception):
+    pass
+
+
+def _check_ports(name, ports, found, directions, found_as):
+    """Stop unless the ports, the pins found in a view and the directions name the same nets."""
+    problems = []
+    problems += [f"port {net} has no {found_as}" for net in ports if net not in found]
+    problems += [f"{found_as} {net} is not a port" for net in found if net not in ports]
+    problems += [f"port {net} has no direction" for net in ports if net not in directions]
+    problems += [f"direction given for {net}, which is not a port" for net in directions if net not in ports]
+    problems += [f"port {net} has direction {directions[net]!r}" for net in ports
+                 if net in directions and directions[net] not in DIRECTIONS]
+    if problems:
+        raise ViewError(f"{name}: {'; '.join(problems)}")
 
 
 def _region(drawing, layer, purpose="drawing"):
@@ -29,9 +47,11 @@ def _shape_lines(region, indent):
     return lines
 
 
-def lef(drawing, directions, ports=None):
-    """LEF abstract of a drawn block: pins from the pin purpose, every other metal as obstruction."""
+def lef(drawing, directions, ports):
+    """LEF abstract of a drawn block: pins from the pin purpose in port order, every other metal as obstruction."""
     name = drawing.name
+    drawn = list(dict.fromkeys(net for net, _, _ in drawing.pins))
+    _check_ports(name, list(ports), drawn, directions, "drawn pin")
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
@@ -46,11 +66,7 @@ def lef(drawing, directions, ports=None):
     ]
     layout_unit = 1000
     pin_region = {layer: kdb.Region() for layer in METALS}
-    nets = [net for net in (ports or []) if any(pin[0] == net for pin in drawing.pins)]
-    for net, _, _ in drawing.pins:
-        if net not in nets:
-            nets.append(net)
-    for net in nets:
+    for net in ports:
         direction = directions[net]
         use = "POWER" if net == "VDD" else "GROUND" if net == "VSS" else "SIGNAL"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
@@ -108,16 +124,19 @@ def verilog(name, inputs, outputs, delays=None, source=None):
     return "\n".join(lines)
 
 
-def cdl(schematic_text, directions):
+def cdl(schematic_text, directions, name="schematic"):
     """CDL from a hand-written SPICE schematic: pin directions added and the kit's devices as M cards."""
     out = []
+    subckts = re.findall(r"(?im)^\s*\.subckt\s+(\S+)\s+(.*)$", schematic_text)
+    if len(subckts) != 1:
+        raise ViewError(f"{name}: expected one .subckt line, found {len(subckts)}")
+    pins = subckts[0][1].split()
+    _check_ports(name, pins, pins, directions, "pin")
     for line in schematic_text.splitlines():
         stripped = line.strip()
-        match = re.match(r"(?i)^\.subckt\s+(\S+)\s+(.*)$", stripped)
-        if match:
+        if re.match(r"(?i)^\.subckt\s", stripped):
             out.append(stripped)
-            pins = match.group(2).split()
-            info = " ".join(f"{pin}:{_cdl_direction(directions.get(pin, 'INOUT'))}" for pin in pins)
+            info = " ".join(f"{pin}:{_cdl_direction(directions[pin])}" for pin in pins)
             out.append(f"*.PININFO {info}")
             continue
         device = re.match(r"(?i)^x(m\S*)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(sg13_\w+)\s+(.*)$", stripped)
@@ -129,4 +148,4 @@ def cdl(schematic_text, directions):
 
 
 def _cdl_direction(direction):
-    return {"INPUT": "I", "OUTPUT": "O"}.get(direction, "B")
+    return {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}[direction]

@@ -37,7 +37,7 @@ MACRO npx_and2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.3 2.345 2.5 4.095 ;
+        RECT 2.3 2.355 2.5 4.095 ;
     END
   END B_N
   PIN Y
@@ -45,7 +45,7 @@ MACRO npx_and2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.78 0.105 2.98 1.815 ;
+        RECT 2.78 0.105 2.98 1.825 ;
     END
   END Y
   PIN Y_N
@@ -80,23 +80,23 @@ MACRO npx_and2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.56 0.135 6.385 0.345 ;
-      RECT 0.715 0.545 4.395 0.755 ;
-      RECT 0.19 1.055 0.975 1.265 ;
-      RECT 2.435 1.055 9.41 1.265 ;
-      RECT 0.715 1.565 4.395 1.775 ;
-      RECT 1.56 1.975 3.505 2.185 ;
-      RECT 2.255 2.385 4.945 2.595 ;
-      RECT 0.19 2.795 4.465 3.005 ;
-      RECT 5.135 2.795 9.41 3.005 ;
-      RECT 3.215 3.305 4.465 3.515 ;
-      RECT 5.135 3.305 6.385 3.515 ;
-      POLYGON 4.695 3.45 4.695 3.56 4.655 3.56 4.655 3.77 4.695 3.77 4.695 3.88 4.905 3.88 4.905 3.77 4.945 3.77 4.945 3.56 4.905 3.56 4.905 3.45 ;
-      RECT 3.695 3.815 4.465 4.025 ;
-      RECT 5.135 3.815 5.905 4.025 ;
+      RECT 1.61 0.145 6.385 0.355 ;
+      RECT 0.765 0.555 4.445 0.765 ;
+      RECT 0.19 1.065 1.025 1.275 ;
+      RECT 2.485 1.065 9.41 1.275 ;
+      RECT 0.765 1.575 4.445 1.785 ;
+      RECT 1.61 1.985 3.505 2.195 ;
+      RECT 2.255 2.395 4.945 2.605 ;
+      RECT 0.19 2.805 4.465 3.015 ;
+      RECT 5.135 2.805 9.41 3.015 ;
+      RECT 3.215 3.315 4.465 3.525 ;
+      RECT 5.135 3.315 6.385 3.525 ;
+      POLYGON 4.695 3.46 4.695 3.57 4.655 3.57 4.655 3.78 4.695 3.78 4.695 3.89 4.905 3.89 4.905 3.78 4.945 3.78 4.945 3.57 4.905 3.57 4.905 3.46 ;
+      RECT 3.695 3.825 4.465 4.035 ;
+      RECT 5.135 3.825 5.905 4.035 ;
     LAYER Metal2 ;
-      RECT 3.26 1.935 3.46 3.555 ;
-      RECT 6.14 0.095 6.34 3.555 ;
+      RECT 3.26 1.945 3.46 3.565 ;
+      RECT 6.14 0.105 6.34 3.565 ;
   END
 END npx_and2
 

@@ -7,12 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
 from flupa.char.cell import Arc, Characteriser, choose, pin_capacitance, slowest
 from flupa.cli import main
 
-ROOT = Path(__file__).resolve().parent.parent
 SMALL = {"slews": (0.05e-9, 0.2e-9), "loads": (2e-15, 8e-15)}
 
 

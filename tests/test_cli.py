@@ -1,3 +1,6 @@
+import json
+import shutil
+
 from flupa.cli import main
 
 
@@ -77,3 +80,23 @@ def test_check_passes_signoff_through(monkeypatch):
     monkeypatch.setattr(cli.subprocess, "call", lambda command: seen.append(command) or 3)
     assert main(["check", "somewhere"]) == 3
     assert seen == [["signoff", "run", "signoff/npcpl.toml", "--only", "drawn", "-D", "build=somewhere"]]
+
+
+def test_rule_table_under_which_the_column_cannot_be_drawn(kit, tmp_path, capsys, monkeypatch):
+    # a copy of the kit's three files with pSD.i raised to 2.5 um, which pushes pSD past the ntap1 strip
+    root = tmp_path / "pdk"
+    for source in (kit.rule_file, kit.layer_file, kit.lef_file):
+        target = root / "ihp-sg13g2" / source.relative_to(kit.path)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, target)
+    rule_file = root / "ihp-sg13g2" / kit.rule_file.relative_to(kit.path)
+    table = json.loads(rule_file.read_text())
+    table["drc_rules"]["pSD_i"] = 2.5
+    rule_file.write_text(json.dumps(table))
+    monkeypatch.setenv("PDK_ROOT", str(root))
+
+    assert main(["cell", "and2", "--out", str(tmp_path / "out")]) == 2
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("flupa: pSD edge too close to the ntap1 strip") and "\n" not in error
+    assert "pSD.i of 2.5 um" in error
+    assert not (tmp_path / "out").exists()

@@ -1,9 +1,7 @@
 import importlib.util
-from pathlib import Path
 
+from flupa import ROOT
 from flupa.char import liberty
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_tool(name):

@@ -1,17 +1,16 @@
 import json
 import re
-from pathlib import Path
 
 import pytest
 
+from flupa import ROOT
 from flupa.char import CharError, liberty
 from flupa.char.cell import digest
 from flupa.char.corners import Corner
 from flupa.char.run import assemble
 from flupa.library import CELLS
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = ROOT / "tests" / "cases"
 TYPICAL = "lib/npcpl_typ_1p20V_25C.lib"
 CORNER = Corner("typ", "tt", 1.2, 25.0, "typ", "typ", "lib/npcpl_case_1p20V_25C.lib")
 

@@ -15,10 +15,10 @@ def test_complement():
 
 
 def test_inverter_just_too_wide(kit):
-    # the nMOS region runs from 2.415 to 9.12 um and the pMOS band is 1.10 um wide
-    module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.705))
+    # the nMOS region runs from 2.465 to 8.855 um and the pMOS band is 1.10 um wide
+    module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.39))
     with pytest.raises(LayoutError, match="does not fit"):
-        module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.71))
+        module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.395))
     module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_p=1.10))
     with pytest.raises(LayoutError, match="does not fit"):
         module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_p=1.105))

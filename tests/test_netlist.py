@@ -1,14 +1,12 @@
 import re
-from pathlib import Path
 
 import pytest
 
-from flupa import netlist
+from flupa import ROOT, netlist
 from flupa.library import CELLS
 from flupa.netlist import NetlistError
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = ROOT / "tests" / "cases"
 
 
 def schematic(name):

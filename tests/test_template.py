@@ -3,22 +3,26 @@ import copy
 import klayout.db as kdb
 import pytest
 
-from flupa import template
+from flupa import module, template
 from flupa.build import gds_bytes
-from flupa.draw import LayoutError
+from flupa.draw import Drawing, LayoutError
 from flupa.template import Frame
 
 
 def test_column_numbers(kit):
     frame = Frame(kit)
     assert frame.pitch == pytest.approx(9.60)
-    # via1 pad on track 1 ends at 0.48 + 0.095 + 0.01; the pMOS contact keeps M1.b and Cnt.c from it
-    assert frame.pmos_left == pytest.approx(0.48 + 0.095 + 0.01 + 0.18 - 0.07)
-    assert frame.psd_left == pytest.approx(0.695 - 0.30)
-    assert frame.psd_right == pytest.approx(1.795 + 0.30)
-    assert frame.nwell_right == pytest.approx(2.105)
-    assert frame.nmos_left == pytest.approx(2.105 + 0.31)
+    # via1 pad on track 1 ends at 0.48 + 0.095 + 0.01; the metal1 over a pMOS contact keeps M1.b from it,
+    # reaches M1.c1 past the contact, and the contact sits Cnt.c inside the active
+    assert frame.pmos_left == pytest.approx(0.48 + 0.095 + 0.01 + 0.18 + 0.05 - 0.07)
+    assert frame.pmos_right == pytest.approx(0.745 + 1.10)
+    assert frame.psd_left == pytest.approx(0.745 - 0.30)
+    assert frame.psd_right == pytest.approx(1.845 + 0.30)
+    assert frame.nwell_right == pytest.approx(1.845 + 0.31)
+    assert frame.nmos_left == pytest.approx(2.155 + 0.31)
     assert frame.nwell_left == pytest.approx(-0.15 - 0.24)
+    # the same from the other side for a pad on track 19 at 9.12
+    assert frame.nmos_right == pytest.approx(9.12 - 0.095 - 0.01 - 0.18 - 0.05 + 0.07)
 
 
 def test_rail_just_too_wide(kit, monkeypatch):
@@ -39,12 +43,12 @@ def test_strap_just_too_wide(kit, monkeypatch):
 
 
 def test_psd_just_too_close_to_the_ntap(kit):
-    # pSD starts pSD.i left of the pMOS band at 0.695 and must stay 0.15 + 0.03 from the ntap1 strip
+    # pSD starts pSD.i left of the pMOS band at 0.745 and must stay 0.15 + 0.03 from the ntap1 strip
     changed = copy.copy(kit)
-    changed.rules = dict(kit.rules, pSD_i=0.515)
+    changed.rules = dict(kit.rules, pSD_i=0.565)
     Frame(changed)
-    changed.rules = dict(kit.rules, pSD_i=0.52)
-    with pytest.raises(LayoutError, match="pSD edge too close"):
+    changed.rules = dict(kit.rules, pSD_i=0.57)
+    with pytest.raises(LayoutError, match=r"pSD edge too close.*pSD\.i of 0\.57 um.*pSD\.d1"):
         Frame(changed)
 
 
@@ -90,3 +94,52 @@ def test_pins_on_cell_tracks_at_an_edge(kit, drawings):
             assert layer == "Metal2"
             assert round((x0 + x1) / 2 / frame.track_pitch) in template.CELL_TRACKS
             assert y0 == pytest.approx(0.105) or y1 == pytest.approx(drawing.height - 0.105), (name, net)
+
+
+SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Activ": 0.21, "GatPoly": 0.18, "Cont": 0.18, "Via1": 0.22}
+
+
+def test_shapes_keep_half_their_spacing_from_top_and_bottom(drawings):
+    # rails, straps, wells, implants and the tap strips run the whole height and are meant to touch
+    for name, drawing in drawings.items():
+        for layer, space in SPACING.items():
+            for x0, y0, x1, y1 in drawing.shapes(layer):
+                if y0 <= 0 and y1 >= drawing.height:
+                    continue
+                assert y0 >= space / 2 - 1e-9, (name, layer, (x0, y0, x1, y1))
+                assert drawing.height - y1 >= space / 2 - 1e-9, (name, layer, (x0, y0, x1, y1))
+
+
+def signal_metal1(drawing):
+    """Metal1 that does not touch a rail, in nm."""
+    unit = 1000
+    metal, rails = kdb.Region(), kdb.Region()
+    for x0, y0, x1, y1 in drawing.shapes("Metal1"):
+        metal.insert(kdb.Box(round(x0 * unit), round(y0 * unit), round(x1 * unit), round(y1 * unit)))
+    for net, layer, (x0, y0, x1, y1) in drawing.pins:
+        if layer == "Metal1":
+            rails.insert(kdb.Box(round(x0 * unit), round(y0 * unit), round(x1 * unit), round(y1 * unit)))
+    return metal.merged().not_interacting(rails)
+
+
+def pad_clearance(drawing, track):
+    """Least distance in um from signal Metal1 to a 0.21 um via1 pad on a track; the pad runs the whole height."""
+    centre = round(track * 480)
+    gaps = [max(box.left - centre, centre - box.right) - 105 for box in (polygon.bbox() for polygon in signal_metal1(drawing).each())]
+    return max(min(gaps), 0) / 1000
+
+
+def test_signal_metal1_clears_a_via1_on_the_bus_tracks(kit, drawings):
+    widest = module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.39, inverter_p=template.PMOS_BAND))
+    for name, drawing in list(drawings.items()) + [("widest npx_and2", widest)]:
+        for track in (1, 19):
+            assert pad_clearance(drawing, track) >= 0.18 - 1e-9, (name, track)
+
+
+def test_pad_clearance_sees_a_line_just_too_close(kit):
+    # a signal line 0.175 um from the pad on track 1 (pad edge at 0.585) fails, one at 0.18 passes
+    for left, expected in ((0.765, 0.18), (0.76, 0.175)):
+        drawing = Drawing(kit, "probe")
+        drawing.width, drawing.height = 9.6, 0.84
+        drawing.rect("Metal1", left, 0.2, 1.5, 0.41)
+        assert pad_clearance(drawing, 1) == pytest.approx(expected)

@@ -1,8 +1,10 @@
 import re
 
-from flupa import array
+import pytest
+
+from flupa import ROOT, array
 from flupa.library import CELLS, lookup
-from flupa.views import cdl, lef, verilog
+from flupa.views import ViewError, cdl, lef, verilog
 
 
 def test_lef_pins_follow_the_schematic_order(drawings):
@@ -10,7 +12,7 @@ def test_lef_pins_follow_the_schematic_order(drawings):
         kind = CELLS[name]
         text = lef(drawing, kind.directions, kind.ports)
         assert re.findall(r"^  PIN (\S+)", text, re.M) == kind.ports
-        subckt = (open(f"cells/{name}.spice").read().split(".subckt")[1]).split("\n")[0].split()
+        subckt = ((ROOT / "cells" / f"{name}.spice").read_text().split(".subckt")[1]).split("\n")[0].split()
         assert subckt[1:] == kind.ports
 
 
@@ -22,9 +24,49 @@ def test_lef_size_is_the_column(drawings):
 
 def test_cdl_from_schematic():
     text = "* x\n.subckt c A Y VDD VSS\nXMN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n.ends c\n"
-    out = cdl(text, {"A": "INPUT", "Y": "OUTPUT"})
+    out = cdl(text, {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
     assert "*.PININFO A:I Y:O VDD:B VSS:B" in out
     assert "MN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1" in out
+
+
+CDL_CASE = "* x\n.subckt c A Y VDD VSS\nXMN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n.ends c\n"
+BOTH_SUPPLIES = {"VDD": "INOUT", "VSS": "INOUT"}
+
+
+@pytest.mark.parametrize("directions, message", [
+    (dict(BOTH_SUPPLIES, A="INPUT"), "port Y has no direction"),
+    (dict(BOTH_SUPPLIES, A="INPUT", Y="OUTPUT", B="INPUT"), "direction given for B, which is not a port"),
+    (dict(BOTH_SUPPLIES, A="INPUT", Y="SIDEWAYS"), "port Y has direction 'SIDEWAYS'"),
+])
+def test_cdl_stops_on_disagreeing_ports(directions, message):
+    with pytest.raises(ViewError, match=re.escape(message)):
+        cdl(CDL_CASE, directions, "c")
+
+
+def test_cdl_without_a_subckt():
+    with pytest.raises(ViewError, match="expected one .subckt line, found 0"):
+        cdl("* nothing here\n", BOTH_SUPPLIES, "c")
+
+
+def test_lef_stops_on_a_port_without_a_drawn_pin(drawings):
+    kind = CELLS["npx_and2"]
+    with pytest.raises(ViewError, match="npx_and2: port C has no drawn pin"):
+        lef(drawings["npx_and2"], dict(kind.directions, C="INPUT"), kind.ports + ["C"])
+
+
+def test_lef_stops_on_a_drawn_pin_that_is_not_a_port(drawings):
+    kind = CELLS["npx_and2"]
+    ports = [port for port in kind.ports if port != "B_N"]
+    directions = {port: kind.directions[port] for port in ports}
+    with pytest.raises(ViewError, match="npx_and2: drawn pin B_N is not a port"):
+        lef(drawings["npx_and2"], directions, ports)
+
+
+def test_lef_stops_on_a_port_without_a_direction(drawings):
+    kind = CELLS["npx_and2"]
+    directions = {port: kind.directions[port] for port in kind.ports if port != "Y"}
+    with pytest.raises(ViewError, match="npx_and2: port Y has no direction"):
+        lef(drawings["npx_and2"], directions, kind.ports)
 
 
 def test_verilog_model():

@@ -10,9 +10,9 @@ module npx_and2 (A, A_N, B, B_N, Y, Y_N);
 
   // typical delays at the middle of each table
   specify
-    (A_N => Y) = (0.178, 0.203);
-    (B => Y) = (0.162, 0.290);
+    (A_N => Y) = (0.177, 0.202);
+    (B => Y) = (0.162, 0.289);
     (A => Y_N) = (0.181, 0.213);
-    (B => Y_N) = (0.170, 0.302);
+    (B => Y_N) = (0.170, 0.301);
   endspecify
 endmodule

@@ -12,7 +12,7 @@ module npx_or2 (A, A_N, B, B_N, Y, Y_N);
   specify
     (A_N => Y) = (0.186, 0.219);
     (B_N => Y) = (0.179, 0.312);
-    (A => Y_N) = (0.177, 0.195);
+    (A => Y_N) = (0.177, 0.194);
     (B_N => Y_N) = (0.165, 0.273);
   endspecify
 endmodule

@@ -7,14 +7,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import netlist
+from .. import ROOT, netlist
 from ..library import lookup
 from ..rules import Kit
 from . import CharError, bench
 from .bench import Event
 from .session import Session
 
-ROOT = Path(__file__).resolve().parent.parent.parent
 SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
 LOADS = (1e-15, 2e-15, 4e-15, 8e-15, 16e-15)
 

@@ -2,9 +2,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import ROOT
 from . import CharError
 
-ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = ROOT / "signoff" / "npcpl.toml"
 
 

@@ -37,8 +37,9 @@ file holds a row.
     flupa char --corner typ,slow   # Liberty of every cell from build/extracted, in build/lib
     flupa char xor2 --corner typ   # one cell at one corner
 
-A wrong cell name, an output folder that cannot be written or a missing kit file stops with a one-line
-error and a non-zero exit, and leaves no view behind. `flupa char` stops the same way on an unknown
+A wrong cell name, an output folder that cannot be written, a missing kit file, a rule table under
+which the column cannot be drawn (the error names the rule) or ports that disagree with the drawn pins
+and their directions stops with a one-line error and exit code 2, and leaves no view behind. `flupa char` stops the same way on an unknown
 corner, a missing or unreadable extracted netlist, or any ngspice error, and prints the core-minutes
 that its ngspice runs used. It writes a corner's Liberty file only when every cell of the library has
 a result for the current netlists. Its run folders are `build/char/CELL/CORNER`, with the deck, every
@@ -79,6 +80,7 @@ Everything else that the requirements name is listed in `signoff/pending`, which
 | `tools/` | generators of the documentation's picture and cell figures |
 | `doc/` | template, cells, design review |
 
-CI runs `.ci/run`: a fresh virtual environment, `make test`, `make` (drawing, extraction and
+CI runs `.ci/run`: the Debian packages that `.ci/packages` finds missing (make, python3 and its venv
+module), a fresh virtual environment, `make test`, `make` (drawing, extraction and
 characterisation), then `signoff run signoff/npcpl.toml` whole, including the planted faults, and it
 prints the pending list, its wall time and the core count.
