@@ -52,10 +52,11 @@ side). The pMOS band starts where the Metal1 over a pMOS contact, which reaches 
 keeps M1.b from that pad on track 1, and the nMOS region ends where the same holds for a pad on track
 19. pSD encloses the band by pSD.i, NWell encloses it by NW.c and reaches the pSD edge, and nMOS Activ
 keeps NW.d from the well and pSD.j from pSD. The edges in the table are those of the cells drawn by
-``make`` in the run of ``.ci/run`` on 2026-12-19 and signed off by its ``signoff run``. The ntap1 and ptap1 strips run down every cell, so each cell ties its own well
-and substrate and LU.a is met inside it. Because the wells, implants and tap strips are the same in
-every cell and run its whole height, cells stack into a continuous column and abut their mirrored
-neighbours on either rail.
+``make`` in the run of ``.ci/run`` on 2026-12-19 and signed off by its ``signoff run``. The ntap1 and
+ptap1 strips run down every cell, so each cell ties its own well
+and substrate and LU.a is met inside it. Because the wells and implants run the whole height of every
+cell and the tap strips are the same in each, cells stack into a continuous column and abut their
+mirrored neighbours on either rail.
 
 Tracks
 ------
@@ -85,8 +86,8 @@ Pins
 Signal pins are Metal2 on a cell track, running from 0.105 um inside the top or bottom edge (half of
 Mn.b) to the first via of the net. Every other shape that does not run the whole height keeps half of
 its layer's spacing from the top and bottom edges on Metal1, Metal2, Activ, GatPoly, Cont and Via1, so
-that stacked cells meet the spacing rules whatever their neighbour draws. Only the rails, straps,
-wells, implants and tap strips run through the edge. Inputs enter at
+that stacked cells meet the spacing rules whatever their neighbour draws. The rails, straps, wells and
+implants run through the edge, and the tap strips stop NW.e short of it. Inputs enter at
 the top and outputs leave at the bottom. Each pin shape is drawn on the Metal2 pin purpose (10/2) and
 labelled with texttype 25 in the top cell. VDD and VSS are pins on both the rail and the strap. Cells
 leave Metal3 free for the channels between rows of a slice.

@@ -136,10 +136,24 @@ def test_signal_metal1_clears_a_via1_on_the_bus_tracks(kit, drawings):
             assert pad_clearance(drawing, track) >= 0.18 - 1e-9, (name, track)
 
 
-def test_pad_clearance_sees_a_line_just_too_close(kit):
-    # a signal line 0.175 um from the pad on track 1 (pad edge at 0.585) fails, one at 0.18 passes
-    for left, expected in ((0.765, 0.18), (0.76, 0.175)):
-        drawing = Drawing(kit, "probe")
-        drawing.width, drawing.height = 9.6, 0.84
-        drawing.rect("Metal1", left, 0.2, 1.5, 0.41)
-        assert pad_clearance(drawing, 1) == pytest.approx(expected)
+def probe(kit, *spans):
+    drawing = Drawing(kit, "probe")
+    drawing.width, drawing.height = 9.6, 0.84
+    for left, right in spans:
+        drawing.rect("Metal1", left, 0.2, right, 0.41)
+    return drawing
+
+
+def test_pad_clearance_at_the_limit_on_both_sides(kit):
+    # pad edges at 0.585 (track 1) and 9.015 (track 19); a line 0.18 um away passes, one 0.175 um away fails
+    assert pad_clearance(probe(kit, (0.765, 1.5)), 1) == pytest.approx(0.18)
+    assert pad_clearance(probe(kit, (0.76, 1.5)), 1) == pytest.approx(0.175)
+    assert pad_clearance(probe(kit, (8.0, 8.835)), 19) == pytest.approx(0.18)
+    assert pad_clearance(probe(kit, (8.0, 8.84)), 19) == pytest.approx(0.175)
+    assert pad_clearance(probe(kit, (0.4, 0.5)), 1) == 0
+
+
+def test_pad_clearance_takes_the_nearest_line_in_either_order(kit):
+    near, far = (0.76, 1.0), (1.3, 1.6)
+    assert pad_clearance(probe(kit, near, far), 1) == pytest.approx(0.175)
+    assert pad_clearance(probe(kit, far, near), 1) == pytest.approx(0.175)

@@ -22,15 +22,14 @@ def test_lef_size_is_the_column(drawings):
     assert "CLASS BLOCK ;" in text
 
 
-def test_cdl_from_schematic():
-    text = "* x\n.subckt c A Y VDD VSS\nXMN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n.ends c\n"
-    out = cdl(text, {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
-    assert "*.PININFO A:I Y:O VDD:B VSS:B" in out
-    assert "MN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1" in out
-
-
 CDL_CASE = "* x\n.subckt c A Y VDD VSS\nXMN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n.ends c\n"
 BOTH_SUPPLIES = {"VDD": "INOUT", "VSS": "INOUT"}
+
+
+def test_cdl_from_schematic():
+    out = cdl(CDL_CASE, dict(BOTH_SUPPLIES, A="INPUT", Y="OUTPUT"), "c")
+    assert "*.PININFO A:I Y:O VDD:B VSS:B" in out
+    assert "MN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1" in out
 
 
 @pytest.mark.parametrize("directions, message", [

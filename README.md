@@ -39,7 +39,8 @@ file holds a row.
 
 A wrong cell name, an output folder that cannot be written, a missing kit file, a rule table under
 which the column cannot be drawn (the error names the rule) or ports that disagree with the drawn pins
-and their directions stops with a one-line error and exit code 2, and leaves no view behind. `flupa char` stops the same way on an unknown
+and their directions stops with a one-line error and exit code 2, and leaves no view behind.
+`flupa char` stops the same way on an unknown
 corner, a missing or unreadable extracted netlist, or any ngspice error, and prints the core-minutes
 that its ngspice runs used. It writes a corner's Liberty file only when every cell of the library has
 a result for the current netlists. Its run folders are `build/char/CELL/CORNER`, with the deck, every
