@@ -5,7 +5,7 @@ BUILD ?= build
 CONFIG := signoff/npcpl.toml
 CORNERS ?= typ,slow
 
-.PHONY: all cells extract char views test signoff check clean
+.PHONY: all cells extract char views study test signoff check clean
 
 all: char
 
@@ -35,6 +35,16 @@ views: char
 	cp $(BUILD)/verilog/*.v verilog/
 	$(PYTHON) tools/celltable.py
 	$(PYTHON) tools/picture.py $(BUILD)/gds/npx_xor2.gds doc/npx_xor2.png
+
+$(VENV)/study: $(VENV)/installed
+	$(PYTHON) -m pip install --quiet -e '.[test,study]'
+	touch $@
+
+# both studies of the restoring inverters on every cell, then the tables and plots of doc/study.rst
+study: extract $(VENV)/study
+	$(PYTHON) -m flupa.cli nm --corner $(CORNERS) --build $(BUILD)
+	$(PYTHON) -m flupa.cli vm --corner $(CORNERS) --build $(BUILD)
+	$(PYTHON) tools/study_figures.py --build $(BUILD) --out doc/study
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

@@ -29,15 +29,19 @@ figures. They stand as estimates until the bench in the last column measures the
        0.07 V at slow) is hidden.
      - high
      - V_OH of a pass node is its level 1 ns after the input edge, everywhere.
-     - not yet covered: the nm bench, the Wn fault and a test that V_OH at 1 ns is below the DC level
-       (study:nm, fault:inverter_wn)
+     - The nm benches of signoff run at typ and slow (V_OH 0.548 V at 1 ns against a DC level of
+       0.911 V for npx_xor2 at slow), and ``tests/test_study.py`` checks that V_OH at 1 ns lies at
+       least 0.1 V below the DC level. The Wn fault entry is written but cannot catch while row
+       nm_h_xor2 fails at slow (npcpl:faults:inverter_wn).
    * - DR2
      - The switching-point target had two readings (0.49 V from DC, 0.34 V from the 1 ns level) and
        under the second stays 9 to 13% of VDD away for Wn/Wp from 16 to 128.
      - high
      - The switching-point row is a stretch row and the noise margin gates. Its target is half of the
        1 ns pass level. DR18 replaced the first fix, which took VThn from the same level.
-     - not yet covered: the vm bench and a hand calculation of equation (1) (study:vm)
+     - The vm benches print the switching point, its target and equation (1) at typ and slow, as the
+       stretch rows vm_and2, vm_or2 and vm_xor2. ``doc/study.rst`` gives a hand calculation of
+       equation (1) at one point, and ``tests/test_study.py`` checks the formula against it.
    * - DR3
      - Liberty functions on the true rails time the wrong rail. In npx_and2, Y is driven through the
        network fed by A_N, and STA was 34% optimistic on a two-stage chain.
@@ -181,7 +185,9 @@ figures. They stand as estimates until the bench in the last column measures the
      - medium
      - Equation (1) takes VThn, abs(VThp) and K from DC sweeps of the extracted inverter devices. The
        1 ns pass level keeps the name V_OH and sets the target (half of it) and the margins.
-     - not yet covered: the hand check of equation (1) in the study (study:vm)
+     - ``flupa vm`` fits VThn, abs(VThp) and K to DC sweeps of the extracted devices of each inverter.
+       The hand check in ``doc/study.rst`` puts equation (1) 15 mV above the simulated switching point
+       of npx_xor2 at slow.
    * - DR19
      - OpenSTA's ``write_timing_model`` on two sg13g2_xor2_1 wrote their summed area and no function.
        The slice's LEF also holds the channel (at least 3.36 um of its height), so signoff's area item
@@ -206,8 +212,9 @@ figures. They stand as estimates until the bench in the last column measures the
      - high
      - Each stage is timed from the 50% crossing of its own input edge, which for a one-stage cell is
        the cell's input.
-     - not yet covered: the noise-margin benches naming that edge, and the form comparison (study:nm,
-       study:fa_forms)
+     - The nm benches print the edge that sets each V_OH, timed from the 50% crossing of the rail that
+       raises the pass node at the cell's input. Two-stage cells and the form comparison are not yet
+       covered (study:fa_forms).
    * - DR22
      - A node of the first counter of npx_cmp42 that drives the carry mux as data is loaded differently
        with X4, and reaches C through one device or through P2 depending on it, so holding X4 and CI

@@ -8,6 +8,8 @@ from .draw import LayoutError
 from .library import CELLS, UnknownCell
 from .netlist import NetlistError
 from .rules import KitError
+from .study import StudyError
+from .study import run as study_run
 from .views import ViewError
 
 
@@ -35,6 +37,14 @@ def main(argv=None):
     char.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
     char.add_argument("--config", default=None, help="configuration that lists the corners")
 
+    for command, lines in (("nm", "noise margins"), ("vm", "switching points and equation (1)")):
+        study = commands.add_parser(command, help=f"{lines} of the restoring inverters, on extracted netlists")
+        study.add_argument("names", nargs="*", metavar="CELL", help="cells (default: every cell of the library)")
+        study.add_argument("--corner", default=None, help="corners, such as typ,slow (default: every corner)")
+        study.add_argument("--build", default="build", help="folder with extracted/ (default build)")
+        study.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+        study.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "cell":
@@ -47,7 +57,9 @@ def main(argv=None):
             return check_command(args)
         elif args.command == "char":
             return char_command(args)
-    except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError) as error:
+        elif args.command in ("nm", "vm"):
+            return study_command(args)
+    except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
     return 0
@@ -61,6 +73,25 @@ def char_command(args):
         raise CharError("--jobs must be at least 1")
     results, written, lacking, wall = run.timed(names, chosen, args.build, args.jobs)
     for line in run.report(results, written, lacking, wall):
+        print(line)
+    return 0
+
+
+def study_command(args):
+    lines = study_run.noise_lines if args.command == "nm" else study_run.switching_lines
+    if args.signoff:
+        if len(args.names) != 1 or args.corner or args.jobs:
+            raise StudyError("--signoff takes one cell, and its corner from signoff")
+        for result in study_run.bench(args.names[0]):
+            for line in lines(result):
+                print(line)
+        return 0
+    table = corners.load()
+    chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
+    if args.jobs is not None and args.jobs < 1:
+        raise StudyError("--jobs must be at least 1")
+    results, wall = study_run.timed(args.names or list(CELLS), chosen, args.build, args.jobs)
+    for line in study_run.report(results, lines, wall):
         print(line)
     return 0
 

@@ -2,7 +2,7 @@
 
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 SUPPLIES = {"VDD": 1, "VSS": 0}
@@ -22,6 +22,7 @@ class Device:
     source: str
     bulk: str
     width: float
+    parameters: dict = field(default_factory=dict, compare=False)
 
 
 @dataclass
@@ -39,8 +40,11 @@ def _size(text):
     return float(match.group(1)) * scale
 
 
-def parse(text, origin="schematic"):
-    """The first subcircuit of a SPICE text, with its MOS devices; widths in um."""
+def parse(text, origin="schematic", name=None, parasitics=False):
+    """A subcircuit of a SPICE text (the first, or the one named), with its MOS devices; widths in um.
+
+    With parasitics, the capacitors and resistors of an extracted netlist are passed over.
+    """
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -48,22 +52,26 @@ def parse(text, origin="schematic"):
             lines[-1] += " " + line[1:].strip()
         elif line and not line.startswith("*"):
             lines.append(line)
-    name, ports, devices = None, None, []
+    found, ports, devices, inside = None, None, [], False
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if name is not None:
-                raise NetlistError(f"{origin}: a second .subckt inside {name}")
+            if inside:
+                raise NetlistError(f"{origin}: a second .subckt inside {found}")
             if len(words) < 3:
                 raise NetlistError(f"{origin}: .subckt without ports")
-            name, ports = words[1], words[2:]
+            inside = True
+            found, ports = words[1], words[2:]
         elif keyword == ".ends":
-            if name is None:
+            if not inside:
                 raise NetlistError(f"{origin}: .ends before .subckt")
-            return Schematic(name, ports, devices)
-        elif name is None:
-            raise NetlistError(f"{origin}: line outside the subcircuit: {line}")
+            if name is None or found == name:
+                return Schematic(found, ports, devices)
+            inside, devices = False, []
+        elif not inside:
+            if name is None:
+                raise NetlistError(f"{origin}: line outside the subcircuit: {line}")
         elif keyword.startswith("x") and len(words) >= 6 and words[5] in DEVICES:
             parameters = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:] if "=" in word)}
             try:
@@ -74,9 +82,15 @@ def parse(text, origin="schematic"):
             if not re.fullmatch(r"\d+(\.0*)?", multiplier) or float(multiplier) < 1:
                 raise NetlistError(f"{origin}: device {words[0]} has m={multiplier}, not a whole number")
             width *= int(float(multiplier))
-            devices.append(Device(words[0], DEVICES[words[5]], *words[1:5], width))
+            devices.append(Device(words[0], DEVICES[words[5]], *words[1:5], width, parameters))
+        elif parasitics and keyword[0] in "cr" and len(words) == 4:
+            continue
         else:
             raise NetlistError(f"{origin}: unreadable line: {line}")
+    if name is not None and found is not None and not inside:
+        raise NetlistError(f"{origin}: no .subckt {name}")
+    if found is None:
+        raise NetlistError(f"{origin}: no .subckt" + (f" {name}" if name else ""))
     raise NetlistError(f"{origin}: no complete .subckt")
 
 

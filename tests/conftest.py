@@ -1,4 +1,8 @@
+import importlib.util
+
 import pytest
+
+from flupa import ROOT
 
 from flupa.rules import Kit
 
@@ -18,3 +22,14 @@ def kit():
 def drawings(kit):
     from flupa.library import CELLS
     return {name: kind.generate(kit) for name, kind in CELLS.items()}
+
+
+@pytest.fixture
+def tool():
+    """A script of tools/, loaded as a module."""
+    def load(name):
+        spec = importlib.util.spec_from_file_location(name, ROOT / "tools" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+    return load

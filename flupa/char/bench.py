@@ -26,16 +26,25 @@ def init_lines(kit):
     return ["set num_threads=1"] + [f"osdi {osdi / name}" for name in OSDI]
 
 
-def deck(cell, ports, inputs, outputs, netlist, corner, kit):
+def model_lines(corner, kit):
     models = kit.path / "libs.tech" / "ngspice" / "models"
-    lines = [
-        f"* {cell} characterisation at {corner.name}: {corner.describe()}",
+    return [
         f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".lib {models / 'cornerRES.lib'} res_{corner.res}",
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-        f".include {netlist}",
         f".temp {corner.temp:g}",
-        ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 noinit",
+    ]
+
+
+OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 noinit"
+
+
+def deck(cell, ports, inputs, outputs, netlist, corner, kit):
+    lines = [
+        f"* {cell} characterisation at {corner.name}: {corner.describe()}",
+        *model_lines(corner, kit),
+        f".include {netlist}",
+        OPTIONS,
         f"xdut {' '.join(node(port) for port in ports)} {cell}",
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",

@@ -4,10 +4,10 @@ import json
 import os
 import tempfile
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ..library import CELLS, lookup
+from ..workers import spread
 from . import CharError, liberty
 from .cell import Characteriser, digest
 
@@ -33,16 +33,8 @@ def characterise(names, corners, build="build", jobs=None, grid=None):
         for corner in corners:
             # fail on a missing netlist or schematic before any worker starts
             Characteriser(kind.name, corner, build, **grid)
-    tasks = [(kind.name, corner) for kind in kinds for corner in corners]
-    workers = max(1, min(jobs or len(os.sched_getaffinity(0)), len(tasks)))
-    results, failures = [], []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [(name, corner, pool.submit(_job, name, corner, build, grid)) for name, corner in tasks]
-        for name, corner, future in futures:
-            try:
-                results.append(future.result())
-            except CharError as error:
-                failures.append(f"{name} at {corner.name}: {error}")
+    tasks = [(kind.name, corner, build, grid) for kind in kinds for corner in corners]
+    results, failures = spread(_job, tasks, jobs, CharError, lambda task: f"{task[0]} at {task[1].name}")
     if failures:
         raise CharError("; ".join(failures))
     written, lacking = [], {}

@@ -1,0 +1,229 @@
+import math
+import shutil
+
+import pytest
+
+from flupa import ROOT, netlist
+from flupa.char import corners
+from flupa.cli import main
+from flupa.rules import Kit
+from flupa.study import StudyError
+from flupa.study import run as study_run
+from flupa.study.curves import (equation_one, greatest, least, read_table, square_law, switching_point,
+                                unity_gain)
+from flupa.study.margins import Study, driver, find_inverters, load_connections, output_levels, project_setting
+
+VDD = 1.2
+
+
+def logistic(vm, width, step=1e-3):
+    """An inverting curve whose unity-gain points are known in closed form."""
+    vin = [index * step for index in range(round(VDD / step) + 1)]
+    vout = [VDD / (1 + math.exp((value - vm) / width)) for value in vin]
+    return vin, vout
+
+
+def test_unity_gain_of_a_known_curve():
+    vin, vout = logistic(0.5, 0.1)
+    # slope -(VDD / w) p (1 - p) = -1 where p (1 - p) = w / VDD
+    p = (1 + math.sqrt(1 - 4 * 0.1 / VDD)) / 2
+    offset = 0.1 * math.log(1 / p - 1)
+    v_il, v_ih = unity_gain(vin, vout)
+    assert v_il == pytest.approx(0.5 + offset, abs=1e-3)
+    assert v_ih == pytest.approx(0.5 - offset, abs=1e-3)
+    assert v_il < 0.5 < v_ih
+
+
+def test_unity_gain_just_past_the_limit():
+    # a peak slope of -1.02 has two unity-gain points, one of -0.98 has none
+    assert len(unity_gain(*logistic(0.5, VDD / 4 / 1.02))) == 2
+    with pytest.raises(StudyError, match="0 unity-gain points, not two"):
+        unity_gain(*logistic(0.5, VDD / 4 / 0.98))
+
+
+def test_a_shallow_curve_has_no_unity_gain_point():
+    vin = [index * 0.01 for index in range(121)]
+    with pytest.raises(StudyError, match="not two"):
+        unity_gain(vin, [VDD - 0.5 * value for value in vin])
+
+
+def test_a_curve_must_be_swept_upwards():
+    with pytest.raises(StudyError, match="does not rise"):
+        unity_gain([0.0, 0.2, 0.1, 0.3], [1.2, 1.0, 0.2, 0.0])
+
+
+def test_switching_point_of_a_known_curve():
+    vin, vout = logistic(0.45, 0.05)
+    crossing = switching_point(vin, vout)
+    assert VDD / (1 + math.exp((crossing - 0.45) / 0.05)) == pytest.approx(crossing, abs=1e-3)
+    with pytest.raises(StudyError, match="never crosses"):
+        switching_point(vin, [value + 2 for value in vout])
+
+
+def test_square_law_fit_of_a_known_device():
+    vgs = [index * 0.002 for index in range(601)]
+    current = [0.5 * 2e-4 * max(0.0, value - 0.4) ** 2 for value in vgs]
+    vth, beta = square_law(vgs, current)
+    assert vth == pytest.approx(0.4, abs=2e-3)
+    assert beta == pytest.approx(2e-4, rel=1e-3)
+    with pytest.raises(StudyError, match="never rises"):
+        square_law(vgs, [1e-6] * len(vgs))
+
+
+def test_equation_one_against_a_hand_calculation():
+    # sqrt(0.07) = 0.264575; (0.264575 * (1.2 - 0.41) + 0.42) / 1.264575 = 0.629014 / 1.264575
+    assert equation_one(1.2, 0.42, 0.41, 0.07) == pytest.approx(0.49741, abs=1e-5)
+    assert equation_one(1.2, 0.42, -0.41, 0.07) == pytest.approx(0.49741, abs=1e-5)
+    # a stronger pMOS pulls the switching point up
+    assert equation_one(1.2, 0.42, 0.41, 0.28) > equation_one(1.2, 0.42, 0.41, 0.07)
+    with pytest.raises(StudyError, match="K must be positive"):
+        equation_one(1.2, 0.42, 0.41, 0.0)
+
+
+def test_least_and_greatest_in_both_orders():
+    for order in ((("a", 0.61), ("b", 0.55)), (("b", 0.55), ("a", 0.61))):
+        assert least(order) == ("b", 0.55)
+        assert greatest(order) == ("a", 0.61)
+    assert least([("a", 0.5), ("b", 0.5)]) == ("a", 0.5)
+    with pytest.raises(StudyError):
+        least([])
+    with pytest.raises(StudyError):
+        greatest([])
+
+
+def edge(label, output, direction, level):
+    return {"label": label, "moved": {output: {"direction": direction, "level": level, "dc": 0.99}}}
+
+
+def test_v_oh_is_the_least_rise_and_v_ol_the_greatest_fall_in_both_orders():
+    edges = [edge("A rises", "Y_N", "rise", 0.70), edge("B rises", "Y_N", "rise", 0.55),
+             edge("A falls", "Y_N", "fall", 0.002), edge("B falls", "Y_N", "fall", 0.004)]
+    for order in (edges, edges[::-1]):
+        found = output_levels("Y_N", order)
+        assert (found["v_oh"], found["v_oh_edge"]) == (0.55, "B rises")
+        assert (found["v_ol"], found["v_ol_edge"]) == (0.004, "B falls")
+
+
+def test_an_inverter_whose_input_never_rises_fails():
+    with pytest.raises(StudyError, match="no input edge raises the input of the inverter driving Y"):
+        output_levels("Y", [edge("A falls", "Y", "fall", 0.0)])
+
+
+GARBLED = [
+    (" 0.0 1.2\n 0.1 1.1\n 0.2 nan\n", "line 3 holds a value that is not finite"),
+    (" 0.0 1.2\n 0.1 1.1\n Error: no such vector\n", "line 3 is not numbers"),
+    (" 0.0 1.2 0.5\n", "3 values, not 2"),
+    (" 0.0 1.2\n 0.1 1.1\n", "too few"),
+]
+
+
+@pytest.mark.parametrize("text, message", GARBLED)
+def test_read_table_fails_on_garbled_output(tmp_path, text, message):
+    path = tmp_path / "curve.txt"
+    path.write_text(text)
+    with pytest.raises(StudyError, match=message):
+        read_table(path)
+
+
+def test_read_table_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(StudyError, match="no curve"):
+        read_table(tmp_path / "curve.txt")
+
+
+def test_extracted_inverters_and_the_driver():
+    cell = netlist.read(ROOT / "cells" / "npx_xor2.spice")
+    inverters = find_inverters(cell)
+    assert [(inverter.output, inverter.node, inverter.widths) for inverter in inverters] == [
+        ("Y", "Q_N", (2.0, 0.3)), ("Y_N", "Q", (2.0, 0.3))]
+    assert driver(inverters).output == "Y"
+    with pytest.raises(StudyError, match="no restoring inverter at the library's sizing"):
+        driver(inverters, {"inverter_n": 0.8, "inverter_p": 0.3})
+
+
+def test_extracted_netlist_with_parasitics_and_other_cells(tmp_path):
+    text = (ROOT / "cells" / "npx_and2.spice").read_text().replace(".ends", "C1 Q VSS 1.5e-16\n.ends")
+    other = ".subckt other A B\nR1 A B 100\n.ends\n"
+    cell = netlist.parse(other + text, "cells.spice", name="npx_and2", parasitics=True)
+    assert cell.name == "npx_and2" and len(cell.devices) == 8
+    with pytest.raises(netlist.NetlistError, match="unreadable line: C1"):
+        netlist.parse(text, "cells.spice")
+    with pytest.raises(netlist.NetlistError, match="no .subckt npx_or2"):
+        netlist.parse(other + text, "cells.spice", name="npx_or2", parasitics=True)
+
+
+def test_load_takes_the_outputs_on_its_first_pair():
+    ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"]
+    nets, held = load_connections(ports, ["A", "A_N", "B", "B_N"], ["Y", "Y_N"])
+    assert nets == ["y", "y_n", "load_b", "load_b_n", "load_y", "load_y_n", "vdd", "vss"]
+    assert held == {"load_b": 1, "load_b_n": 0}
+
+
+@pytest.fixture(scope="module")
+def typ():
+    return corners.load()["typ"]
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path, typ, capsys):
+    setting = project_setting(typ, Kit())
+    with pytest.raises(StudyError, match="no extracted netlist"):
+        Study("npx_and2", setting, tmp_path / "none.spice", Kit())
+    assert main(["nm", "npx_and2", "--corner", "typ", "--build", str(tmp_path)]) == 2
+    assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_signoff_mode_needs_its_environment(tmp_path):
+    with pytest.raises(StudyError, match="not run by signoff: SIGNOFF_CORNER"):
+        study_run.signoff_setting({})
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n")
+    environment = {"SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2 V", "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(StudyError, match="not a number"):
+        study_run.signoff_setting(environment)
+    environment["SIGNOFF_VDD"] = "1.2"
+    setting, netlist_path, folder = study_run.signoff_setting(environment)
+    assert (setting.name, setting.vdd, folder) == ("typ", 1.2, tmp_path)
+    assert main(["vm", "npx_and2", "npx_or2", "--signoff"]) == 2
+
+
+def test_pass_node_at_one_nanosecond_is_below_its_dc_level(tmp_path, typ):
+    # the schematic stands in for the extracted netlist to keep the run short
+    netlist_path = tmp_path / "npx_and2.spice"
+    shutil.copy(ROOT / "cells" / "npx_and2.spice", netlist_path)
+    result = Study("npx_and2", project_setting(typ, Kit()), netlist_path, Kit()).run(tmp_path / "run")
+    for output, item in result["inverters"].items():
+        assert 0.3 < item["v_oh"] < item["v_oh_dc"] - 0.1, output
+        assert item["v_il"] < item["vm"] < item["v_ih"]
+        assert abs(item["eq1"] - item["vm"]) < 0.03
+    lines = study_run.noise_lines(result)
+    assert any(line.startswith("nm_h_pct = ") for line in lines)
+    assert not [line for line in lines if "=" in line and not line.startswith("#") and len(line.split(" = ")) != 2]
+
+
+def test_charging_estimate_against_a_constant_current(tool):
+    pass_charge = tool("pass_charge")
+    volts = [index * 0.01 for index in range(121)]
+    # 1 uA into 1 fF rises 1 V/ns
+    assert pass_charge.level_after(volts, [1e-6] * 121, 1e-15, 0.5e-9) == pytest.approx(0.5)
+    assert pass_charge.level_after(volts, [1e-6] * 121, 2e-15, 0.5e-9) == pytest.approx(0.25)
+    stopping = [1e-6 if volt < 0.6 else 0.0 for volt in volts]
+    assert pass_charge.level_after(volts, stopping, 1e-15, 2e-9) == pytest.approx(0.6)
+    with pytest.raises(ValueError, match="end of the sweep"):
+        pass_charge.level_after(volts, [1e-6] * 121, 1e-15, 2e-9)
+
+
+def test_charging_estimate_needs_its_netlist_and_device(tmp_path, capsys, tool):
+    pass_charge = tool("pass_charge")
+    assert pass_charge.main(["npx_xor2", "X7", "--cap", "7", "--build", str(tmp_path)]) == 2
+    assert "no extracted netlist" in capsys.readouterr().err
+    (tmp_path / "extracted").mkdir()
+    shutil.copy(ROOT / "cells" / "npx_xor2.spice", tmp_path / "extracted" / "npx_xor2.spice")
+    assert pass_charge.main(["npx_xor2", "X99", "--cap", "7", "--build", str(tmp_path)]) == 2
+    assert "no device X99" in capsys.readouterr().err
+
+
+def test_study_figures_need_every_run(tmp_path, capsys, tool):
+    study_figures = tool("study_figures")
+    assert study_figures.main(["--build", str(tmp_path), "--out", str(tmp_path / "out")]) == 2
+    assert "no run" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

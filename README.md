@@ -36,6 +36,8 @@ file holds a row.
     flupa check build/             # signoff's drawn checks on that folder
     flupa char --corner typ,slow   # Liberty of every cell from build/extracted, in build/lib
     flupa char xor2 --corner typ   # one cell at one corner
+    flupa nm xor2 --corner typ,slow    # noise margins of the restoring inverters
+    flupa vm --corner typ,slow         # switching points and equation (1), every cell
 
 A wrong cell name, an output folder that cannot be written, a missing kit file, a rule table under
 which the column cannot be drawn (the error names the rule) or ports that disagree with the drawn pins
@@ -46,6 +48,12 @@ that its ngspice runs used. It writes a corner's Liberty file only when every ce
 a result for the current netlists. Its run folders are `build/char/CELL/CORNER`, with the deck, every
 command sent to ngspice and its log.
 
+`flupa nm` and `flupa vm` measure the restoring inverters on the extracted netlists, print
+`name = number` lines and the core-minutes used, and stop the same way on an unknown corner, a missing
+or unreadable netlist, an ngspice error or a curve that gives no figure. Their run folders are
+`build/study/CELL/CORNER`. With `--signoff` they run as signoff's command benches. `doc/study.rst`
+describes the benches and gives the figures.
+
 The Verilog models take their path delays from the committed typical Liberty file. A cell that is
 not in that file yet gets a model without delays and a note on the terminal.
 
@@ -54,6 +62,7 @@ not in that file yet gets a model without delays and a note on the terminal.
 | `make` | draws every cell into `build/` and the abutment array into `build/array/`, extracts them and characterises the cells at typ and slow into `build/lib/` |
 | `make cells` | the drawing alone |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones in `lef/` and `lib/`, then writes the Verilog from them into `verilog/` |
+| `make study` | `flupa nm` and `flupa vm` on every cell, then the tables and plots of `doc/study.rst` (installs matplotlib into `.venv`) |
 | `make test` | unit tests |
 | `make signoff` | `signoff run signoff/npcpl.toml`, every check |
 | `make check` | `flupa check build`, the drawn checks only |
@@ -62,7 +71,7 @@ not in that file yet gets a model without delays and a note on the terminal.
 
 | cell | function | status |
 |---|---|---|
-| npx_and2 | Y = A & B | drawn, characterised at typ and slow; DRC, LVS, LEF, logic, Liberty and arcs pass in signoff |
+| npx_and2 | Y = A & B | drawn, characterised at typ and slow; DRC, LVS, LEF, logic, Liberty and arcs pass in signoff; NM_H misses its limit at slow (pending) |
 | npx_or2 | Y = A \| B | as npx_and2 |
 | npx_xor2 | Y = A ^ B | as npx_and2 |
 
@@ -74,12 +83,13 @@ Everything else that the requirements name is listed in `signoff/pending`, which
 |---|---|
 | `flupa/` | rules, primitives, template, module generator, abutment array, schematic reader, views, command line |
 | `flupa/char/` | the characteriser: corners, ngspice session, testbench, Liberty writer and reader |
+| `flupa/study/` | noise margins and switching points of the restoring inverters |
 | `cells/` | schematics, one SPICE file per cell |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with rebuilt ones by signoff |
 | `signoff/` | `npcpl.toml` and `pending` |
 | `tests/` | pytest; `tests/cases` holds the project's own inputs and `tests/faults` the planted faults |
-| `tools/` | generators of the documentation's picture and cell figures |
-| `doc/` | template, cells, design review |
+| `tools/` | generators of the documentation's picture, cell figures, study tables and plots, and the C.V/I estimate of `doc/study.rst` |
+| `doc/` | template, cells, studies, design review |
 
 CI runs `.ci/run`: the Debian packages that `.ci/packages` finds missing (make, python3 and its venv
 module), a fresh virtual environment, `make test`, `make` (drawing, extraction and
