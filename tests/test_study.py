@@ -227,3 +227,19 @@ def test_study_figures_need_every_run(tmp_path, capsys, tool):
     assert study_figures.main(["--build", str(tmp_path), "--out", str(tmp_path / "out")]) == 2
     assert "no run" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_a_curve_left_by_an_earlier_run_is_removed(tmp_path, typ, monkeypatch):
+    netlist_path = tmp_path / "npx_and2.spice"
+    shutil.copy(ROOT / "cells" / "npx_and2.spice", netlist_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "vtc_y.txt").write_text(" 0.0 1.2\n 0.6 0.6\n 1.2 0.0\n")
+    study = Study("npx_and2", project_setting(typ, Kit()), netlist_path, Kit())
+
+    def stop(self, session, folder, inverter):
+        assert not (folder / "vtc_y.txt").exists()
+        raise StudyError("stopped after the check")
+    monkeypatch.setattr(Study, "curves", stop)
+    with pytest.raises(StudyError, match="stopped after the check"):
+        study.run(folder)

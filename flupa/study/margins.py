@@ -219,6 +219,10 @@ class Study:
     def run(self, folder):
         folder = Path(folder)
         started = time.process_time()
+        # a curve left by an earlier run must never be read as this one's
+        for pattern in ("vtc_*.txt", "fitn_*.txt", "fitp_*.txt", "edge_*.txt", "result.json"):
+            for stale in folder.glob(pattern):
+                stale.unlink()
         try:
             session = Session(folder, self.deck(), bench.init_lines(self.kit))
         except CharError as error:

@@ -77,6 +77,10 @@ def noise_lines(result):
     """Noise-margin figures of one run as 'name = number', each least one with the inverter and edge that set it."""
     found = figures(result)
     lines = inverter_lines(found, NOISE)
+    for output, item in found.items():
+        key = output.lower()
+        lines.append(f"# inverter driving {output} (input {item['node']}): v_oh_{key} 1 ns after {item['v_oh_edge']}, "
+                     f"v_ol_{key} 1 ns after {item['v_ol_edge']}")
     high, nm_h = least((output, item["nm_h_pct"]) for output, item in found.items())
     low, nm_l = least((output, item["nm_l_pct"]) for output, item in found.items())
     lines += [
