@@ -30,8 +30,8 @@ figures. They stand as estimates until the bench in the last column measures the
      - high
      - V_OH of a pass node is its level 1 ns after the input edge, everywhere.
      - The nm benches of signoff run at typ and slow (V_OH 0.548 V at 1 ns against a DC level of
-       0.911 V for npx_xor2 at slow), and ``tests/test_study.py`` checks that V_OH at 1 ns lies at
-       least 0.1 V below the DC level. The Wn fault entry is written but cannot catch while row
+       0.911 V for npx_xor2 at slow), and ``tests/test_study.py`` checks on the schematic of npx_and2 at
+       typ that V_OH at 1 ns lies at least 0.1 V below the DC level. The Wn fault entry is written but cannot catch while row
        nm_h_xor2 fails at slow (npcpl:faults:inverter_wn).
    * - DR2
      - The switching-point target had two readings (0.49 V from DC, 0.34 V from the 1 ns level) and
@@ -41,7 +41,8 @@ figures. They stand as estimates until the bench in the last column measures the
        1 ns pass level. DR18 replaced the first fix, which took VThn from the same level.
      - The vm benches print the switching point, its target and equation (1) at typ and slow, as the
        stretch rows vm_and2, vm_or2 and vm_xor2. ``doc/study.rst`` gives a hand calculation of
-       equation (1) at one point, and ``tests/test_study.py`` checks the formula against it.
+       equation (1) at one point, and ``tests/test_study.py`` checks the formula against a second hand
+       calculation at the typ values.
    * - DR3
      - Liberty functions on the true rails time the wrong rail. In npx_and2, Y is driven through the
        network fed by A_N, and STA was 34% optimistic on a two-stage chain.

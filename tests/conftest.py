@@ -3,7 +3,6 @@ import importlib.util
 import pytest
 
 from flupa import ROOT
-
 from flupa.rules import Kit
 
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from flupa.study import StudyError
-from flupa.study.curves import read_table
+from flupa.study.curves import gains, read_table
 from flupa.study.margins import figures
 
 CELLS = ("npx_and2", "npx_or2", "npx_xor2")
@@ -70,8 +70,7 @@ def dc_plot(result, output, path, run):
     folder = Path(result["folder"])
     item = figures(result)[output]
     vin, vout = read_table(folder / f"vtc_{output.lower()}.txt")
-    middles = [(a + b) / 2 for a, b in zip(vin, vin[1:])]
-    slopes = [(d - c) / (b - a) for a, b, c, d in zip(vin, vin[1:], vout, vout[1:])]
+    middles, slopes = gains(vin, vout)
     figure, (upper, lower) = plot.subplots(2, 1, figsize=(7, 7), sharex=True, height_ratios=[3, 2])
     upper.plot(vin, vout, color="black", label="V(out)")
     upper.plot(vin, vin, color="grey", linestyle=":", label="V(out) = V(in)")

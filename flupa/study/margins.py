@@ -100,10 +100,6 @@ def subcircuits(inverters):
     return lines
 
 
-def node(port):
-    return {"VDD": "vdd", "VSS": "vss"}.get(port, port.lower())
-
-
 def load_connections(ports, inputs, outputs):
     """Nets of the load instance: its input pairs, in order, take the cell's output pairs; the rest are held."""
     input_pairs = list(netlist.pairs(inputs).items())
@@ -112,12 +108,12 @@ def load_connections(ports, inputs, outputs):
         raise StudyError("the cell has no dual-rail output to load")
     taken = {}
     for (true_in, false_in), (true_out, false_out) in zip(input_pairs, output_pairs):
-        taken[true_in], taken[false_in] = node(true_out), node(false_out)
+        taken[true_in], taken[false_in] = bench.node(true_out), bench.node(false_out)
     held = {}
     for true_in, false_in in input_pairs[len(output_pairs):]:
-        held[f"load_{node(true_in)}"], held[f"load_{node(false_in)}"] = 1, 0
-        taken[true_in], taken[false_in] = f"load_{node(true_in)}", f"load_{node(false_in)}"
-    nets = [taken.get(port, node(port) if port in ("VDD", "VSS") else f"load_{node(port)}") for port in ports]
+        held[f"load_{bench.node(true_in)}"], held[f"load_{bench.node(false_in)}"] = 1, 0
+        taken[true_in], taken[false_in] = f"load_{bench.node(true_in)}", f"load_{bench.node(false_in)}"
+    nets = [taken.get(port, bench.node(port) if port in ("VDD", "VSS") else f"load_{bench.node(port)}") for port in ports]
     return nets, held
 
 
@@ -145,14 +141,14 @@ def deck(cell, ports, inputs, outputs, netlist_path, inverters, drive, setting):
     first = next(netlist.legal_states(inputs))
     for pin in inputs:
         level = (1 - first[pin]) * vdd
-        lines += [f"vdrive_{node(pin)} drive_{node(pin)} 0 pwl(0 {level:g} 1 {level:g})",
-                  f"xdrive_{node(pin)} drive_{node(pin)} {node(pin)} vdd vss inv_{drive.key}"]
-    lines.append(f"xdut {' '.join(node(port) for port in ports)} {cell}")
+        lines += [f"vdrive_{bench.node(pin)} drive_{bench.node(pin)} 0 pwl(0 {level:g} 1 {level:g})",
+                  f"xdrive_{bench.node(pin)} drive_{bench.node(pin)} {bench.node(pin)} vdd vss inv_{drive.key}"]
+    lines.append(f"xdut {' '.join(bench.node(port) for port in ports)} {cell}")
     nets, held = load_connections(ports, inputs, outputs)
     lines.append(f"xload {' '.join(nets)} {cell}")
     lines += [f"vhold_{net} {net} 0 {value * vdd:g}" for net, value in held.items()]
     # without a first guess at the driven rails, KLU finds the matrix singular before gmin stepping recovers it
-    lines.append(".nodeset " + " ".join(f"v({node(pin)})={first[pin] * vdd:g}" for pin in inputs))
+    lines.append(".nodeset " + " ".join(f"v({bench.node(pin)})={first[pin] * vdd:g}" for pin in inputs))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -285,7 +281,7 @@ class Study:
         """DC level of every pass node in every legal input state."""
         found = {}
         for state in netlist.legal_states(self.kind.inputs):
-            commands = [f"alter @vdrive_{node(pin)}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]"
+            commands = [f"alter @vdrive_{bench.node(pin)}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]"
                         for pin, level in self.drive_levels(state).items()]
             commands.append("op")
             names = []
@@ -319,10 +315,10 @@ class Study:
                     wave = f"0 {start[pin]:.6g} 1 {start[pin]:.6g}"
                 else:
                     wave = f"0 {start[pin]:.6g} {START:.6g} {start[pin]:.6g} {START + RAMP:.6g} {end[pin]:.6g} 1 {end[pin]:.6g}"
-                commands.append(f"alter @vdrive_{node(pin)}[pwl] = [ {wave} ]")
+                commands.append(f"alter @vdrive_{bench.node(pin)}[pwl] = [ {wave} ]")
             commands.append(f"tran {TRAN_STEP:.4g} {STOP:.4g} 0 {TRAN_STEP:.4g}")
-            commands.append(f"meas tran t_up when v({node(up)})={vdd / 2:.6g} rise=1")
-            commands.append(f"meas tran t_down when v({node(down)})={vdd / 2:.6g} fall=1")
+            commands.append(f"meas tran t_up when v({bench.node(up)})={vdd / 2:.6g} rise=1")
+            commands.append(f"meas tran t_down when v({bench.node(down)})={vdd / 2:.6g} fall=1")
             times = session.values(commands, ["t_up", "t_down"])
             commands, names = [], []
             for output, direction in moved.items():
@@ -336,7 +332,7 @@ class Study:
             values = session.values(commands, names)
             wave = f"edge_{index}.txt"
             probes = " ".join(f"v(xdut.{inverter.node})" for inverter in self.inverters)
-            session.run([f"wrdata {wave} v({node(up)}) v({node(down)}) {probes}"])
+            session.run([f"wrdata {wave} v({bench.node(up)}) v({bench.node(down)}) {probes}"])
             found.append({
                 "label": label(event),
                 "rails": [up, down],
