@@ -6,14 +6,17 @@ import pytest
 from flupa import ROOT, netlist
 from flupa.char import corners
 from flupa.cli import main
+from flupa.library import CELLS, lookup
 from flupa.rules import Kit
 from flupa.study import StudyError
 from flupa.study import run as study_run
-from flupa.study.curves import (equation_one, greatest, least, read_table, square_law, switching_point,
+from flupa.study.curves import (equation_one, greatest, least, read_sweep, read_table, square_law, switching_point,
                                 unity_gain)
-from flupa.study.margins import Study, driver, find_inverters, load_connections, output_levels, project_setting
+from flupa.study.margins import (RAMP, START, Setting, Study, deck, drive_levels, driver, edge_commands, edges,
+                                  find_inverters, load_connections, load_side, output_levels, project_setting)
 
 VDD = 1.2
+CASES = ROOT / "tests" / "cases"
 
 
 def logistic(vm, width, step=1e-3):
@@ -50,6 +53,41 @@ def test_a_shallow_curve_has_no_unity_gain_point():
 def test_a_curve_must_be_swept_upwards():
     with pytest.raises(StudyError, match="does not rise"):
         unity_gain([0.0, 0.2, 0.1, 0.3], [1.2, 1.0, 0.2, 0.0])
+
+
+def test_unity_gain_exactly_on_a_midpoint_and_in_the_last_segment():
+    # slopes -0.5, -1, -2, -1.5, -0.5 at midpoints 0.125 to 1.125
+    vin = [0.0, 0.25, 0.5, 0.75, 1.0, 1.25]
+    vout = [1.25, 1.125, 0.875, 0.375, 0.0, -0.125]
+    assert unity_gain(vin, vout) == (0.375, 1.0)
+
+
+def test_unity_gain_exactly_on_the_last_midpoint():
+    # slopes -0.5, -2, -1.5, -1
+    vin = [0.0, 0.25, 0.5, 0.75, 1.0]
+    vout = [1.0, 0.875, 0.375, 0.0, -0.25]
+    v_il, v_ih = unity_gain(vin, vout)
+    assert v_il == pytest.approx(0.125 + 0.25 / 3, abs=1e-12)
+    assert v_ih == 0.875
+
+
+def test_one_exact_unity_gain_point_is_counted_once():
+    # slopes -0.5, -1, -2, -3: the curve reaches -1 once and never comes back
+    vin = [0.0, 0.25, 0.5, 0.75, 1.0]
+    vout = [1.5, 1.375, 1.125, 0.625, -0.125]
+    with pytest.raises(StudyError, match="1 unity-gain point, not two"):
+        unity_gain(vin, vout)
+
+
+def test_switching_point_exactly_on_a_grid_point():
+    vin = [0.0, 0.25, 0.5, 0.75, 1.0]
+    assert switching_point(vin, [1.0, 0.75, 0.5, 0.25, 0.0]) == 0.5
+    assert switching_point(vin, [1.5, 1.25, 1.0, 1.0, 1.0]) == 1.0
+
+
+def test_switching_point_in_the_last_segment():
+    vin = [0.0, 0.25, 0.5, 0.75, 1.0]
+    assert switching_point(vin, [1.5, 1.25, 1.0, 1.0, 0.75]) == 0.875
 
 
 def test_switching_point_of_a_known_curve():
@@ -125,6 +163,19 @@ def test_read_table_fails_on_garbled_output(tmp_path, text, message):
         read_table(path)
 
 
+def test_a_sweep_broken_off_short_of_either_end_fails(tmp_path):
+    path = tmp_path / "vtc.txt"
+
+    def sweep(first, last):
+        path.write_text("".join(f" {value:.6e} 0.5\n" for value in (first, 0.6, last)))
+        return read_sweep(path, 0, VDD, 2e-3)
+    assert sweep(0.0, VDD - 0.9e-3)[0][-1] == VDD - 0.9e-3
+    with pytest.raises(StudyError, match="runs from 0 to 1.1989 V, not from 0 to 1.2 V"):
+        sweep(0.0, VDD - 1.1e-3)
+    with pytest.raises(StudyError, match="runs from 0.0011 to 1.2 V"):
+        sweep(1.1e-3, VDD)
+
+
 def test_read_table_fails_on_a_missing_file(tmp_path):
     with pytest.raises(StudyError, match="no curve"):
         read_table(tmp_path / "curve.txt")
@@ -153,9 +204,108 @@ def test_extracted_netlist_with_parasitics_and_other_cells(tmp_path):
 
 def test_load_takes_the_outputs_on_its_first_pair():
     ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"]
-    nets, held = load_connections(ports, ["A", "A_N", "B", "B_N"], ["Y", "Y_N"])
+    inputs = ["A", "A_N", "B", "B_N"]
+    nets, held = load_connections(ports, inputs, ["Y", "Y_N"], {"B": 0, "B_N": 1})
     assert nets == ["y", "y_n", "load_b", "load_b_n", "load_y", "load_y_n", "vdd", "vss"]
-    assert held == {"load_b": 1, "load_b_n": 0}
+    assert held == {"load_b": 0, "load_b_n": 1}
+    with pytest.raises(StudyError, match="no held value for the load's B_N"):
+        load_connections(ports, inputs, ["Y", "Y_N"], {"B": 1})
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_load_conducts_from_both_rails_of_its_driven_pair(tmp_path, typ, name):
+    netlist_path = tmp_path / f"{name}.spice"
+    shutil.copy(ROOT / "cells" / f"{name}.spice", netlist_path)
+    study = Study(name, project_setting(typ, Kit()), netlist_path, Kit())
+    text = study.deck()
+    nets = next(line.split()[1:-1] for line in text.splitlines() if line.startswith("xload "))
+    held = {}
+    for line in text.splitlines():
+        if line.startswith("vhold_"):
+            words = line.split()
+            held[words[1]] = float(words[3]) / study.vdd
+    connected = dict(zip(study.cell.ports, nets))
+    driven = [port for port, net in connected.items() if net in ("y", "y_n")]
+    assert sorted(driven) == ["A", "A_N"]
+    schematic = netlist.read(ROOT / "cells" / f"{name}.spice")
+    high = {port for port, net in connected.items() if held.get(net) == 1} | {"VDD"}
+    for pin in driven:
+        on = [device.name for device in schematic.devices
+              if device.kind == "n" and pin in (device.source, device.drain) and device.gate in high]
+        assert on, f"{name}: no pass device from {pin} conducts in the load"
+
+
+def test_load_side_of_each_cell():
+    found = {name: load_side(netlist.read(ROOT / "cells" / f"{name}.spice"), kind.inputs, list(kind.outputs))
+             for name, kind in CELLS.items()}
+    # B high comes first, so npx_xor2, which conducts either way, keeps it
+    assert found == {"npx_and2": {"B": 1, "B_N": 0}, "npx_or2": {"B": 0, "B_N": 1}, "npx_xor2": {"B": 1, "B_N": 0}}
+
+
+def test_a_load_that_conducts_in_no_side_state_fails():
+    schematic = netlist.read(CASES / "split_load.spice")
+    with pytest.raises(StudyError, match="split_load: no state of B turns on a pass device from each of A A_N"):
+        load_side(schematic, ["A", "A_N", "B", "B_N"], ["Y", "Y_N"])
+    with pytest.raises(StudyError, match="no dual-rail output"):
+        load_side(schematic, ["A", "A_N", "B", "B_N"], ["Y"])
+
+
+def test_a_missing_schematic_fails(tmp_path, typ, monkeypatch):
+    netlist_path = tmp_path / "npx_or2.spice"
+    shutil.copy(ROOT / "cells" / "npx_or2.spice", netlist_path)
+    monkeypatch.setattr("flupa.study.margins.ROOT", tmp_path)
+    with pytest.raises(StudyError, match="no schematic"):
+        Study("npx_or2", project_setting(typ, Kit()), netlist_path, Kit())
+
+
+def pwl(command):
+    points = [float(word) for word in command.split("[ ")[1].split(" ]")[0].split()]
+    return points[0::2], points[1::2]
+
+
+def test_every_driver_wave_runs_forward_and_ramps_over_ramp():
+    inputs = lookup("npx_xor2").inputs
+    pairs = netlist.pairs(inputs)
+    count = 0
+    for event in edges(inputs):
+        start = drive_levels(event.state(pairs), VDD)
+        end = drive_levels(event.state(pairs, after=True), VDD)
+        commands = {command.split("[pwl]")[0]: command for command in edge_commands(start, end)}
+        assert sorted(commands) == sorted(f"alter @vdrive_{pin.lower()}" for pin in inputs)
+        for pin in inputs:
+            command = commands[f"alter @vdrive_{pin.lower()}"]
+            times, levels = pwl(command)
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), command
+            assert (levels[0], levels[-1]) == pytest.approx((start[pin], end[pin]))
+            if start[pin] != end[pin]:
+                moving = [index for index in range(1, len(levels)) if levels[index] != levels[index - 1]]
+                assert len(moving) == 1, command
+                assert times[moving[0] - 1] == pytest.approx(START)
+                assert times[moving[0]] - times[moving[0] - 1] == pytest.approx(RAMP)
+                count += 1
+    # every edge moves exactly one pair, both of its rails
+    assert count == 2 * len(list(edges(inputs)))
+
+
+def test_drivers_start_in_the_first_legal_state():
+    kind = lookup("npx_or2")
+    schematic = netlist.read(ROOT / "cells" / "npx_or2.spice")
+    inverters = find_inverters(schematic)
+    drive = driver(inverters)
+    side = load_side(schematic, kind.inputs, list(kind.outputs))
+    setting = Setting("typ", VDD, ("* models",))
+    lines = deck("npx_or2", schematic.ports, kind.inputs, list(kind.outputs), "npx_or2.spice", inverters, drive,
+                 setting, side).splitlines()
+    assert f".subckt inv_{drive.key} in out VDD VSS" in lines
+    first = next(netlist.legal_states(kind.inputs))
+    assert all(first[true] != first[false] for true, false in netlist.pairs(kind.inputs).items())
+    for pin in kind.inputs:
+        node = pin.lower()
+        assert f"xdrive_{node} drive_{node} {node} vdd vss inv_{drive.key}" in lines
+        source = next(line for line in lines if line.startswith(f"vdrive_{node} "))
+        level = float(source.split("pwl(")[1].split()[1])
+        # the driver inverts, so the pin sits at the complement of its input
+        assert 1 - level / VDD == first[pin], source
 
 
 @pytest.fixture(scope="module")
@@ -200,6 +350,15 @@ def test_pass_node_at_one_nanosecond_is_below_its_dc_level(tmp_path, typ):
     assert not [line for line in lines if "=" in line and not line.startswith("#") and len(line.split(" = ")) != 2]
 
 
+def test_report_counts_core_minutes():
+    def result(seconds):
+        return {"cell": "npx_and2", "corner": "typ", "describe": "tt", "seconds": seconds}
+    assert study_run.report([result(45.0), result(45.0)], lambda item: [], 31.6)[-1] == \
+        "# 2 cell and corner runs, 1.50 core-minutes, 32 s wall"
+    assert study_run.report([result(30.0), result(96.0)], lambda item: [], 70.0)[-1] == \
+        "# 2 cell and corner runs, 2.10 core-minutes, 70 s wall"
+
+
 def test_charging_estimate_against_a_constant_current(tool):
     pass_charge = tool("pass_charge")
     volts = [index * 0.01 for index in range(121)]
@@ -227,6 +386,16 @@ def test_study_figures_need_every_run(tmp_path, capsys, tool):
     assert study_figures.main(["--build", str(tmp_path), "--out", str(tmp_path / "out")]) == 2
     assert "no run" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_study_tables_hold_no_substitution_reference(tool):
+    study_figures = tool("study_figures")
+    item = {"node": "Q_N", "v_il": 0.39, "v_ih": 0.54, "v_oh": 0.69, "v_oh_dc": 0.99, "v_ol": 0.0, "vm": 0.48,
+            "eq1": 0.5, "vthn": 0.42, "vthp": -0.41, "k": 0.07, "v_oh_edge": "B falls with A low"}
+    text = study_figures.tables({("npx_or2", "typ"): {"vdd": VDD, "inverters": {"Y": item}}}, "make study, test")
+    # reStructuredText reads |name| as a substitution, which fails the document
+    assert "|" not in text
+    assert "abs(VThp)" in text
 
 
 def test_a_curve_left_by_an_earlier_run_is_removed(tmp_path, typ, monkeypatch):

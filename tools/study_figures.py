@@ -52,7 +52,7 @@ def tables(results, run):
                    ["cell", "corner", "inverter (input)", "V_IL", "V_IH", "V_OH 1 ns", "V_OH DC", "V_OL",
                     "NM_H %", "NM_L %", "edge that sets V_OH"], noise)
     lines += table(f"Switching points and equation (1) ({run})",
-                   ["cell", "corner", "inverter (input)", "Vm", "target", "eq. (1)", "VThn", "|VThp|", "K", "offset %"],
+                   ["cell", "corner", "inverter (input)", "Vm", "target", "eq. (1)", "VThn", "abs(VThp)", "K", "offset %"],
                    switching)
     return "\n".join(lines)
 

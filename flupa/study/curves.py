@@ -30,6 +30,14 @@ def read_table(path, columns=2):
     return [list(column) for column in zip(*rows)]
 
 
+def read_sweep(path, low, high, step):
+    """A DC sweep that must run from low to high; ngspice keeps the points of an interrupted sweep."""
+    xs, ys = read_table(path)
+    if abs(xs[0] - low) > step / 2 or abs(xs[-1] - high) > step / 2:
+        raise StudyError(f"{path} runs from {xs[0]:.6g} to {xs[-1]:.6g} V, not from {low:g} to {high:g} V")
+    return xs, ys
+
+
 def _rising(xs):
     if any(b <= a for a, b in zip(xs, xs[1:])):
         raise StudyError("the swept input does not rise at every point")
@@ -63,10 +71,11 @@ def unity_gain(vin, vout):
 def switching_point(vin, vout):
     """The input at which the output equals the input."""
     _rising(vin)
-    for index in range(len(vin) - 1):
-        a, b = vout[index] - vin[index], vout[index + 1] - vin[index + 1]
+    differences = [out - value for value, out in zip(vin, vout)]
+    for index, a in enumerate(differences):
         if a == 0:
             return vin[index]
+        b = differences[index + 1] if index + 1 < len(differences) else a
         if a > 0 > b:
             return vin[index] + (vin[index + 1] - vin[index]) * a / (a - b)
     raise StudyError("the curve never crosses its input")

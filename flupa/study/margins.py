@@ -12,7 +12,7 @@ from ..char.session import Session
 from ..library import lookup
 from ..module import SIZES
 from . import StudyError
-from .curves import equation_one, greatest, least, read_table, square_law, switching_point, unity_gain
+from .curves import equation_one, greatest, least, read_sweep, square_law, switching_point, unity_gain
 
 START = 0.1e-9
 RAMP = 0.05e-9
@@ -100,8 +100,27 @@ def subcircuits(inverters):
     return lines
 
 
-def load_connections(ports, inputs, outputs):
-    """Nets of the load instance: its input pairs, in order, take the cell's output pairs; the rest are held."""
+def load_side(schematic, inputs, outputs):
+    """Held values of the load's other pairs, in the first state (true rails high first) that turns on a
+    pass device on each rail of every driven pair, by the schematic."""
+    input_pairs = list(netlist.pairs(inputs).items())
+    output_pairs = list(netlist.pairs(outputs).items())
+    if not output_pairs:
+        raise StudyError(f"{schematic.name}: the cell has no dual-rail output to load")
+    driven = [pin for pair in input_pairs[:len(output_pairs)] for pin in pair]
+    held = input_pairs[len(output_pairs):]
+    for values in itertools.product((1, 0), repeat=len(held)):
+        state = dict(netlist.SUPPLIES)
+        for (true, false), value in zip(held, values):
+            state[true], state[false] = value, 1 - value
+        if all(any(state.get(gate) == 1 for gate, _ in netlist.pass_devices(schematic, pin)) for pin in driven):
+            return {pin: value for pin, value in state.items() if pin not in netlist.SUPPLIES}
+    raise StudyError(f"{schematic.name}: no state of {' '.join(true for true, _ in held) or 'the held pairs'} "
+                     f"turns on a pass device from each of {' '.join(driven)}, so the load would present no pass node")
+
+
+def load_connections(ports, inputs, outputs, side):
+    """Nets of the load instance: its input pairs, in order, take the cell's output pairs, and the rest are held at side."""
     input_pairs = list(netlist.pairs(inputs).items())
     output_pairs = list(netlist.pairs(outputs).items())
     if not output_pairs:
@@ -111,13 +130,33 @@ def load_connections(ports, inputs, outputs):
         taken[true_in], taken[false_in] = bench.node(true_out), bench.node(false_out)
     held = {}
     for true_in, false_in in input_pairs[len(output_pairs):]:
-        held[f"load_{bench.node(true_in)}"], held[f"load_{bench.node(false_in)}"] = 1, 0
-        taken[true_in], taken[false_in] = f"load_{bench.node(true_in)}", f"load_{bench.node(false_in)}"
+        for pin in (true_in, false_in):
+            if pin not in side:
+                raise StudyError(f"no held value for the load's {pin}")
+            held[f"load_{bench.node(pin)}"] = side[pin]
+            taken[pin] = f"load_{bench.node(pin)}"
     nets = [taken.get(port, bench.node(port) if port in ("VDD", "VSS") else f"load_{bench.node(port)}") for port in ports]
     return nets, held
 
 
-def deck(cell, ports, inputs, outputs, netlist_path, inverters, drive, setting):
+def drive_levels(state, vdd):
+    """Driver input of every pin for a state: each driver inverts, so its input is the complement."""
+    return {pin: (1 - value) * vdd for pin, value in state.items()}
+
+
+def edge_commands(start, end):
+    """PWL of every driver for one edge: a pin that moves ramps from START over RAMP, the rest stay put."""
+    commands = []
+    for pin in start:
+        if start[pin] == end[pin]:
+            wave = f"0 {start[pin]:.6g} 1 {start[pin]:.6g}"
+        else:
+            wave = f"0 {start[pin]:.6g} {START:.6g} {start[pin]:.6g} {START + RAMP:.6g} {end[pin]:.6g} 1 {end[pin]:.6g}"
+        commands.append(f"alter @vdrive_{bench.node(pin)}[pwl] = [ {wave} ]")
+    return commands
+
+
+def deck(cell, ports, inputs, outputs, netlist_path, inverters, drive, setting, side):
     vdd = setting.vdd
     lines = [f"* {cell} restoring inverters at {setting.name}", *setting.header, f".include {netlist_path}", bench.OPTIONS]
     lines += subcircuits(inverters)
@@ -144,7 +183,7 @@ def deck(cell, ports, inputs, outputs, netlist_path, inverters, drive, setting):
         lines += [f"vdrive_{bench.node(pin)} drive_{bench.node(pin)} 0 pwl(0 {level:g} 1 {level:g})",
                   f"xdrive_{bench.node(pin)} drive_{bench.node(pin)} {bench.node(pin)} vdd vss inv_{drive.key}"]
     lines.append(f"xdut {' '.join(bench.node(port) for port in ports)} {cell}")
-    nets, held = load_connections(ports, inputs, outputs)
+    nets, held = load_connections(ports, inputs, outputs, side)
     lines.append(f"xload {' '.join(nets)} {cell}")
     lines += [f"vhold_{net} {net} 0 {value * vdd:g}" for net, value in held.items()]
     # without a first guess at the driven rails, KLU finds the matrix singular before gmin stepping recovers it
@@ -197,20 +236,21 @@ class Study:
         self.drive = driver(self.inverters)
         self.pairs = netlist.pairs(self.kind.inputs)
         self.kit = kit
+        try:
+            self.schematic = netlist.read(ROOT / "cells" / f"{self.name}.spice")
+        except netlist.NetlistError as error:
+            raise StudyError(str(error)) from None
+        self.side = load_side(self.schematic, self.kind.inputs, list(self.kind.outputs))
         self.names = self._schematic_names()
 
     def _schematic_names(self):
         """The pass node of each inverter as the schematic names it, where the schematic has that inverter."""
-        path = ROOT / "cells" / f"{self.name}.spice"
-        try:
-            found = netlist.inverters(netlist.read(path))
-        except netlist.NetlistError:
-            found = {}
+        found = netlist.inverters(self.schematic)
         return {inverter.output: found.get(inverter.output, inverter.node) for inverter in self.inverters}
 
     def deck(self):
         return deck(self.name, self.cell.ports, self.kind.inputs, list(self.kind.outputs), self.netlist.resolve(),
-                    self.inverters, self.drive, self.setting)
+                    self.inverters, self.drive, self.setting, self.side)
 
     def run(self, folder):
         folder = Path(folder)
@@ -253,14 +293,14 @@ class Study:
         key = inverter.key
         vdd = self.vdd
         session.run([f"dc vvtc_{key} 0 {vdd:g} {DC_STEP:g}", f"wrdata vtc_{key}.txt v(vtc_out_{key})"])
-        vin, vout = read_table(folder / f"vtc_{key}.txt")
+        vin, vout = read_sweep(folder / f"vtc_{key}.txt", 0, vdd, DC_STEP)
         v_il, v_ih = unity_gain(vin, vout)
         vm = switching_point(vin, vout)
         session.run([f"dc vfitn_{key} 0 {vdd:g} {DC_STEP:g}", f"wrdata fitn_{key}.txt i(vfitn_d_{key})"])
-        vgs, current = read_table(folder / f"fitn_{key}.txt")
+        vgs, current = read_sweep(folder / f"fitn_{key}.txt", 0, vdd, DC_STEP)
         vthn, beta_n = square_law(vgs, current)
         session.run([f"dc vfitp_{key} 0 {vdd:g} {DC_STEP:g}", f"wrdata fitp_{key}.txt i(vfitp_d_{key})"])
-        vg, current = read_table(folder / f"fitp_{key}.txt")
+        vg, current = read_sweep(folder / f"fitp_{key}.txt", 0, vdd, DC_STEP)
         # the pMOS gate falls from vdd, so its V_SG rises as the sweep is read backwards
         vsg = [vdd - value for value in reversed(vg)]
         vthp, beta_p = square_law(vsg, list(reversed(current)))
@@ -273,16 +313,12 @@ class Study:
             "eq1": equation_one(vdd, vthn, vthp, k),
         }
 
-    def drive_levels(self, state):
-        """Driver input of every pin for a state: each driver inverts, so its input is the complement."""
-        return {pin: (1 - value) * self.vdd for pin, value in state.items()}
-
     def levels(self, session):
         """DC level of every pass node in every legal input state."""
         found = {}
         for state in netlist.legal_states(self.kind.inputs):
-            commands = [f"alter @vdrive_{bench.node(pin)}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]"
-                        for pin, level in self.drive_levels(state).items()]
+            levels = drive_levels(state, self.vdd)
+            commands = edge_commands(levels, levels)
             commands.append("op")
             names = []
             for inverter in self.inverters:
@@ -308,14 +344,7 @@ class Study:
                 continue
             up = event.pair if event.rising else self.pairs[event.pair]
             down = self.pairs[event.pair] if event.rising else event.pair
-            start, end = self.drive_levels(before), self.drive_levels(after)
-            commands = []
-            for pin in start:
-                if start[pin] == end[pin]:
-                    wave = f"0 {start[pin]:.6g} 1 {start[pin]:.6g}"
-                else:
-                    wave = f"0 {start[pin]:.6g} {START:.6g} {start[pin]:.6g} {START + RAMP:.6g} {end[pin]:.6g} 1 {end[pin]:.6g}"
-                commands.append(f"alter @vdrive_{bench.node(pin)}[pwl] = [ {wave} ]")
+            commands = edge_commands(drive_levels(before, self.vdd), drive_levels(after, self.vdd))
             commands.append(f"tran {TRAN_STEP:.4g} {STOP:.4g} 0 {TRAN_STEP:.4g}")
             commands.append(f"meas tran t_up when v({bench.node(up)})={vdd / 2:.6g} rise=1")
             commands.append(f"meas tran t_down when v({bench.node(down)})={vdd / 2:.6g} fall=1")
