@@ -44,37 +44,59 @@ Pass node levels
 
 Every input rail of the cell is driven by one of the cell's own extracted restoring inverters at the
 library's sizing (Wn/Wp 2.0/0.30 um), whose input is a 50 ps ramp. The cell's outputs drive a second
-instance of the same cell on its first input pair (Y on A, Y_N on A_N), whose other pair is held with
-its true rail high, so the load holds a conducting pass device. Each edge of each input pair, in
-each state of the other pair, starts from the DC operating point. The level of a pass node is read 1
-ns after the 50% crossing of the input rail that moves the same way as the node, which for a rising
-node is the rail that raises it, either through the pass device's drain or through its gate. V_OH is
-the least such level over the edges that raise the node and V_OL the greatest over the edges that
-lower it. NM_H = V_OH - V_IH and NM_L = V_IL - V_OL. The target of the switching point is V_OH / 2.
+instance of the same cell on its first input pair (Y on A, Y_N on A_N). The load's other pair is held
+in a state under which, in the cell's schematic, a pass device with its source or drain on A and one
+on A_N both have their gates high, so that each output sees a conducting pass device and the pass node
+behind it, as it would in a following stage. The held states are tried with the true rail high
+first, and the first that qualifies is taken. The study stops with an error on a cell under which
+no state qualifies.
+
+.. table:: Held state of the load
+
+   ======== ============= ==============================================
+   cell     load's B, B_N conducting pass devices on A and A_N (gate)
+   ======== ============= ==============================================
+   npx_and2 high, low     XMQ1 and XMQ3 (B)
+   npx_or2  low, high     XMQ1 and XMQ3 (B_N)
+   npx_xor2 high, low     XMQ4 and XMQ2 (B); B low would also qualify
+   ======== ============= ==============================================
+
+Each edge of each input pair, in each state of the other pair, starts from the DC operating point.
+The level of a pass node is read 1 ns after the 50% crossing of the input rail that moves the same
+way as the node, which for a rising node is the rail that raises it, either through the pass
+device's drain or through its gate. V_OH is the least such level over the edges that raise the node
+and V_OL the greatest over the edges that lower it. NM_H = V_OH - V_IH and NM_L = V_IL - V_OL. The
+target of the switching point is V_OH / 2.
 
 Results
 ~~~~~~~
 
 .. include:: study/margins.rst
 
-Every cell meets NM_H at typ (12.2 to 14.1% of VDD) and misses it at slow (5.3 to 8.0%), where the
-pass node reaches only 0.548 to 0.577 V 1 ns after its edge against a V_IH of 0.491 V. NM_L is 32.8%
-of VDD at both corners. The rows nm_h_and2, nm_h_or2 and nm_h_xor2 therefore stand in
+Every cell meets NM_H at typ (12.2 to 13.5% of VDD) and misses it at slow (5.3 to 6.2%), where the
+pass node reaches only 0.548 to 0.558 V 1 ns after its edge against a V_IH of 0.491 V. NM_L is 32.8
+to 32.9% of VDD at both corners. The rows nm_h_and2, nm_h_or2 and nm_h_xor2 therefore stand in
 ``signoff/pending`` with their measured values, until the sizing sweep resizes the cells. The switching
-points lie 10.8 to 14.8% of VDD above their targets, against the 5% of the stretch rows, which are
+points lie 11.1 to 14.8% of VDD above their targets, against the 5% of the stretch rows, which are
 printed and do not gate.
+
+Before its held state followed the schematic, the load of npx_or2 was held with B high, under which
+none of its pass devices on A or A_N conducts. Run on the same extraction on 2026-12-20, that bench
+gave npx_or2 an NM_H of 13.55% of VDD at typ and 6.63% at slow, with V_OH 0.562 V (Y) and 0.577 V
+(Y_N) at slow, against 12.78%, 5.54%, 0.550 V and 0.558 V with B low. Every figure of npx_and2 and
+npx_xor2 was the same in both runs to the last digit that ``flupa nm`` prints.
 
 .. figure:: study/dc_curve.png
    :alt: DC curve and slope of the npx_xor2 inverter driving Y at slow
 
    DC curve of the npx_xor2 inverter driving Y at slow, with V_IL, V_IH, Vm and V_OH at 1 ns marked
-   (upper), and its slope against the -1 line (lower). Made by ``make study`` on 2026-12-19.
+   (upper), and its slope against the -1 line (lower). Made by ``make study`` on 2026-12-20.
 
 .. figure:: study/pass_rise.png
    :alt: Rise of the pass node Q_N of npx_xor2 at slow
 
    Rise of the pass node Q_N of npx_xor2 at slow on the edge that sets its V_OH (B falls with A low),
-   with the 50% crossing of B_N and the level 1 ns later. Made by ``make study`` on 2026-12-19. B
+   with the 50% crossing of B_N and the level 1 ns later. Made by ``make study`` on 2026-12-20. B
    falls first and pulls the node to -0.17 V through their coupling before B_N turns the pass device
    on.
 
@@ -121,6 +143,6 @@ capacitance, which moves the estimate by only about 40 mV (0.560 V at 15 fF).
 Budget
 ~~~~~~
 
-``make study`` on 2026-12-19 ran both studies on the three module cells at two corners in 1.42
-core-minutes (0.72 for ``flupa nm`` and 0.70 for ``flupa vm``), against 3. In CI the six signoff
-benches run the same work once more.
+The steps of ``make study`` on 2026-12-20, run with ``--jobs 2``, took 1.30 core-minutes for both
+studies on the three module cells at two corners (0.72 for ``flupa nm`` and 0.58 for ``flupa vm``),
+against 3. In CI the six signoff benches run the same work once more.
