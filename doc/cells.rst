@@ -140,13 +140,25 @@ runs one thread, set in its run folder's ``.spiceinit`` and again in its first c
      - 125 C
      - ``lib/npcpl_slow_1p08V_125C.lib``
 
-The grid holds five input slews (20, 50, 120, 300 and 600 ps, 20 to 80%) and five loads (1, 2, 4, 8
-and 16 fF on each output). Inputs are straight ramps, and delays are taken between the 50% points.
+The grid holds five input slews (20, 50, 120, 300 and 600 ps, 20 to 80%) and five loads (1, 2.5, 6,
+16 and 40 fF on each output). Inputs are straight ramps, and delays are taken between the 50% points.
 Every edge of every input pair is first simulated at the middle of the grid in every state of the
 other inputs and from three starting points: the DC operating point, after the same pair made the
-opposite edge 2 ns earlier, and after each other pair entered its value 2 ns earlier. A pass node
+opposite edge 4 ns earlier, and after each other pair entered its value 4 ns earlier. A pass node
 stands at its DC level in the first case and well below it in the others, so the starting point changes
-the delay. For each arc the slowest of these is kept, and only that one is swept over the grid.
+the delay. For each arc the slowest of these is kept, and only that one is swept over the grid. At
+slow an output that a degraded high pulls down into 40 fF needs more than 2 ns to settle, which is why
+the earlier edge comes 4 ns ahead and each transient runs 4 ns past the 50% point. A measurement stops
+with an error when an output that the edge switches is not within 10% of VDD of its starting rail as
+the edge begins.
+
+The outputs drive pass inputs, which take charge through a transistor's source as well as its gate and
+grow with the sizing. The top of the load grid and every output's max_capacitance must therefore
+cover two of the library's largest input pins plus 10 fF of channel. ``flupa char`` refuses to write a
+Liberty file that breaks this rule, and ``tests/test_liberty.py`` holds the committed files to it. The
+largest pin of the present library is A_N of npx_xor2, 10.78 fF at typ, so the rule needs 31.6 fF
+against the 40 fF top. When a sizing change makes the pins larger, ``flupa char`` names the pin and the
+capacitance needed, and the grid in ``flupa/char/cell.py`` must grow with them.
 
 .. list-table::
    :header-rows: 1
@@ -160,15 +172,34 @@ the delay. For each arc the slowest of these is kept, and only that one is swept
      - the power delivered by every source, supply and inputs, at the DC operating point of each legal
        input state; the cell figure is their mean
    * - energy
-     - VDD times the charge drawn from VDD and from every input that gives charge, from the start of
-       the input ramp to 2 ns after its 50% point, less the leakage over that time and less C times
-       VDD squared for each output that rises; each output that the edge switches carries half of it
+     - VDD times the charge drawn in the window from VDD and from every input that is high or rising
+       in it, less the leakage over the window and less C times VDD squared for each output that
+       rises; the window runs from the start of the input ramp to 2 ns after its 50% point (0.1 to
+       2.2 ns at the middle slew), and each output that the edge switches carries half of the energy
 
-A pass input takes its charge from the driving cell rather than from the cell's supply, which is why
-the input charge is counted. It is a large share: in one development run of the testbench
-``tests/cases/energy_and2.sp`` on the extracted npx_and2 at typ, with A rising while B is high, a
-120 ps slew and 4 fF on each output, the inputs gave 7.1 fC and VDD 13.3 fC, so 8.5 of the 18.6 fJ came
-from the inputs. Input edges that switch no output carry no energy in the Liberty files.
+A pass input takes its charge from the driving cell rather than from the cell's supply, so the input
+charge is counted. A driver draws that charge from VDD only while its output is high or rising. The
+charge that flows out of a pin held at 0 V or falling comes from the driver's ground, and counts none.
+The input share is large. In a development run on 2026-12-20 of the characteriser's deck on the
+extracted npx_and2 at typ, with A rising while B is high, a 26 ps slew and 4 fF on each output, A gave
+6.63 fC and B 0.07 fC, which count, and B_N, held at 0 V, gave 0.36 fC, which does not. 8.0 of the
+18.38 fJ came from the inputs. Input edges that switch no output carry no energy in the Liberty files.
+
+The energy is checked by a second route in ``tests/test_char.py``. The testbench
+``tests/cases/energy_and2.sp`` drives the same edge through inverters on a supply of their own, and
+takes the cell's energy from the supplies less the energy that a second set of the same drivers,
+driving nothing, draws. In the development run above it gave 18.39 fJ at the 26 ps slew that its
+drivers make. The test runs it on the schematic with 1 fF added between B_N and Q_N, where the two
+routes agree within 1%, and B_N's charge counted at VDD would miss by 8%.
+
+Leakage in Liberty is the DC value of each state, which a stage reaches only long after an edge,
+because the pass node of a degraded high creeps up by subthreshold conduction. The energy window
+leaves out the tail that flows in the meantime. In a run on 2026-12-20 of the characteriser's deck on
+the extracted npx_and2 at typ (A rising while B is high, 120 ps slew, 4 fF, a 200 ns transient), the
+current from VDD was 654 nA at 2.2 ns, 207 nA at 10 ns and 23 nA at 199 ns, and 12.2 fC flowed between
+2.2 and 200 ns against 13.2 fC in the window, while the Liberty leakage of the state after the edge is
+2477 pW (2.06 nA). The static-current study, which is not built yet, is to report this tail for every
+cell (``study:static_current`` in ``signoff/pending``).
 
 The Verilog models take their assignments from the same functions and their path delays from the
 typical Liberty at the middle of each table, written by ``flupa/views.py`` when the cells are built.

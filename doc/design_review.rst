@@ -3,8 +3,9 @@ Design review
 
 Before design work the plan went to reviewers who had no part in it and were given only the
 requirements and the plan. Items DR1 to DR14 are the findings of the first review, DR15 to DR18 of the
-review of the sizing change, and DR19 to DR22 of the review of the full-adder forms and the slice
-plan. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+review of the sizing change, DR19 to DR22 of the review of the full-adder forms and the slice plan,
+DR23 and DR24 of the review of the landed measurement code, DR25 of the probe of slice timing, and
+DR26 to DR28 of the review of the slice's timing view. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -95,7 +96,7 @@ figures. They stand as estimates until the bench in the last column measures the
      - Liberty leakage at the DC operating point, the 2 ns static current as a study figure, energy from
        the edge to 2 ns after it with the input charge included.
      - signoff's arcs check on leakage and energy at typ and slow, and ``tests/test_char.py``, which
-       compares the characteriser's energy with a second testbench. The 2 ns static current and its
+       compares the characteriser's energy with a second route (DR23). The 2 ns static current and its
        hand calculation are not yet covered (study:static_current).
    * - DR11
      - Retention specified at the least leaky hot corner (ss) never flipped within 20 us, but flipped
@@ -194,8 +195,7 @@ figures. They stand as estimates until the bench in the last column measures the
        The slice's LEF also holds the channel (at least 3.36 um of its height), so signoff's area item
        fails its 1%, and without functions no sense or missing arc is checked.
      - high
-     - The project writes the LEF area and each output's function, from the logical netlist, into the
-       timing model. signoff's arcs check still holds the tables to 5%.
+     - Replaced by the fix of DR25, under which no extracted timing model is written.
      - not yet covered: signoff's liberty and arcs items of the slice (slice:cmp42_8bit)
    * - DR20
      - Bisection in 8 steps, in 8 states of 34 nodes at two corners, is 4,352 runs for npx_cmp42 alone
@@ -224,3 +224,69 @@ figures. They stand as estimates until the bench in the last column measures the
      - A node's states come from its fan-in and from the side inputs along its fan-out, and the reduced
        set is checked against all 32 states on npx_cmp42.
      - not yet covered: that check in the critical-charge tests (study:qcrit, cell:npx_cmp42)
+   * - DR23
+     - Per-edge energy multiplied the charge of every input source by VDD, so B_N held at 0 V added
+       0.355 fC in npx_and2 (A rising, B high) and up to 1.17 of 14.4 fC in npx_xor2. The second energy
+       bench used the same sum and could not catch it. After the 2 ns window npx_and2 still drew 651
+       nA, and 12.2 fC more flowed by 200 ns, against a Liberty leakage of 2.06 nA for that state.
+     - medium
+     - Input charge counts at VDD only where a pin is high or rising in the window. The second bench
+       drives the inputs through inverters on supplies of their own. ``doc/cells.rst`` states the
+       window, the DC nature of Liberty leakage and the tail at one point.
+     - ``tests/test_char.py``: the energy of a synthetic edge with charge on a pin at 0 V, in both
+       orders of two pins, and the second route of ``tests/cases/energy_and2.sp`` against the
+       characteriser within 1%, where B_N counted at VDD misses by 8%. signoff's arcs check holds the
+       energies of the rewritten Liberty within its factor. The static-current study that measures the
+       tail at 2, 10 and 100 ns is not yet covered (study:static_current).
+   * - DR24
+     - The noise-margin load held its side pair with the true rail high for every cell, but npx_or2
+       gates its A-pair devices with B_N, so Y and Y_N drove no pass node. With the pair reversed NM_H
+       at slow fell from 6.63 to 5.54% of VDD.
+     - medium
+     - The load's side state is the one under which its pass devices on the driven pair conduct, read
+       from the schematic of each cell.
+     - ``tests/test_study.py`` checks for every cell that the held state turns on a pass device from
+       each rail of the driven pair, and that a schematic with no such state stops the study. The nm
+       benches of signoff run with it (npx_or2 NM_H 5.54% at slow and 12.78% at typ, ``make study``
+       of 2026-12-20).
+   * - DR25
+     - On a chain of npx_xor2, npx_xor2 and npx_and2 with 4 fF loads, STA on the committed Liberty gave
+       901.1 ps at typ and 1646.7 ps at slow against 833.2 and 1520.0 ps at the transistor level, 8%
+       above, because each table holds its arc's slowest side state and history. A timing model written
+       from that STA carries the 8% into every arc that signoff holds to 5%.
+     - high
+     - The slice's timing view is hierarchical: structural Verilog over the cells' Liberty, with the
+       channel capacitance as SPEF. The slice Liberty stays pending until it is characterised at the
+       transistor level within the budget. Widening signoff's delay bar for a timing model was proposed
+       and not taken.
+     - not yet covered: the slice and its timing view are not built (slice:cmp42_8bit,
+       slice:liberty)
+   * - DR26
+     - Every cell's load grid and max_capacitance stopped at 16 fF, while npx_xor2's A_N pin takes
+       10.7 fF at slow, so an output driving two such pins, or one and the channel of a slice, lay past
+       the tables, where STA extrapolates and signoff never simulates.
+     - high
+     - The grid's top and max_capacitance cover two of the library's largest input pins plus 10 fF of
+       channel, and follow the pins when the sizing changes. The grid now ends at 40 fF against the
+       31.6 fF that the present pins need.
+     - ``tests/test_liberty.py`` holds the committed Liberty files to the rule and checks it with a
+       pin just inside and just past it, in both orders of two pins, and with a table or value missing.
+       ``flupa char`` refuses to write a Liberty file that breaks it. The slice test that every channel
+       net's load is within its driver's limit is not yet covered (slice:cmp42_8bit).
+   * - DR27
+     - A flat slice extraction puts each crossing net's wiring inside both cells into the net, about
+       3 fF a crossing, although the cells' Liberty already holds it, and counts the coupling of CO to
+       CO_N, which always switch in anti-phase, once.
+     - medium
+     - Each channel net's SPEF capacitance is the extracted net less the pieces inside the cells, with
+       the coupling to its complement counted twice, and one net is checked against a hand calculation
+       from its drawn lengths.
+     - not yet covered: the slice's SPEF is not built (slice:cmp42_8bit)
+   * - DR28
+     - The slowest slice path lies inside one npx_cmp42, so comparing the two worst paths tests one
+       cell arc, and a two-sided 10% passes STA that is 9% optimistic.
+     - high
+     - Each class of path (X_k(i) to S(i), X_k(i) to C(i), X_k(i) through CO(i) to S(i+1) and
+       C(i+1), CI(0) to S(0) and C(0)) is compared with the transistor-level worst of its class, with
+       STA at most 2% below and at most 10% above it.
+     - not yet covered: the slice simulation and its STA are not built (slice:sta_vs_transistor)

@@ -10,7 +10,7 @@ import pytest
 from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
-from flupa.char.cell import Arc, Characteriser, choose, pin_capacitance, slowest
+from flupa.char.cell import Arc, Characteriser, choose, edge_energy, pin_capacitance, settled, slowest
 from flupa.cli import main
 
 SMALL = {"slews": (0.05e-9, 0.2e-9), "loads": (2e-15, 8e-15)}
@@ -70,7 +70,7 @@ def test_capacitance_needs_an_edge_on_every_pin():
         pin_capacitance(middle, ["A", "A_N", "B", "B_N"], {"A": "A_N", "B": "B_N"}, 1.2)
 
 
-def test_history_edges_come_two_nanoseconds_early():
+def test_history_edges_come_early_and_the_energy_window_stays_two_nanoseconds():
     pairs = {"A": "A_N", "B": "B_N"}
     event = Event("A", True, (("B", 1),), "B")
     timing = bench.waveforms(event, pairs, 1.2, 0.06e-9)
@@ -79,7 +79,8 @@ def test_history_edges_come_two_nanoseconds_early():
     assert timing.points["A"][1] == (bench.START + bench.HISTORY, 0.0)
     own = bench.waveforms(Event("A", False, (("B", 0),), "own"), pairs, 1.2, 0.06e-9)
     assert [level for _, level in own.points["A"]] == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]
-    assert own.stop == pytest.approx(bench.START + bench.HISTORY + 0.05e-9 + bench.WINDOW)
+    assert own.stop == pytest.approx(bench.START + bench.HISTORY + 0.05e-9 + bench.SETTLE)
+    assert own.window == pytest.approx((bench.START + bench.HISTORY, bench.START + bench.HISTORY + 0.05e-9 + 2e-9))
 
 
 def test_unknown_corner(capsys):
@@ -164,26 +165,59 @@ def test_one_cell_runs_but_leaves_the_library_alone(build, typ):
     assert "set num_threads=1" in first_block and "tran" not in first_block and "op" not in first_block.split()
 
 
-def test_energy_against_a_second_testbench(build, typ, tmp_path):
+def second_route(characteriser, folder):
+    """Slew and energy of tests/cases/energy_and2.sp, whose inputs are driven by inverters."""
+    models = characteriser.kit.path / "libs.tech" / "ngspice" / "models"
+    text = (ROOT / "tests" / "cases" / "energy_and2.sp").read_text()
+    text = text.replace("@MODELS@", str(models)).replace("@NETLIST@", str(characteriser.extracted.resolve()))
+    folder.mkdir()
+    (folder / "energy.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(bench.init_lines(characteriser.kit)) + "\n")
+    output = subprocess.run(["ngspice", "-b", "energy.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = dict(line.split(" = ") for line in output.splitlines() if line.startswith(("slew = ", "energy = ")))
+    assert set(found) == {"slew", "energy"}, output
+    return float(found["slew"]), float(found["energy"])
+
+
+def test_energy_against_a_second_route(build, typ, tmp_path):
+    # B_N couples to Q_N as in the extraction (0.34 fF there), here 1 fF, so that B_N held at 0 V
+    # gives the cell a charge that no driver draws from VDD
+    path = build / "extracted" / "npx_and2.spice"
+    path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
     characteriser = Characteriser("npx_and2", typ, build)
+    slew, energy = second_route(characteriser, tmp_path / "second")
     session = characteriser.session(tmp_path / "run")
     try:
         leakage = characteriser.leakage(session)
         event = Event("A", True, (("B", 1),), "dc")
-        measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, 0.05e-9, 4e-15, leakage)
+        measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, slew, 4e-15, leakage)
     finally:
         session.close()
+    assert measured["energy"] == pytest.approx(energy, rel=0.01, abs=0)
 
-    models = characteriser.kit.path / "libs.tech" / "ngspice" / "models"
-    text = (ROOT / "tests" / "cases" / "energy_and2.sp").read_text()
-    text = text.replace("@MODELS@", str(models)).replace("@NETLIST@", str(characteriser.extracted.resolve()))
-    second = tmp_path / "second"
-    second.mkdir()
-    (second / "energy.sp").write_text(text)
-    (second / ".spiceinit").write_text("\n".join(bench.init_lines(characteriser.kit)) + "\n")
-    output = subprocess.run(["ngspice", "-b", "energy.sp"], cwd=second, capture_output=True, text=True).stdout
-    line = next(line for line in output.splitlines() if line.startswith("energy = "))
-    assert measured["energy"] == pytest.approx(float(line.split("=")[1]), rel=0.02)
+    # B_N sits at 0 V, so its charge counted at VDD would put the figure outside the bound
+    wrong = measured["energy"] + typ.vdd * measured["drawn"]["B_N"]
+    assert wrong != pytest.approx(energy, rel=0.01, abs=0)
+
+
+def test_energy_counts_input_charge_only_from_pins_high_or_rising():
+    vdd = 1.2
+    after = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+    drawn = {"A": 6.6e-15, "A_N": -7.5e-15, "B": 0.07e-15, "B_N": 0.36e-15}
+    expected = vdd * (13.3e-15 + 6.6e-15 + 0.07e-15) - 0.01e-15 - 4e-15 * vdd ** 2
+    for order in (list(drawn), list(drawn)[::-1]):
+        found = edge_energy(vdd, 13.3e-15, {pin: drawn[pin] for pin in order}, after, 0.01e-15, 4e-15)
+        assert found == pytest.approx(expected, rel=1e-12, abs=0)
+
+    # charge on a pin held at 0 V counts none, in either order of two pins
+    for pins in (("A", "B_N"), ("B_N", "A")):
+        charges = {"A": 1e-15, "B_N": 2e-15}
+        found = edge_energy(vdd, 0.0, {pin: charges[pin] for pin in pins}, {"A": 1, "B_N": 0}, 0.0, 0.0)
+        assert found == pytest.approx(vdd * 1e-15, rel=1e-12, abs=0)
+
+    # a falling pin counts none, a rising one counts what it gives and nothing that it takes back
+    assert edge_energy(vdd, 0.0, {"A": 2e-15}, {"A": 0}, 0.0, 0.0) == 0.0
+    assert edge_energy(vdd, 0.0, {"A": -2e-15}, {"A": 1}, 0.0, 0.0) == 0.0
 
 
 def thread_count(pid):
@@ -238,3 +272,11 @@ def test_thread_probe_sees_a_second_thread(build, typ, tmp_path):
                                stderr=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder)))
     counts = busy_threads(process.pid, process.wait)
     assert max(counts) >= 2
+
+
+def test_an_output_must_stand_at_its_rail_when_the_edge_starts():
+    edges = {"Y": "rise", "Y_N": "fall"}
+    assert settled(edges, {"Y": 0.119, "Y_N": 1.081}, 1.2) == ""
+    assert settled(edges, {"Y": 0.121, "Y_N": 1.081}, 1.2) == "Y is at 0.121 V"
+    assert settled(edges, {"Y": 0.119, "Y_N": 1.079}, 1.2) == "Y_N is at 1.079 V"
+    assert settled(dict(reversed(edges.items())), {"Y": 0.6, "Y_N": 0.6}, 1.2) == "Y_N is at 0.600 V, Y is at 0.600 V"

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 
@@ -16,6 +17,7 @@ CORNER = Corner("typ", "tt", 1.2, 25.0, "typ", "typ", "lib/npcpl_case_1p20V_25C.
 
 SLEWS = {3: [0.02, 0.12, 0.6], 5: [0.02, 0.05, 0.12, 0.3, 0.6]}
 LOADS = {3: [0.001, 0.004, 0.016], 5: [0.001, 0.002, 0.004, 0.008, 0.016]}
+WIDE = [0.001, 0.006, 0.040]
 
 
 def record(cell, slews, loads):
@@ -37,6 +39,11 @@ def record(cell, slews, loads):
     return {
         "cell": cell,
         "corner": "typ",
+        "process": "tt",
+        "vdd": 1.2,
+        "temp": 25.0,
+        "res": "typ",
+        "cap": "typ",
         "area": 20.16,
         "slews": slews,
         "loads": loads,
@@ -160,7 +167,7 @@ def stored(build, cell, netlist_text):
     netlist = build / "extracted" / f"{cell}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(netlist_text)
-    result = dict(record(cell, SLEWS[3], LOADS[3]), netlist=digest(netlist))
+    result = dict(record(cell, SLEWS[3], WIDE), netlist=digest(netlist))
     folder = build / "char" / cell / "typ"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "result.json").write_text(json.dumps(result))
@@ -187,3 +194,87 @@ def test_assemble_refuses_a_garbled_result(tmp_path):
     result.write_text('{"cell": ')
     with pytest.raises(CharError, match="garbled result"):
         assemble(CORNER, tmp_path)
+
+
+@pytest.mark.parametrize("change", [{"process": "ss"}, {"vdd": 0.9}, {"temp": 150.0}, {"vdd": 1.08, "temp": 125.0},
+                                    {"res": "wcs"}, {"cap": "wcs"}])
+def test_assemble_takes_no_result_simulated_at_other_conditions(tmp_path, change):
+    for cell in CELLS:
+        stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    assert assemble(CORNER, tmp_path)[1] == []
+    (tmp_path / "lib" / "npcpl_case_1p20V_25C.lib").unlink()
+
+    assert assemble(dataclasses.replace(CORNER, **change), tmp_path) == (None, list(CELLS))
+    assert not (tmp_path / "lib" / "npcpl_case_1p20V_25C.lib").exists()
+
+
+def test_assemble_takes_no_result_without_its_conditions(tmp_path):
+    for cell in CELLS:
+        path = stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    result = json.loads(path.read_text())
+    del result["temp"]
+    path.write_text(json.dumps(result))
+    assert assemble(CORNER, tmp_path) == (None, [list(CELLS)[-1]])
+
+
+# the load range against the library's own pins
+
+def with_pins(first, second, loads=WIDE):
+    result = record("npx_buf", SLEWS[3], loads)
+    result["inputs"] = {"A": {"capacitance": first}, "A_N": {"capacitance": second}}
+    return liberty.parse(liberty.write(CORNER, [result], "flupa tests"), "case.lib")
+
+
+@pytest.mark.parametrize("pins", [(0.01499, 0.002), (0.002, 0.01499)])
+def test_load_range_just_inside(pins):
+    # two of 14.99 fF and 10 fF of channel take 39.98 fF, under the 40 fF top
+    liberty.load_range(with_pins(*pins), "case.lib")
+
+
+@pytest.mark.parametrize("pins", [(0.01501, 0.002), (0.002, 0.01501)])
+def test_load_range_just_past(pins):
+    pin = "A" if pins[0] > pins[1] else "A_N"
+    with pytest.raises(CharError, match=re.escape(f"two of npx_buf {pin} (15.01 fF) and 10 fF of channel need 40.02 fF, "
+                                                  "but npx_buf Y max_capacitance 40 fF")):
+        liberty.load_range(with_pins(*pins), "case.lib")
+
+
+def test_load_range_needs_every_table_to_reach_the_limit():
+    text = liberty.write(CORNER, [record("npx_buf", SLEWS[3], WIDE)], "flupa tests")
+    text = text.replace('index_2 ("0.001, 0.006, 0.04");', 'index_2 ("0.001, 0.006, 0.03");', 3)
+    with pytest.raises(CharError, match="npx_buf Y cell_rise table stops at 30 fF"):
+        liberty.load_range(liberty.parse(text), "case.lib")
+
+
+@pytest.mark.parametrize(("old", "new", "message"), [
+    ("max_capacitance : 0.04;", "", "npx_buf Y max_capacitance is None"),
+    ("capacitance : 0.0067;", "capacitance : n/a;", "npx_buf A capacitance is 'n/a'"),
+])
+def test_load_range_with_a_value_missing_or_garbled(old, new, message):
+    text = liberty.write(CORNER, [record("npx_buf", SLEWS[3], WIDE)], "flupa tests")
+    assert old in text
+    with pytest.raises(CharError, match=re.escape(message)):
+        liberty.load_range(liberty.parse(text.replace(old, new, 1)), "case.lib")
+
+
+def test_load_range_needs_an_input_pin():
+    result = record("npx_buf", SLEWS[3], WIDE)
+    result["inputs"] = {}
+    with pytest.raises(CharError, match="no input pin with a capacitance"):
+        liberty.load_range(liberty.parse(liberty.write(CORNER, [result], "flupa tests")), "case.lib")
+
+
+def test_assemble_refuses_a_load_range_below_the_rule(tmp_path):
+    for cell in CELLS:
+        path = stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    result = json.loads(path.read_text())
+    result["inputs"]["A"]["capacitance"] = 0.016
+    path.write_text(json.dumps(result))
+    with pytest.raises(CharError, match="need 42.00 fF"):
+        assemble(CORNER, tmp_path)
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+def test_committed_liberty_covers_its_own_pins(path):
+    liberty.load_range(liberty.parse(path.read_text(), path.name), path.name)

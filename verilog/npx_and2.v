@@ -10,9 +10,9 @@ module npx_and2 (A, A_N, B, B_N, Y, Y_N);
 
   // typical delays at the middle of each table
   specify
-    (A_N => Y) = (0.177, 0.202);
-    (B => Y) = (0.162, 0.289);
-    (A => Y_N) = (0.181, 0.213);
-    (B => Y_N) = (0.170, 0.301);
+    (A_N => Y) = (0.198, 0.226);
+    (B => Y) = (0.183, 0.314);
+    (A => Y_N) = (0.202, 0.238);
+    (B => Y_N) = (0.191, 0.326);
   endspecify
 endmodule

@@ -10,9 +10,9 @@ module npx_or2 (A, A_N, B, B_N, Y, Y_N);
 
   // typical delays at the middle of each table
   specify
-    (A_N => Y) = (0.186, 0.219);
-    (B_N => Y) = (0.179, 0.312);
-    (A => Y_N) = (0.177, 0.194);
-    (B_N => Y_N) = (0.165, 0.273);
+    (A_N => Y) = (0.207, 0.244);
+    (B_N => Y) = (0.200, 0.337);
+    (A => Y_N) = (0.198, 0.217);
+    (B_N => Y_N) = (0.186, 0.297);
   endspecify
 endmodule

@@ -3,8 +3,11 @@
 from dataclasses import dataclass, field
 
 START = 0.1e-9
-HISTORY = 2e-9
+# at slow an output that a degraded high pulls down takes over 2 ns to settle into 40 fF, so an
+# earlier edge comes 4 ns ahead and the transient runs 4 ns past the 50% point, beyond the energy window
+HISTORY = 4e-9
 WINDOW = 2e-9
+SETTLE = 4e-9
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -61,8 +64,8 @@ class Event:
 
     pair is the true pin of the switching pair and rising says whether it rises. side holds the
     other true pins' values. history is 'dc' (the edge leaves the DC operating point), 'own' (the
-    pair made the opposite edge 2 ns before) or the true pin of a side pair that entered its value
-    2 ns before.
+    pair made the opposite edge HISTORY before) or the true pin of a side pair that entered its value
+    HISTORY before.
     """
     pair: str
     rising: bool
@@ -126,7 +129,7 @@ def waveforms(event, pairs, vdd, slew):
             wave += [(edge_start, before[pin] * vdd), (edge_start + full, after[pin] * vdd)]
         wave.append((1.0, after[pin] * vdd))
         points[pin] = wave
-    timing = Timing(edge_start, full, edge_start + full / 2 + WINDOW, points)
+    timing = Timing(edge_start, full, edge_start + full / 2 + SETTLE, points)
     return timing
 
 
@@ -155,6 +158,8 @@ def run_commands(event, pairs, switching, vdd, slew, load_value, outputs):
         commands.append(f"meas tran {slew_name} trig v({node(output)}) val={first * vdd:.6g} {edge}=1 td={after:.6g} "
                         f"targ v({node(output)}) val={second * vdd:.6g} {edge}=1 td={after:.6g}")
         names += [delay, slew_name]
+        commands.append(f"meas tran v_{node(output)} find v({node(output)}) at={timing.edge_start:.6g}")
+        names.append(f"v_{node(output)}")
     start, stop = timing.window
     for pin in ["VDD"] + list(timing.points):
         name = f"q_{node(pin)}"

@@ -15,7 +15,8 @@ from .bench import Event
 from .session import Session
 
 SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
-LOADS = (1e-15, 2e-15, 4e-15, 8e-15, 16e-15)
+# the top covers two of the library's largest input pins and 10 fF of channel (liberty.load_range)
+LOADS = (1e-15, 2.5e-15, 6e-15, 16e-15, 40e-15)
 
 
 @dataclass(frozen=True)
@@ -86,6 +87,28 @@ def events(functions, pairs):
     return found
 
 
+def settled(edges, starts, vdd, share=0.1):
+    """Empty when every switching output starts within share of VDD of its rail, else what is out."""
+    out = []
+    for output, edge in edges.items():
+        level = starts[output]
+        if (level > share * vdd) if edge == "rise" else (level < (1 - share) * vdd):
+            out.append(f"{output} is at {level:.3f} V")
+    return ", ".join(out)
+
+
+def edge_energy(vdd, supply, drawn, after, leakage, rising_load):
+    """Energy of one edge in J, from the charge that VDD and the inputs deliver in the window.
+
+    supply is the charge drawn from VDD, drawn the charge that each input pin delivers, after the
+    input levels at the end of the window, leakage the leakage energy over the window, and rising_load
+    the load capacitance that the edge charges to VDD. A driver takes an input's charge from VDD only
+    while the pin is high or rising, so a pin held low or falling counts none.
+    """
+    given = sum(max(0.0, charge) for pin, charge in drawn.items() if after[pin])
+    return vdd * (supply + given) - leakage - rising_load * vdd ** 2
+
+
 def lef_area(path):
     path = Path(path)
     if not path.is_file():
@@ -151,8 +174,11 @@ class Characteriser:
         return {
             "cell": self.name,
             "corner": self.corner.name,
+            "process": self.corner.process,
             "vdd": self.vdd,
             "temp": self.corner.temp,
+            "res": self.corner.res,
+            "cap": self.corner.cap,
             "area": self.area,
             "netlist": digest(self.extracted),
             "slews": [value * 1e9 for value in self.slews],
@@ -167,15 +193,20 @@ class Characteriser:
     def measure(self, session, event, edges, slew, load_value, leakage):
         commands, names, timing = bench.run_commands(event, self.pairs, edges, self.vdd, slew, load_value, self.outputs)
         values = session.values(commands, names)
+        starts = {output: values[f"v_{bench.node(output)}"] for output in edges}
+        unsettled = settled(edges, starts, self.vdd)
+        if unsettled:
+            raise CharError(f"{self.name}: {unsettled} when {event.label()} starts, at {slew * 1e9:g} ns and "
+                            f"{load_value * 1e15:g} fF; the earlier edge has not settled")
         figures = {}
         for output in edges:
             figures[output] = {"delay": values[f"d_{bench.node(output)}"], "slew": values[f"s_{bench.node(output)}"]}
         drawn = {pin: -values[f"q_{bench.node(pin)}"] for pin in timing.points}
-        charge = -values["q_vdd"] + sum(max(0.0, value) for value in drawn.values())
         start, stop = timing.window
         before = when(event.state(self.pairs), self.inputs)
-        energy = self.vdd * charge - leakage[before] * 1e-12 * (stop - start)
-        energy -= sum(load_value * self.vdd ** 2 for edge in edges.values() if edge == "rise")
+        rises = sum(1 for edge in edges.values() if edge == "rise")
+        energy = edge_energy(self.vdd, -values["q_vdd"], drawn, event.state(self.pairs, after=True),
+                             leakage[before] * 1e-12 * (stop - start), load_value * rises)
         return {"outputs": figures, "energy": energy, "drawn": drawn}
 
     def sweep(self, session, choice, middle, leakage):

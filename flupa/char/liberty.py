@@ -230,6 +230,59 @@ def parse(text, origin="liberty"):
     return top
 
 
+CHANNEL = 0.010
+
+
+def _value(text, label):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise CharError(f"{label} is {text!r}, not a number") from None
+
+
+def _indexes(group):
+    yield group
+    for inner in group.groups:
+        yield from _indexes(inner)
+
+
+def load_range(library, origin="liberty"):
+    """Stop unless each output's max_capacitance and load tables reach two of the library's largest input pins and CHANNEL pF.
+
+    The outputs drive pass inputs, whose capacitance grows with the sizing, so the rule follows the
+    library's own pins rather than a fixed figure.
+    """
+    largest = None
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            if pin.attributes.get("direction") != "input":
+                continue
+            label = f"{origin}: {cell.names[0]} {pin.names[0]}"
+            value = _value(pin.attributes.get("capacitance"), f"{label} capacitance")
+            if largest is None or value > largest[0]:
+                largest = (value, label)
+    if largest is None:
+        raise CharError(f"{origin}: no input pin with a capacitance")
+    needed = 2 * largest[0] + CHANNEL
+    problems = []
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            if pin.attributes.get("direction") != "output":
+                continue
+            label = f"{cell.names[0]} {pin.names[0]}"
+            limit = _value(pin.attributes.get("max_capacitance"), f"{origin}: {label} max_capacitance")
+            if limit < needed:
+                problems.append(f"{label} max_capacitance {limit * 1000:g} fF")
+            for table in _indexes(pin):
+                for index in table.attributes.get("index_2", []):
+                    top = max(_value(number, f"{origin}: {label} {table.kind} index_2") for number in index[0].split(","))
+                    if top < limit:
+                        problems.append(f"{label} {table.kind} table stops at {top * 1000:g} fF")
+    if problems:
+        raise CharError(f"{origin}: two of {largest[1].split(': ', 1)[1]} ({largest[0] * 1000:.2f} fF) and {CHANNEL * 1000:g} fF "
+                        f"of channel need {needed * 1000:.2f} fF, but {'; '.join(dict.fromkeys(problems))}")
+
+
 def arc_delays(library):
     """Delays of every arc at the middle of its tables, as {cell: [(related pin, output, rise ns, fall ns)]}."""
     found = {}

@@ -61,20 +61,26 @@ def assemble(corner, build):
             result = json.loads(stored.read_text())
         except ValueError:
             raise CharError(f"garbled result {stored}") from None
-        if result.get("netlist") != digest(netlist):
+        if result.get("netlist") != digest(netlist) or not simulated_at(result, corner):
             missing.append(name)
             continue
         results.append(result)
     if missing:
         return None, missing
     target = build / "lib" / Path(corner.liberty).name
-    target.parent.mkdir(parents=True, exist_ok=True)
     text = liberty.write(corner, results, GENERATOR)
+    liberty.load_range(liberty.parse(text, target.name), target.name)
+    target.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
     with os.fdopen(handle, "w") as stream:
         stream.write(text)
     os.replace(temporary, target)
     return target, []
+
+
+def simulated_at(result, corner):
+    """Whether a stored result was simulated with the corner's models, supply and temperature."""
+    return all(result.get(key) == getattr(corner, key) for key in ("process", "vdd", "temp", "res", "cap"))
 
 
 def report(results, written, lacking, wall):
