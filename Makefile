@@ -4,6 +4,33 @@ PYTHON := $(VENV)/bin/python
 BUILD ?= build
 CONFIG := signoff/npcpl.toml
 CORNERS ?= typ,slow
+JOBS ?=
+ONLY ?=
+
+comma := ,
+CORES := $(if $(JOBS),-j $(JOBS))
+WORKERS := $(if $(JOBS),--jobs $(JOBS))
+
+# what the drawing reads
+SOURCES := $(shell find flupa -name '*.py')
+SCHEMATICS := $(wildcard cells/*.spice)
+TYPICAL := $(wildcard lib/*.lib)
+KIT_RULES := $(if $(PDK_ROOT),$(addprefix $(PDK_ROOT)/ihp-sg13g2/, \
+	libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json \
+	libs.tech/klayout/tech/sg13g2.lyp \
+	libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef))
+
+# stamps of the steps that write many files
+DRAWN := $(BUILD)/stamps/drawn
+EXTRACTED := $(BUILD)/stamps/extracted
+CHARACTERISED := $(BUILD)/stamps/char-$(subst $(comma),-,$(CORNERS))
+
+# signoff plants each [[fault]] in a copy of the project and runs 'make cells' there, in the environment of
+# this run. The build that it judges is therefore named relative to the project (a folder elsewhere through a
+# link in build/) and reaches the copy as BUILD. MAKEFLAGS is dropped because it would carry a BUILD given on
+# the command line into the copy, which would then draw the fault into this build.
+INSIDE := $(patsubst $(CURDIR)/%,%,$(abspath $(BUILD)))
+JUDGED := $(if $(filter /%,$(INSIDE)),build/elsewhere,$(INSIDE))
 
 .PHONY: all cells extract char views study test signoff check clean
 
@@ -16,22 +43,32 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # every cell and the abutment array, with GDS, CDL, LEF and Verilog
-cells: $(VENV)/installed
-	$(PYTHON) -m flupa.cli library --out $(BUILD)
+cells: $(DRAWN)
 
-# the netlists that characterisation and signoff simulate
-extract: cells
-	signoff extract $(CONFIG)
+$(DRAWN): $(SOURCES) $(SCHEMATICS) $(TYPICAL) pyproject.toml $(CONFIG) $(KIT_RULES) $(VENV)/installed
+	$(PYTHON) -m flupa.cli library --out $(BUILD)
+	mkdir -p $(@D)
+	touch $@
+
+# the netlists that characterisation and the studies simulate
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(DRAWN) $(CONFIG)
+	signoff extract $(CONFIG) -D build=$(BUILD) --to $(BUILD)/extracted --out $(BUILD)/signoff/extract $(CORES)
+	touch $@
 
 # Liberty of every cell at every corner, in $(BUILD)/lib
-char: extract
-	$(PYTHON) -m flupa.cli char --corner $(CORNERS) --build $(BUILD)
+char: $(CHARACTERISED)
+
+$(CHARACTERISED): $(EXTRACTED) $(wildcard flupa/char/*.py)
+	$(PYTHON) -m flupa.cli char --corner $(CORNERS) --build $(BUILD) $(WORKERS)
+	touch $@
 
 # copy the rebuilt LEF and Liberty over the committed views, then the Verilog, the cell figures and the picture that follow them
 views: char
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
-	$(PYTHON) -m flupa.cli library --out $(BUILD)
+	$(MAKE) cells
 	cp $(BUILD)/verilog/*.v verilog/
 	$(PYTHON) tools/celltable.py
 	$(PYTHON) tools/picture.py $(BUILD)/gds/npx_xor2.gds doc/npx_xor2.png
@@ -41,19 +78,25 @@ $(VENV)/study: $(VENV)/installed
 	touch $@
 
 # both studies of the restoring inverters on every cell, then the tables and plots of doc/study.rst
-study: extract $(VENV)/study
-	$(PYTHON) -m flupa.cli nm --corner $(CORNERS) --build $(BUILD)
-	$(PYTHON) -m flupa.cli vm --corner $(CORNERS) --build $(BUILD)
+study: $(EXTRACTED) $(VENV)/study
+	$(PYTHON) -m flupa.cli nm --corner $(CORNERS) --build $(BUILD) $(WORKERS)
+	$(PYTHON) -m flupa.cli vm --corner $(CORNERS) --build $(BUILD) $(WORKERS)
 	$(PYTHON) tools/study_figures.py --build $(BUILD) --out doc/study
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
 signoff: char
-	signoff run $(CONFIG)
+ifneq ($(JUDGED),$(INSIDE))
+	mkdir -p build
+	ln -sfn $(abspath $(BUILD)) $(JUDGED)
+endif
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL BUILD=$(JUDGED) \
+		signoff run $(CONFIG) -D build=$(JUDGED) --out $(JUDGED)/signoff/npcpl $(CORES) $(if $(ONLY),--only $(ONLY))
 
+# the report goes beside the build, apart from the whole run's
 check: cells
-	$(VENV)/bin/flupa check $(BUILD)
+	signoff run $(CONFIG) --only drawn -D build=$(BUILD) --out $(BUILD)/signoff/drawn $(CORES)
 
 clean:
 	rm -rf $(BUILD)

@@ -31,6 +31,9 @@ file holds a row.
 
 ## Use
 
+`flupa` is installed in the project's virtual environment. Enter it with `. .venv/bin/activate`, or call
+`.venv/bin/flupa` instead.
+
     flupa cell xor2 --out build/   # one cell: build/gds, build/cdl, build/lef, build/verilog
     flupa library --out build/     # every cell and the abutment array
     flupa check build/             # signoff's drawn checks on that folder
@@ -59,13 +62,37 @@ not in that file yet gets a model without delays and a note on the terminal.
 
 | target | what it does |
 |---|---|
-| `make` | draws every cell into `build/` and the abutment array into `build/array/`, extracts them and characterises the cells at typ and slow into `build/lib/` |
+| `make` | draws every cell into `build/` and the abutment array into `build/array/`, extracts them into `build/extracted/` and characterises the cells at typ and slow into `build/lib/` |
 | `make cells` | the drawing alone |
+| `make extract` | the drawing and the extracted netlists |
+| `make char` | the same as `make` |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones in `lef/` and `lib/`, then writes the Verilog from them into `verilog/` |
 | `make study` | `flupa nm` and `flupa vm` on every cell, then the tables and plots of `doc/study.rst` (installs matplotlib into `.venv`) |
 | `make test` | unit tests |
-| `make signoff` | `signoff run signoff/npcpl.toml`, every check |
-| `make check` | `flupa check build`, the drawn checks only |
+| `make signoff` | `signoff run signoff/npcpl.toml`, every check, with the report in `build/signoff/npcpl/` |
+| `make check` | signoff's drawn checks alone, as `flupa check build` runs them, with the report in `build/signoff/drawn/` |
+| `make clean` | removes the build folder |
+
+A step runs again only when something that it reads is newer than its stamp in `build/stamps/`, so a
+second `make` with nothing changed runs nothing. The drawing reads the package sources, the schematics,
+the committed Liberty files (whose typical delays go into the Verilog), `pyproject.toml`,
+`signoff/npcpl.toml` and the kit's rule table, layer map and technology LEF. The extraction follows the
+drawing and the configuration, and the characterisation follows the extraction and `flupa/char`.
+Because `make views` rewrites `lib/`, the next `make` draws, extracts and characterises again. Other
+tools and kit files are no prerequisites, so run `make clean` after an update of signoff, ngspice or
+the kit's models.
+
+| variable | default | meaning |
+|---|---|---|
+| `BUILD` | `build` | folder of everything built, the reports of signoff included |
+| `CORNERS` | `typ,slow` | corners of `make char` and `make study` |
+| `JOBS` | every core | cores for `signoff extract`, `flupa char`, `flupa nm`, `flupa vm` and signoff's checks |
+| `ONLY` | | checks or groups for `make signoff`, as `signoff run --only` takes them |
+
+For example, `make BUILD=/tmp/flupa JOBS=2` builds in `/tmp/flupa` on two cores, and
+`make BUILD=/tmp/flupa check` judges that drawing. signoff plants each of its faults in a copy of
+the project and runs `make cells` there, so it must find the build inside the project. `make signoff`
+therefore reaches a `BUILD` outside the project through the link `build/elsewhere`.
 
 ## Cells
 
@@ -94,4 +121,4 @@ Everything else that the requirements name is listed in `signoff/pending`, which
 CI runs `.ci/run`: the Debian packages that `.ci/packages` finds missing (make, python3 and its venv
 module), a fresh virtual environment, `make test`, `make` (drawing, extraction and
 characterisation), then `signoff run signoff/npcpl.toml` whole, including the planted faults, and it
-prints the pending list, its wall time and the core count.
+prints the pending list, its wall time and the core count. `JOBS=N .ci/run` holds every step to N cores.
