@@ -26,11 +26,10 @@ EXTRACTED := $(BUILD)/stamps/extracted
 CHARACTERISED := $(BUILD)/stamps/char-$(subst $(comma),-,$(CORNERS))
 
 # signoff plants each [[fault]] in a copy of the project and runs 'make cells' there, in the environment of
-# this run. The build that it judges is therefore named relative to the project (a folder elsewhere through a
-# link in build/) and reaches the copy as BUILD. MAKEFLAGS is dropped because it would carry a BUILD given on
-# the command line into the copy, which would then draw the fault into this build.
+# this run, so the build that it judges must lie inside the project and reach the copy as a relative BUILD.
+# MAKEFLAGS is dropped because it would carry an absolute BUILD into the copy, which would then draw the
+# fault into this build.
 INSIDE := $(patsubst $(CURDIR)/%,%,$(abspath $(BUILD)))
-JUDGED := $(if $(filter /%,$(INSIDE)),build/elsewhere,$(INSIDE))
 
 .PHONY: all cells extract char views study test signoff check clean
 
@@ -87,12 +86,9 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
 signoff: char
-ifneq ($(JUDGED),$(INSIDE))
-	mkdir -p build
-	ln -sfn $(abspath $(BUILD)) $(JUDGED)
-endif
-	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL BUILD=$(JUDGED) \
-		signoff run $(CONFIG) -D build=$(JUDGED) --out $(JUDGED)/signoff/npcpl $(CORES) $(if $(ONLY),--only $(ONLY))
+	$(if $(filter /%,$(INSIDE)),$(error make signoff judges a build inside the project, where its faults can be rebuilt; $(BUILD) is outside))
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL BUILD=$(INSIDE) \
+		signoff run $(CONFIG) -D build=$(INSIDE) --out $(INSIDE)/signoff/npcpl $(CORES) $(if $(ONLY),--only $(ONLY))
 
 # the report goes beside the build, apart from the whole run's
 check: cells

@@ -91,9 +91,9 @@ def test_signoff_judges_a_build_inside_the_project(venv):
     assert "MAKEFLAGS" in words
 
 
-def test_signoff_links_a_build_elsewhere_into_the_project(tmp_path, venv):
-    build = tmp_path / "elsewhere"
-    output = dry(venv, build, "signoff")
-    words, judged = signoff_line(output)
-    assert not judged.startswith(("/", "..")) and f"BUILD={judged}" in words and "MAKEFLAGS" in words
-    assert f"ln -sfn {build} {judged}" in output
+def test_signoff_refuses_a_build_outside_the_project(tmp_path, venv):
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    command = ["make", "-C", str(ROOT), "--no-print-directory", "-n", f"VENV={venv}", f"BUILD={tmp_path / 'elsewhere'}", "signoff"]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"make signoff judges a build inside the project, where its faults can be rebuilt; {tmp_path / 'elsewhere'} is outside" in result.stderr

@@ -48,7 +48,8 @@ and their directions stops with a one-line error and exit code 2, and leaves no 
 `flupa char` stops the same way on an unknown
 corner, a missing or unreadable extracted netlist, or any ngspice error, and prints the core-minutes
 that its ngspice runs used. It writes a corner's Liberty file only when every cell of the library has
-a result for the current netlists. Its run folders are `build/char/CELL/CORNER`, with the deck, every
+a result for the current netlists at that corner's models, supply and temperature, and only when the
+load grid covers two of the library's largest input pins plus 10 fF of channel (`doc/cells.rst`). Its run folders are `build/char/CELL/CORNER`, with the deck, every
 command sent to ngspice and its log.
 
 `flupa nm` and `flupa vm` measure the restoring inverters on the extracted netlists, print
@@ -91,8 +92,8 @@ the kit's models.
 
 For example, `make BUILD=/tmp/flupa JOBS=2` builds in `/tmp/flupa` on two cores, and
 `make BUILD=/tmp/flupa check` judges that drawing. signoff plants each of its faults in a copy of
-the project and runs `make cells` there, so it must find the build inside the project. `make signoff`
-therefore reaches a `BUILD` outside the project through the link `build/elsewhere`.
+the project and runs `make cells` there, so `make signoff` takes only a `BUILD` inside the project
+(such as `build/trial`) and stops with an error on any other.
 
 ## Cells
 
