@@ -117,6 +117,45 @@ def test_garbled_liberty(case):
         liberty.arc_delays(liberty.parse(text, "one_arc.lib"))
 
 
+def test_every_cut_off_text_fails_in_one_line():
+    text = one_arc()
+    for cut in range(len(text)):
+        try:
+            liberty.parse(text[:cut], "one_arc.lib")
+        except CharError as error:
+            assert str(error).startswith("one_arc.lib: ") and "\n" not in str(error), cut
+        else:
+            assert text[cut:].strip() == "", cut
+
+
+def test_a_top_level_attribute_is_no_library():
+    for text in ("library (npcpl_case_1p20V_25C);", "library : npcpl_case_1p20V_25C;"):
+        with pytest.raises(CharError, match="one_arc.lib: no library group"):
+            liberty.parse(text, "one_arc.lib")
+
+
+def marks(text):
+    """Positions of every mark outside the quoted strings."""
+    return [match.start() for match in re.finditer(r'"[^"]*"|([{}();:,])', text) if match.group(1)]
+
+
+def test_every_dropped_mark_fails():
+    text = one_arc()
+    found = marks(text)
+    assert sum(text[position] in ":;(" for position in found) > 40
+    for position in found:
+        with pytest.raises(CharError, match="^one_arc.lib: "):
+            liberty.parse(text[:position] + text[position + 1:], "one_arc.lib")
+
+
+@pytest.mark.parametrize("kind", ["cell", "pin"])
+def test_group_without_a_name(kind):
+    text = one_arc().replace(f"{kind} (npx_buf)" if kind == "cell" else "pin (Y)", f"{kind} ()", 1)
+    assert text != one_arc()
+    with pytest.raises(CharError, match=f"one_arc.lib: a {kind} group without a name"):
+        liberty.arc_delays(liberty.parse(text, "one_arc.lib"))
+
+
 def test_complex_attribute_without_its_parenthesis():
     text = one_arc().replace('index_1 ("0.02, 0.12, 0.6");\n          index_2', 'index_1 ("0.02, 0.12, 0.6";\n          index_2', 1)
     assert text != one_arc()
@@ -187,3 +226,4 @@ def test_assemble_refuses_a_garbled_result(tmp_path):
     result.write_text('{"cell": ')
     with pytest.raises(CharError, match="garbled result"):
         assemble(CORNER, tmp_path)
+

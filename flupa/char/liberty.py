@@ -154,6 +154,9 @@ def _tokens(text, origin):
             yield ("word", word)
 
 
+NAMED = ("library", "cell", "pin")
+
+
 class Group:
     def __init__(self, kind, names):
         self.kind = kind
@@ -170,11 +173,13 @@ def parse(text, origin="liberty"):
     tokens = list(_tokens(text, origin))
     position = 0
 
+    def found():
+        return tokens[position][1] if position < len(tokens) else "the end"
+
     def expect(mark):
         nonlocal position
         if position >= len(tokens) or tokens[position] != ("mark", mark):
-            found = tokens[position][1] if position < len(tokens) else "the end"
-            raise CharError(f"{origin}: expected '{mark}' but found {found!r}")
+            raise CharError(f"{origin}: expected '{mark}' but found {found()!r}")
         position += 1
 
     def statement():
@@ -188,7 +193,7 @@ def parse(text, origin="liberty"):
         if tokens[position] == ("mark", ":"):
             position += 1
             values = []
-            while position < len(tokens) and tokens[position] != ("mark", ";"):
+            while position < len(tokens) and tokens[position][0] == "word":
                 values.append(tokens[position][1])
                 position += 1
             expect(";")
@@ -196,14 +201,18 @@ def parse(text, origin="liberty"):
         expect("(")
         arguments = []
         while position < len(tokens) and tokens[position] != ("mark", ")"):
-            kind, value = tokens[position]
-            if kind == "word":
-                arguments.append(value)
-            elif value != ",":
-                raise CharError(f"{origin}: expected ')' after the arguments of {name} but found {value!r}")
+            if arguments:
+                if tokens[position] != ("mark", ","):
+                    raise CharError(f"{origin}: expected ')' after the arguments of {name} but found {found()!r}")
+                position += 1
+            if position >= len(tokens) or tokens[position][0] != "word":
+                raise CharError(f"{origin}: expected an argument of {name} but found {found()!r}")
+            arguments.append(tokens[position][1])
             position += 1
         expect(")")
         if position < len(tokens) and tokens[position] == ("mark", "{"):
+            if name in NAMED and not arguments:
+                raise CharError(f"{origin}: a {name} group without a name")
             position += 1
             group = Group(name, arguments)
             while position < len(tokens) and tokens[position] != ("mark", "}"):
@@ -216,18 +225,17 @@ def parse(text, origin="liberty"):
                     group.attributes.setdefault(item[1], []).append(item[2])
             expect("}")
             return ("group", group)
-        if position < len(tokens) and tokens[position] == ("mark", ";"):
-            position += 1
+        expect(";")
         return ("complex", name, arguments)
 
     if not tokens:
         raise CharError(f"{origin}: empty Liberty")
-    kind, top = statement()
-    if kind != "group" or top.kind != "library":
+    top = statement()
+    if top[0] != "group" or top[1].kind != "library":
         raise CharError(f"{origin}: no library group")
     if position != len(tokens):
         raise CharError(f"{origin}: text after the library group")
-    return top
+    return top[1]
 
 
 def arc_delays(library):
