@@ -8,6 +8,7 @@ import gdstk
 
 from . import ROOT, array, netlist, views
 from .char import CharError, corners, liberty
+from .files import reason, stage
 from .library import CELLS, lookup
 from .rules import Kit
 
@@ -74,8 +75,9 @@ def array_views(kit, drawings):
 def write_all(out, files):
     """Write every view, or none.
 
-    Each view goes to a temporary file first and all are renamed at the end. When a rename fails,
-    the views already renamed are put back as they were, and views that did not exist are removed.
+    Each view goes to a temporary file first and all are renamed at the end. When a rename fails or
+    the write is interrupted, the views already renamed are put back as they were, and views that did
+    not exist are removed.
     """
     out = Path(out)
     try:
@@ -89,10 +91,7 @@ def write_all(out, files):
     try:
         for relative, data in files.items():
             target = out / relative
-            handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
-            staged.append((temporary, target))
-            with os.fdopen(handle, "wb") as stream:
-                stream.write(data)
+            staged.append((stage(target, data), target))
         for temporary, target in staged:
             backup = None
             if target.exists():
@@ -100,7 +99,7 @@ def write_all(out, files):
                 os.link(target, backup)
             backups.append((target, backup))
             os.replace(temporary, target)
-    except OSError as error:
+    except BaseException as error:
         for target, backup in backups:
             if backup is None:
                 if target.exists():
@@ -113,7 +112,9 @@ def write_all(out, files):
         for temporary, _ in staged:
             if os.path.exists(temporary):
                 os.unlink(temporary)
-        raise BuildError(f"cannot write to {out}: {error.strerror}") from None
+        if isinstance(error, OSError):
+            raise BuildError(f"cannot write to {out}: {reason(error)}") from None
+        raise
     for _, backup in backups:
         if backup is not None:
             os.unlink(backup)

@@ -1,4 +1,5 @@
 import argparse
+import signal
 import subprocess
 import sys
 
@@ -62,6 +63,11 @@ def main(argv=None):
     except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        # the workers still wind up as the interpreter exits, and a second Ctrl-C there would print a traceback
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        print("flupa: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

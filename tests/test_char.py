@@ -1,6 +1,13 @@
+import dataclasses
+import errno
+import json
 import os
+import re
 import shutil
+import signal
+import stat
 import subprocess
+import sys
 import threading
 import time
 from pathlib import Path
@@ -238,3 +245,214 @@ def test_thread_probe_sees_a_second_thread(build, typ, tmp_path):
                                stderr=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder)))
     counts = busy_threads(process.pid, process.wait)
     assert max(counts) >= 2
+
+
+# a build folder that cannot be written
+
+def test_run_folder_in_the_way(build, capsys):
+    (build / "char").write_text("not a folder")
+    assert main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
+    error = capsys.readouterr().err
+    assert error == f"flupa: cannot write to {build / 'char' / 'npx_and2' / 'typ'}: Not a directory\n"
+
+
+def refuse_folders(monkeypatch, under):
+    real = Path.mkdir
+
+    def mkdir(self, *args, **kwargs):
+        if self == under or under in self.parents:
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
+        return real(self, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "mkdir", mkdir)
+
+
+def test_read_only_build_folder(build, capsys, monkeypatch):
+    refuse_folders(monkeypatch, build / "char")
+    assert main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
+    error = capsys.readouterr().err
+    assert error == f"flupa: cannot write to {build / 'char' / 'npx_and2' / 'typ'}: Permission denied\n"
+
+
+def test_library_folder_in_the_way(build, capsys):
+    (build / "lib").write_text("not a folder")
+    assert main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
+    assert capsys.readouterr().err == f"flupa: cannot write to {build / 'lib'}: Not a directory\n"
+    assert not (build / "char").exists()
+
+
+def quick_result(monkeypatch):
+    def run(self, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        return {"cell": self.name, "corner": self.corner.name}
+    monkeypatch.setattr(Characteriser, "run", run)
+
+
+def test_result_in_the_way(build, typ, monkeypatch):
+    quick_result(monkeypatch)
+    folder = build / "char" / "npx_and2" / "typ"
+    (folder / "result.json").mkdir(parents=True)
+    with pytest.raises(CharError, match=re.escape(f"cannot write to {folder}: Is a directory")):
+        run._job("npx_and2", typ, build, {})
+    assert [path.name for path in folder.iterdir()] == ["result.json"]
+
+
+@pytest.mark.parametrize(("umask", "mode"), [(0o022, 0o644), (0o077, 0o600)], ids=["022", "077"])
+def test_result_takes_the_umask(build, typ, monkeypatch, umask, mode):
+    quick_result(monkeypatch)
+    old = os.umask(umask)
+    try:
+        run._job("npx_and2", typ, build, {})
+    finally:
+        os.umask(old)
+    path = build / "char" / "npx_and2" / "typ" / "result.json"
+    assert json.loads(path.read_text()) == {"cell": "npx_and2", "corner": "typ"}
+    assert stat.S_IMODE(path.stat().st_mode) == mode
+
+
+# netlists that the reader or ngspice refuses
+
+def insert(build, line):
+    path = build / "extracted" / "npx_and2.spice"
+    lines = path.read_text().splitlines()
+    # line 6 of the netlist, inside the subcircuit
+    lines.insert(5, line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("line", ["this is garbage", "%%%% cut", "M5 Q B A VSS nomodel w=1u l=0.13u", "R7 Q VSS"])
+def test_garbled_line_is_named(build, typ, capsys, line):
+    # ngspice runs on past the second, and past the last with only a warning
+    path = insert(build, line)
+    with pytest.raises(CharError, match=re.escape(f"{path}: unreadable line: {line}")):
+        Characteriser("npx_and2", typ, build)
+    assert main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
+    assert capsys.readouterr().err == f"flupa: {path}: unreadable line: {line}\n"
+
+
+REFUSED = {
+    "unknown model": ("R1 Q VSS nomodel", "Error on line 6 or its substitute: r.xdut.r1 xdut.q vss nomodel / unknown parameter (nomodel)"),
+    "value that is not a number": ("C1 Q VSS abc", "Error on line 6 or its substitute: c.xdut.c1 xdut.q vss abc / unknown parameter (abc)"),
+    "undefined parameter": ("XMQ5 Q B A VSS sg13_lv_nmos w=0.5u l=abc", "Netlist line no. 6: Undefined parameter [abc]"),
+}
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_card_that_ngspice_refuses(build, typ, tmp_path, case):
+    line, cause = REFUSED[case]
+    path = insert(build, line)
+    characteriser = Characteriser("npx_and2", typ, build, **SMALL)
+    folder = tmp_path / "run"
+    message = f"ngspice could not load {folder / 'deck.cir'} with {path.resolve()}: {cause}"
+    with pytest.raises(CharError) as caught:
+        characteriser.run(folder)
+    assert str(caught.value) == message
+
+
+def test_card_that_ngspice_refuses_on_the_command_line(build, capsys):
+    line, cause = REFUSED["unknown model"]
+    path = insert(build, line)
+    assert main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
+    deck = build / "char" / "npx_and2" / "typ" / "deck.cir"
+    assert capsys.readouterr().err == f"flupa: npx_and2 at typ: ngspice could not load {deck} with {path.resolve()}: {cause}\n"
+    assert not (deck.parent / "result.json").exists()
+
+
+def test_bench_that_ngspice_refuses(build, typ, tmp_path):
+    # a corner whose process section the model library lacks ends ngspice at once
+    characteriser = Characteriser("npx_and2", dataclasses.replace(typ, process="nocorner"), build, **SMALL)
+    models = characteriser.kit.path / "libs.tech" / "ngspice" / "models"
+    folder = tmp_path / "run"
+    with pytest.raises(CharError) as caught:
+        characteriser.run(folder)
+    assert str(caught.value) == (
+        f"ngspice could not load {folder / 'deck.cir'} with {characteriser.extracted.resolve()}: "
+        f"ERROR, library file {models / 'cornerMOSlv.lib'}, section definition mos_nocorner not found / "
+        "ERROR: fatal error in ngspice, exit(1)")
+
+
+def test_ngspice_that_asks(build, typ, tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    # like ngspice, it takes the commands that follow as answers, and it ends after the three of the first
+    # block, so that a missed question fails the test rather than hanging it
+    fake.write_text("#!/bin/sh\necho $$ > pid\necho 'Circuit: * npx_and2'\n"
+                    "printf 'Numparam expansion errors: Run Spice anyway? (y/n) ? '\nexec head -n 3 > /dev/null\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    with pytest.raises(CharError) as caught:
+        Characteriser("npx_and2", typ, build).session(folder)
+    assert str(caught.value) == ("ngspice stopped to ask: Numparam expansion errors: Run Spice anyway? (y/n) ?; "
+                                 f"see {folder / 'ngspice.log'}")
+    assert not Path(f"/proc/{(folder / 'pid').read_text().strip()}").exists()
+
+
+# two rails of each input pair
+
+def test_pair_of_each_rail(build, typ):
+    characteriser = Characteriser("npx_and2", typ, build)
+    assert [characteriser.pair_of(pin) for pin in ("B_N", "A", "B", "A_N")] == ["B", "A", "B", "A"]
+    with pytest.raises(CharError, match="npx_and2: input C has no complement"):
+        characteriser.pair_of("C")
+
+
+# an interrupt
+
+POLLS = 600
+
+
+def descendants(pid):
+    parents = {}
+    for entry in Path("/proc").iterdir():
+        try:
+            parents[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
+        except (ValueError, OSError):
+            continue
+    found, frontier = [], {pid}
+    while frontier:
+        frontier = {child for child, parent in parents.items() if parent in frontier}
+        found += sorted(frontier)
+    return found
+
+
+def command_name(pid):
+    try:
+        return Path(f"/proc/{pid}/comm").read_text().strip()
+    except OSError:
+        return None
+
+
+@pytest.mark.parametrize(("command", "folder"), [("char", "char"), ("nm", "study")])
+def test_interrupt_leaves_nothing_behind(build, command, folder):
+    arguments = [sys.executable, "-m", "flupa.cli", command, "npx_and2", "--corner", "typ", "--build", str(build)]
+    process = subprocess.Popen(arguments, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    commands = build / folder / "npx_and2" / "typ" / "commands.txt"
+    try:
+        for _ in range(POLLS):
+            if commands.is_file() and "\ntran " in commands.read_text():
+                break
+            time.sleep(0.05)
+        else:
+            pytest.fail("no transient started")
+        below = descendants(process.pid)
+        assert "ngspice" in [command_name(pid) for pid in below]
+        os.killpg(process.pid, signal.SIGINT)
+        for _ in range(POLLS):
+            if process.poll() is not None:
+                break
+            time.sleep(0.05)
+        else:
+            pytest.fail(f"flupa {command} did not stop")
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+    output, error = process.communicate()
+    assert (error, process.returncode) == ("flupa: interrupted\n", 130)
+    assert [pid for pid in below if command_name(pid) is not None] == []
+    assert not (build / "lib").exists()
+    assert not (commands.parent / "result.json").exists()
+    assert [path.name for path in build.rglob(".*")] == [".spiceinit"]

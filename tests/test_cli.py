@@ -1,6 +1,12 @@
 import json
+import os
 import shutil
+import signal
+import stat
 
+import pytest
+
+from flupa.build import build_cells
 from flupa.cli import main
 
 
@@ -100,3 +106,48 @@ def test_rule_table_under_which_the_column_cannot_be_drawn(kit, tmp_path, capsys
     assert error.startswith("flupa: pSD edge too close to the ntap1 strip") and "\n" not in error
     assert "pSD.i of 2.5 um" in error
     assert not (tmp_path / "out").exists()
+
+
+def interrupted_third_rename(monkeypatch):
+    import flupa.build as build
+    calls = []
+    real = build.os.replace
+
+    def replace(source, target):
+        calls.append(target)
+        if len(calls) == 3:
+            raise KeyboardInterrupt
+        return real(source, target)
+
+    monkeypatch.setattr(build.os, "replace", replace)
+
+
+def test_interrupted_write_leaves_nothing(tmp_path, monkeypatch):
+    interrupted_third_rename(monkeypatch)
+    with pytest.raises(KeyboardInterrupt):
+        build_cells(["or2"], tmp_path)
+    assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
+
+
+def test_interrupted_write_keeps_the_old_views(tmp_path, capsys, monkeypatch):
+    assert main(["cell", "or2", "--out", str(tmp_path)]) == 0
+    (tmp_path / "lef" / "npx_or2.lef").write_text("old view")
+    before = {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
+    interrupted_third_rename(monkeypatch)
+    handler = signal.getsignal(signal.SIGINT)
+    try:
+        assert main(["cell", "or2", "--out", str(tmp_path)]) == 130
+    finally:
+        signal.signal(signal.SIGINT, handler)
+    assert capsys.readouterr().err.endswith("flupa: interrupted\n")
+    assert {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()} == before
+
+
+@pytest.mark.parametrize(("umask", "mode"), [(0o022, 0o644), (0o077, 0o600)], ids=["022", "077"])
+def test_views_take_the_umask(tmp_path, umask, mode):
+    old = os.umask(umask)
+    try:
+        written = build_cells(["xor2"], tmp_path)
+    finally:
+        os.umask(old)
+    assert {path.name: stat.S_IMODE(path.stat().st_mode) for path in written} == {path.name: mode for path in written}

@@ -1,5 +1,7 @@
 import json
+import os
 import re
+import stat
 
 import pytest
 
@@ -227,3 +229,24 @@ def test_assemble_refuses_a_garbled_result(tmp_path):
     with pytest.raises(CharError, match="garbled result"):
         assemble(CORNER, tmp_path)
 
+
+@pytest.mark.parametrize(("umask", "mode"), [(0o022, 0o644), (0o077, 0o600)], ids=["022", "077"])
+def test_assembled_liberty_takes_the_umask(tmp_path, umask, mode):
+    for cell in CELLS:
+        stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    old = os.umask(umask)
+    try:
+        path, _ = assemble(CORNER, tmp_path)
+    finally:
+        os.umask(old)
+    assert stat.S_IMODE(path.stat().st_mode) == mode
+    assert sorted(item.name for item in path.parent.iterdir()) == [path.name]
+
+
+def test_assembled_liberty_in_the_way(tmp_path):
+    for cell in CELLS:
+        stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    (tmp_path / "lib" / "npcpl_case_1p20V_25C.lib").mkdir(parents=True)
+    with pytest.raises(CharError, match=f"cannot write to {tmp_path / 'lib'}: Is a directory"):
+        assemble(CORNER, tmp_path)
+    assert [item.name for item in (tmp_path / "lib").iterdir()] == ["npcpl_case_1p20V_25C.lib"]

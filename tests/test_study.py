@@ -1,5 +1,8 @@
+import errno
 import math
+import os
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -243,3 +246,43 @@ def test_a_curve_left_by_an_earlier_run_is_removed(tmp_path, typ, monkeypatch):
     monkeypatch.setattr(Study, "curves", stop)
     with pytest.raises(StudyError, match="stopped after the check"):
         study.run(folder)
+
+
+@pytest.fixture
+def build(tmp_path):
+    folder = tmp_path / "build"
+    (folder / "extracted").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "npx_and2.spice", folder / "extracted" / "npx_and2.spice")
+    return folder
+
+
+@pytest.mark.parametrize("command", ["nm", "vm"])
+def test_run_folder_in_the_way(build, capsys, command):
+    (build / "study").write_text("not a folder")
+    assert main([command, "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
+    error = capsys.readouterr().err
+    assert error == f"flupa: cannot write to {build / 'study' / 'npx_and2' / 'typ'}: Not a directory\n"
+
+
+@pytest.mark.parametrize("command", ["nm", "vm"])
+def test_read_only_build_folder(build, capsys, monkeypatch, command):
+    real = Path.mkdir
+    refused = build / "study"
+
+    def mkdir(self, *args, **kwargs):
+        if self == refused or refused in self.parents:
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
+        return real(self, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "mkdir", mkdir)
+    assert main([command, "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
+    error = capsys.readouterr().err
+    assert error == f"flupa: cannot write to {build / 'study' / 'npx_and2' / 'typ'}: Permission denied\n"
+
+
+def test_study_result_in_the_way(build, typ, monkeypatch):
+    folder = build / "study" / "npx_and2" / "typ"
+    (folder / "result.json").mkdir(parents=True)
+    monkeypatch.setattr(Study, "run", lambda self, folder: {"cell": self.name})
+    with pytest.raises(StudyError, match=f"cannot write to {folder}: Is a directory"):
+        study_run._job("npx_and2", project_setting(typ, Kit()), build / "extracted" / "npx_and2.spice", folder)

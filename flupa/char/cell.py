@@ -112,7 +112,8 @@ class Characteriser:
         if not self.extracted.is_file():
             raise CharError(f"{self.name}: no extracted netlist {self.extracted} (run signoff extract first)")
         try:
-            extracted = netlist.parse_ports(self.extracted.read_text(), str(self.extracted))
+            # ngspice passes over some garbled lines without a word, so the reader of the studies sees the netlist first
+            extracted = netlist.parse(self.extracted.read_text(), str(self.extracted), name=self.name, parasitics=True).ports
             schematic = netlist.read(ROOT / "cells" / f"{self.name}.spice")
             self.functions = {output: netlist.output_function(schematic, output) for output in self.kind.outputs}
             for output, function in self.functions.items():

@@ -1,11 +1,10 @@
 """Characterisation of the library: cells and corners spread over a pool of workers."""
 
 import json
-import os
-import tempfile
 import time
 from pathlib import Path
 
+from .. import files
 from ..library import CELLS, lookup
 from ..workers import spread
 from . import CharError, liberty
@@ -17,8 +16,18 @@ GENERATOR = "flupa char"
 def _job(name, corner, build, grid):
     folder = Path(build) / "char" / name / corner.name
     result = Characteriser(name, corner, build, **grid).run(folder)
-    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    try:
+        files.write(folder / "result.json", json.dumps(result, indent=1) + "\n")
+    except OSError as error:
+        raise CharError(f"cannot write to {folder}: {files.reason(error)}") from None
     return result
+
+
+def _writable(folder):
+    try:
+        files.probe(folder)
+    except OSError as error:
+        raise CharError(f"cannot write to {folder}: {files.reason(error)}") from None
 
 
 def characterise(names, corners, build="build", jobs=None, grid=None):
@@ -29,10 +38,13 @@ def characterise(names, corners, build="build", jobs=None, grid=None):
     build = Path(build)
     grid = grid or {}
     kinds = [lookup(name) for name in names]
+    if (build / "lib").exists():
+        _writable(build / "lib")
     for kind in kinds:
         for corner in corners:
             # fail on a missing netlist or schematic before any worker starts
             Characteriser(kind.name, corner, build, **grid)
+            _writable(build / "char" / kind.name / corner.name)
     tasks = [(kind.name, corner, build, grid) for kind in kinds for corner in corners]
     results, failures = spread(_job, tasks, jobs, CharError, lambda task: f"{task[0]} at {task[1].name}")
     if failures:
@@ -68,12 +80,12 @@ def assemble(corner, build):
     if missing:
         return None, missing
     target = build / "lib" / Path(corner.liberty).name
-    target.parent.mkdir(parents=True, exist_ok=True)
     text = liberty.write(corner, results, GENERATOR)
-    handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, target)
+    try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        files.write(target, text)
+    except OSError as error:
+        raise CharError(f"cannot write to {target.parent}: {files.reason(error)}") from None
     return target, []
 
 

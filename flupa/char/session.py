@@ -1,14 +1,22 @@
 import os
 import re
+import signal
 import subprocess
 
 from . import CharError
+from ..files import reason
 
 FAILURES = re.compile(r"(?i)^(error|.*\bfailed!|.*no such command|pperror|.*timestep too small|.*singular matrix"
-                      r"|.*simulation\(s\) aborted|warning from checkvalid|numparam expansion errors|.*run spice anyway)")
+                      r"|.*simulation\(s\) aborted|.*simulation interrupted|warning from checkvalid|numparam expansion errors"
+                      r"|netlist line no\. \d+:|.*run spice anyway)")
 # ngspice asks on the terminal after some netlist errors, and would wait there for ever
-PROMPT = re.compile(r"(?i)(y/n ?\?|\(yes\)\??)\s*$")
+PROMPT = re.compile(r"(?i)(\(?y/n\)? ?\?|\(yes\)\??)\s*$")
 VALUE = re.compile(r"^([\w()]+) = (\S+)$")
+# an error line is explained by the lines after it, and a fatal error line comes last before ngspice exits
+FOLLOWING = 12
+DETAILS = 3
+END_OF_DETAILS = re.compile(r"(?i)^(ngspice \d+ ->|simulation interrupted|no circuit loaded)")
+FATAL = re.compile(r"(?i)fatal error")
 
 
 class Session:
@@ -16,57 +24,88 @@ class Session:
 
     def __init__(self, folder, deck, init):
         self.folder = folder
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.cir").write_text(deck)
-        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-        self.transcript = open(folder / "commands.txt", "w")
-        self.log = open(folder / "ngspice.log", "w")
+        self.includes = [line.split(None, 1)[1] for line in deck.splitlines() if line.lower().startswith(".include ")]
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "deck.cir").write_text(deck)
+            (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+            self.transcript = open(folder / "commands.txt", "w")
+            self.log = open(folder / "ngspice.log", "w")
+        except OSError as error:
+            raise CharError(f"cannot write to {folder}: {reason(error)}") from None
         self.blocks = 0
         self.pending = ""
+        self.question = None
         self.failed = False
+        self.busy = False
         try:
+            # in a session of its own, ngspice does not see a Ctrl-C, which would stop a transient halfway
+            # and let the next command measure it; the job that is interrupted kills it instead
             self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=folder, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
         except FileNotFoundError:
             raise CharError("ngspice is not installed") from None
         try:
             banner = self.run(["set noaskquit", "set num_threads=1"])
             if not any(line.startswith("Circuit:") for line in banner):
-                self._fail(f"ngspice did not load {folder / 'deck.cir'}")
-        except CharError:
+                self._fail(f"ngspice did not load {self._deck()}")
+        except BaseException:
+            self.failed = True
             self.close()
             raise
+
+    def _deck(self):
+        deck = self.folder / "deck.cir"
+        return f"{deck} with {', '.join(self.includes)}" if self.includes else str(deck)
 
     def run(self, commands):
         """Send a block of commands and return what ngspice printed; any error line stops the run."""
         self.blocks += 1
+        self.busy = True
         marker = f"@@end {self.blocks}"
         text = "\n".join(commands) + f"\necho {marker}\n"
         self.transcript.write(text)
+        self.transcript.flush()
         try:
             self.process.stdin.write(text.encode())
             self.process.stdin.flush()
         except BrokenPipeError:
-            self._fail(f"ngspice ended early; see {self.folder / 'ngspice.log'}")
-        lines = []
+            # ngspice has ended, and what it printed last is read below
+            pass
+        lines, failure = [], []
         for line in self._lines():
             self.log.write(line + "\n")
             if line.strip() == marker:
-                return lines
-            lines.append(line)
-            if FAILURES.match(line.strip()):
-                self._fail(f"ngspice: {line.strip()} (block {self.blocks} of {self.folder / 'commands.txt'})")
+                break
+            if failure or FAILURES.match(line.strip()):
+                failure.append(line.strip())
+                if len(failure) > FOLLOWING or PROMPT.search(line):
+                    break
+            else:
+                lines.append(line)
+        else:
+            if not failure:
+                ended = "ended early" if self.question is None else f"stopped to ask: {self.question}"
+                self._fail(f"ngspice {ended}; see {self.folder / 'ngspice.log'}")
+        if failure:
+            if self.blocks == 1:
+                self._fail(f"ngspice could not load {self._deck()}: {cause(failure)}")
+            self._fail(f"ngspice: {cause(failure)} (block {self.blocks} of {self.folder / 'commands.txt'})")
+        self.busy = False
+        return lines
 
     def _lines(self):
+        """Lines of ngspice's output, up to its end or a question that it asks."""
         while True:
             chunk = os.read(self.process.stdout.fileno(), 65536)
             if not chunk:
-                self._fail(f"ngspice ended early; see {self.folder / 'ngspice.log'}")
+                return
             *complete, self.pending = (self.pending + chunk.decode(errors="replace")).split("\n")
             yield from complete
             if PROMPT.search(self.pending):
                 self.log.write(self.pending + "\n")
-                self._fail(f"ngspice stopped to ask: {self.pending.strip()}; see {self.folder / 'ngspice.log'}")
+                self.question = self.pending.strip()
+                return
 
     def _fail(self, message):
         self.failed = True
@@ -90,9 +129,10 @@ class Session:
         return found
 
     def close(self):
-        """Quit ngspice, or stop it after a failure, and return the CPU seconds that it used."""
-        if self.failed:
-            self.process.kill()
+        """Quit ngspice, or stop it after a failure or within a block, and return the CPU seconds that it used."""
+        if self.failed or self.busy:
+            # os.kill, not Popen.kill, which would reap an ngspice that has exited and leave wait4 nothing
+            os.kill(self.process.pid, signal.SIGKILL)
         try:
             self.process.stdin.write(b"quit\n")
             self.process.stdin.close()
@@ -104,3 +144,17 @@ class Session:
         self.transcript.close()
         self.log.close()
         return usage.ru_utime + usage.ru_stime
+
+
+def cause(failure):
+    """ngspice's first error line with the lines that explain it, and its fatal error line, as one line."""
+    first, *rest = [" ".join(line.split()) for line in failure]
+    details = []
+    for line in rest:
+        if not line or END_OF_DETAILS.match(line) or FAILURES.match(line) or len(details) == DETAILS:
+            break
+        details.append(line)
+    details += [line for line in rest if FATAL.search(line)][:1]
+    if not details:
+        return first
+    return f"{first} {' / '.join(details)}" if first.endswith(":") else " / ".join([first] + details)

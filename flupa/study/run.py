@@ -5,6 +5,7 @@ import os
 import time
 from pathlib import Path
 
+from .. import files
 from ..library import lookup
 from ..rules import Kit
 from ..workers import spread
@@ -16,8 +17,12 @@ SIGNOFF = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
 
 
 def _job(name, setting, netlist, folder):
-    result = Study(name, setting, netlist, Kit()).run(folder)
-    (Path(folder) / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    study = Study(name, setting, netlist, Kit())
+    try:
+        result = study.run(folder)
+        files.write(Path(folder) / "result.json", json.dumps(result, indent=1) + "\n")
+    except OSError as error:
+        raise StudyError(f"cannot write to {folder}: {files.reason(error)}") from None
     return result
 
 
@@ -33,7 +38,12 @@ def study(names, corners, build="build", jobs=None):
             setting = project_setting(corner, kit)
             # fail on a missing or unreadable netlist before any worker starts
             Study(kind.name, setting, netlist, kit)
-            tasks.append((kind.name, setting, netlist, build / "study" / kind.name / corner.name))
+            folder = build / "study" / kind.name / corner.name
+            try:
+                files.probe(folder)
+            except OSError as error:
+                raise StudyError(f"cannot write to {folder}: {files.reason(error)}") from None
+            tasks.append((kind.name, setting, netlist, folder))
     results, failures = spread(_job, tasks, jobs, StudyError, lambda task: f"{task[0]} at {task[1].name}")
     if failures:
         raise StudyError("; ".join(failures))
