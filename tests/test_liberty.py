@@ -1,6 +1,8 @@
 import dataclasses
 import json
+import os
 import re
+import stat
 
 import pytest
 
@@ -121,6 +123,45 @@ def test_garbled_liberty(case):
     text = garble(one_arc())
     assert text != one_arc()
     with pytest.raises(CharError, match=re.escape(message)):
+        liberty.arc_delays(liberty.parse(text, "one_arc.lib"))
+
+
+def test_every_cut_off_text_fails_in_one_line():
+    text = one_arc()
+    for cut in range(len(text)):
+        try:
+            liberty.parse(text[:cut], "one_arc.lib")
+        except CharError as error:
+            assert str(error).startswith("one_arc.lib: ") and "\n" not in str(error), cut
+        else:
+            assert text[cut:].strip() == "", cut
+
+
+def test_a_top_level_attribute_is_no_library():
+    for text in ("library (npcpl_case_1p20V_25C);", "library : npcpl_case_1p20V_25C;"):
+        with pytest.raises(CharError, match="one_arc.lib: no library group"):
+            liberty.parse(text, "one_arc.lib")
+
+
+def marks(text):
+    """Positions of every mark outside the quoted strings."""
+    return [match.start() for match in re.finditer(r'"[^"]*"|([{}();:,])', text) if match.group(1)]
+
+
+def test_every_dropped_mark_fails():
+    text = one_arc()
+    found = marks(text)
+    assert sum(text[position] in ":;(" for position in found) > 40
+    for position in found:
+        with pytest.raises(CharError, match="^one_arc.lib: "):
+            liberty.parse(text[:position] + text[position + 1:], "one_arc.lib")
+
+
+@pytest.mark.parametrize("kind", ["cell", "pin"])
+def test_group_without_a_name(kind):
+    text = one_arc().replace(f"{kind} (npx_buf)" if kind == "cell" else "pin (Y)", f"{kind} ()", 1)
+    assert text != one_arc()
+    with pytest.raises(CharError, match=f"one_arc.lib: a {kind} group without a name"):
         liberty.arc_delays(liberty.parse(text, "one_arc.lib"))
 
 
@@ -278,3 +319,25 @@ def test_assemble_refuses_a_load_range_below_the_rule(tmp_path):
 @pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
 def test_committed_liberty_covers_its_own_pins(path):
     liberty.load_range(liberty.parse(path.read_text(), path.name), path.name)
+
+
+@pytest.mark.parametrize(("umask", "mode"), [(0o022, 0o644), (0o077, 0o600)], ids=["022", "077"])
+def test_assembled_liberty_takes_the_umask(tmp_path, umask, mode):
+    for cell in CELLS:
+        stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    old = os.umask(umask)
+    try:
+        path, _ = assemble(CORNER, tmp_path)
+    finally:
+        os.umask(old)
+    assert stat.S_IMODE(path.stat().st_mode) == mode
+    assert sorted(item.name for item in path.parent.iterdir()) == [path.name]
+
+
+def test_assembled_liberty_in_the_way(tmp_path):
+    for cell in CELLS:
+        stored(tmp_path, cell, f".subckt {cell} A A_N Y Y_N VDD VSS\n.ends\n")
+    (tmp_path / "lib" / "npcpl_case_1p20V_25C.lib").mkdir(parents=True)
+    with pytest.raises(CharError, match=f"cannot write to {tmp_path / 'lib'}: Is a directory"):
+        assemble(CORNER, tmp_path)
+    assert [item.name for item in (tmp_path / "lib").iterdir()] == ["npcpl_case_1p20V_25C.lib"]
