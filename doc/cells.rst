@@ -208,8 +208,8 @@ Figures at the typical corner
 -----------------------------
 
 The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
-That file was written by `make views` on 2026-12-19 after the pMOS band moved 0.05 um and the outer
-rows 0.01 um, whose `flupa char --corner typ,slow` made six cell and corner runs in 1.69
-core-minutes (21 s on 8 cores).
+That file was written by `make views` on 2026-12-20, after the energy stopped counting the charge of
+pins held low and the load grid grew to 40 fF. Its `flupa char --corner typ,slow` made six cell and
+corner runs in 2.01 core-minutes (28 s on 8 cores).
 
 .. include:: cell_figures.rst

@@ -103,7 +103,9 @@ def study_command(args):
 
 
 def check_command(args):
-    command = ["signoff", "run", args.config, "--only", "drawn", "-D", f"build={args.folder}"]
+    # the report goes beside the drawing, so that the whole run's report in build/signoff/npcpl stays
+    command = ["signoff", "run", args.config, "--only", "drawn", "-D", f"build={args.folder}",
+               "--out", f"{args.folder}/signoff/drawn"]
     try:
         return subprocess.call(command)
     except FileNotFoundError:

@@ -85,7 +85,8 @@ def test_check_passes_signoff_through(monkeypatch):
     seen = []
     monkeypatch.setattr(cli.subprocess, "call", lambda command: seen.append(command) or 3)
     assert main(["check", "somewhere"]) == 3
-    assert seen == [["signoff", "run", "signoff/npcpl.toml", "--only", "drawn", "-D", "build=somewhere"]]
+    assert seen == [["signoff", "run", "signoff/npcpl.toml", "--only", "drawn", "-D", "build=somewhere",
+                     "--out", "somewhere/signoff/drawn"]]
 
 
 def test_rule_table_under_which_the_column_cannot_be_drawn(kit, tmp_path, capsys, monkeypatch):
