@@ -32,7 +32,7 @@ def test_unwritable_out(tmp_path, capsys):
     assert blocker.read_text() == "not a folder"
 
 
-def failing_third_rename(monkeypatch):
+def third_rename_raises(monkeypatch, error):
     import flupa.build as build
     calls = []
     real = build.os.replace
@@ -40,10 +40,14 @@ def failing_third_rename(monkeypatch):
     def replace(source, target):
         calls.append(target)
         if len(calls) == 3:
-            raise OSError(28, "No space left on device")
+            raise error
         return real(source, target)
 
     monkeypatch.setattr(build.os, "replace", replace)
+
+
+def failing_third_rename(monkeypatch):
+    third_rename_raises(monkeypatch, OSError(28, "No space left on device"))
 
 
 def test_failed_write_leaves_nothing(tmp_path, capsys, monkeypatch):
@@ -110,17 +114,7 @@ def test_rule_table_under_which_the_column_cannot_be_drawn(kit, tmp_path, capsys
 
 
 def interrupted_third_rename(monkeypatch):
-    import flupa.build as build
-    calls = []
-    real = build.os.replace
-
-    def replace(source, target):
-        calls.append(target)
-        if len(calls) == 3:
-            raise KeyboardInterrupt
-        return real(source, target)
-
-    monkeypatch.setattr(build.os, "replace", replace)
+    third_rename_raises(monkeypatch, KeyboardInterrupt())
 
 
 def test_interrupted_write_leaves_nothing(tmp_path, monkeypatch):

@@ -261,34 +261,33 @@ def load_range(library, origin="liberty"):
     library's own pins rather than a fixed figure.
     """
     largest = None
-    for cell in library.find("cell"):
-        for pin in cell.find("pin"):
-            if pin.attributes.get("direction") != "input":
-                continue
-            label = f"{origin}: {cell.names[0]} {pin.names[0]}"
-            value = _value(pin.attributes.get("capacitance"), f"{label} capacitance")
-            if largest is None or value > largest[0]:
-                largest = (value, label)
+    for label, pin in _pins(library, "input"):
+        value = _value(pin.attributes.get("capacitance"), f"{origin}: {label} capacitance")
+        if largest is None or value > largest[0]:
+            largest = (value, label)
     if largest is None:
         raise CharError(f"{origin}: no input pin with a capacitance")
     needed = 2 * largest[0] + CHANNEL
     problems = []
+    for label, pin in _pins(library, "output"):
+        limit = _value(pin.attributes.get("max_capacitance"), f"{origin}: {label} max_capacitance")
+        if limit < needed:
+            problems.append(f"{label} max_capacitance {limit * 1000:g} fF")
+        for table in _indexes(pin):
+            for index in table.attributes.get("index_2", []):
+                top = max(_value(number, f"{origin}: {label} {table.kind} index_2") for number in index[0].split(","))
+                if top < limit:
+                    problems.append(f"{label} {table.kind} table stops at {top * 1000:g} fF")
+    if problems:
+        raise CharError(f"{origin}: two of {largest[1]} ({largest[0] * 1000:.2f} fF) and {CHANNEL * 1000:g} fF "
+                        f"of channel need {needed * 1000:.2f} fF, but {'; '.join(dict.fromkeys(problems))}")
+
+
+def _pins(library, direction):
     for cell in library.find("cell"):
         for pin in cell.find("pin"):
-            if pin.attributes.get("direction") != "output":
-                continue
-            label = f"{cell.names[0]} {pin.names[0]}"
-            limit = _value(pin.attributes.get("max_capacitance"), f"{origin}: {label} max_capacitance")
-            if limit < needed:
-                problems.append(f"{label} max_capacitance {limit * 1000:g} fF")
-            for table in _indexes(pin):
-                for index in table.attributes.get("index_2", []):
-                    top = max(_value(number, f"{origin}: {label} {table.kind} index_2") for number in index[0].split(","))
-                    if top < limit:
-                        problems.append(f"{label} {table.kind} table stops at {top * 1000:g} fF")
-    if problems:
-        raise CharError(f"{origin}: two of {largest[1].split(': ', 1)[1]} ({largest[0] * 1000:.2f} fF) and {CHANNEL * 1000:g} fF "
-                        f"of channel need {needed * 1000:.2f} fF, but {'; '.join(dict.fromkeys(problems))}")
+            if pin.attributes.get("direction") == direction:
+                yield f"{cell.names[0]} {pin.names[0]}", pin
 
 
 def arc_delays(library):
