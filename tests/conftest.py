@@ -1,4 +1,7 @@
+import errno
 import importlib.util
+import os
+from pathlib import Path
 
 import pytest
 
@@ -32,3 +35,18 @@ def tool():
         spec.loader.exec_module(module)
         return module
     return load
+
+
+@pytest.fixture
+def refuse_folders(monkeypatch):
+    """Make every mkdir at or under a folder fail as a read-only folder would, which root cannot see otherwise."""
+    def refuse(under):
+        real = Path.mkdir
+
+        def mkdir(self, *args, **kwargs):
+            if self == under or under in self.parents:
+                raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
+            return real(self, *args, **kwargs)
+
+        monkeypatch.setattr(Path, "mkdir", mkdir)
+    return refuse

@@ -1,5 +1,4 @@
 import dataclasses
-import errno
 import json
 import os
 import re
@@ -298,19 +297,8 @@ def test_run_folder_in_the_way(build, capsys):
     assert error == f"flupa: cannot write to {build / 'char' / 'npx_and2' / 'typ'}: Not a directory\n"
 
 
-def refuse_folders(monkeypatch, under):
-    real = Path.mkdir
-
-    def mkdir(self, *args, **kwargs):
-        if self == under or under in self.parents:
-            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
-        return real(self, *args, **kwargs)
-
-    monkeypatch.setattr(Path, "mkdir", mkdir)
-
-
-def test_read_only_build_folder(build, capsys, monkeypatch):
-    refuse_folders(monkeypatch, build / "char")
+def test_read_only_build_folder(build, capsys, refuse_folders):
+    refuse_folders(build / "char")
     assert main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
     error = capsys.readouterr().err
     assert error == f"flupa: cannot write to {build / 'char' / 'npx_and2' / 'typ'}: Permission denied\n"

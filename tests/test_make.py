@@ -33,12 +33,16 @@ def built(tmp_path, venv):
     return build
 
 
-def dry(venv, build, *words):
-    """What make would run in the project, with continued lines joined."""
+def dry_run(venv, build, *words):
     # a make above this test must not lend its flags or jobs
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     command = ["make", "-C", str(ROOT), "--no-print-directory", "-n", f"VENV={venv}", f"BUILD={build}", *words]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    return subprocess.run(command, env=environment, capture_output=True, text=True)
+
+
+def dry(venv, build, *words):
+    """What make would run in the project, with continued lines joined."""
+    result = dry_run(venv, build, *words)
     assert result.returncode == 0, result.stderr
     return result.stdout.replace("\\\n", " ")
 
@@ -92,8 +96,6 @@ def test_signoff_judges_a_build_inside_the_project(venv):
 
 
 def test_signoff_refuses_a_build_outside_the_project(tmp_path, venv):
-    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    command = ["make", "-C", str(ROOT), "--no-print-directory", "-n", f"VENV={venv}", f"BUILD={tmp_path / 'elsewhere'}", "signoff"]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    result = dry_run(venv, tmp_path / "elsewhere", "signoff")
     assert result.returncode != 0
     assert f"make signoff judges a build inside the project, where its faults can be rebuilt; {tmp_path / 'elsewhere'} is outside" in result.stderr

@@ -1,8 +1,6 @@
-import errno
 import math
-import os
+import re
 import shutil
-from pathlib import Path
 
 import pytest
 
@@ -434,16 +432,8 @@ def test_run_folder_in_the_way(build, capsys, command):
 
 
 @pytest.mark.parametrize("command", ["nm", "vm"])
-def test_read_only_build_folder(build, capsys, monkeypatch, command):
-    real = Path.mkdir
-    refused = build / "study"
-
-    def mkdir(self, *args, **kwargs):
-        if self == refused or refused in self.parents:
-            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
-        return real(self, *args, **kwargs)
-
-    monkeypatch.setattr(Path, "mkdir", mkdir)
+def test_read_only_build_folder(build, capsys, refuse_folders, command):
+    refuse_folders(build / "study")
     assert main([command, "npx_and2", "--corner", "typ", "--build", str(build), "--jobs", "1"]) == 2
     error = capsys.readouterr().err
     assert error == f"flupa: cannot write to {build / 'study' / 'npx_and2' / 'typ'}: Permission denied\n"
@@ -453,5 +443,5 @@ def test_study_result_in_the_way(build, typ, monkeypatch):
     folder = build / "study" / "npx_and2" / "typ"
     (folder / "result.json").mkdir(parents=True)
     monkeypatch.setattr(Study, "run", lambda self, folder: {"cell": self.name})
-    with pytest.raises(StudyError, match=f"cannot write to {folder}: Is a directory"):
+    with pytest.raises(StudyError, match=re.escape(f"cannot write to {folder}: Is a directory")):
         study_run._job("npx_and2", project_setting(typ, Kit()), build / "extracted" / "npx_and2.spice", folder)
