@@ -31,7 +31,7 @@ CHARACTERISED := $(BUILD)/stamps/char-$(subst $(comma),-,$(CORNERS))
 # fault into this build.
 INSIDE := $(patsubst $(CURDIR)/%,%,$(abspath $(BUILD)))
 
-.PHONY: all cells extract char views study test signoff check clean
+.PHONY: all cells extract char views study size test signoff check clean
 
 all: char
 
@@ -81,6 +81,11 @@ study: $(EXTRACTED) $(VENV)/study
 	$(PYTHON) -m flupa.cli nm --corner $(CORNERS) --build $(BUILD) $(WORKERS)
 	$(PYTHON) -m flupa.cli vm --corner $(CORNERS) --build $(BUILD) $(WORKERS)
 	$(PYTHON) tools/study_figures.py --build $(BUILD) --out doc/study
+
+# the sizing sweep, run by hand: its table and plot in doc/study
+size: $(VENV)/study
+	$(PYTHON) -m flupa.cli size --build $(BUILD) $(WORKERS)
+	$(PYTHON) tools/sizing_figure.py
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

@@ -2,6 +2,8 @@ import argparse
 import signal
 import subprocess
 import sys
+import time
+from pathlib import Path
 
 from .build import BuildError, build_cells, build_library
 from .char import CharError, corners, run
@@ -46,6 +48,12 @@ def main(argv=None):
         study.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
         study.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
 
+    size = commands.add_parser("size", help="sweep the widths of npx_xor2 on extracted layouts and choose the library's sizing")
+    size.add_argument("--corner", default="typ,slow", help="corners (default typ,slow, which the choice needs)")
+    size.add_argument("--build", default="build", help="folder for the points' drawings and runs (default build)")
+    size.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    size.add_argument("--table", default=str(sizing_table()), help="where the sweep's table goes (default doc/study/sizing.csv)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "cell":
@@ -60,6 +68,8 @@ def main(argv=None):
             return char_command(args)
         elif args.command in ("nm", "vm"):
             return study_command(args)
+        elif args.command == "size":
+            return size_command(args)
     except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
@@ -100,6 +110,41 @@ def study_command(args):
     for line in study_run.report(results, lines, wall):
         print(line)
     return 0
+
+
+def sizing_table():
+    from . import ROOT
+    return ROOT / "doc" / "study" / "sizing.csv"
+
+
+def size_command(args):
+    from . import files
+    from .study import sizing
+
+    chosen_corners = corners.select(args.corner, corners.load())
+    if args.jobs is not None and args.jobs < 1:
+        raise StudyError("--jobs must be at least 1")
+    limit = sizing.margin_limit()
+    table = Path(args.table)
+    try:
+        files.probe(table.parent)
+    except OSError as error:
+        raise StudyError(f"cannot write to {table.parent}: {files.reason(error)}") from None
+    started = time.monotonic()
+    records = sizing.sweep(chosen_corners, args.build, args.jobs)
+    wall = time.monotonic() - started
+    try:
+        chosen, problem = sizing.choose(records, limit), None
+    except sizing.SizingError as error:
+        chosen, problem = None, str(error)
+    run = f"run of {time.strftime('%Y-%m-%d')} with --corner {args.corner}"
+    files.write(table, sizing.table_text(sizing.rows(records, limit, chosen), run))
+    for line in sizing.report(records, limit, chosen, wall):
+        print(line)
+    print(f"size: wrote {table}")
+    if problem:
+        print(f"flupa: {problem}", file=sys.stderr)
+    return 0 if chosen is not None else 1
 
 
 def check_command(args):

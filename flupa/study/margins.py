@@ -217,7 +217,7 @@ def state_key(state):
 class Study:
     """Both studies of one cell at one setting, in one ngspice process."""
 
-    def __init__(self, name, setting, netlist_path, kit):
+    def __init__(self, name, setting, netlist_path, kit, sizes=None):
         self.kind = lookup(name)
         self.name = self.kind.name
         self.setting = setting
@@ -233,7 +233,7 @@ class Study:
         if sorted(self.cell.ports) != sorted(expected):
             raise StudyError(f"{self.name}: {self.netlist} has ports {' '.join(self.cell.ports)}, the library {' '.join(expected)}")
         self.inverters = find_inverters(self.cell)
-        self.drive = driver(self.inverters)
+        self.drive = driver(self.inverters, sizes or SIZES)
         self.pairs = netlist.pairs(self.kind.inputs)
         self.kit = kit
         try:
