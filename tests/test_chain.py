@@ -11,9 +11,9 @@ from flupa.library import CELLS
 from flupa.rules import Kit
 from flupa.study import StudyError
 from flupa.study import chain as chain_module
-from flupa.study.chain import (CEILING, FLOOR, HALVINGS, STRIKE_STEP, WINDOW, Chain, bisect, driving_rails,
+from flupa.study.chain import (CEILING, FLOOR, HALVINGS, WINDOW, Chain, bisect, driving_rails, fine_command,
                                strike_command, strike_source, transient_seconds, upset, worst)
-from flupa.study.margins import load_side, project_setting
+from flupa.study.margins import TRAN_STEP, load_side, project_setting
 
 VDD = 1.2
 # eight halvings of the bracket from 0.01 to 100 fC leave a ratio of 10^(4/256)
@@ -154,7 +154,7 @@ def test_each_stage_drives_the_next(tmp_path, typ):
     ]
     assert "xdrive_a drive_a a1 vdd vss inv_y" in lines and "xdrive_a_n drive_a_n a_n1 vdd vss inv_y" in lines
     assert "vhold_b b 0 1.2" in lines and "vhold_b_n b_n 0 0" in lines
-    assert strike_source("y2") in lines
+    assert all(line in lines for line in strike_source("y2"))
 
 
 def test_stage_delay_and_critical_charge_of_the_schematic(tmp_path, typ):
@@ -181,11 +181,11 @@ def test_stage_delay_and_critical_charge_of_the_schematic(tmp_path, typ):
 
 
 def test_strike_pulse_carries_its_charge(tmp_path, kit):
-    deck = f"* strike charge\nvsense n 0 0\n{strike_source('n')}\n.end\n"
+    deck = "\n".join(["* strike charge", "vsense n 0 0", *strike_source("n"), ".end"]) + "\n"
     at, charge = 0.1e-9, 8.5
     session = Session(tmp_path / "run", deck, bench.init_lines(kit))
     try:
-        values = session.values([strike_command(charge, at), f"tran {STRIKE_STEP:g} {at + WINDOW:g} 0 {STRIKE_STEP:g}",
+        values = session.values([strike_command(charge, at), fine_command(at), f"tran {TRAN_STEP:g} {at + WINDOW:g} 0 {TRAN_STEP:g}",
                                  f"meas tran drawn integ i(vsense) from=0 to={at + WINDOW:g}",
                                  f"meas tran early integ i(vsense) from=0 to={at + 50e-12:g}"], ["drawn", "early"])
     finally:

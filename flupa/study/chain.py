@@ -19,6 +19,9 @@ MIDDLE = 2
 # a weak sizing of the sweep can take the middle stage past the 2 ns of the margin bench
 STOP = 4e-9
 STRIKE_STEP = 1e-12
+# breakpoints of a source that drives nothing force the 1 ps step over the pulse's rise and first fall
+# time constant only; at the first sizing this gave the same bracket as 1 ps throughout in a third of the time
+FINE_SPAN = 50e-12
 AFTER = 1e-9
 WINDOW = 2e-9
 RISE_TAU = 5e-12
@@ -91,7 +94,14 @@ def bisect(upsets, floor=FLOOR, ceiling=CEILING, halvings=HALVINGS):
 
 def strike_source(net):
     # the source carries no current until a strike sets its amplitude and time
-    return f"istrike {net} 0 exp(0 0 1 {RISE_TAU:g} 1 {FALL_TAU:g})"
+    return [f"istrike {net} 0 exp(0 0 1 {RISE_TAU:g} 1 {FALL_TAU:g})", "vfine fine 0 pwl(0 0 1 0)"]
+
+
+def fine_command(at):
+    """Breakpoints every STRIKE_STEP from the strike over FINE_SPAN, where the pulse needs them."""
+    count = round(FINE_SPAN / STRIKE_STEP)
+    times = " ".join(f"{at + index * STRIKE_STEP:.6g} 0" for index in range(count + 1))
+    return f"alter @vfine[pwl] = [ 0 0 {times} 1 0 ]"
 
 
 def strike_command(charge_fc, at):
@@ -206,7 +216,7 @@ class Chain:
         for stage in range(1, STAGES + 1):
             lines.append(f"x{stage} {' '.join(self.net(stage, port) for port in self.cell.ports)} {self.name}")
         _, move = self.struck
-        lines.append(strike_source(self.net(MIDDLE, move["output"])))
+        lines += strike_source(self.net(MIDDLE, move["output"]))
 
         # without a first guess at the rails, KLU finds the matrix singular before gmin stepping recovers it
         guesses = {}
@@ -305,7 +315,8 @@ class Chain:
             nonlocal before
             commands = self.drive_commands(event)
             commands.append(strike_command(charge, at))
-            commands.append(f"tran {STRIKE_STEP:.4g} {stop:.6g} 0 {STRIKE_STEP:.4g}")
+            commands.append(fine_command(at))
+            commands.append(f"tran {TRAN_STEP:.4g} {stop:.6g} 0 {TRAN_STEP:.4g}")
             names = []
             for output, value in held.items():
                 name = f"{'low' if value else 'high'}_{bench.node(output)}"
