@@ -41,6 +41,7 @@ file holds a row.
     flupa char xor2 --corner typ   # one cell at one corner
     flupa nm xor2 --corner typ,slow    # noise margins of the restoring inverters
     flupa vm --corner typ,slow         # switching points and equation (1), every cell
+    flupa size                         # the sizing sweep of npx_xor2 and the library's choice
 
 A wrong cell name, an output folder that cannot be written, a missing kit file, a rule table under
 which the column cannot be drawn (the error names the rule) or ports that disagree with the drawn pins
@@ -58,6 +59,12 @@ or unreadable netlist, an ngspice error or a curve that gives no figure. Their r
 `build/study/CELL/CORNER`. With `--signoff` they run as signoff's command benches. `doc/study.rst`
 describes the benches and gives the figures.
 
+`flupa size` draws npx_xor2 at every point of the sizing grid into `build/size/POINT`, extracts each
+with `signoff extract` on a configuration of its own, measures its noise margins, stage delay and
+output critical charge, and writes the table `doc/study/sizing.csv`. It prints every point, a point
+that failed with its reason, the core-minutes used and the chosen point, and exits with 1 when no
+point qualifies. It is run by hand and not in CI.
+
 The Verilog models take their path delays from the committed typical Liberty file. A cell that is
 not in that file yet gets a model without delays and a note on the terminal.
 
@@ -69,6 +76,7 @@ not in that file yet gets a model without delays and a note on the terminal.
 | `make char` | the same as `make` |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones in `lef/` and `lib/`, then writes the Verilog from them into `verilog/` |
 | `make study` | `flupa nm` and `flupa vm` on every cell, then the tables and plots of `doc/study.rst` (installs matplotlib into `.venv`) |
+| `make size` | `flupa size`, then the plot of the sweep in `doc/study` (installs matplotlib into `.venv`) |
 | `make test` | unit tests |
 | `make signoff` | `signoff run signoff/npcpl.toml`, every check, with the report in `build/signoff/npcpl/` |
 | `make check` | signoff's drawn checks alone, as `flupa check build` runs them, with the report in `build/signoff/drawn/` |
@@ -87,7 +95,7 @@ the kit's models.
 |---|---|---|
 | `BUILD` | `build` | folder of everything built, the reports of signoff included |
 | `CORNERS` | `typ,slow` | corners of `make char` and `make study` |
-| `JOBS` | every core | cores for `signoff extract`, `flupa char`, `flupa nm`, `flupa vm` and signoff's checks |
+| `JOBS` | every core | cores for `signoff extract`, `flupa char`, `flupa nm`, `flupa vm`, `flupa size` and signoff's checks |
 | `ONLY` | | checks or groups for `make signoff`, as `signoff run --only` takes them |
 
 For example, `make BUILD=/tmp/flupa JOBS=2` builds in `/tmp/flupa` on two cores, and
