@@ -80,6 +80,65 @@ cross the track on their way to the rail, so a bus via must avoid those heights.
 draws a Via1 beside each rail of every column to show this in the kit's DRC, and
 ``tests/test_template.py`` measures the clearance from signal Metal1 to such a pad in every cell.
 
+Devices
+-------
+
+Transistors are vertical strips of Activ crossed by horizontal gates, so W runs along x, and the fingers
+of a strip share their diffusion rows. The restoring inverters start at the left edge of the pMOS band
+and of the nMOS region and share their gate lines. The two pass strips sit either side of track 10,
+which carries the B_i poly contact, its Via1 and its pin. Each strip stays centred on its own track (9
+or 11) while it clears that contact, and is otherwise moved outward until its Activ keeps Cnt.e from the
+contact and Gat.d from its poly pad, its nearest contact keeps Cnt.b, and the Metal1 over that contact
+keeps M1.b from the Via1 pad on track 10. Every contact row holds as many contacts as fit across the
+strip, under one Metal1 line that runs on to the row's Via1 on its track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - room
+     - widest W (um)
+   * - inverter pMOS
+     - pMOS band
+     - 1.10
+   * - inverter nMOS
+     - nMOS region
+     - 6.39
+   * - pass strips
+     - nMOS region left of track 10
+     - 2.03
+
+A wider device is refused with an error that names it, its width and the room left for it. No device
+is folded into more fingers. The right-hand strip alone would fit up to 3.745 um, where the Metal1 over
+its last contact keeps M1.b from a Via1 on track 19, but both strips have the same width.
+
+An Activ narrower than a contact needs (Cnt.a plus Cnt.c on each side, 0.30 um) is drawn as a
+dog-bone. The channel has the device width, and each diffusion row has a pad 0.30 um square, flush with
+the left edge of the channel, that holds one contact. The pads keep Gat.d from the gate poly, which
+raises the row pitch from 0.255 um to 0.285 um. The pMOS and nMOS of the inverters share their gates,
+so both take the larger pitch, and a cell with a dog-bone pMOS is one 0.42 um row taller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - height, Wp of 0.30 um or more (um)
+     - height, Wp under 0.30 um (um)
+   * - npx_and2
+     - 4.20
+     - 4.62
+   * - npx_or2
+     - 4.20
+     - 4.62
+   * - npx_xor2
+     - 5.04
+     - 5.46
+
+Neither the pass width nor Wn changes the height. Every point of the sizing grid (pass W 0.5, 1 and
+2 um, Wn 1, 2 and 4 um, Wp 0.15, 0.3, 0.6 and 1.0 um) is drawn without folding. npx_xor2 at each point,
+and npx_and2 and npx_or2 at the four corners (0.5, 1, 0.15), (2, 4, 1.0), (2, 1, 0.15) and
+(0.5, 4, 1.0), passed the drc and lvs checks of ``signoff run`` against schematics of the same widths.
+
 Pins
 ----
 

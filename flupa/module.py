@@ -3,7 +3,8 @@
 import math
 
 from .draw import Drawing, LayoutError
-from .primitives import Sizes, gate, hwire, mos, pin_stub, poly_contact, poly_stub, via1, vwire, wire_between
+from .primitives import (Sizes, contact_places, gate, hwire, mos, pin_stub, poly_contact, poly_stub, via1, vwire,
+                         wire_between)
 from .template import Frame
 
 CONFIGS = {
@@ -60,6 +61,50 @@ def edge_margin(rules):
     )
 
 
+def strip_places(drawing, frame, width):
+    """Left edges of the left and right pass strips, which sit either side of the B_i gap.
+
+    A strip stays centred on its track while it clears the gap's poly contact, contact and metal1, and
+    otherwise moves outward just far enough.
+    """
+    rules = frame.sizes
+    gap = frame.track(TRACK["gap"])
+
+    # clearances from the gap's centre line
+    active_clear = max(rules.poly_pad / 2 + rules.gate_active, rules.cont / 2 + rules.poly_cont_active)
+    cut_clear = rules.cont / 2 + rules.cont_space
+    gap_metal = max(rules.via1 / 2 + rules.wire_end, rules.wire / 2)
+    centre_clear = gap_metal + rules.m1_space + rules.via1 / 2 + rules.wire_end
+
+    # outer limits: the nMOS region, and on the right the metal1 of an end contact kept clear of a bus via1
+    outer = {
+        "left": frame.nmos_left,
+        "right": min(frame.nmos_right, frame.metal_right - rules.via1 / 2 - rules.wire_end
+                     + rules.cont / 2 + rules.active_cont),
+    }
+
+    places = []
+    for side, outward in (("left", -1), ("right", 1)):
+        x = frame.down(frame.track(TRACK[f"{side}_strip"]) - width / 2)
+        while True:
+            cuts = contact_places(drawing, x, x + width)
+            if side == "left":
+                edge, cut, centre = x + width, cuts[-1] + rules.cont, cuts[-1] + rules.cont / 2
+            else:
+                edge, cut, centre = x, cuts[0], cuts[0] + rules.cont / 2
+            shortfall = max(active_clear - outward * (edge - gap), cut_clear - outward * (cut - gap),
+                            centre_clear - outward * (centre - gap))
+            if shortfall <= 1e-9:
+                break
+            x = round(x + outward * max(frame.up(shortfall), rules.grid), 6)
+        room = round(edge - outer[side] if side == "left" else outer[side] - edge, 6)
+        if width > room + 1e-9:
+            raise LayoutError(f"{drawing.name}: pass strip W={width:g} um does not fit {side} of the B_i gap, "
+                              f"which leaves {room:g} um")
+        places.append(x)
+    return places
+
+
 def generate(kit, name, config=None, sizes=None):
     config = config or CONFIGS[name]
     sizes = sizes or SIZES
@@ -68,9 +113,14 @@ def generate(kit, name, config=None, sizes=None):
     drawing = Drawing(kit, name)
     track = frame.track
     wire_pitch = rules.wire_pitch
-    row = rules.row_pitch
     b_i = config["B_i"]
     b_bar = complement(b_i)
+    pass_width = sizes["pass"]
+    wp, wn = sizes["inverter_p"], sizes["inverter_n"]
+
+    # the inverters share their gates, so the pMOS and nMOS take the larger of their row pitches
+    row = max(rules.mos_pitch(wp), rules.mos_pitch(wn))
+    strip_row = rules.mos_pitch(pass_width)
 
     # rows from the bottom; the outer rows keep half of every spacing from the edges, so stacked cells keep it all
     margin = edge_margin(rules)
@@ -80,7 +130,7 @@ def generate(kit, name, config=None, sizes=None):
     y_gate2_pad = y_out2 + wire_pitch
     y_bbar_pad = y_gate2_pad + wire_pitch
     y_bottom = y_bbar_pad + wire_pitch
-    y_top = y_bottom + 4 * row
+    y_top = y_bottom + 4 * strip_row
 
     left, right = strips(config)
     jumpers = [net for net in (left[0], left[2]) if net in (right[0], right[2]) and net not in ("VDD", "VSS")]
@@ -94,13 +144,16 @@ def generate(kit, name, config=None, sizes=None):
     # restoring inverters: Y_N from Q below, Y from Q_N above
     pmos_x = frame.pmos_left
     nmos_x = frame.nmos_left
-    if pmos_x + sizes["inverter_p"] > frame.pmos_right + 1e-9 or nmos_x + sizes["inverter_n"] > frame.nmos_right + 1e-9:
-        raise LayoutError(f"{name}: inverter does not fit the column")
-    prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, sizes["inverter_p"], fingers=2, gates=False)
-    nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, sizes["inverter_n"], fingers=2, gates=False)
+    for device, w, low, high in (("pMOS", wp, frame.pmos_left, frame.pmos_right),
+                                 ("nMOS", wn, frame.nmos_left, frame.nmos_right)):
+        room = round(high - low, 6)
+        if rules.footprint(w) > room + 1e-9:
+            raise LayoutError(f"{name}: inverter {device} W={w:g} um does not fit its region, which leaves {room:g} um")
+    prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, wp, fingers=2, gates=False, pitch=row)
+    nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, wn, fingers=2, gates=False, pitch=row)
     for y in gates:
-        gate(drawing, pmos_x - rules.endcap, nmos_x + sizes["inverter_n"] + rules.endcap, y)
-    pad_x = frame.snap_mid(pmos_x + sizes["inverter_p"], nmos_x)
+        gate(drawing, pmos_x - rules.endcap, nmos_x + wn + rules.endcap, y)
+    pad_x = frame.snap_mid(pmos_x + rules.footprint(wp), nmos_x)
     poly_stub(drawing, pad_x, gates[0], y_gate1_pad)
     poly_stub(drawing, pad_x, gates[1], y_gate2_pad)
     poly_contact(drawing, pad_x, y_gate1_pad)
@@ -116,13 +169,11 @@ def generate(kit, name, config=None, sizes=None):
         pin_stub(drawing, net, x, pin_bottom, y)
 
     # pass strips with shared gates: B_i above the middle row, its complement below
-    width = sizes["pass"]
-    left_x = track(TRACK["left_strip"]) - width / 2
-    right_x = track(TRACK["right_strip"]) - width / 2
-    srows, sgates, lcuts = mos(drawing, "n", left_x, y_bottom, width, fingers=2, gates=False)
-    _, _, rcuts = mos(drawing, "n", right_x, y_bottom, width, fingers=2, gates=False)
+    left_x, right_x = strip_places(drawing, frame, pass_width)
+    srows, sgates, _ = mos(drawing, "n", left_x, y_bottom, pass_width, fingers=2, gates=False)
+    mos(drawing, "n", right_x, y_bottom, pass_width, fingers=2, gates=False)
     for y in sgates:
-        gate(drawing, left_x - rules.endcap, right_x + width + rules.endcap, y)
+        gate(drawing, left_x - rules.endcap, right_x + pass_width + rules.endcap, y)
     gap_x = track(TRACK["gap"])
     poly_contact(drawing, gap_x, sgates[1], upright=True)
     via1(drawing, gap_x, sgates[1])
@@ -134,18 +185,21 @@ def generate(kit, name, config=None, sizes=None):
     via1(drawing, bar_x, y_bbar_pad)
     pin_stub(drawing, b_bar, bar_x, pin_top, y_bbar_pad)
 
-    # strip rows out to their tracks or rails
+    # strip rows out to their tracks or rails, with metal1 over every contact
     levels = {"top": srows[2], "mid": srows[1], "bottom": srows[0]}
     taps = {"VDD": 0.0, "VSS": frame.pitch}
     places = {}
-    for side, nets, centre in (("left", left, track(TRACK["left_strip"])), ("right", right, track(TRACK["right_strip"]))):
+    for side, nets, x0 in (("left", left, left_x), ("right", right, right_x)):
+        centres = [cut + rules.cont / 2 for cut in contact_places(drawing, x0, x0 + pass_width)]
         for level, net in zip(("top", "mid", "bottom"), nets):
             y = levels[level]
             if net in taps:
-                wire_between(drawing, centre, taps[net], y)
+                ends = centres + [taps[net]]
+                wire_between(drawing, min(ends), max(ends), y)
                 continue
             x = track(TRACK[f"{side}_{level}"])
-            wire_between(drawing, centre, x, y)
+            ends = centres + [x]
+            wire_between(drawing, min(ends), max(ends), y)
             via1(drawing, x, y)
             places.setdefault(net, []).append((x, y, level))
 

@@ -1,3 +1,5 @@
+import math
+
 from .draw import LayoutError, fit
 
 
@@ -13,7 +15,10 @@ class Sizes:
         self.poly_cont = rule("Cnt.d")
         self.poly_cont_active = rule("Cnt.e")
         self.cont_gate = rule("Cnt.f")
+        self.active_min = rule("Act.a")
         self.active_space = rule("Act.b")
+        self.active_extension = rule("Act.c")
+        self.gate_active = rule("Gat.d")
         self.endcap = rule("Gat.c")
         self.poly_space = rule("Gat.b")
         self.length = rule("Gat.a1")
@@ -50,33 +55,71 @@ class Sizes:
         self.row_pitch = self.cont / 2 + self.cont_gate + self.length / 2
         self.active_end = self.cont / 2 + self.active_cont
 
+    def up(self, value):
+        return round(math.ceil(round(value / self.grid, 6)) * self.grid, 6)
 
-def mos(drawing, kind, x0, y0, width, length=None, fingers=1, contacts=True, gates=True):
+    def dog_bone(self, width):
+        """True for an active too narrow for a contact, which gets pads of the contact's width at its rows."""
+        return width < self.tap_width - 1e-9
+
+    def footprint(self, width):
+        """Drawn width of a device's active, pads included."""
+        return self.tap_width if self.dog_bone(width) else width
+
+    def mos_pitch(self, width, length=None):
+        """Diffusion row centre to gate centre for a device of this width."""
+        length = length or self.length
+        pitch = self.cont / 2 + self.cont_gate + length / 2
+        if self.dog_bone(width):
+            pad = self.tap_width
+            pitch = max(pitch,
+                        pad / 2 + self.gate_active + length / 2,
+                        (pad + self.active_space) / 2,
+                        self.active_extension + length / 2 - pad / 2)
+        return self.up(pitch)
+
+
+def mos(drawing, kind, x0, y0, width, length=None, fingers=1, contacts=True, gates=True, pitch=None):
     """Vertical active strip with horizontal gates; returns the centre y of each diffusion row and gate.
 
-    Row 0 is at y0, and rows and gates alternate upwards, so a strip of n fingers has n + 1 rows.
+    Row 0 is at y0, and rows and gates alternate upwards, so a strip of n fingers has n + 1 rows. An
+    active narrower than a contact needs is drawn as a dog-bone, with its channel at the device width and
+    a pad of the contact's width at each row, both starting at x0. A pitch larger than the device's own
+    lines it up with another device that shares its gates.
     """
     sizes = Sizes(drawing.kit)
     length = length or sizes.length
     if kind not in ("n", "p"):
         raise LayoutError(f"mos kind must be n or p, not {kind!r}")
-    if width < drawing.kit.rule("Act.a") or length < sizes.length or fingers < 1:
+    if width < sizes.active_min or length < sizes.length or fingers < 1:
         raise LayoutError(f"{drawing.name}: mos W={width} L={length} fingers={fingers} is below the kit's minimum")
-    pitch = sizes.cont / 2 + sizes.cont_gate + length / 2
+    if abs(width - drawing.snap(width)) > 1e-9:
+        raise LayoutError(f"{drawing.name}: mos W={width} is off the kit's {sizes.grid:g} um grid")
+    own = sizes.mos_pitch(width, length)
+    pitch = pitch or own
+    if pitch < own - 1e-9:
+        raise LayoutError(f"{drawing.name}: row pitch {pitch:g} um of mos W={width:g} is below its own {own:g} um")
     rows = [y0 + 2 * pitch * index for index in range(fingers + 1)]
     gate_ys = [y0 + pitch * (2 * index + 1) for index in range(fingers)]
-    drawing.rect("Activ", x0, rows[0] - sizes.active_end, x0 + width, rows[-1] + sizes.active_end)
+    right = x0 + sizes.footprint(width)
+    if sizes.dog_bone(width):
+        drawing.rect("Activ", x0, rows[0], x0 + width, rows[-1])
+        for y in rows:
+            drawing.rect("Activ", x0, y - sizes.active_end, right, y + sizes.active_end)
+    else:
+        drawing.rect("Activ", x0, rows[0] - sizes.active_end, right, rows[-1] + sizes.active_end)
     cuts = []
     if contacts:
         for y in rows:
-            cuts.append(contact_row(drawing, x0, x0 + width, y))
+            cuts.append(contact_row(drawing, x0, right, y))
     if gates:
         for y in gate_ys:
             gate(drawing, x0 - sizes.endcap, x0 + width + sizes.endcap, y, length)
     return rows, gate_ys, cuts
 
 
-def contact_row(drawing, x0, x1, y):
+def contact_places(drawing, x0, x1):
+    """Left edges of the contacts that a row across active x0..x1 holds, centred in it."""
     sizes = Sizes(drawing.kit)
     usable = x1 - x0 - 2 * sizes.active_cont
     count = fit(usable, sizes.cont, sizes.cont_space)
@@ -84,9 +127,14 @@ def contact_row(drawing, x0, x1, y):
         raise LayoutError(f"{drawing.name}: no contact fits in active {x0}..{x1}")
     span = count * sizes.cont + (count - 1) * sizes.cont_space
     start = drawing.snap((x0 + x1 - span) / 2)
+    return [drawing.snap(start + index * (sizes.cont + sizes.cont_space)) for index in range(count)]
+
+
+def contact_row(drawing, x0, x1, y):
+    """Contacts across active x0..x1 at y; returns the left edge of the first and the right edge of the last."""
+    sizes = Sizes(drawing.kit)
     boxes = []
-    for index in range(count):
-        left = start + index * (sizes.cont + sizes.cont_space)
+    for left in contact_places(drawing, x0, x1):
         boxes.append(drawing.rect("Cont", left, y - sizes.cont / 2, left + sizes.cont, y + sizes.cont / 2))
     return (boxes[0][0], boxes[-1][2])
 

@@ -28,8 +28,8 @@ class Frame:
         self.pad_half = sizes.via1 / 2 + sizes.m1_via
 
         # pMOS band: the metal1 over its contacts keeps M1.b from a via1 pad on the first bus track
-        metal_left = self.track(self.bus_tracks[0]) + self.pad_half + sizes.m1_space
-        self.pmos_left = self.up(metal_left + sizes.wire_end - sizes.active_cont)
+        self.metal_left = self.track(self.bus_tracks[0]) + self.pad_half + sizes.m1_space
+        self.pmos_left = self.up(self.metal_left + sizes.wire_end - sizes.active_cont)
         self.pmos_right = self.up(self.pmos_left + PMOS_BAND)
         gate_enclosure = kit.rule("pSD.i")
         self.psd_left = self.down(self.pmos_left - gate_enclosure)
@@ -40,9 +40,9 @@ class Frame:
         self.nwell_left = self.down(-tie_half - kit.rule("NW.e"))
 
         # nMOS region: the same clearance from a pad on the last bus track, and off the ptap1 implant
-        metal_right = self.track(self.bus_tracks[1]) - self.pad_half - sizes.m1_space
+        self.metal_right = self.track(self.bus_tracks[1]) - self.pad_half - sizes.m1_space
         ptap_psd = tie_half + sizes.psd_active
-        self.nmos_right = self.down(min(metal_right - sizes.wire_end + sizes.active_cont,
+        self.nmos_right = self.down(min(self.metal_right - sizes.wire_end + sizes.active_cont,
                                         self.pitch - ptap_psd - max(kit.rule("pSD.d"), kit.rule("pSD.j"))))
 
         self.check()

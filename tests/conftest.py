@@ -26,6 +26,23 @@ def drawings(kit):
     return {name: kind.generate(kit) for name, kind in CELLS.items()}
 
 
+# the sizing sweep's grid in um: pass W, inverter Wn, inverter Wp
+SWEEP = [(width, wn, wp) for width in (0.5, 1.0, 2.0) for wn in (1.0, 2.0, 4.0) for wp in (0.15, 0.3, 0.6, 1.0)]
+SWEEP_CORNERS = [(0.5, 1.0, 0.15), (2.0, 4.0, 1.0), (2.0, 1.0, 0.15), (0.5, 4.0, 1.0)]
+
+
+def sized(width, wn, wp):
+    return {"pass": width, "inverter_n": wn, "inverter_p": wp}
+
+
+@pytest.fixture(scope="session")
+def corner_drawings(kit):
+    """Every module cell at the corners of the sweep, keyed by cell and point."""
+    from flupa import module
+    return {(name, point): module.generate(kit, name, sizes=sized(*point))
+            for name in module.CONFIGS for point in SWEEP_CORNERS}
+
+
 @pytest.fixture
 def tool():
     """A script of tools/, loaded as a module."""

@@ -1,7 +1,9 @@
 import pytest
 
+from conftest import SWEEP, sized
 from flupa import module
-from flupa.draw import LayoutError
+from flupa.draw import Drawing, LayoutError
+from flupa.template import Frame
 
 
 def test_strips_put_ties_on_their_rails():
@@ -17,11 +19,67 @@ def test_complement():
 def test_inverter_just_too_wide(kit):
     # the nMOS region runs from 2.465 to 8.855 um and the pMOS band is 1.10 um wide
     module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.39))
-    with pytest.raises(LayoutError, match="does not fit"):
+    with pytest.raises(LayoutError, match="inverter nMOS W=6.395 um does not fit its region, which leaves 6.39 um"):
         module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.395))
     module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_p=1.10))
-    with pytest.raises(LayoutError, match="does not fit"):
+    with pytest.raises(LayoutError, match="inverter pMOS W=1.105 um does not fit its region, which leaves 1.1 um"):
         module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_p=1.105))
+
+
+def test_pass_strip_just_too_wide_on_the_left(kit):
+    # the gap's via1 pad (0.145), M1.b and the strip's own pad (0.145) put the last contact centre 0.47 left
+    # of track 10 at 4.80; 2.03 um holds six contacts 0.085 from its edges, so it spans 2.465 to 4.495
+    module.generate(kit, "npx_xor2", sizes=dict(module.SIZES, **{"pass": 2.03}))
+    with pytest.raises(LayoutError, match="pass strip W=2.035 um does not fit left of the B_i gap, which leaves 2.03 um"):
+        module.generate(kit, "npx_xor2", sizes=dict(module.SIZES, **{"pass": 2.035}))
+
+
+def test_pass_strip_just_too_wide_on_the_right(kit):
+    # with the left side moved out of the way the right strip ends where the metal1 over its last contact
+    # keeps M1.b from a via1 pad on track 19: 9.12 - 0.105 - 0.18 - 0.145 + 0.08 + 0.07 = 8.84
+    frame = Frame(kit)
+    frame.nmos_left = 0.0
+    drawing = Drawing(kit, "probe_strips")
+    _, right = module.strip_places(drawing, frame, 3.745)
+    assert right + 3.745 == pytest.approx(8.84)
+    with pytest.raises(LayoutError, match="pass strip W=3.75 um does not fit right of the B_i gap, which leaves 3.745 um"):
+        module.strip_places(drawing, frame, 3.75)
+
+
+def test_strips_leave_their_tracks_only_when_they_must(kit):
+    frame = Frame(kit)
+    drawing = Drawing(kit, "probe_strips")
+    # 0.5 um stays centred on tracks 9 and 11 (4.32 and 5.28)
+    assert module.strip_places(drawing, frame, 0.5) == [pytest.approx(4.07), pytest.approx(5.03)]
+    # wider strips put their nearest contact centre 0.47 from the gap at 4.80: three contacts 0.16 inside
+    # a 1 um strip, six 0.15 inside a 2 um strip
+    assert module.strip_places(drawing, frame, 1.0) == [pytest.approx(3.49), pytest.approx(5.11)]
+    assert module.strip_places(drawing, frame, 2.0) == [pytest.approx(2.48), pytest.approx(5.12)]
+
+
+def test_every_sweep_point_draws(kit):
+    # a pMOS under 0.30 um takes the dog-bone pitch and one more 0.42 um row
+    for width, wn, wp in SWEEP:
+        for name, present in (("npx_and2", 4.20), ("npx_or2", 4.20), ("npx_xor2", 5.04)):
+            drawing = module.generate(kit, name, sizes=sized(width, wn, wp))
+            expected = present + 0.42 if wp < 0.30 else present
+            assert drawing.height == pytest.approx(expected), (name, width, wn, wp)
+
+
+def pin_places(drawing):
+    frame = Frame(drawing.kit)
+    places = {}
+    for net, layer, (x0, y0, x1, y1) in drawing.pins:
+        if net in ("VDD", "VSS"):
+            continue
+        edge = "bottom" if y0 == pytest.approx(0.105) else "top" if y1 == pytest.approx(drawing.height - 0.105) else None
+        places[net] = (round((x0 + x1) / 2 / frame.track_pitch, 6), edge)
+    return places
+
+
+def test_pins_keep_their_tracks_at_the_sweep_corners(drawings, corner_drawings):
+    for (name, point), drawing in corner_drawings.items():
+        assert pin_places(drawing) == pin_places(drawings[name]), (name, point)
 
 
 def test_every_pin_is_drawn_once(drawings):

@@ -3,7 +3,7 @@ import pytest
 
 from flupa.build import gds_bytes
 from flupa.draw import Drawing, LayoutError
-from flupa.primitives import Sizes, mos, tap_strip, via1, via2
+from flupa.primitives import Sizes, contact_row, mos, tap_strip, via1, via2
 
 
 def regions(drawing, tmp_path, *layers):
@@ -53,10 +53,69 @@ def test_mos_below_minimum_width(kit):
         mos(drawing, "n", 0.0, 0.0, 0.10)
 
 
-def test_mos_too_narrow_for_a_contact(kit):
+def test_contact_row_too_narrow(kit):
     drawing = Drawing(kit, "probe_narrow")
     with pytest.raises(LayoutError, match="no contact fits"):
-        mos(drawing, "n", 0.0, 0.0, 0.295)
+        contact_row(drawing, 0.0, 0.295, 0.0)
+
+
+def test_dog_bone_just_under_the_contact_width(kit, tmp_path):
+    drawing = Drawing(kit, "probe_dog_bone")
+    rows, gates, cuts = mos(drawing, "p", 0.0, 0.0, 0.295, fingers=2)
+    dbu, (active, poly, cont) = regions(drawing, tmp_path, "Activ", "GatPoly", "Cont")
+    # pads of 0.16 + 2 * 0.07 keep Gat.d from the gate: 0.15 + 0.07 + 0.065
+    assert gates[0] - rows[0] == pytest.approx(0.285)
+    assert rows[1] - gates[0] == pytest.approx(0.285)
+    channels = [polygon.bbox() for polygon in (active & poly).each()]
+    assert len(channels) == 2
+    assert all(box.width() * dbu == pytest.approx(0.295) and box.height() * dbu == pytest.approx(0.13) for box in channels)
+    for y in rows:
+        probe = kdb.Region(kdb.Box(-1000, round(y / dbu) - 1, 1000, round(y / dbu) + 1))
+        pad = (active & probe).bbox()
+        assert pad.left * dbu == pytest.approx(0.0) and pad.right * dbu == pytest.approx(0.30)
+    assert cont.count() == 3
+    assert all(left == pytest.approx(0.07) for left, _ in cuts)
+
+    # the shoulders of the pads beside the channel sit exactly Gat.d from each gate
+    shoulders = active - kdb.Region(kdb.Box(0, -1000, round(0.295 / dbu), 3000))
+    gaps = []
+    for shoulder in (polygon.bbox() for polygon in shoulders.each()):
+        for line in (polygon.bbox() for polygon in poly.each()):
+            gaps.append(max(shoulder.bottom - line.top, line.bottom - shoulder.top) * dbu)
+    assert shoulders.count() == 3
+    assert min(gaps) == pytest.approx(0.07)
+
+
+def test_plain_device_at_the_contact_width(kit, tmp_path):
+    drawing = Drawing(kit, "probe_plain")
+    rows, gates, _ = mos(drawing, "p", 0.0, 0.0, 0.30, fingers=2)
+    dbu, (active, cont) = regions(drawing, tmp_path, "Activ", "Cont")
+    assert gates[0] - rows[0] == pytest.approx(0.255)
+    assert active.count() == 1
+    assert active.area() == active.bbox().area()
+    assert active.bbox().width() * dbu == pytest.approx(0.30)
+    assert cont.count() == 3
+
+
+def test_mos_pitch_below_its_own(kit):
+    drawing = Drawing(kit, "probe_pitch")
+    mos(drawing, "p", 0.0, 0.0, 0.15, pitch=0.285)
+    with pytest.raises(LayoutError, match="row pitch 0.28 um of mos W=0.15 is below its own 0.285 um"):
+        mos(drawing, "p", 2.0, 0.0, 0.15, pitch=0.28)
+
+
+def test_dog_bone_pitch_taken_by_a_wide_device(kit, tmp_path):
+    drawing = Drawing(kit, "probe_shared")
+    sizes = Sizes(kit)
+    pitch = max(sizes.mos_pitch(0.15), sizes.mos_pitch(2.0))
+    _, narrow, _ = mos(drawing, "p", 0.0, 0.0, 0.15, fingers=2, pitch=pitch)
+    _, wide, _ = mos(drawing, "n", 1.0, 0.0, 2.0, fingers=2, pitch=pitch)
+    assert narrow == wide == [pytest.approx(0.285), pytest.approx(0.855)]
+
+
+def test_mos_width_off_the_grid(kit):
+    with pytest.raises(LayoutError, match="off the kit's 0.005 um grid"):
+        mos(Drawing(kit, "probe_grid"), "n", 0.0, 0.0, 1.0025)
 
 
 def test_mos_kind(kit):

@@ -63,18 +63,23 @@ def edges(kit, drawing, tmp_path, layer):
                   {round(polygon.bbox().right * layout.dbu, 3) for polygon in region.each()})
 
 
-def test_every_cell_has_the_same_well_and_implant_edges(kit, drawings, tmp_path):
+def every_drawing(drawings, corner_drawings):
+    """The library at its present sizing and every module cell at the corners of the sizing sweep."""
+    return list(drawings.items()) + [(f"{name} at {point}", drawing) for (name, point), drawing in corner_drawings.items()]
+
+
+def test_every_cell_has_the_same_well_and_implant_edges(kit, drawings, corner_drawings, tmp_path):
     frame = Frame(kit)
-    for name, drawing in drawings.items():
+    for name, drawing in every_drawing(drawings, corner_drawings):
         assert drawing.width == pytest.approx(frame.pitch), name
         assert round(drawing.height / 0.42, 6) == int(round(drawing.height / 0.42)), name
         assert edges(kit, drawing, tmp_path, "NWell") == [frame.nwell_left, frame.nwell_right], name
         assert edges(kit, drawing, tmp_path, "pSD") == [frame.psd_left, frame.psd_right, 9.42, 9.78], name
 
 
-def test_cells_keep_off_reserved_tracks_and_metal3(kit, drawings):
+def test_cells_keep_off_reserved_tracks_and_metal3(kit, drawings, corner_drawings):
     frame = Frame(kit)
-    for name, drawing in drawings.items():
+    for name, drawing in every_drawing(drawings, corner_drawings):
         assert drawing.shapes("Metal3") == [], name
         for x0, _, x1, _ in drawing.shapes("Metal2"):
             centre = round((x0 + x1) / 2, 3)
@@ -85,9 +90,9 @@ def test_cells_keep_off_reserved_tracks_and_metal3(kit, drawings):
             assert round(track) in template.CELL_TRACKS, (name, centre)
 
 
-def test_pins_on_cell_tracks_at_an_edge(kit, drawings):
+def test_pins_on_cell_tracks_at_an_edge(kit, drawings, corner_drawings):
     frame = Frame(kit)
-    for name, drawing in drawings.items():
+    for name, drawing in every_drawing(drawings, corner_drawings):
         for net, layer, (x0, y0, x1, y1) in drawing.pins:
             if net in ("VDD", "VSS"):
                 continue
@@ -99,9 +104,9 @@ def test_pins_on_cell_tracks_at_an_edge(kit, drawings):
 SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Activ": 0.21, "GatPoly": 0.18, "Cont": 0.18, "Via1": 0.22}
 
 
-def test_shapes_keep_half_their_spacing_from_top_and_bottom(drawings):
+def test_shapes_keep_half_their_spacing_from_top_and_bottom(drawings, corner_drawings):
     # rails, straps, wells, implants and the tap strips run the whole height and are meant to touch
-    for name, drawing in drawings.items():
+    for name, drawing in every_drawing(drawings, corner_drawings):
         for layer, space in SPACING.items():
             for x0, y0, x1, y1 in drawing.shapes(layer):
                 if y0 <= 0 and y1 >= drawing.height:
@@ -129,9 +134,11 @@ def pad_clearance(drawing, track):
     return max(min(gaps), 0) / 1000
 
 
-def test_signal_metal1_clears_a_via1_on_the_bus_tracks(kit, drawings):
+def test_signal_metal1_clears_a_via1_on_the_bus_tracks(kit, drawings, corner_drawings):
     widest = module.generate(kit, "npx_and2", sizes=dict(module.SIZES, inverter_n=6.39, inverter_p=template.PMOS_BAND))
-    for name, drawing in list(drawings.items()) + [("widest npx_and2", widest)]:
+    strips = module.generate(kit, "npx_xor2", sizes=dict(module.SIZES, **{"pass": 2.03}))
+    extra = [("widest npx_and2", widest), ("widest strips of npx_xor2", strips)]
+    for name, drawing in every_drawing(drawings, corner_drawings) + extra:
         for track in (1, 19):
             assert pad_clearance(drawing, track) >= 0.18 - 1e-9, (name, track)
 
