@@ -1,14 +1,14 @@
 * npx_and2: Y = A & B, dual rail
 .subckt npx_and2 A A_N B B_N Y Y_N VDD VSS
 * pass network, Q = B ? A : VSS
-XMQ1 Q B A VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMQ2 Q B_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMQ1 Q B A VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMQ2 Q B_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * Q_N = B ? A_N : VDD
-XMQ3 Q_N B A_N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMQ4 Q_N B_N VDD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMQ3 Q_N B A_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMQ4 Q_N B_N VDD VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * restoring inverters
-XMN1 Y_N Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMP1 Y_N Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMN2 Y Q_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMP2 Y Q_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN1 Y_N Q VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMP1 Y_N Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMN2 Y Q_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMP2 Y Q_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends npx_and2

@@ -13,11 +13,11 @@ CONFIGS = {
     "npx_xor2": {"A_i": "A", "A_j": "A_N", "B_i": "B_N"},
 }
 
-# widths in um; every length is the kit's minimum
+# widths in um, chosen by flupa size (doc/study.rst); every length is the kit's minimum
 SIZES = {
-    "pass": 0.50,
-    "inverter_n": 2.00,
-    "inverter_p": 0.30,
+    "pass": 2.00,
+    "inverter_n": 4.00,
+    "inverter_p": 1.00,
 }
 
 # metal2 tracks of the cell

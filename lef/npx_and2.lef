@@ -80,20 +80,20 @@ MACRO npx_and2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.61 0.145 6.385 0.355 ;
-      RECT 0.765 0.555 4.445 0.765 ;
-      RECT 0.19 1.065 1.025 1.275 ;
-      RECT 2.485 1.065 9.41 1.275 ;
-      RECT 0.765 1.575 4.445 1.785 ;
-      RECT 1.61 1.985 3.505 2.195 ;
+      RECT 1.96 0.145 6.385 0.355 ;
+      RECT 0.775 0.555 6.295 0.765 ;
+      RECT 0.19 1.065 1.715 1.275 ;
+      RECT 2.635 1.065 9.41 1.275 ;
+      RECT 0.775 1.575 6.295 1.785 ;
+      RECT 1.96 1.985 3.505 2.195 ;
       RECT 2.255 2.395 4.945 2.605 ;
-      RECT 0.19 2.805 4.465 3.015 ;
-      RECT 5.135 2.805 9.41 3.015 ;
-      RECT 3.215 3.315 4.465 3.525 ;
-      RECT 5.135 3.315 6.385 3.525 ;
+      RECT 0.19 2.805 4.475 3.015 ;
+      RECT 5.125 2.805 9.41 3.015 ;
+      RECT 2.485 3.315 4.475 3.525 ;
+      RECT 5.125 3.315 7.115 3.525 ;
       POLYGON 4.695 3.46 4.695 3.57 4.655 3.57 4.655 3.78 4.695 3.78 4.695 3.89 4.905 3.89 4.905 3.78 4.945 3.78 4.945 3.57 4.905 3.57 4.905 3.46 ;
-      RECT 3.695 3.825 4.465 4.035 ;
-      RECT 5.135 3.825 5.905 4.035 ;
+      RECT 2.485 3.825 4.475 4.035 ;
+      RECT 5.125 3.825 7.115 4.035 ;
     LAYER Metal2 ;
       RECT 3.26 1.945 3.46 3.565 ;
       RECT 6.14 0.105 6.34 3.565 ;

@@ -10,9 +10,9 @@ module npx_and2 (A, A_N, B, B_N, Y, Y_N);
 
   // typical delays at the middle of each table
   specify
-    (A_N => Y) = (0.198, 0.226);
-    (B => Y) = (0.183, 0.314);
-    (A => Y_N) = (0.202, 0.238);
-    (B => Y_N) = (0.191, 0.326);
+    (A_N => Y) = (0.122, 0.108);
+    (B => Y) = (0.100, 0.192);
+    (A => Y_N) = (0.125, 0.117);
+    (B => Y_N) = (0.105, 0.202);
   endspecify
 endmodule

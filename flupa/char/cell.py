@@ -16,7 +16,7 @@ from .session import Session
 
 SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
 # the top covers two of the library's largest input pins and 10 fF of channel (liberty.load_range)
-LOADS = (1e-15, 2.5e-15, 6e-15, 16e-15, 40e-15)
+LOADS = (1e-15, 3e-15, 8e-15, 24e-15, 64e-15)
 
 
 @dataclass(frozen=True)
