@@ -1,7 +1,9 @@
+import subprocess
+
 import pytest
 
 from conftest import SWEEP, sized
-from flupa import module
+from flupa import ROOT, module
 from flupa.draw import Drawing, LayoutError
 from flupa.template import Frame
 
@@ -91,3 +93,12 @@ def test_every_pin_is_drawn_once(drawings):
 def test_bottom_net_without_a_pin(kit):
     with pytest.raises(LayoutError, match="bottom net C reaches no pin"):
         module.generate(kit, "npx_probe", config={"A_i": "A", "A_j": "C", "B_i": "B"})
+
+
+@pytest.mark.parametrize("name", ["inverter_wn", "or2_tie_both", "or2_tie_layout"])
+def test_fault_patch_still_applies(name):
+    path = ROOT / "tests" / "faults" / f"{name}.patch"
+    assert path.read_text().startswith("A deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-i", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "fuzz" not in done.stdout, done.stdout
