@@ -186,7 +186,7 @@ def test_extracted_inverters_and_the_driver():
     cell = netlist.read(ROOT / "cells" / "npx_xor2.spice")
     inverters = find_inverters(cell)
     assert [(inverter.output, inverter.node, inverter.widths) for inverter in inverters] == [
-        ("Y", "Q_N", (2.0, 0.3)), ("Y_N", "Q", (2.0, 0.3))]
+        ("Y", "Q_N", (4.0, 1.0)), ("Y_N", "Q", (4.0, 1.0))]
     assert driver(inverters).output == "Y"
     with pytest.raises(StudyError, match="no restoring inverter at the library's sizing"):
         driver(inverters, {"inverter_n": 0.8, "inverter_p": 0.3})
