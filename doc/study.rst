@@ -43,7 +43,7 @@ Pass node levels
 ~~~~~~~~~~~~~~~~
 
 Every input rail of the cell is driven by one of the cell's own extracted restoring inverters at the
-library's sizing (Wn/Wp 2.0/0.30 um), whose input is a 50 ps ramp. The cell's outputs drive a second
+library's sizing (Wn/Wp 4.0/1.0 um), whose input is a 50 ps ramp. The cell's outputs drive a second
 instance of the same cell on its first input pair (Y on A, Y_N on A_N). The load's other pair is held
 in a state under which, in the cell's schematic, a pass device with its source or drain on A and one
 on A_N both have their gates high, so that each output sees a conducting pass device and the pass node
@@ -73,18 +73,20 @@ Results
 
 .. include:: study/margins.rst
 
-Every cell meets NM_H at typ (12.2 to 13.5% of VDD) and misses it at slow (5.3 to 6.2%), where the
-pass node reaches only 0.548 to 0.558 V 1 ns after its edge against a V_IH of 0.491 V. NM_L is 32.8
-to 32.9% of VDD at both corners. The rows nm_h_and2, nm_h_or2 and nm_h_xor2 therefore stand in
-``signoff/pending`` with their measured values, until the sizing sweep resizes the cells. The switching
-points lie 11.1 to 14.8% of VDD above their targets, against the 5% of the stretch rows, which are
-printed and do not gate.
+At the chosen sizing (pass 2.0 um, Wn/Wp 4.0/1.0 um) every cell meets both noise margins at both
+corners. NM_H is 16.3 to 16.5% of VDD at typ and 11.9 to 12.6% at slow, where the pass node reaches
+0.639 to 0.654 V 1 ns after its edge against a V_IH of 0.511 V. NM_L is 33.9% of VDD at typ and 34.0%
+at slow. The least, npx_xor2's inverter driving Y at slow, clears the 10% limit by 20.2 mV. The
+switching points lie 10.0 to 10.3% of VDD above their targets at typ and 11.5 to 12.2% at slow,
+against the 5% of the stretch rows, which are printed and do not gate.
 
-Before its held state followed the schematic, the load of npx_or2 was held with B high, under which
-none of its pass devices on A or A_N conducts. Run on the same extraction on 2026-12-20, that bench
-gave npx_or2 an NM_H of 13.55% of VDD at typ and 6.63% at slow, with V_OH 0.562 V (Y) and 0.577 V
-(Y_N) at slow, against 12.78%, 5.54%, 0.550 V and 0.558 V with B low. Every figure of npx_and2 and
-npx_xor2 was the same in both runs to the last digit that ``flupa nm`` prints.
+At the first sizing (pass 0.5 um, Wn/Wp 2.0/0.30 um) every cell missed NM_H at slow (5.3 to 6.2%),
+with a pass node at only 0.548 to 0.558 V 1 ns after its edge against a V_IH of 0.491 V. Before its
+held state followed the schematic, the load of npx_or2 was held with B high, under which none of its
+pass devices on A or A_N conducts. Run on the same extraction of the first sizing on 2026-12-20, that
+bench gave npx_or2 an NM_H of 13.55% of VDD at typ and 6.63% at slow, against 12.78% and 5.54% with B
+low. Every figure of npx_and2 and npx_xor2 was the same in both runs to the last digit that ``flupa
+nm`` prints.
 
 .. figure:: study/dc_curve.png
    :alt: DC curve and slope of the npx_xor2 inverter driving Y at slow
@@ -97,23 +99,23 @@ npx_xor2 was the same in both runs to the last digit that ``flupa nm`` prints.
 
    Rise of the pass node Q_N of npx_xor2 at slow on the edge that sets its V_OH (B falls with A low),
    with the 50% crossing of B_N and the level 1 ns later. Made by ``make study`` on 2026-12-20. B
-   falls first and pulls the node to -0.17 V through their coupling before B_N turns the pass device
-   on.
+   falls first and pulls the node to about -0.15 V through their coupling before B_N turns the pass
+   device on.
 
 Wn fault
 ~~~~~~~~
 
-``tests/faults/inverter_wn.patch`` narrows the nMOS of the npx_xor2 inverter on Q from 2.0 to 0.8 um,
-in the schematic and the generator. On the patched extraction ``flupa nm`` gave V_IH 0.594 V and
-NM_H 9.21% of VDD at typ, against 12.21% without the patch, under the 10% limit. Its [[fault]] entry
-names row nm_h_xor2. signoff judges a row over both corners, and the row already fails at slow, so
-the fault cannot yet turn a passing item into a failing one. It stays in ``signoff/pending`` until
-the sizing sweep makes the row pass.
+``tests/faults/inverter_wn.patch`` narrows the nMOS of the npx_xor2 inverter on Q from 4.0 to 2.0 um,
+in the schematic and the generator. On the patched extraction ``flupa nm`` gave V_IH 0.550 V and
+NM_H 9.25% of VDD at slow, against 11.87% without the patch, under the 10% limit, and 13.57% at typ.
+Its [[fault]] entry names row nm_h_xor2. Now that the row passes at both corners, signoff's faults
+check catches the patch (the whole run of 2026-12-20).
 
 Hand checks
 ~~~~~~~~~~~
 
-Equation (1) for the npx_xor2 inverter driving Y at slow, with VThn = 0.386 V, abs(VThp) = 0.409 V
+The first three checks were made at the first sizing. Equation (1) for the npx_xor2 inverter driving
+Y at slow, with VThn = 0.386 V, abs(VThp) = 0.409 V
 and K = 0.0788 from the device sweeps, so sqrt(K) = 0.2807:
 
   Vm = (0.2807 (1.08 - 0.409) + 0.386) / 1.2807 = 0.5744 / 1.2807 = 0.4485 V
@@ -143,6 +145,112 @@ capacitance, which moves the estimate by only about 40 mV (0.560 V at 15 fF).
 Budget
 ~~~~~~
 
-The steps of ``make study`` on 2026-12-20, run with ``--jobs 2``, took 1.30 core-minutes for both
-studies on the three module cells at two corners (0.72 for ``flupa nm`` and 0.58 for ``flupa vm``),
-against 3. In CI the six signoff benches run the same work once more.
+The steps of ``make study`` on 2026-12-20 at the chosen sizing, run with ``--jobs 3``, took 0.82
+core-minutes for both studies on the three module cells at two corners (0.40 for ``flupa nm`` and 0.42
+for ``flupa vm``), against 3. In CI the six signoff benches run the same work once more.
+
+Sizing
+------
+
+The widths of the module cells were chosen by ``flupa size``, which draws npx_xor2 with the module
+generator at every point of a grid, extracts each drawing with ``signoff extract`` on a configuration
+of its own, and simulates it at typ and slow. The grid holds pass transistors of 0.5, 1 and 2 um,
+inverter nMOS of 1, 2 and 4 um and inverter pMOS of 0.15, 0.3, 0.6 and 1.0 um, 36 points in all. For
+each point the command records the noise margins and switching points by the benches above (the
+driving inverters and the load at the point's own sizing), the stage delay at typ and slow, the
+critical charge of an output held high at typ and the LEF area. A point that fails to draw, extract or
+simulate is recorded as failed with its reason, stays in the table and is never chosen. The table is
+``doc/study/sizing.csv``, whose first line names the run that wrote it, and ``make size`` runs the
+command and draws the plot below from that table.
+
+The stage delay is that of the middle stage of a chain of three equal npx_xor2 cells, each driving the
+next on A and A_N, with B held high as in the load of the noise-margin bench and the first stage driven
+through restoring inverters. Each output edge is timed 50% to 50% from the input rail that drives its
+pass node in that state, read from the schematic, and the figure is the worst of the four edges. The
+output held high is Y of the middle stage, set by the edge on which A rises with B high. It is struck
+1 ns after the 50% crossing of that edge's driving rail with a double-exponential current (time
+constants 5 ps and 50 ps) that pulls it down, and an upset is either output crossing VDD/2 within 2
+ns. The charge is bisected on a log scale in 8 steps between 0.01 and 100 fC after a run at each end,
+and the figure is the geometric middle of the last bracket, which is 3.7% wide. A node that holds at
+100 fC is reported as 100 with a no-upset flag. Breakpoints every 1 ps over the first 50 ps of the
+pulse hold the time step there, and 5 ps steps serve elsewhere. At the first sizing this gave the same
+bracket (8.98 to 9.31 fC) as a 1 ps step throughout, at 0.52 against 1.7 core-seconds a strike run.
+
+A point qualifies when both noise margins exceed the 10% limit by at least 20 mV at typ and slow, and
+its output critical charge is at least that of the first sizing, measured in the same run. Among
+those, the least product of slow delay and LEF area wins, and a product within 2% of the least goes
+to the greater critical charge. The rule and its guard follow design review DR15.
+
+Results
+~~~~~~~
+
+``flupa size --jobs 4`` on 2026-12-20 measured all 36 points, none failed, in 12.21 core-minutes
+(183 s), against a budget of 15. It chose pass transistors of 2.0 um with Wn/Wp 4.0/1.0 um, and the
+module cells were redrawn at that sizing. The table below holds the first sizing, the points that
+qualify and two neighbours of the chosen point. Every point of the sweep is in
+``doc/study/sizing.csv``.
+
+.. table:: Sizing sweep of npx_xor2 (flupa size, 2026-12-20); widths in um, margins in % of VDD
+
+   ===== ==== ==== ====== ========= ========== ========= ========= ========= ========= ======== =======
+   pass  Wn   Wp   area   NM_H typ  NM_H slow  guard mV  delay typ delay slow Qcrit fC  product  result
+                   um2                                   ps        ps                  ps um2
+   ===== ==== ==== ====== ========= ========== ========= ========= ========= ========= ======== =======
+   0.5   2    0.3  48.38  12.21     5.33       -50.4     349       659       9.14      31902    floor
+   2     1    0.15 52.42  16.47     13.07      33.1      406       773       9.47      40505    qualifies
+   2     2    0.15 52.42  19.50     14.92      53.1      404       758       10.18     39720    qualifies
+   2     2    0.3  48.38  18.86     13.72      40.2      339       593       11.34     28706    qualifies
+   2     2    0.6  48.38  15.82     11.11      11.9      243       432       15.68     20915    guard
+   2     2    1.0  48.38  13.33     8.68       -14.3     206       372       20.91     18019    guard
+   2     4    0.15 52.42  21.70     16.60      71.3      484       899       11.76     47121    qualifies
+   2     4    0.3  48.38  21.16     16.16      66.5      385       655       13.10     31701    qualifies
+   2     4    0.6  48.38  18.50     13.98      43.0      252       437       17.47     21146    qualifies
+   2     4    1.0  48.38  16.27     11.87      20.2      206       364       23.29     17588    chosen
+   ===== ==== ==== ====== ========= ========== ========= ========= ========= ========= ======== =======
+
+The guard column is the least excess of either noise margin over the limit at either corner. The
+widths run along the bit pitch, so they leave the cell's height alone, and every point has the area of
+the first cells except those with a 0.15 um pMOS, whose dog-bone active takes one more Metal1 pitch
+(``doc/template.rst``). The choice therefore falls to the least slow delay among the qualifying
+points. Against the first sizing, the chosen cells switch 1.8 times faster at slow (364 against 659
+ps) and 1.7 times at typ (206 against 349 ps), and their output holds 23.3 fC against 9.1 fC. No
+point with 0.5 or 1 um pass transistors qualifies, because the level of the pass node 1 ns after its
+edge is set mainly by the pass transistor's current. A wider pMOS speeds the output and raises its
+critical charge but lifts V_IH, so at 2 um pass transistors Wp 1.0 um qualifies only with the 4 um
+nMOS, and then by 20.2 mV, just over the guard. The point 2/2/0.6 um that an earlier schematic sweep
+favoured clears the limit here by 11.9 mV, short of the guard.
+
+.. figure:: study/sizing.png
+   :alt: NM_H at slow against the slow stage delay for every point of the sweep
+
+   NM_H at slow against the slow stage delay of every point, coloured by the output critical charge
+   at typ, with the 10% limit (solid) and the limit plus the 20 mV guard at slow (dashed). Made by
+   ``tools/sizing_figure.py`` from the table of the run of 2026-12-20.
+
+Stage delay against C.V/I
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slowest edge of the chosen point at typ is Y rising in the middle stage, 205.7 ps after its
+driving rail A falls through 0.6 V. A rerun of the same deck on 2026-12-20 with the pass node probed
+split it in two: the pass node Q_N reaches the switching point (0.502 V) 83 ps after the input's 50%
+crossing, and Y crosses 0.6 V 123 ps later.
+
+The first part is the input's own fall from 0.6 to 0.502 V plus the lag of the pass node behind it.
+The input falls at about 2.9 mV/ps over that range (its 50% to 20% span is 0.36 V in 122 ps), which
+takes 33 ps. The 2 um pass transistor conducts with its gate at VDD and its source near 0.5 V, so V_GS
+- VThn is about 0.29 V, and with half of the fitted beta_n of the 4 um inverter nMOS (6.30 mA/V2) its
+on-resistance is 1/(3.15 mA/V2 x 0.29 V) = 1.09 kOhm. The node holds the inverter's gates (15.4 fF/um2
+x 4.0 x 0.13 um and 17.5 fF/um2 x 1.0 x 0.13 um, 10.3 fF), 2.7 fF of extracted wiring and about 1.5 fF
+of junction, about 14.5 fF in all, so its lag is R C = 16 ps. The estimate is 49 ps.
+
+The second part charges Y through the inverter's pMOS while Q_N falls from 0.502 V towards 0 V. The
+node holds the next stage's A pin (19.09 fF in the typ Liberty), 2.1 fF of extracted wiring and about 5
+fF of drain junction and overlap, about 26 fF. At the middle of the gate's swing (0.25 V) the pMOS
+draws 108 uA (the fitted sweep of the extracted device at V_DS = -1.2 V), so C V / I = 26 fF x 0.6 V /
+108 uA = 144 ps.
+
+The estimate of 193 ps lies 6% under the simulated 205.7 ps. Its parts are off by more, 41% under and
+17% over, in opposite senses, because the pass node does not follow the input as a linear RC when the
+input's slope bends, and the pMOS sees more than its middle current once Q_N passes 0.25 V. A factor of
+2 in the delay, or a delay taken from the wrong rail (the other rail crosses 50% 92 ps earlier in the
+same run), would show.

@@ -185,10 +185,10 @@ def second_route(characteriser, folder):
     return float(found["slew"]), float(found["energy"])
 
 
-@pytest.mark.xfail(reason="listed miss: at the library's sizing (pass 2 um, Wn/Wp 4/1 um) the characteriser's ramp gives "
-                          "36.69 fJ against 37.60 fJ from inverter drivers, 2.4% apart; the cell's own VDD charge differs "
-                          "by 0.45 fC while the input charges agree within 0.1 fC, so the wide restoring inverters' "
-                          "short-circuit charge follows the shape of the input edge and not only its 20-80% slew")
+@pytest.mark.xfail(reason="listed miss: at the chosen sizing (pass 2 um, Wn/Wp 4/1 um) the characteriser gives "
+                          "36.69 fJ against 37.60 fJ from inverter drivers, 2.4% apart; on the extracted cell the input "
+                          "charges agree within 0.1 fC and the cell's own VDD charge differs by 0.45 fC, so the wide "
+                          "restoring inverters' short-circuit charge follows the shape of the input edge (doc/cells.rst)")
 def test_energy_against_a_second_route(build, typ, tmp_path):
     # B_N couples to Q_N as in the extraction (0.34 fF there), here 1 fF, so that B_N held at 0 V
     # gives the cell a charge that no driver draws from VDD

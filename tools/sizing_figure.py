@@ -47,7 +47,7 @@ def read(path):
     return points, run
 
 
-def plot(points, run, limit, out):
+def plot(points, run, limit, guard, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -63,6 +63,7 @@ def plot(points, run, limit, out):
                                 **dict(scale, c=[point["qcrit"] for point in group]), label=name)
     figure.colorbar(dots, ax=axes, label="output critical charge at typ (fC)")
     axes.axhline(limit, color="grey", linewidth=0.8)
+    axes.axhline(guard, color="grey", linewidth=0.8, linestyle="--")
     for point in points:
         if point["chosen"]:
             axes.annotate(f"chosen {point['label']}", (point["delay"], point["nm_h"]), textcoords="offset points",
@@ -88,7 +89,10 @@ def main(argv=None):
     except (TableError, sizing.SizingError) as error:
         print(f"sizing_figure: {error}", file=sys.stderr)
         return 2
-    plot(points, run, limit, args.out)
+    from flupa.char import corners
+    slow = corners.load()["slow"]
+    # the guard line holds at slow, where it lies highest in percent
+    plot(points, run, limit, limit + 100 * sizing.GUARD / slow.vdd, args.out)
     print(f"sizing_figure: wrote {args.out}")
     return 0
 
