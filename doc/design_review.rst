@@ -159,7 +159,9 @@ figures. They stand as estimates until the bench in the last column measures the
      - A point qualifies only with 20 mV above both noise-margin limits at both corners and an output
        critical charge at least the first sizing's. The least product of slow delay and LEF area wins,
        and a product within 2% of the least goes to the greater critical charge.
-     - not yet covered: the choice tests of ``flupa size`` and its table in the study (study:sizing)
+     - the choice tests of ``tests/test_sizing.py`` (unequal products in both orders, a near tie broken by
+       critical charge in both orders, a point just under and just over the guard and the charge floor)
+       and the sweep's table in ``doc/study.rst``, where the chosen point clears the guard by 0.2 mV
    * - DR16
      - Critical charge at one polarity and 8 steps is still about 12,000 runs and 63 core-minutes, 54
        of them for npx_cmp42. With characterisation and signoff, CI needs 114 of its 100 core-minutes
@@ -168,9 +170,9 @@ figures. They stand as estimates until the bench in the last column measures the
      - Each node is struck only in the states that bias it differently, checked once against the full
        set. Every CI step has a budget and the budgets add up to 100 core-minutes. The sweep runs outside
        CI within 15 core-minutes.
-     - ``.ci/run`` prints its wall time and core count, and ``flupa char`` its core-minutes. Not yet
-       covered: the core-minutes of the critical-charge bench and of the sweep (study:qcrit_budget,
-       study:sizing)
+     - ``.ci/run`` prints its wall time and core count, ``flupa char`` its core-minutes, and ``flupa
+       size`` the sweep's (12.21 of 15 in the run of ``doc/study.rst``). Not yet covered: the
+       core-minutes of the critical-charge bench (study:qcrit_budget)
    * - DR17
      - The plan gave two figures for the critical-charge reference (17 fC, and 20 or 14 fC). An input
        held high at slow (11.9 fC) passes against the measured inv_1 reference of 11.2 fC and fails
