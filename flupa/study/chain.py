@@ -5,14 +5,15 @@ import re
 import time
 from pathlib import Path
 
-from .. import ROOT, netlist
+from .. import netlist
 from ..char import CharError, bench
 from ..char.session import Session
 from ..library import lookup
 from ..module import SIZES
 from . import StudyError
 from .curves import greatest
-from .margins import TRAN_STEP, drive_levels, driver, edge_commands, find_inverters, label, load_side, subcircuits
+from .margins import (AFTER, TRAN_STEP, drive_levels, driver, edge_commands, find_inverters, label, load_side, read_cell,
+                      subcircuits)
 
 STAGES = 3
 MIDDLE = 2
@@ -22,7 +23,6 @@ STRIKE_STEP = 1e-12
 # breakpoints of a source that drives nothing force the 1 ps step over the pulse's rise and first fall
 # time constant only; at the first sizing this gave the same bracket as 1 ps throughout in a third of the time
 FINE_SPAN = 50e-12
-AFTER = 1e-9
 WINDOW = 2e-9
 RISE_TAU = 5e-12
 FALL_TAU = 50e-12
@@ -128,17 +128,7 @@ class Chain:
         self.setting = setting
         self.vdd = setting.vdd
         self.kit = kit
-        self.netlist = Path(netlist_path)
-        if not self.netlist.is_file():
-            raise StudyError(f"{self.name}: no extracted netlist {self.netlist} (run signoff extract first)")
-        try:
-            self.cell = netlist.parse(self.netlist.read_text(), str(self.netlist), name=self.name, parasitics=True)
-            self.schematic = netlist.read(ROOT / "cells" / f"{self.name}.spice")
-        except netlist.NetlistError as error:
-            raise StudyError(str(error)) from None
-        if sorted(self.cell.ports) != sorted(self.kind.ports):
-            raise StudyError(f"{self.name}: {self.netlist} has ports {' '.join(self.cell.ports)}, "
-                             f"the library {' '.join(self.kind.ports)}")
+        self.netlist, self.cell, self.schematic = read_cell(self.kind, netlist_path)
         self.inverters = find_inverters(self.cell)
         self.drive = driver(self.inverters, sizes)
 

@@ -52,6 +52,21 @@ class Inverter:
         return sum(device.width for device in self.nmos), sum(device.width for device in self.pmos)
 
 
+def read_cell(kind, netlist_path):
+    """The extracted netlist of a library cell, checked against its ports, and the cell's schematic."""
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise StudyError(f"{kind.name}: no extracted netlist {path} (run signoff extract first)")
+    try:
+        cell = netlist.parse(path.read_text(), str(path), name=kind.name, parasitics=True)
+        schematic = netlist.read(ROOT / "cells" / f"{kind.name}.spice")
+    except netlist.NetlistError as error:
+        raise StudyError(str(error)) from None
+    if sorted(cell.ports) != sorted(kind.ports):
+        raise StudyError(f"{kind.name}: {path} has ports {' '.join(cell.ports)}, the library {' '.join(kind.ports)}")
+    return path, cell, schematic
+
+
 def find_inverters(cell):
     """Every restoring inverter of an extracted cell, with all of its devices, in order of output name."""
     found = []
@@ -222,24 +237,11 @@ class Study:
         self.name = self.kind.name
         self.setting = setting
         self.vdd = setting.vdd
-        self.netlist = Path(netlist_path)
-        if not self.netlist.is_file():
-            raise StudyError(f"{self.name}: no extracted netlist {self.netlist} (run signoff extract first)")
-        try:
-            self.cell = netlist.parse(self.netlist.read_text(), str(self.netlist), name=self.name, parasitics=True)
-        except netlist.NetlistError as error:
-            raise StudyError(str(error)) from None
-        expected = self.kind.ports
-        if sorted(self.cell.ports) != sorted(expected):
-            raise StudyError(f"{self.name}: {self.netlist} has ports {' '.join(self.cell.ports)}, the library {' '.join(expected)}")
+        self.netlist, self.cell, self.schematic = read_cell(self.kind, netlist_path)
         self.inverters = find_inverters(self.cell)
         self.drive = driver(self.inverters, sizes or SIZES)
         self.pairs = netlist.pairs(self.kind.inputs)
         self.kit = kit
-        try:
-            self.schematic = netlist.read(ROOT / "cells" / f"{self.name}.spice")
-        except netlist.NetlistError as error:
-            raise StudyError(str(error)) from None
         self.side = load_side(self.schematic, self.kind.inputs, list(self.kind.outputs))
         self.names = self._schematic_names()
 

@@ -3,8 +3,6 @@
 import csv
 import io
 import itertools
-import math
-import os
 import re
 import resource
 import subprocess
