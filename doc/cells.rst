@@ -208,12 +208,19 @@ slew. With drivers four times wider (19 ps) the two routes came within 1.1%. The
 difference in the cell's own supply charge and not in the counting of the inputs. The 1% bound is
 kept, because B_N's charge counted at VDD would shift the figure by 5%.
 
+A second test replays the drivers' own output waveforms of the second route, sampled every 4 ps, into
+the characteriser's sources, so that only the counting differs. On the schematic with the same 1 fF
+the characteriser then gives 37.62 fJ against 37.60 fJ, 0.06% apart, and B_N's charge counted at VDD
+would put it 4.2% out. That test holds the two routes to 1% and passes. ngspice drops without a word
+an ``alter`` vector of more than about 995 values (seen with ngspice 45 in pipe mode), so every
+session refuses one of more than 990 with an error, and the replay stays at 606.
+
 signoff's arcs check compares each pin's rise plus fall energy with the energy from the supplies alone,
 within a factor of 1.35. The input share counted here lies outside that comparison, and at the chosen
 sizing it puts one item past the factor: npx_xor2, Y from A_N at slow, 20 ps and 1 fF, 33.63 fJ in the
 Liberty against 23.72 fJ from the supplies (the whole signoff run of 2026-12-20). Every other energy
-item passes. The item stands in ``signoff/pending`` as a row of the tool, with the second route above
-as the own check.
+item passes. The item stands in ``signoff/pending`` as a row of the tool, with the replayed second route
+above as the own check.
 
 Leakage in Liberty is the DC value of each state, which a stage reaches only long after an edge,
 because the pass node of a degraded high creeps up by subthreshold conduction. The energy window

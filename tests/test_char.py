@@ -17,6 +17,7 @@ from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
 from flupa.char.cell import Arc, Characteriser, choose, edge_energy, pin_capacitance, settled, slowest
+from flupa.char.session import Session
 from flupa.cli import main
 
 SMALL = {"slews": (0.05e-9, 0.2e-9), "loads": (2e-15, 8e-15)}
@@ -185,6 +186,27 @@ def second_route(characteriser, folder):
     return float(found["slew"]), float(found["energy"])
 
 
+def driver_waves(folder, vdd, start=0.3e-9, span=1.2e-9, step=4e-12):
+    """The drivers' outputs of the second route as PWL points for A, A_N, B and B_N, and their 50% time on A."""
+    rows = [[float(value) for value in line.split()] for line in (folder / "waves.txt").read_text().splitlines()]
+    times = [row[0] for row in rows]
+    middle = next(time for time, row in zip(times, rows) if time > start and row[1] > vdd / 2)
+    points = {pin: [] for pin in ("A", "A_N", "B", "B_N")}
+    index = 0
+    for sample in range(round(span / step) + 1):
+        at = start - 50e-12 + sample * step
+        while times[index + 1] < at:
+            index += 1
+        share = (at - times[index]) / (times[index + 1] - times[index])
+        for column, pin in enumerate(points, start=1):
+            level = rows[index][column] + share * (rows[index + 1][column] - rows[index][column])
+            points[pin].append((at, level))
+    for pin, wave in points.items():
+        wave.insert(0, (0.0, wave[0][1]))
+        wave.append((1.0, wave[-1][1]))
+    return points, middle
+
+
 @pytest.mark.xfail(reason="listed miss: at the chosen sizing (pass 2 um, Wn/Wp 4/1 um) the characteriser gives "
                           "36.69 fJ against 37.60 fJ from inverter drivers, 2.4% apart; on the extracted cell the input "
                           "charges agree within 0.1 fC and the cell's own VDD charge differs by 0.45 fC, so the wide "
@@ -196,6 +218,31 @@ def test_energy_against_a_second_route(build, typ, tmp_path):
     path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
     characteriser = Characteriser("npx_and2", typ, build)
     slew, energy = second_route(characteriser, tmp_path / "second")
+    session = characteriser.session(tmp_path / "run")
+    try:
+        leakage = characteriser.leakage(session)
+        event = Event("A", True, (("B", 1),), "dc")
+        measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, slew, 4e-15, leakage)
+    finally:
+        session.close()
+    assert measured["energy"] == pytest.approx(energy, rel=0.01, abs=0)
+
+    # B_N sits at 0 V, so its charge counted at VDD would put the figure outside the bound
+    wrong = measured["energy"] + typ.vdd * measured["drawn"]["B_N"]
+    assert wrong != pytest.approx(energy, rel=0.01, abs=0)
+
+
+def test_energy_against_a_second_route_on_its_own_waveforms(build, typ, tmp_path, monkeypatch):
+    # the characteriser replays the drivers' own output waveforms, so that only the counting differs
+    path = build / "extracted" / "npx_and2.spice"
+    path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
+    characteriser = Characteriser("npx_and2", typ, build)
+    slew, energy = second_route(characteriser, tmp_path / "second")
+    points, middle = driver_waves(tmp_path / "second", typ.vdd)
+    # the second route sets the edge at 0.3 ns, and its window ends 2 ns after A falls through VDD/2
+    full = 2 * (middle - 0.3e-9)
+    timing = bench.Timing(0.3e-9, full, middle + bench.SETTLE, points)
+    monkeypatch.setattr(bench, "waveforms", lambda *args: timing)
     session = characteriser.session(tmp_path / "run")
     try:
         leakage = characteriser.leakage(session)
@@ -490,3 +537,19 @@ def test_interrupt_leaves_nothing_behind(build, command, folder):
     assert not (build / "lib").exists()
     assert not (commands.parent / "result.json").exists()
     assert [path.name for path in build.rglob(".*")] == [".spiceinit"]
+
+
+def test_session_refuses_a_vector_that_ngspice_would_drop(tmp_path, kit):
+    deck = "* vector\nvin a 0 pwl(0 0 1 0)\nrin a 0 1k\n.end\n"
+    session = Session(tmp_path / "run", deck, bench.init_lines(kit))
+
+    def ramp(points):
+        return "alter @vin[pwl] = [ " + " ".join(f"{index * 1e-12:g} {index * 1e-3:g}" for index in range(points)) + " ]"
+    try:
+        # 990 values are taken whole: the ramp reaches 0.4 V at 400 ps
+        values = session.values([ramp(495), "tran 1p 0.45n", "meas tran level find v(a) at=0.4n"], ["level"])
+        assert values["level"] == pytest.approx(0.4)
+        with pytest.raises(CharError, match="@vin\\[pwl\\] sets 992 values, more than the 990"):
+            session.run([ramp(496)])
+    finally:
+        session.close()

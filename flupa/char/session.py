@@ -17,6 +17,9 @@ FOLLOWING = 12
 DETAILS = 3
 END_OF_DETAILS = re.compile(r"(?i)^(ngspice \d+ ->|simulation interrupted|no circuit loaded)")
 FATAL = re.compile(r"(?i)fatal error")
+# ngspice 45 drops a longer vector of an alter without a word, and the source keeps its old values
+VECTOR = re.compile(r"=\s*\[([^\]]*)\]")
+VECTOR_VALUES = 990
 
 
 class Session:
@@ -60,6 +63,11 @@ class Session:
 
     def run(self, commands):
         """Send a block of commands and return what ngspice printed; any error line stops the run."""
+        for command in commands:
+            vector = VECTOR.search(command)
+            if vector and len(vector.group(1).split()) > VECTOR_VALUES:
+                raise CharError(f"{command.split('=')[0].strip()} sets {len(vector.group(1).split())} values, more than "
+                                f"the {VECTOR_VALUES} that ngspice takes in one vector")
         self.blocks += 1
         self.busy = True
         marker = f"@@end {self.blocks}"

@@ -51,6 +51,8 @@ meas tran iown find i(vown) at=0.2n
 let leakage = -1.2 * (idd + idrive - iown) * (stop - 0.3n)
 * supplies' energy less the drivers' own, the leakage and the CV2 of the rising Y
 let energy = -1.2 * (qdd + qdrive - qown) - leakage - 4f * 1.44
-print slew energy
+print slew energy middle
+set wr_singlescale
+wrdata waves.txt v(a) v(a_n) v(b) v(b_n)
 .endc
 .end
