@@ -177,50 +177,52 @@ grid in ``flupa/char/cell.py`` must grow with them.
      - the power delivered by every source, supply and inputs, at the DC operating point of each legal
        input state; the cell figure is their mean
    * - energy
-     - VDD times the charge drawn in the window from VDD and from every input that is high or rising
-       in it, less the leakage over the window and less C times VDD squared for each output that
-       rises; the window runs from the start of the input ramp to 2 ns after its 50% point (0.1 to
-       2.2 ns at the middle slew), and each output that the edge switches carries half of the energy
+     - VDD times the charge drawn from the cell's own VDD in the window, less the leakage over the
+       window and less C times VDD squared for each output that rises; the window runs from the start
+       of the input ramp to 2 ns after its 50% point (0.1 to 2.2 ns at the middle slew), and each
+       output that the edge switches carries half of the energy
+   * - total energy of an edge
+     - the energy above plus VDD times the charge drawn from every input that is high or rising in the
+       window; it is not in the Liberty files, and the comparison with the kit's cells is to use it
 
-A pass input takes its charge from the driving cell rather than from the cell's supply, so the input
-charge is counted. A driver draws that charge from VDD only while its output is high or rising. The
-charge that flows out of a pin held at 0 V or falling comes from the driver's ground, and counts none.
-The input share is large. In a development run on 2026-12-20 of the characteriser's deck on the
-extracted npx_and2 at the first sizing and typ, with A rising while B is high, a 26 ps slew and 4 fF on each output, A gave
-6.63 fC and B 0.07 fC, which count, and B_N, held at 0 V, gave 0.36 fC, which does not. 8.0 of the
-18.38 fJ came from the inputs. Input edges that switch no output carry no energy in the Liberty files.
+The Liberty power tables hold the cell's own supply alone, as a power analysis expects. Such an
+analysis adds the switching energy of every net from its capacitance, the input pins' capacitance
+included, so the charge that a pass input draws from its driver is counted there. Counting it in the
+power tables as well would count it twice: in the design review's own runs on a schematic module at
+this sizing, a power analysis over npx_xor2 on an A edge at typ came to 74.9 fJ against a real 54.4
+fJ (design review DR29).
 
-The energy is checked by a second route in ``tests/test_char.py``. The testbench
+A pass input still draws a large share of an edge's energy, and part of it escapes a power analysis
+altogether. A driver draws the input charge from VDD only while its output is high or rising, and the
+charge that flows out of a pin held at 0 V or falling comes from the driver's ground. A pin that does
+not move can still deliver charge: when B moves a pass node onto A while A is held high, A's driver
+supplies it although net A never toggles. The characteriser therefore also measures the total energy
+of each edge, with the charge of every input that is high or rising. In a run on 2026-12-20 of the
+characteriser's deck on the schematic of npx_and2 at typ, with 1 fF added between B_N and Q_N, A
+rising while B is high and A's edge replayed from inverter drivers (below), the cell's own supply gave
+18.28 fJ and the total was 37.62 fJ, of which A delivered 15.77 fC and B 0.34 fC. B_N, held at 0 V,
+delivered 1.31 fC, which counts none. Input edges that switch no output carry no energy in the
+Liberty files.
+
+Both figures are checked by a second route in ``tests/test_char.py``. The testbench
 ``tests/cases/energy_and2.sp`` drives the same edge through inverters on a supply of their own, and
-takes the cell's energy from the supplies less the energy that a second set of the same drivers,
-driving nothing, draws. In the development run above it gave 18.39 fJ at the 26 ps slew that its
-drivers make. The test runs it on the schematic with 1 fF added between B_N and Q_N. At the first
-sizing the two routes agreed within 1%, and B_N's charge counted at VDD would have missed by 8%.
+takes the edge's total from the supplies less the energy that a second set of the same drivers,
+driving nothing, draws, and the cell's own share from its VDD alone. The test replays the drivers'
+output waveforms, sampled every 4 ps, into the characteriser's sources, so that only the counting
+differs. On the schematic with the 1 fF above the characteriser gives 18.28 fJ against 18.29 fJ for
+the cell's supply and 37.62 fJ against 37.60 fJ for the total, and B_N's charge counted at VDD would
+put the total 4.2% out. The test holds both to 1%. ngspice drops without a word an ``alter`` vector
+of more than about 995 values (seen with ngspice 45 in pipe mode), so every session refuses one of
+more than 990 with an error, and the replay stays at 606.
 
-At the chosen sizing the test fails and is listed as a miss (an expected failure that does not stop
-the suite). On the schematic the characteriser gives 36.69 fJ against 37.60 fJ from the second route,
-2.4% apart. A run on 2026-12-20 on the extracted npx_and2 with the same 1 fF split the charge by
-source: the input charges of the two routes agree within 0.1 fC (A 14.84 against 14.90 fC, B 0.24
-against 0.24 fC), while the cell's own VDD charge is 20.34 fC under the characteriser's ramp against
-20.79 fC under the inverter drivers, which rise to the same 20 to 80% slew of 63 ps. The short-circuit
-charge of the wider restoring inverters therefore follows the shape of the input edge and not only its
-slew. With drivers four times wider (19 ps) the two routes came within 1.1%. The split puts the
-difference in the cell's own supply charge and not in the counting of the inputs. The 1% bound is
-kept, because B_N's charge counted at VDD would shift the figure by 5%.
-
-A second test replays the drivers' own output waveforms of the second route, sampled every 4 ps, into
-the characteriser's sources, so that only the counting differs. On the schematic with the same 1 fF
-the characteriser then gives 37.62 fJ against 37.60 fJ, 0.06% apart, and B_N's charge counted at VDD
-would put it 4.2% out. That test holds the two routes to 1% and passes. ngspice drops without a word
-an ``alter`` vector of more than about 995 values (seen with ngspice 45 in pipe mode), so every
-session refuses one of more than 990 with an error, and the replay stays at 606.
-
-signoff's arcs check compares each pin's rise plus fall energy with the energy from the supplies alone,
-within a factor of 1.35. The input share counted here lies outside that comparison, and at the chosen
-sizing it puts one item past the factor: npx_xor2, Y from A_N at slow, 20 ps and 1 fF, 33.63 fJ in the
-Liberty against 23.72 fJ from the supplies (the whole signoff run of 2026-12-20). Every other energy
-item passes. The item stands in ``signoff/pending`` as a row of the tool, with the replayed second route
-above as the own check.
+The first form of that test fed the characteriser its straight ramp at the drivers' 20 to 80% slew.
+At the first sizing the two routes agreed within 1% that way. At the chosen sizing they do not, and the
+test stays in as a listed miss (an expected failure that does not stop the suite). The characteriser's
+total is 36.69 fJ against 37.60 fJ, 2.4% apart. A run on 2026-12-20 on the extracted npx_and2 with
+the same 1 fF split the charge by source: the input charges of the two routes agree within 0.1 fC,
+while the cell's own VDD charge is 20.34 fC under the ramp against 20.79 fC under the drivers, which
+rise to the same 63 ps slew. The short-circuit charge of the wider restoring inverters follows the
+shape of the input edge and not only its slew.
 
 Leakage in Liberty is the DC value of each state, which a stage reaches only long after an edge,
 because the pass node of a degraded high creeps up by subthreshold conduction. The energy window
@@ -239,7 +241,7 @@ Figures at the typical corner
 
 The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
 That file was written by ``make views`` on 2026-12-20, after the cells were redrawn at the chosen
-sizing and the load grid grew to 64 fF. At this sizing ``flupa char --corner typ,slow --jobs 4`` made
-six cell and corner runs in 1.57 core-minutes (29 s).
+sizing, the load grid grew to 64 fF and the power tables took the cell's own supply alone. Its ``flupa
+char --corner typ,slow`` on four workers made six cell and corner runs in 1.42 core-minutes (27 s).
 
 .. include:: cell_figures.rst

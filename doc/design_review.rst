@@ -5,7 +5,8 @@ Before design work the plan went to reviewers who had no part in it and were giv
 requirements and the plan. Items DR1 to DR14 are the findings of the first review, DR15 to DR18 of the
 review of the sizing change, DR19 to DR22 of the review of the full-adder forms and the slice plan,
 DR23 and DR24 of the review of the landed measurement code, DR25 of the probe of slice timing, and
-DR26 to DR28 of the review of the slice's timing view. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+DR26 to DR28 of the review of the slice's timing view, and DR29 to DR34 of the review of the energy
+definition after the sizing sweep. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -94,10 +95,12 @@ figures. They stand as estimates until the bench in the last column measures the
        and each input edge draws about 5.6 fC from its driver.
      - medium
      - Liberty leakage at the DC operating point, the 2 ns static current as a study figure, energy from
-       the edge to 2 ns after it with the input charge included.
+       the edge to 2 ns after it with the input charge included. The Liberty power tables later took
+       the cell's own supply alone, and the edge's total with the input charge moved to the comparison
+       (DR29).
      - signoff's arcs check on leakage and energy at typ and slow, and ``tests/test_char.py``, which
-       compares the characteriser's energy with a second route (DR23). The 2 ns static current and its
-       hand calculation are not yet covered (study:static_current).
+       compares the characteriser's supply energy and total with a second route (DR23). The 2 ns static
+       current and its hand calculation are not yet covered (study:static_current).
    * - DR11
      - Retention specified at the least leaky hot corner (ss) never flipped within 20 us, but flipped
        after 2.9 us at ff, 1.32 V, 125 C.
@@ -292,3 +295,56 @@ figures. They stand as estimates until the bench in the last column measures the
        C(i+1), CI(0) to S(0) and C(0)) is compared with the transistor-level worst of its class, with
        STA at most 2% below and at most 10% above it.
      - not yet covered: the slice simulation and its STA are not built (slice:sta_vs_transistor)
+   * - DR29
+     - With the input charge in the Liberty power tables, a power analysis counts it twice, once there
+       and once as the switching energy of the input nets from the pins' capacitance. On a schematic
+       npx_xor2 at the chosen sizing an A edge at typ came to 74.9 fJ against a real 54.4 fJ (38% high).
+       The resized cells also put one energy item of signoff's arcs check 1.42 times above the supply
+       energy, against its factor of 1.35.
+     - high
+     - The power tables hold the cell's own supply alone, less the leakage over the window and the
+       loads' C V^2. The change follows from the double count, not from the arcs item.
+     - ``tests/test_char.py`` (the supply energy against the second route's cell supply within 1%, with
+       the input charge counted in it failing) and signoff's arcs check on every energy item
+   * - DR30
+     - A pin that does not move can still deliver charge: with A held high, each B edge of npx_xor2
+       moves a pass node onto A, and A's driver supplies 12.4 fC that no power analysis from the
+       Liberty file sees (28% of a B edge at typ).
+     - high
+     - The characteriser keeps the total of each edge, with the charge of every input that is high or
+       rising, and the comparison with the kit's cells takes that total from the transistor-level bench
+       for both libraries. ``doc/cells.rst`` is to state for every cell the share that a Liberty power
+       analysis misses.
+     - the total is checked against the second route in ``tests/test_char.py``; the comparison and the
+       share of every cell are not yet covered (study:compare, study:power_check)
+   * - DR31
+     - The proposed comparison figure, Liberty energy plus C_pin V^2 of the pins that the edge moves,
+       counts the falling rail of every pair, which no driver draws from VDD: 60.7 fJ against 40.0 fJ
+       for an npx_xor2 A edge at typ.
+     - high
+     - Not adopted. The comparison takes the total from the transistor-level bench.
+     - not yet covered: the comparison (study:compare)
+   * - DR32
+     - The pin capacitance is the greatest charge over the swing of any state, so a power analysis
+       charges npx_and2's A for a B = 0 state in which its pass device is off (6.5 times the real 2.9
+       fJ of a toggle), and the same lumped capacitance is the STA load of the driver.
+     - medium
+     - The pin capacitance stays as timing needs it. The power error it leaves is to be measured
+       against a transistor-level bench and stated.
+     - not yet covered (study:power_check)
+   * - DR33
+     - Only part of a pin's charge arrives while the pin swings (11.3 of 17.8 fC at typ within 150
+       ps), and the creeping pass node draws 1.6 to 1.9 fC more from the driver between 2 and 100 ns.
+     - medium
+     - Any pin charge is measured over the same 2 ns window as the power tables, and the static-current
+       study adds the inputs' charge after the window to the supply's.
+     - the window is that of ``flupa/char/bench.py`` for every figure; the tail is not yet covered
+       (study:static_current)
+   * - DR34
+     - Once the power tables hold the supply alone, no check of signoff touches the input share or the
+       comparison's figure, and a factor of 2 there would pass.
+     - medium
+     - A bench drives npx_xor2 from npx cells at the transistor level and totals every supply for an A
+       edge, a B edge with A held high and an npx_and2 toggle with B = 0, against the comparison's
+       figure and a power analysis of the same activity.
+     - not yet covered (study:power_check)

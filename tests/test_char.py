@@ -16,7 +16,7 @@ import pytest
 from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
-from flupa.char.cell import Arc, Characteriser, choose, edge_energy, pin_capacitance, settled, slowest
+from flupa.char.cell import Arc, Characteriser, choose, edge_energy, pin_capacitance, settled, slowest, supply_energy
 from flupa.char.session import Session
 from flupa.cli import main
 
@@ -181,9 +181,9 @@ def second_route(characteriser, folder):
     (folder / "energy.sp").write_text(text)
     (folder / ".spiceinit").write_text("\n".join(bench.init_lines(characteriser.kit)) + "\n")
     output = subprocess.run(["ngspice", "-b", "energy.sp"], cwd=folder, capture_output=True, text=True).stdout
-    found = dict(line.split(" = ") for line in output.splitlines() if line.startswith(("slew = ", "energy = ")))
-    assert set(found) == {"slew", "energy"}, output
-    return float(found["slew"]), float(found["energy"])
+    found = dict(line.split(" = ") for line in output.splitlines() if line.startswith(("slew = ", "energy = ", "supply = ")))
+    assert set(found) == {"slew", "energy", "supply"}, output
+    return float(found["slew"]), float(found["energy"]), float(found["supply"])
 
 
 def driver_waves(folder, vdd, start=0.3e-9, span=1.2e-9, step=4e-12):
@@ -207,7 +207,7 @@ def driver_waves(folder, vdd, start=0.3e-9, span=1.2e-9, step=4e-12):
     return points, middle
 
 
-@pytest.mark.xfail(reason="listed miss: at the chosen sizing (pass 2 um, Wn/Wp 4/1 um) the characteriser gives "
+@pytest.mark.xfail(reason="listed miss: at the chosen sizing (pass 2 um, Wn/Wp 4/1 um) the characteriser's total gives "
                           "36.69 fJ against 37.60 fJ from inverter drivers, 2.4% apart; on the extracted cell the input "
                           "charges agree within 0.1 fC and the cell's own VDD charge differs by 0.45 fC, so the wide "
                           "restoring inverters' short-circuit charge follows the shape of the input edge (doc/cells.rst)")
@@ -217,7 +217,7 @@ def test_energy_against_a_second_route(build, typ, tmp_path):
     path = build / "extracted" / "npx_and2.spice"
     path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
     characteriser = Characteriser("npx_and2", typ, build)
-    slew, energy = second_route(characteriser, tmp_path / "second")
+    slew, energy, _ = second_route(characteriser, tmp_path / "second")
     session = characteriser.session(tmp_path / "run")
     try:
         leakage = characteriser.leakage(session)
@@ -225,10 +225,10 @@ def test_energy_against_a_second_route(build, typ, tmp_path):
         measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, slew, 4e-15, leakage)
     finally:
         session.close()
-    assert measured["energy"] == pytest.approx(energy, rel=0.01, abs=0)
+    assert measured["total"] == pytest.approx(energy, rel=0.01, abs=0)
 
     # B_N sits at 0 V, so its charge counted at VDD would put the figure outside the bound
-    wrong = measured["energy"] + typ.vdd * measured["drawn"]["B_N"]
+    wrong = measured["total"] + typ.vdd * measured["drawn"]["B_N"]
     assert wrong != pytest.approx(energy, rel=0.01, abs=0)
 
 
@@ -237,7 +237,7 @@ def test_energy_against_a_second_route_on_its_own_waveforms(build, typ, tmp_path
     path = build / "extracted" / "npx_and2.spice"
     path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
     characteriser = Characteriser("npx_and2", typ, build)
-    slew, energy = second_route(characteriser, tmp_path / "second")
+    slew, energy, supply = second_route(characteriser, tmp_path / "second")
     points, middle = driver_waves(tmp_path / "second", typ.vdd)
     # the second route sets the edge at 0.3 ns, and its window ends 2 ns after A falls through VDD/2
     full = 2 * (middle - 0.3e-9)
@@ -250,11 +250,26 @@ def test_energy_against_a_second_route_on_its_own_waveforms(build, typ, tmp_path
         measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, slew, 4e-15, leakage)
     finally:
         session.close()
-    assert measured["energy"] == pytest.approx(energy, rel=0.01, abs=0)
+    assert measured["total"] == pytest.approx(energy, rel=0.01, abs=0)
 
     # B_N sits at 0 V, so its charge counted at VDD would put the figure outside the bound
-    wrong = measured["energy"] + typ.vdd * measured["drawn"]["B_N"]
+    wrong = measured["total"] + typ.vdd * measured["drawn"]["B_N"]
     assert wrong != pytest.approx(energy, rel=0.01, abs=0)
+
+    # the Liberty figure is the cell's own supply alone; A's charge counted in it would put it far out
+    assert measured["energy"] == pytest.approx(supply, rel=0.01, abs=0)
+    assert measured["energy"] + typ.vdd * measured["drawn"]["A"] != pytest.approx(supply, rel=0.5, abs=0)
+
+
+def test_supply_energy_leaves_the_inputs_to_their_drivers():
+    vdd = 1.2
+    expected = vdd * 13.3e-15 - 0.01e-15 - 4e-15 * vdd ** 2
+    assert supply_energy(vdd, 13.3e-15, 0.01e-15, 4e-15) == pytest.approx(expected, rel=1e-12, abs=0)
+    # the total adds exactly the charge of the pins that are high or rising
+    after = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+    drawn = {"A": 6.6e-15, "A_N": -7.5e-15, "B": 0.07e-15, "B_N": 0.36e-15}
+    total = edge_energy(vdd, 13.3e-15, drawn, after, 0.01e-15, 4e-15)
+    assert total - supply_energy(vdd, 13.3e-15, 0.01e-15, 4e-15) == pytest.approx(vdd * 6.67e-15, rel=1e-12, abs=0)
 
 
 def test_energy_counts_input_charge_only_from_pins_high_or_rising():

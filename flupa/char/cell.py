@@ -97,16 +97,25 @@ def settled(edges, starts, vdd, share=0.1):
     return ", ".join(out)
 
 
-def edge_energy(vdd, supply, drawn, after, leakage, rising_load):
-    """Energy of one edge in J, from the charge that VDD and the inputs deliver in the window.
+def supply_energy(vdd, supply, leakage, rising_load):
+    """Energy of one edge in J from the cell's own supply, the figure of the Liberty power tables.
 
-    supply is the charge drawn from VDD, drawn the charge that each input pin delivers, after the
-    input levels at the end of the window, leakage the leakage energy over the window, and rising_load
-    the load capacitance that the edge charges to VDD. A driver takes an input's charge from VDD only
-    while the pin is high or rising, so a pin held low or falling counts none.
+    supply is the charge drawn from VDD in the window, leakage the leakage energy over the window and
+    rising_load the load capacitance that the edge charges to VDD. The charge that the inputs draw is
+    left to the driving nets, which a power analysis charges through the pins' capacitance.
+    """
+    return vdd * supply - leakage - rising_load * vdd ** 2
+
+
+def edge_energy(vdd, supply, drawn, after, leakage, rising_load):
+    """Energy of one edge in J with the charge that the inputs draw, as a driver would supply it.
+
+    drawn is the charge that each input pin delivers and after the input levels at the end of the
+    window. A driver takes an input's charge from VDD only while the pin is high or rising, so a pin
+    held low or falling counts none.
     """
     given = sum(max(0.0, charge) for pin, charge in drawn.items() if after[pin])
-    return vdd * (supply + given) - leakage - rising_load * vdd ** 2
+    return supply_energy(vdd, supply, leakage, rising_load) + vdd * given
 
 
 def lef_area(path):
@@ -206,9 +215,10 @@ class Characteriser:
         start, stop = timing.window
         before = when(event.state(self.pairs), self.inputs)
         rises = sum(1 for edge in edges.values() if edge == "rise")
-        energy = edge_energy(self.vdd, -values["q_vdd"], drawn, event.state(self.pairs, after=True),
-                             leakage[before] * 1e-12 * (stop - start), load_value * rises)
-        return {"outputs": figures, "energy": energy, "drawn": drawn}
+        leaked = leakage[before] * 1e-12 * (stop - start)
+        energy = supply_energy(self.vdd, -values["q_vdd"], leaked, load_value * rises)
+        total = edge_energy(self.vdd, -values["q_vdd"], drawn, event.state(self.pairs, after=True), leaked, load_value * rises)
+        return {"outputs": figures, "energy": energy, "total": total, "drawn": drawn}
 
     def sweep(self, session, choice, middle, leakage):
         tables = {}

@@ -51,7 +51,9 @@ meas tran iown find i(vown) at=0.2n
 let leakage = -1.2 * (idd + idrive - iown) * (stop - 0.3n)
 * supplies' energy less the drivers' own, the leakage and the CV2 of the rising Y
 let energy = -1.2 * (qdd + qdrive - qown) - leakage - 4f * 1.44
-print slew energy middle
+* the cell's own supply alone, as the Liberty power tables take it
+let supply = -1.2 * qdd + 1.2 * idd * (stop - 0.3n) - 4f * 1.44
+print slew energy supply middle
 set wr_singlescale
 wrdata waves.txt v(a) v(a_n) v(b) v(b_n)
 .endc
