@@ -207,24 +207,36 @@ def driver_waves(folder, vdd, start=0.3e-9, span=1.2e-9, step=4e-12):
     return points, middle
 
 
+def coupled_and2(build, typ):
+    """The characteriser of npx_and2 whose B_N couples to Q_N by 1 fF.
+
+    The extraction has 0.34 fF there; with 1 fF, B_N held at 0 V gives the cell a charge that no
+    driver draws from VDD.
+    """
+    path = build / "extracted" / "npx_and2.spice"
+    path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
+    return Characteriser("npx_and2", typ, build)
+
+
+def measured_edge(characteriser, folder, slew):
+    """The characteriser's figures of the second route's edge: A rises with B high, 4 fF on each output."""
+    session = characteriser.session(folder)
+    try:
+        leakage = characteriser.leakage(session)
+        event = Event("A", True, (("B", 1),), "dc")
+        return characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, slew, 4e-15, leakage)
+    finally:
+        session.close()
+
+
 @pytest.mark.xfail(reason="listed miss: at the chosen sizing (pass 2 um, Wn/Wp 4/1 um) the characteriser's total gives "
                           "36.69 fJ against 37.60 fJ from inverter drivers, 2.4% apart; on the extracted cell the input "
                           "charges agree within 0.1 fC and the cell's own VDD charge differs by 0.45 fC, so the wide "
                           "restoring inverters' short-circuit charge follows the shape of the input edge (doc/cells.rst)")
 def test_energy_against_a_second_route(build, typ, tmp_path):
-    # B_N couples to Q_N as in the extraction (0.34 fF there), here 1 fF, so that B_N held at 0 V
-    # gives the cell a charge that no driver draws from VDD
-    path = build / "extracted" / "npx_and2.spice"
-    path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
-    characteriser = Characteriser("npx_and2", typ, build)
+    characteriser = coupled_and2(build, typ)
     slew, energy, _ = second_route(characteriser, tmp_path / "second")
-    session = characteriser.session(tmp_path / "run")
-    try:
-        leakage = characteriser.leakage(session)
-        event = Event("A", True, (("B", 1),), "dc")
-        measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, slew, 4e-15, leakage)
-    finally:
-        session.close()
+    measured = measured_edge(characteriser, tmp_path / "run", slew)
     assert measured["total"] == pytest.approx(energy, rel=0.01, abs=0)
 
     # B_N sits at 0 V, so its charge counted at VDD would put the figure outside the bound
@@ -234,22 +246,14 @@ def test_energy_against_a_second_route(build, typ, tmp_path):
 
 def test_energy_against_a_second_route_on_its_own_waveforms(build, typ, tmp_path, monkeypatch):
     # the characteriser replays the drivers' own output waveforms, so that only the counting differs
-    path = build / "extracted" / "npx_and2.spice"
-    path.write_text(path.read_text().replace(".ends", "Cc1 B_N Q_N 1f\n.ends"))
-    characteriser = Characteriser("npx_and2", typ, build)
+    characteriser = coupled_and2(build, typ)
     slew, energy, supply = second_route(characteriser, tmp_path / "second")
     points, middle = driver_waves(tmp_path / "second", typ.vdd)
     # the second route sets the edge at 0.3 ns, and its window ends 2 ns after A falls through VDD/2
     full = 2 * (middle - 0.3e-9)
     timing = bench.Timing(0.3e-9, full, middle + bench.SETTLE, points)
     monkeypatch.setattr(bench, "waveforms", lambda *args: timing)
-    session = characteriser.session(tmp_path / "run")
-    try:
-        leakage = characteriser.leakage(session)
-        event = Event("A", True, (("B", 1),), "dc")
-        measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, slew, 4e-15, leakage)
-    finally:
-        session.close()
+    measured = measured_edge(characteriser, tmp_path / "run", slew)
     assert measured["total"] == pytest.approx(energy, rel=0.01, abs=0)
 
     # B_N sits at 0 V, so its charge counted at VDD would put the figure outside the bound

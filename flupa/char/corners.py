@@ -26,15 +26,21 @@ class Corner:
         return f"{self.process}, {self.vdd:g} V, {self.temp:g} C"
 
 
-def load(config=CONFIG):
-    """The library's corners, as the signoff configuration lists them with their Liberty files."""
+def read(config=CONFIG):
+    """The signoff configuration as a table."""
     config = Path(config)
     try:
-        data = tomllib.loads(config.read_text())
+        return tomllib.loads(config.read_text())
     except FileNotFoundError:
         raise CharError(f"no configuration {config}") from None
     except tomllib.TOMLDecodeError as error:
         raise CharError(f"garbled configuration {config}: {error}") from None
+
+
+def load(config=CONFIG):
+    """The library's corners, as the signoff configuration lists them with their Liberty files."""
+    config = Path(config)
+    data = read(config)
     corners = {}
     for entry in data.get("corner", []):
         try:

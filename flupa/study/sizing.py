@@ -7,14 +7,13 @@ import re
 import resource
 import subprocess
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT, files, module, netlist
 from ..build import gds_bytes
 from ..char import CharError
-from ..char.corners import CONFIG
+from ..char.corners import CONFIG, read as read_config
 from ..draw import LayoutError
 from ..netlist import NetlistError
 from ..rules import Kit
@@ -71,13 +70,10 @@ def first_point():
 
 def margin_limit(config=CONFIG):
     """The noise-margin limit in percent of VDD: the strictest minimum of the nm_h and nm_l spec rows."""
-    config = Path(config)
     try:
-        data = tomllib.loads(config.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"no configuration {config}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"garbled configuration {config}: {error}") from None
+        data = read_config(config)
+    except CharError as error:
+        raise SizingError(str(error)) from None
     limits = []
     for row in data.get("spec", []):
         figure = str(row.get("figure", ""))
