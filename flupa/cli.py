@@ -5,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import ROOT
 from .build import BuildError, build_cells, build_library
 from .char import CharError, corners, run
 from .draw import LayoutError
@@ -113,7 +114,6 @@ def study_command(args):
 
 
 def sizing_table():
-    from . import ROOT
     return ROOT / "doc" / "study" / "sizing.csv"
 
 

@@ -46,24 +46,15 @@ def test_product_is_delay_times_area(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_near_tie_goes_to_greater_charge_in_both_orders(order):
-    least = record(A, delay=100e-12, qcrit=10.0)
-    near = record(B, delay=101.9e-12, qcrit=12.0)
-    assert sizing.choose([floor_record(), *[least, near][::order]], LIMIT) is near
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_product_past_the_near_tie_keeps_the_least(order):
-    least = record(A, delay=100e-12, qcrit=10.0)
-    beyond = record(B, delay=102.1e-12, qcrit=12.0)
-    assert sizing.choose([floor_record(), *[least, beyond][::order]], LIMIT) is least
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_equal_charge_in_a_near_tie_keeps_the_least_product(order):
-    least = record(A, delay=100e-12, qcrit=10.0)
-    near = record(B, delay=101e-12, qcrit=10.0)
-    assert sizing.choose([floor_record(), *[least, near][::order]], LIMIT) is least
+@pytest.mark.parametrize("delay, charge, wins", [
+    (101.9e-12, 12.0, "near"),    # within 2% of the least product, with the greater charge
+    (102.1e-12, 12.0, "least"),   # just past the near tie
+    (101e-12, 10.0, "least"),     # a near tie of equal charge keeps the least product
+])
+def test_near_tie(order, delay, charge, wins):
+    points = {"least": record(A, delay=100e-12, qcrit=10.0), "near": record(B, delay=delay, qcrit=charge)}
+    pair = list(points.values())[::order]
+    assert sizing.choose([floor_record(), *pair], LIMIT) is points[wins]
 
 
 def test_guard_just_under_is_refused_and_just_over_taken():
@@ -212,3 +203,25 @@ def test_sweep_needs_both_corners(tmp_path):
     table = corners.load()
     with pytest.raises(SizingError, match="needs the typ and slow corners"):
         sizing.sweep([table["typ"]], tmp_path)
+
+
+def test_size_command_exits_by_the_choice(tmp_path, monkeypatch, capsys):
+    from flupa.cli import main
+    table = tmp_path / "doc" / "sizing.csv"
+    refused = [floor_record(), record(A, margin=0.0)]
+    monkeypatch.setattr(sizing, "sweep", lambda corners, build, jobs: refused)
+    assert main(["size", "--build", str(tmp_path), "--table", str(table)]) == 1
+    out = capsys.readouterr().out
+    assert "no point qualifies" in out and f"size: wrote {table}" in out
+    assert table.read_text().startswith("# written by flupa size")
+
+    taken = [floor_record(), record(A, delay=80e-12)]
+    monkeypatch.setattr(sizing, "sweep", lambda corners, build, jobs: taken)
+    assert main(["size", "--build", str(tmp_path), "--table", str(table)]) == 0
+    assert f"chosen: {A.describe()}" in capsys.readouterr().out
+
+    # no first sizing leaves no floor: nothing is chosen, the table is still written and the cause named
+    monkeypatch.setattr(sizing, "sweep", lambda corners, build, jobs: [record(A)])
+    assert main(["size", "--build", str(tmp_path), "--table", str(table)]) == 1
+    assert "lacks the first sizing" in capsys.readouterr().err
+    assert main(["size", "--jobs", "0", "--table", str(table)]) == 2
