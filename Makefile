@@ -31,7 +31,7 @@ CHARACTERISED := $(BUILD)/stamps/char-$(subst $(comma),-,$(CORNERS))
 # fault into this build.
 INSIDE := $(patsubst $(CURDIR)/%,%,$(abspath $(BUILD)))
 
-.PHONY: all cells extract char views study size test signoff check clean
+.PHONY: all cells extract char views study size series test signoff check clean
 
 all: char
 
@@ -87,7 +87,11 @@ size: $(VENV)/study
 	$(PYTHON) -m flupa.cli size --build $(BUILD) $(WORKERS)
 	$(PYTHON) tools/sizing_figure.py
 
-test: $(VENV)/installed
+# series pass devices before each restoring inverter of every schematic
+series: $(VENV)/installed
+	$(PYTHON) -m flupa.cli series
+
+test: series
 	$(PYTHON) -m pytest -q
 
 signoff: char

@@ -116,6 +116,55 @@ function in any legal input state.
 In every bench the complement input switches together with its true input, as the ``legal`` setting
 of ``signoff/npcpl.toml`` states, so an arc from A and an arc from A_N describe the same edge.
 
+Series pass devices
+-------------------
+
+No path from an input or a supply to a restoring inverter may pass more than two pass transistors in
+series. ``flupa series`` counts them on the hand-written schematics in ``cells/``. A pass transistor is
+any nMOS that is not part of a restoring inverter. From the input of each restoring inverter the count
+follows source and drain connections through pass nodes until it reaches a port, VDD, VSS or the output
+of a restoring inverter, and it never steps back through the device that it came by. A restored net
+therefore starts a new stage with a count of 0. Each inverter is given the greatest count over its
+paths, and the cell the greatest over its inverters.
+
+The command prints one ``name = number`` line for each inverter (``series_y_n`` for the inverter that
+drives Y_N) and ``series`` for the cell, followed by the path that sets the cell's figure. It exits
+with 1 when a count breaks the limit. A missing or unreadable schematic stops it with exit code 2, and
+so does a structure that cannot be counted:
+
+- pass nodes that close a loop, including two devices in parallel between the same two pass nodes
+- a pass node that reaches no port, supply or restored net
+- a pMOS that is not part of a restoring inverter
+- a cell without a restoring inverter
+
+``make series`` runs it on every schematic in ``cells/``, and ``make test`` runs it before the unit
+tests. The table below was printed by ``flupa series`` on 2026-12-20. npx_fa_ll and npx_cmp42 are
+written in the two-stage form, in which the intermediate nets (P of npx_fa_ll, P1, M and P2 of
+npx_cmp42) are restored by inverters of their own, so each of their inverters sees one pass
+transistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - restoring inverters
+     - greatest series count
+   * - npx_and2
+     - 2
+     - 1
+   * - npx_or2
+     - 2
+     - 1
+   * - npx_xor2
+     - 2
+     - 1
+   * - npx_fa_ll
+     - 6
+     - 1
+   * - npx_cmp42
+     - 12
+     - 1
+
 Characterisation
 ----------------
 

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, series
 from .build import BuildError, build_cells, build_library
 from .char import CharError, corners, run
 from .draw import LayoutError
@@ -55,6 +55,9 @@ def main(argv=None):
     size.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
     size.add_argument("--table", default=str(sizing_table()), help="where the sweep's table goes (default doc/study/sizing.csv)")
 
+    count = commands.add_parser("series", help="series pass devices before each restoring inverter, on the schematics")
+    count.add_argument("names", nargs="*", metavar="CELL", help="cells or schematic files (default: every schematic in cells/)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "cell":
@@ -71,6 +74,8 @@ def main(argv=None):
             return study_command(args)
         elif args.command == "size":
             return size_command(args)
+        elif args.command == "series":
+            return series_command(args)
     except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
@@ -145,6 +150,17 @@ def size_command(args):
     if problem:
         print(f"flupa: {problem}", file=sys.stderr)
     return 0 if chosen is not None else 1
+
+
+def series_command(args):
+    paths = [series.locate(name) for name in args.names] or series.schematics()
+    results = [series.check(path) for path in paths]
+    for line in series.report(results):
+        print(line)
+    problems = series.over(results)
+    for problem in problems:
+        print(f"flupa: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def check_command(args):

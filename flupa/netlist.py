@@ -166,11 +166,17 @@ def inverters(schematic):
     return found
 
 
-def pass_devices(schematic, node):
-    """nMOS devices that pass a value onto a node: (gate, other terminal)."""
+def restoring_devices(schematic):
+    """Names of the devices that form the restoring inverters."""
     restoring = set()
     for output, gate in inverters(schematic).items():
         restoring |= {device.name for device in schematic.devices if device.gate == gate and output in (device.drain, device.source)}
+    return restoring
+
+
+def pass_devices(schematic, node):
+    """nMOS devices that pass a value onto a node: (gate, other terminal)."""
+    restoring = restoring_devices(schematic)
     found = []
     for device in schematic.devices:
         if device.kind != "n" or device.name in restoring:

@@ -99,3 +99,8 @@ def test_signoff_refuses_a_build_outside_the_project(tmp_path, venv):
     result = dry_run(venv, tmp_path / "elsewhere", "signoff")
     assert result.returncode != 0
     assert f"make signoff judges a build inside the project, where its faults can be rebuilt; {tmp_path / 'elsewhere'} is outside" in result.stderr
+
+
+def test_tests_follow_the_series_count(venv, tmp_path):
+    lines = dry(venv, tmp_path / "build", "test").splitlines()
+    assert [line.split(" -m ")[1] for line in lines] == ["flupa.cli series", "pytest -q"]

@@ -42,6 +42,7 @@ file holds a row.
     flupa nm xor2 --corner typ,slow    # noise margins of the restoring inverters
     flupa vm --corner typ,slow         # switching points and equation (1), every cell
     flupa size                         # the sizing sweep of npx_xor2 and the library's choice
+    flupa series                       # series pass devices before each restoring inverter, every schematic
 
 A wrong cell name, an output folder that cannot be written, a missing kit file, a rule table under
 which the column cannot be drawn (the error names the rule) or ports that disagree with the drawn pins
@@ -65,6 +66,12 @@ output critical charge, and writes the table `doc/study/sizing.csv`. It prints e
 that failed with its reason, the core-minutes used and the chosen point, and exits with 1 when no
 point qualifies. It is run by hand and not in CI.
 
+`flupa series` counts the pass transistors in series between any port or supply and the input of each
+restoring inverter on the schematics in `cells/`, or on the cells or schematic files that it is given.
+It prints a `name = number` line for each inverter and the greatest count of each cell, exits with 1
+when a count exceeds 2, and stops with exit code 2 on a missing or unreadable schematic or on pass
+nodes that it cannot count (`doc/cells.rst`, Series pass devices).
+
 The Verilog models take their path delays from the committed typical Liberty file. A cell that is
 not in that file yet gets a model without delays and a note on the terminal.
 
@@ -77,7 +84,8 @@ not in that file yet gets a model without delays and a note on the terminal.
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones in `lef/` and `lib/`, then writes the Verilog from them into `verilog/` |
 | `make study` | `flupa nm` and `flupa vm` on every cell, then the tables and plots of `doc/study.rst` (installs matplotlib into `.venv`) |
 | `make size` | `flupa size`, then the plot of the sweep in `doc/study` (installs matplotlib into `.venv`) |
-| `make test` | unit tests |
+| `make series` | `flupa series` on every schematic |
+| `make test` | `make series`, then the unit tests |
 | `make signoff` | `signoff run signoff/npcpl.toml`, every check, with the report in `build/signoff/npcpl/` |
 | `make check` | signoff's drawn checks alone, as `flupa check build` runs them, with the report in `build/signoff/drawn/` |
 | `make clean` | removes the build folder |
@@ -117,7 +125,7 @@ Everything else that the requirements name is listed in `signoff/pending`, which
 
 | path | contents |
 |---|---|
-| `flupa/` | rules, primitives, template, module generator, abutment array, schematic reader, views, command line |
+| `flupa/` | rules, primitives, template, module generator, abutment array, schematic reader, series count, views, command line |
 | `flupa/char/` | the characteriser: corners, ngspice session, testbench, Liberty writer and reader |
 | `flupa/study/` | noise margins and switching points of the restoring inverters |
 | `cells/` | schematics, one SPICE file per cell |
