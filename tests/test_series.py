@@ -67,6 +67,12 @@ def test_a_supply_as_the_far_end_counts():
     assert stage.path == ("VDD", "XMQ3", "M", "XMQ2", "Q")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: two instances of one device in parallel between two pass nodes "
+                   "are one folded device, not a loop, but the check refuses the node reached twice")
+def test_a_device_written_as_two_parallel_instances_counts_as_one():
+    assert counts("series_folded.spice") == {"Y": 2}
+
+
 def test_inverters_on_ports_and_restored_nets_count_none():
     assert counts("series_buffer.spice") == {"Z": 0, "Z_N": 0, "Y": 0, "Y_N": 0}
 
