@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from . import module
+from . import adders, module
 
 
 @dataclass
@@ -10,6 +10,8 @@ class CellKind:
     inputs: list
     outputs: dict
     supplies: list = field(default_factory=lambda: ["VDD", "VSS"])
+    # inputs whose pins are at the bottom edge with the outputs
+    bottom_inputs: list = field(default_factory=list)
 
     @property
     def ports(self):
@@ -32,10 +34,33 @@ def _module(name, function):
     )
 
 
+def _dual(functions):
+    outputs = {}
+    for output, function in functions.items():
+        outputs[output] = function
+        outputs[f"{output}_N"] = f"~({function})"
+    return outputs
+
+
 CELLS = {
     "npx_and2": _module("npx_and2", "A & B"),
     "npx_or2": _module("npx_or2", "A | B"),
     "npx_xor2": _module("npx_xor2", "A ^ B"),
+    "npx_fa_ll": CellKind(
+        name="npx_fa_ll",
+        generate=adders.full_adder,
+        inputs=["A", "A_N", "B", "B_N", "CI", "CI_N"],
+        outputs=_dual({"S": "A ^ B ^ CI", "CO": "A & B | CI & (A ^ B)"}),
+    ),
+    "npx_cmp42": CellKind(
+        name="npx_cmp42",
+        generate=adders.compressor,
+        inputs=["X1", "X1_N", "X2", "X2_N", "X3", "X3_N", "X4", "X4_N", "CI", "CI_N"],
+        outputs=_dual({"S": "X1 ^ X2 ^ X3 ^ X4 ^ CI",
+                       "C": "(X1 ^ X2 ^ X3) & X4 | CI & (X1 ^ X2 ^ X3 ^ X4)",
+                       "CO": "X1 & X2 | X3 & (X1 ^ X2)"}),
+        bottom_inputs=["CI", "CI_N"],
+    ),
 }
 
 

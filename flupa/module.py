@@ -1,10 +1,8 @@
 """Two-input NPCPL module: Q = B_i ? A_i : A_j and its complement, each restored by an inverter."""
 
-import math
-
+from .column import Column, edge_margin
 from .draw import Drawing, LayoutError
-from .primitives import (Sizes, contact_places, gate, hwire, mos, pin_stub, poly_contact, poly_stub, via1, vwire,
-                         wire_between)
+from .primitives import Sizes, contact_places, gate, hwire, mos, poly_contact, poly_stub, via1, vwire, wire_between
 from .template import Frame
 
 CONFIGS = {
@@ -20,7 +18,7 @@ SIZES = {
     "inverter_p": 1.00,
 }
 
-# metal2 tracks of the cell
+# metal2 tracks of a stage
 TRACK = {
     "Y_N": 5, "Y": 6, "B_bar": 5,
     "left_top": 8, "left_mid": 7, "left_bottom": 6,
@@ -48,17 +46,6 @@ def strips(config):
     if true_strip[2] == "VSS":
         return false_strip, true_strip
     return true_strip, false_strip
-
-
-def edge_margin(rules):
-    """Height of a row of poly contacts and via1 above the cell edge, so that each layer keeps half its spacing."""
-    return max(
-        rules.poly_pad / 2 + rules.poly_space / 2,
-        rules.cont / 2 + rules.cont_space / 2,
-        rules.wire / 2 + rules.m1_space / 2,
-        rules.via1 / 2 + rules.via1_space / 2,
-        rules.via1 / 2 + rules.m2_via_end + rules.m2_space / 2,
-    )
 
 
 def strip_places(drawing, frame, width):
@@ -105,124 +92,213 @@ def strip_places(drawing, frame, width):
     return places
 
 
-def generate(kit, name, config=None, sizes=None):
-    config = config or CONFIGS[name]
-    sizes = sizes or SIZES
-    frame = Frame(kit)
-    rules = Sizes(kit)
-    drawing = Drawing(kit, name)
-    track = frame.track
-    wire_pitch = rules.wire_pitch
-    b_i = config["B_i"]
-    b_bar = complement(b_i)
-    pass_width = sizes["pass"]
-    wp, wn = sizes["inverter_p"], sizes["inverter_n"]
+class Stage:
+    """One two-input module, Q = B_i ? A_i : A_j and Q_N from the complements, each restored by an inverter.
 
-    # the inverters share their gates, so the pMOS and nMOS take the larger of their row pitches
-    row = max(rules.mos_pitch(wp), rules.mos_pitch(wn))
-    strip_row = rules.mos_pitch(pass_width)
+    It is drawn once from y = 0 without pins. Every via of an outside net is a terminal on its track, and
+    every Metal2 shape is kept with its net, so a column can tell which heights of a track are free.
+    The output pair is (Y, Y_N): Y is restored from Q_N and so follows Q.
+    """
 
-    # rows from the bottom; the outer rows keep half of every spacing from the edges, so stacked cells keep it all
-    margin = edge_margin(rules)
-    y_gate1_pad = frame.up(margin)
-    y_out1 = y_gate1_pad + wire_pitch
-    y_out2 = y_out1 + 4 * row
-    y_gate2_pad = y_out2 + wire_pitch
-    y_bbar_pad = y_gate2_pad + wire_pitch
-    y_bottom = y_bbar_pad + wire_pitch
-    y_top = y_bottom + 4 * strip_row
+    def __init__(self, kit, name, config, outputs=("Y", "Y_N"), sizes=None, cell=None):
+        self.kit = kit
+        self.name = name
+        self.config = dict(config)
+        self.outputs = tuple(outputs)
+        self.nodes = (f"Q{self.outputs[0]}", f"Q{self.outputs[1]}")
+        self.frame = Frame(kit)
+        self.rules = Sizes(kit)
+        self.drawing = Drawing(kit, f"{cell}: stage {name}" if cell else name)
+        self.vias = {}
+        self.entries = {}
+        self.metal2 = []
+        self.height = self._draw(sizes or SIZES)
+        self._join()
 
-    left, right = strips(config)
-    jumpers = [net for net in (left[0], left[2]) if net in (right[0], right[2]) and net not in ("VDD", "VSS")]
-    y_jumpers = [y_top + wire_pitch * (index + 1) for index in range(len(jumpers))]
-    highest = max([y_top + rules.active_end + rules.active_space / 2, y_top + margin] + [y + margin for y in y_jumpers])
-    rows = math.ceil(round(highest / frame.row_grid, 6))
-    height = frame.draw(drawing, rows)
-    pin_top = height - rules.m2_space / 2
-    pin_bottom = rules.m2_space / 2
+    @property
+    def inputs(self):
+        return [net for net in self.entries if net not in self.outputs]
 
-    # restoring inverters: Y_N from Q below, Y from Q_N above
-    pmos_x = frame.pmos_left
-    nmos_x = frame.nmos_left
-    for device, w, low, high in (("pMOS", wp, frame.pmos_left, frame.pmos_right),
-                                 ("nMOS", wn, frame.nmos_left, frame.nmos_right)):
-        room = round(high - low, 6)
-        if rules.footprint(w) > room + 1e-9:
-            raise LayoutError(f"{name}: inverter {device} W={w:g} um does not fit its region, which leaves {room:g} um")
-    prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, wp, fingers=2, gates=False, pitch=row)
-    nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, wn, fingers=2, gates=False, pitch=row)
-    for y in gates:
-        gate(drawing, pmos_x - rules.endcap, nmos_x + wn + rules.endcap, y)
-    pad_x = frame.snap_mid(pmos_x + rules.footprint(wp), nmos_x)
-    poly_stub(drawing, pad_x, gates[0], y_gate1_pad)
-    poly_stub(drawing, pad_x, gates[1], y_gate2_pad)
-    poly_contact(drawing, pad_x, y_gate1_pad)
-    poly_contact(drawing, pad_x, y_gate2_pad)
-    for index in (0, 2):
-        hwire(drawing, pcuts[index][0], ncuts[index][1], prows[index])
-    hwire(drawing, 0, pcuts[1][1], prows[1])
-    hwire(drawing, ncuts[1][0], frame.pitch, nrows[1])
-    outputs = {"Y_N": y_out1, "Y": y_out2}
-    for net, y in outputs.items():
-        x = track(TRACK[net])
-        via1(drawing, x, y)
-        pin_stub(drawing, net, x, pin_bottom, y)
+    def _via(self, net, track, y, entry=False):
+        via1(self.drawing, self.frame.track(track), y)
+        self.vias.setdefault(net, []).append((track, y))
+        if entry:
+            self.entries.setdefault(net, (track, y))
 
-    # pass strips with shared gates: B_i above the middle row, its complement below
-    left_x, right_x = strip_places(drawing, frame, pass_width)
-    srows, sgates, _ = mos(drawing, "n", left_x, y_bottom, pass_width, fingers=2, gates=False)
-    mos(drawing, "n", right_x, y_bottom, pass_width, fingers=2, gates=False)
-    for y in sgates:
-        gate(drawing, left_x - rules.endcap, right_x + pass_width + rules.endcap, y)
-    gap_x = track(TRACK["gap"])
-    poly_contact(drawing, gap_x, sgates[1], upright=True)
-    via1(drawing, gap_x, sgates[1])
-    pin_stub(drawing, b_i, gap_x, pin_top, sgates[1])
-    poly_stub(drawing, gap_x, sgates[0], y_bbar_pad)
-    poly_contact(drawing, gap_x, y_bbar_pad)
-    bar_x = track(TRACK["B_bar"])
-    wire_between(drawing, gap_x, bar_x, y_bbar_pad)
-    via1(drawing, bar_x, y_bbar_pad)
-    pin_stub(drawing, b_bar, bar_x, pin_top, y_bbar_pad)
+    def _draw(self, sizes):
+        frame, rules, drawing = self.frame, self.rules, self.drawing
+        config = self.config
+        title = drawing.name
+        track = frame.track
+        wire_pitch = rules.wire_pitch
+        b_i = config["B_i"]
+        b_bar = complement(b_i)
+        pass_width = sizes["pass"]
+        wp, wn = sizes["inverter_p"], sizes["inverter_n"]
+        left, right = strips(config)
+        node = dict(zip(("Q", "Q_N"), self.nodes))
+        left, right = [tuple(node.get(net, net) for net in strip) for strip in (left, right)]
+        data = {left[0], left[2], right[0], right[2]} - {"VDD", "VSS"}
+        for net in (b_i, b_bar):
+            if net in data or net in ("VDD", "VSS"):
+                raise LayoutError(f"{title}: gate net {net} is also a pass input or a supply")
+        for net in self.outputs:
+            if net in data or net in (b_i, b_bar):
+                raise LayoutError(f"{title}: output {net} is also an input")
 
-    # strip rows out to their tracks or rails, with metal1 over every contact
-    levels = {"top": srows[2], "mid": srows[1], "bottom": srows[0]}
-    taps = {"VDD": 0.0, "VSS": frame.pitch}
-    places = {}
-    for side, nets, x0 in (("left", left, left_x), ("right", right, right_x)):
-        centres = [cut + rules.cont / 2 for cut in contact_places(drawing, x0, x0 + pass_width)]
-        for level, net in zip(("top", "mid", "bottom"), nets):
-            y = levels[level]
-            if net in taps:
-                ends = centres + [taps[net]]
+        # the inverters share their gates, so the pMOS and nMOS take the larger of their row pitches
+        row = max(rules.mos_pitch(wp), rules.mos_pitch(wn))
+        strip_row = rules.mos_pitch(pass_width)
+
+        # rows from the bottom; the outer rows keep half of every spacing from the edges, so stacked parts keep it all
+        margin = edge_margin(rules)
+        y_gate1_pad = frame.up(margin)
+        y_out1 = y_gate1_pad + wire_pitch
+        y_out2 = y_out1 + 4 * row
+        y_gate2_pad = y_out2 + wire_pitch
+        y_bbar_pad = y_gate2_pad + wire_pitch
+        y_bottom = y_bbar_pad + wire_pitch
+        y_top = y_bottom + 4 * strip_row
+
+        jumpers = [net for net in (left[0], left[2]) if net in (right[0], right[2]) and net not in ("VDD", "VSS")]
+        y_jumpers = [y_top + wire_pitch * (index + 1) for index in range(len(jumpers))]
+        height = max([y_top + rules.active_end + rules.active_space / 2, y_top + margin] + [y + margin for y in y_jumpers])
+
+        # restoring inverters: Y_N from Q below, Y from Q_N above
+        pmos_x = frame.pmos_left
+        nmos_x = frame.nmos_left
+        for device, w, low, high in (("pMOS", wp, frame.pmos_left, frame.pmos_right),
+                                     ("nMOS", wn, frame.nmos_left, frame.nmos_right)):
+            room = round(high - low, 6)
+            if rules.footprint(w) > room + 1e-9:
+                raise LayoutError(f"{title}: inverter {device} W={w:g} um does not fit its region, which leaves {room:g} um")
+        prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, wp, fingers=2, gates=False, pitch=row)
+        nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, wn, fingers=2, gates=False, pitch=row)
+        for y in gates:
+            gate(drawing, pmos_x - rules.endcap, nmos_x + wn + rules.endcap, y)
+        pad_x = frame.snap_mid(pmos_x + rules.footprint(wp), nmos_x)
+        poly_stub(drawing, pad_x, gates[0], y_gate1_pad)
+        poly_stub(drawing, pad_x, gates[1], y_gate2_pad)
+        poly_contact(drawing, pad_x, y_gate1_pad)
+        poly_contact(drawing, pad_x, y_gate2_pad)
+        for index in (0, 2):
+            hwire(drawing, pcuts[index][0], ncuts[index][1], prows[index])
+        hwire(drawing, 0, pcuts[1][1], prows[1])
+        hwire(drawing, ncuts[1][0], frame.pitch, nrows[1])
+        self._via(self.outputs[1], TRACK["Y_N"], y_out1, entry=True)
+        self._via(self.outputs[0], TRACK["Y"], y_out2, entry=True)
+
+        # pass strips with shared gates: B_i above the middle row, its complement below
+        left_x, right_x = strip_places(drawing, frame, pass_width)
+        srows, sgates, _ = mos(drawing, "n", left_x, y_bottom, pass_width, fingers=2, gates=False)
+        mos(drawing, "n", right_x, y_bottom, pass_width, fingers=2, gates=False)
+        for y in sgates:
+            gate(drawing, left_x - rules.endcap, right_x + pass_width + rules.endcap, y)
+        gap_x = track(TRACK["gap"])
+        poly_contact(drawing, gap_x, sgates[1], upright=True)
+        self._via(b_i, TRACK["gap"], sgates[1], entry=True)
+        poly_stub(drawing, gap_x, sgates[0], y_bbar_pad)
+        poly_contact(drawing, gap_x, y_bbar_pad)
+        wire_between(drawing, gap_x, track(TRACK["B_bar"]), y_bbar_pad)
+        self._via(b_bar, TRACK["B_bar"], y_bbar_pad, entry=True)
+
+        # strip rows out to their tracks or rails, with metal1 over every contact
+        levels = {"top": srows[2], "mid": srows[1], "bottom": srows[0]}
+        taps = {"VDD": 0.0, "VSS": frame.pitch}
+        places = {}
+        for side, nets, x0 in (("left", left, left_x), ("right", right, right_x)):
+            centres = [cut + rules.cont / 2 for cut in contact_places(drawing, x0, x0 + pass_width)]
+            for level, net in zip(("top", "mid", "bottom"), nets):
+                y = levels[level]
+                if net in taps:
+                    ends = centres + [taps[net]]
+                    wire_between(drawing, min(ends), max(ends), y)
+                    continue
+                index = TRACK[f"{side}_{level}"]
+                x = track(index)
+                ends = centres + [x]
                 wire_between(drawing, min(ends), max(ends), y)
-                continue
-            x = track(TRACK[f"{side}_{level}"])
-            ends = centres + [x]
-            wire_between(drawing, min(ends), max(ends), y)
-            via1(drawing, x, y)
-            places.setdefault(net, []).append((x, y, level))
+                self._via(net, index, y, entry=level == "top")
+                places.setdefault(net, []).append((index, y, level))
 
-    # pass nodes down to the inverter gates
-    gate_pads = {"Q": y_gate1_pad, "Q_N": y_gate2_pad}
-    for net, y_pad in gate_pads.items():
-        (x, y, _), = places[net]
-        vwire(drawing, x, y, y_pad)
-        via1(drawing, x, y_pad)
-        wire_between(drawing, pad_x, x, y_pad)
+        # pass nodes down to the inverter gates
+        gate_pads = {node["Q"]: y_gate1_pad, node["Q_N"]: y_gate2_pad}
+        for net, y_pad in gate_pads.items():
+            (index, _, _), = places[net]
+            self._via(net, index, y_pad)
+            wire_between(drawing, pad_x, track(index), y_pad)
 
-    # inputs: the top rows run to the pins, the bottom rows join them by jumpers
-    for net, y_jump in zip(jumpers, y_jumpers):
-        xs = [x for x, _, _ in places[net]]
-        wire_between(drawing, min(xs), max(xs), y_jump)
-        for x, y, level in places[net]:
-            via1(drawing, x, y_jump)
-            if level == "bottom":
-                vwire(drawing, x, y, y_jump)
-    for net in (left[0], right[0]):
-        x, y, _ = next(place for place in places[net] if place[2] == "top")
-        pin_stub(drawing, net, x, pin_top, y)
-    for net in (left[2], right[2]):
-        if net not in taps and net not in jumpers:
-            raise LayoutError(f"{name}: bottom net {net} reaches no pin")
-    return drawing
+        # a bottom net on the other strip's top row joins it by a jumper; any other is a terminal of its own
+        for net, y_jump in zip(jumpers, y_jumpers):
+            xs = [track(index) for index, _, _ in places[net]]
+            wire_between(drawing, min(xs), max(xs), y_jump)
+            for index, _, _ in places[net]:
+                self._via(net, index, y_jump)
+        for net in (left[2], right[2]):
+            if net in places:
+                self.entries.setdefault(net, self.vias[net][0])
+        return round(height, 6)
+
+    def _join(self):
+        """Metal2 between the vias of one net on one track, kept with every via pad as the stage's Metal2."""
+        rules = self.rules
+        pad = rules.via1 / 2 + rules.m2_via_end
+        for net, vias in self.vias.items():
+            tracks = {}
+            for index, y in vias:
+                tracks.setdefault(index, []).append(y)
+            for index, ys in tracks.items():
+                if len(ys) > 1:
+                    vwire(self.drawing, self.frame.track(index), min(ys), max(ys))
+                self.metal2.append((net, index, round(min(ys) - pad, 6), round(max(ys) + pad, 6)))
+
+    def terminals(self, net):
+        """Every via of an outside net as (track, y); all of them are joined inside the stage."""
+        if net not in self.entries:
+            raise LayoutError(f"{self.drawing.name}: no terminal {net} (terminals: {', '.join(self.entries)})")
+        return list(self.vias[net])
+
+    def terminal(self, net):
+        """The via where a net meets the stage: its strip row, its gate contact or its inverter."""
+        self.terminals(net)
+        return self.entries[net]
+
+    def occupied(self, index):
+        """Metal2 on a track as (net, y0, y1), lowest first."""
+        return sorted(((net, y0, y1) for net, track, y0, y1 in self.metal2 if track == index), key=lambda item: item[1])
+
+    def free(self, index):
+        """Heights of a track where another net's Metal2 can pass, keeping Mn.b from the stage's own."""
+        space = self.rules.m2_space
+        spans, low = [], 0.0
+        for _, y0, y1 in self.occupied(index):
+            if y0 - space > low + 1e-9:
+                spans.append((low, round(y0 - space, 6)))
+            low = max(low, round(y1 + space, 6))
+        if self.height > low + 1e-9:
+            spans.append((low, self.height))
+        return spans
+
+    def reach(self, net, index):
+        """The edges of the stage that a via of the net on this track reaches along the track, past no other net."""
+        own = [(y0, y1) for name, track, y0, y1 in self.metal2 if name == net and track == index]
+        if not own:
+            raise LayoutError(f"{self.drawing.name}: net {net} has no terminal on track {index}")
+        low, high = own[0]
+        others = [(y0, y1) for name, y0, y1 in self.occupied(index) if name != net]
+        edges = set()
+        if all(y1 < low for _, y1 in others):
+            edges.add("top")
+        if all(y0 > high for y0, _ in others):
+            edges.add("bottom")
+        return edges
+
+
+def generate(kit, name, config=None, sizes=None):
+    """A module cell: one stage with its inputs at the top edge and Y, Y_N at the bottom edge."""
+    stage = Stage(kit, name, config or CONFIGS[name], sizes=sizes)
+    column = Column(kit, name)
+    column.add(stage)
+    column.pins(top={net: stage.terminal(net)[0] for net in stage.inputs},
+                bottom={net: stage.terminal(net)[0] for net in stage.outputs})
+    return column.draw()

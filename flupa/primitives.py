@@ -187,15 +187,6 @@ def vwire(drawing, x, y0, y1, layer="Metal2", width=None):
     return drawing.rect(layer, x - width / 2, y0, x + width / 2, y1)
 
 
-def pin_stub(drawing, net, x, edge, y):
-    """Metal2 pin from a cell edge to a via at y, lengthened past the via where the area rule needs it."""
-    sizes = Sizes(drawing.kit)
-    width = sizes.m2_width
-    length = max(abs(y - edge) + sizes.via1 / 2 + sizes.m2_via_end, sizes.m2_area / width)
-    end = edge + length if y > edge else edge - length
-    return drawing.pin("Metal2", net, x - width / 2, edge, x + width / 2, end)
-
-
 def via1(drawing, x, y, upright=False):
     """Via1 with a vertical metal2 pad, and a metal1 pad along x or, upright, along y and long enough for the area rule."""
     sizes = Sizes(drawing.kit)

@@ -155,7 +155,7 @@ def test_session_stops_on_an_error_line(build, typ, tmp_path):
 def test_one_cell_runs_but_leaves_the_library_alone(build, typ):
     results, written, lacking, _ = run.timed(["npx_and2"], [typ], build, jobs=1, grid=SMALL)
     assert written == []
-    assert lacking == {"typ": ["npx_or2", "npx_xor2"]}
+    assert lacking == {"typ": ["npx_or2", "npx_xor2", "npx_fa_ll", "npx_cmp42"]}
     result = results[0]
     assert result["seconds"] > 0
     arcs = {(arc["related"], output): arc for output, view in result["outputs"].items() for arc in view["arcs"]}

@@ -4,6 +4,7 @@ import pytest
 
 from conftest import SWEEP, sized
 from flupa import ROOT, module
+from flupa.library import CELLS
 from flupa.draw import Drawing, LayoutError
 from flupa.template import Frame
 
@@ -87,12 +88,19 @@ def test_pins_keep_their_tracks_at_the_sweep_corners(drawings, corner_drawings):
 def test_every_pin_is_drawn_once(drawings):
     for name, drawing in drawings.items():
         nets = [net for net, layer, _ in drawing.pins if layer == "Metal2" and net not in ("VDD", "VSS")]
-        assert sorted(nets) == ["A", "A_N", "B", "B_N", "Y", "Y_N"], name
+        assert sorted(nets) == sorted(CELLS[name].inputs + list(CELLS[name].outputs)), name
 
 
-def test_bottom_net_without_a_pin(kit):
-    with pytest.raises(LayoutError, match="bottom net C reaches no pin"):
-        module.generate(kit, "npx_probe", config={"A_i": "A", "A_j": "C", "B_i": "B"})
+def test_bottom_net_of_a_mux_gets_its_own_terminal(kit):
+    # C is neither a supply nor the other strip's top, so it keeps its bottom-row via and is reached from the top
+    config = {"A_i": "A", "A_j": "C", "B_i": "B"}
+    stage = module.Stage(kit, "npx_probe", config)
+    assert stage.terminal("C") == (6, pytest.approx(2.91))
+    assert stage.terminal("C_N") == (14, pytest.approx(2.91))
+    assert stage.reach("C", 6) == {"top"}
+    assert stage.reach("C_N", 14) == {"top", "bottom"}
+    places = pin_places(module.generate(kit, "npx_probe", config=config))
+    assert places["C"] == (6, "top") and places["C_N"] == (14, "top")
 
 
 @pytest.mark.parametrize("name", ["inverter_wn", "or2_tie_both", "or2_tie_layout"])

@@ -22,7 +22,7 @@ def function(name, output):
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_schematic_gives_the_cell_function(name):
     kind = CELLS[name]
-    assert len(list(netlist.legal_states(kind.inputs))) == 4
+    assert len(list(netlist.legal_states(kind.inputs))) == 2 ** (len(kind.inputs) // 2)
     for output, intended in kind.outputs.items():
         netlist.check_function(function(name, output), intended, kind.inputs, f"{name} {output}")
 

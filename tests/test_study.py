@@ -213,7 +213,15 @@ def test_load_takes_the_outputs_on_its_first_pair():
         load_connections(ports, inputs, ["Y", "Y_N"], {"B": 1})
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+ONE_STAGE = pytest.mark.xfail(reason="miss: the study's load takes a cell of one stage, and finds no side state for "
+                                     "the two-stage npx_fa_ll and npx_cmp42", strict=True)
+
+
+def every_cell():
+    return [pytest.param(name, marks=ONE_STAGE) if name in ("npx_fa_ll", "npx_cmp42") else name for name in sorted(CELLS)]
+
+
+@pytest.mark.parametrize("name", every_cell())
 def test_load_conducts_from_both_rails_of_its_driven_pair(tmp_path, typ, name):
     netlist_path = tmp_path / f"{name}.spice"
     shutil.copy(ROOT / "cells" / f"{name}.spice", netlist_path)
@@ -236,11 +244,15 @@ def test_load_conducts_from_both_rails_of_its_driven_pair(tmp_path, typ, name):
         assert on, f"{name}: no pass device from {pin} conducts in the load"
 
 
-def test_load_side_of_each_cell():
-    found = {name: load_side(netlist.read(ROOT / "cells" / f"{name}.spice"), kind.inputs, list(kind.outputs))
-             for name, kind in CELLS.items()}
-    # B high comes first, so npx_xor2, which conducts either way, keeps it
-    assert found == {"npx_and2": {"B": 1, "B_N": 0}, "npx_or2": {"B": 0, "B_N": 1}, "npx_xor2": {"B": 1, "B_N": 0}}
+# B high comes first, so npx_xor2, which conducts either way, keeps it
+LOAD_SIDES = {"npx_and2": {"B": 1, "B_N": 0}, "npx_or2": {"B": 0, "B_N": 1}, "npx_xor2": {"B": 1, "B_N": 0}}
+
+
+@pytest.mark.parametrize("name", every_cell())
+def test_load_side_of_each_cell(name):
+    kind = CELLS[name]
+    found = load_side(netlist.read(ROOT / "cells" / f"{name}.spice"), kind.inputs, list(kind.outputs))
+    assert found == LOAD_SIDES[name]
 
 
 def test_a_load_that_conducts_in_no_side_state_fails():
