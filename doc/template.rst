@@ -143,11 +143,11 @@ Pins
 ----
 
 Signal pins are Metal2 on a cell track, running from 0.105 um inside the top or bottom edge (half of
-Mn.b) to the first via of the net. Every other shape that does not run the whole height keeps half of
+Mn.b) over all the Metal2 of the net on that track. Every other shape that does not run the whole height keeps half of
 its layer's spacing from the top and bottom edges on Metal1, Metal2, Activ, GatPoly, Cont and Via1, so
 that stacked cells meet the spacing rules whatever their neighbour draws. The rails, straps, wells and
 implants run through the edge, and the tap strips stop NW.e short of it. Inputs enter at
-the top and outputs leave at the bottom. Each pin shape is drawn on the Metal2 pin purpose (10/2) and
+the top and outputs leave at the bottom, except CI and CI_N of npx_cmp42, which enter at the bottom. Each pin shape is drawn on the Metal2 pin purpose (10/2) and
 labelled with texttype 25 in the top cell. VDD and VSS are pins on both the rail and the strap. Cells
 leave Metal3 free for the channels between rows of a slice.
 
@@ -181,11 +181,202 @@ because it takes the drawn extent, which runs from the NWell overhang at x = -0.
 of the VSS rail at 9.79. Abutting cells share both, so the comparison study and the sizing choice use
 the LEF area.
 
+Stages and columns
+------------------
+
+A stage is one two-input module, drawn once by ``module.Stage`` from y = 0 without pins or labels. It
+is configured by A_i, A_j and B_i and by the names of its output pair (Y, Y_N), and it forms
+Q = B_i ? A_i : A_j and Q_N from the complements. Y is restored from Q_N and so follows Q. The pass
+nodes are named after the outputs (QP and QP_N for the pair P, P_N). Every Via1 of a net that leaves
+the stage is one of its terminals, and every Metal2 shape of the stage is kept with its net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - terminal
+     - track
+     - y in the stage (um)
+     - reached along its track from
+   * - Y_N
+     - 5
+     - 0.66
+     - the bottom
+   * - Y
+     - 6
+     - 1.68
+     - the bottom
+   * - complement of B_i
+     - 5
+     - 2.50
+     - the top
+   * - B_i
+     - 10
+     - 3.675
+     - the top and the bottom
+   * - top row of the left strip
+     - 8
+     - 3.93
+     - the top and the bottom
+   * - top row of the right strip
+     - 12
+     - 3.93
+     - the top and the bottom
+   * - bottom row of the left strip (mux form)
+     - 6
+     - 2.91
+     - the top
+   * - bottom row of the right strip (mux form)
+     - 14
+     - 2.91
+     - the top and the bottom
+
+A bottom row that carries the top net of the other strip (the XOR form) is joined to it by a Metal1
+jumper above the strips, at 4.34 and 4.75 um, with a Via1 at each end. A bottom row tied to VDD or
+VSS runs to its rail on Metal1. Any other bottom net makes the mux form (CO = P ? CI : A) and keeps
+its own Via1 on track 6 or 14 as a terminal. The XOR form is 5.00 um tall and the other forms are
+4.185 um. Every stage keeps half of every spacing from its top and bottom, so stages and bands stack
+in any order. No stage draws Metal2 on tracks 4, 9, 11, 15 and 16, and tracks 8, 10 and 12 are free
+below their top terminals. ``Stage.free`` gives the free heights of any track, keeping Mn.b from the
+stage's own Metal2, and ``Stage.reach`` gives the edges that a terminal reaches.
+
+``column.Column`` stacks stages from the top of the cell down. A band between two stages, or above
+the first or below the last, holds the jogs declared after a stage. A jog moves a net from one track
+to another on a horizontal Metal1 lane with a Via1 at each end. Lanes are taken in the order in which
+the jogs are declared, each on the highest lane that keeps M1.b from the others, so lanes whose
+Metal1 would come closer are 0.41 um (one wire pitch) apart. A jog onto a track that an earlier jog
+of another net leaves goes 0.50 um lower, where both Via1 pads keep Mn.b. A band is 0.25 um taller
+than its lanes at either end. Nothing is drawn on Metal3.
+
+Metal2 joins each place where a net meets a track (a pin at the cell edge, a stage terminal or a
+jog's Via1) to the next place of the same net on that track, wherever no Metal2 of another net comes
+within Mn.b of the run. A net that is still in pieces after that is refused, and the error names the
+net, the track and the net and stage or band that the missing run would cross. A pin or jog off
+tracks 4 to 16, a pin that no stage uses, a stage input that reaches no pin and no other stage, two
+stages that drive one net and a jog that meets nothing on one of its tracks are refused as well. A
+run shorter than the Metal2 area rule allows is lengthened away from its pin's edge. Each pin covers
+all the Metal2 of its net on its track, and only ports are labelled. The stages are flattened into
+the cell. The cell is the stack of stages and bands, rounded up to a multiple of 0.42 um, and the
+remainder is left above the top stage or band.
+
+npx_and2, npx_or2 and npx_xor2 are each one stage with its terminals pinned, at the sizes given under
+Pins. npx_fa_ll and npx_cmp42 are stacked as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - stage
+     - A_i
+     - A_j
+     - B_i
+     - Y, Y_N
+   * - npx_fa_ll
+     - P
+     - A
+     - A_N
+     - B_N
+     - P, P_N
+   * -
+     - CO
+     - CI_N
+     - A_N
+     - P
+     - CO_N, CO
+   * -
+     - S
+     - CI_N
+     - CI
+     - P
+     - S, S_N
+   * - npx_cmp42
+     - P1
+     - X1
+     - X1_N
+     - X2_N
+     - P1, P1_N
+   * -
+     - CO
+     - X3_N
+     - X1_N
+     - P1
+     - CO_N, CO
+   * -
+     - M
+     - X3_N
+     - X3
+     - P1
+     - M, M_N
+   * -
+     - P2
+     - X4
+     - X4_N
+     - M_N
+     - P2, P2_N
+   * -
+     - C
+     - CI_N
+     - X4_N
+     - P2
+     - C_N, C
+   * -
+     - S
+     - CI_N
+     - CI
+     - P2
+     - S, S_N
+
+Each stage holds the same four pass devices as its schematic. The carry muxes CO and C are drawn from
+their complements, so that A (or X4) drops straight from the jumper of the stage above on track 14.
+The sum stages take P on their gap, so that it runs on track 10 through the stage above them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pins at the top edge (track)
+     - pins at the bottom edge (track)
+   * - npx_fa_ll
+     - A 8, A_N 12, B 5, B_N 10, CI 11, CI_N 9
+     - S 6, S_N 5, CO 15, CO_N 16
+   * - npx_cmp42
+     - X1 8, X1_N 12, X2 5, X2_N 10, X3 11, X3_N 9, X4 15, X4_N 16
+     - inputs CI 12 and CI_N 8, outputs S 6, S_N 5, C 15, C_N 16, CO 9, CO_N 11
+
+The output pairs of npx_fa_ll and the pairs S and C of npx_cmp42 are on adjacent tracks. The A and B
+pairs lie where the strips and the gap of their stage put them. CI of npx_fa_ll and X3 of npx_cmp42
+enter on tracks 11 and 9, beside the gap, because their jogs into the strips below are then one track
+long. On tracks 15 and 16 the first band of npx_fa_ll would need one more lane and the cell one more
+row (17.22 um). CO of npx_cmp42 leaves on tracks 9 and 11, because C takes 15 and 16 and no other
+pair of adjacent tracks is free through the last four stages. CI of npx_cmp42 enters at the bottom
+edge and rises on tracks 8 and 12 to the top rows of S and C, and it reaches no stage of the first
+counter, so CO does not depend on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - bands, top first (um)
+     - LEF size (um)
+     - area (um2)
+   * - npx_fa_ll
+     - 1.50, 1.00
+     - 9.60 by 16.80
+     - 161.28
+   * - npx_cmp42
+     - 1.50, 1.00, 1.00, 1.00, 1.00
+     - 9.60 by 34.02
+     - 326.59
+
+The sizes are those of ``lef/npx_fa_ll.lef`` and ``lef/npx_cmp42.lef`` as written by ``make cells``.
+Both cells pass the drc, lvs, lef and original checks of
+``signoff run signoff/npcpl.toml --only drc,lvs,lef,original,abutment``, and LVS matches their
+24 and 48 devices and 12 and 18 ports to ``cells/npx_fa_ll.spice`` and ``cells/npx_cmp42.spice``.
+
 Abutment array
 --------------
 
-``npx_abut`` is the array on which abutment is judged. Its bottom row is 19 columns long, drawn
+``npx_abut`` is the array on which abutment is judged. Its bottom row is 51 columns long, drawn
 alternately as they are and mirrored, and its cell order follows an Eulerian circuit over pairs of
-cells, so that every ordered pair of the three cells meets once across a shared VSS rail and once
+cells, so that every ordered pair of the five cells meets once across a shared VSS rail and once
 across a shared VDD rail. A second row above puts every cell over every other. Its schematic is written
 by ``flupa/array.py`` from the same placement list, never from the layout.

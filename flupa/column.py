@@ -262,27 +262,34 @@ class Column:
                 raise LayoutError(f"{self.name}: net {net} has no pin and no stage output to drive it")
 
     def _merge(self, runs, shapes, top):
-        """Runs of one net on one track merged, each lengthened where the Metal2 area rule needs it."""
+        """Runs of one net on one track merged with each other and with the Metal2 of the net that they touch.
+
+        A pin so covers all the Metal2 of its net on its track. A run shorter than the area rule allows is
+        lengthened, downward from the top edge and upward otherwise, so that a pin keeps its edge.
+        """
         rules = self.rules
         least = rules.m2_area / rules.m2_width
-        merged = []
-        for net, track, y0, y1, ends in sorted(runs, key=lambda run: (run[0], run[1], run[2])):
-            last = merged[-1] if merged else None
-            if last and last[0] == net and last[1] == track and y0 <= last[3] + 1e-9:
-                merged[-1] = (net, track, last[2], max(last[3], y1), last[4] + ends)
-            else:
-                merged.append((net, track, y0, y1, ends))
-        out = []
-        for net, track, y0, y1, ends in merged:
-            # a run takes in the metal2 of its net that it touches, so that a pin covers all of it
-            grown = True
-            while grown:
-                grown = False
+        pieces = [list(run) for run in runs]
+        changed = True
+        while changed:
+            changed = False
+            for piece in pieces:
+                net, track, y0, y1, _ = piece
                 for name, s0, s1, _ in shapes.get(track, []):
                     if name == net and s0 <= y1 + 1e-9 and s1 >= y0 - 1e-9 and (s0 < y0 - 1e-9 or s1 > y1 + 1e-9):
-                        y0, y1, grown = min(y0, s0), max(y1, s1), True
+                        y0, y1, changed = min(y0, s0), max(y1, s1), True
+                piece[2:4] = [y0, y1]
+            merged = []
+            for piece in sorted(pieces, key=lambda piece: (piece[0], piece[1], piece[2])):
+                last = merged[-1] if merged else None
+                if last and last[:2] == piece[:2] and piece[2] <= last[3] + 1e-9:
+                    last[3], last[4], changed = max(last[3], piece[3]), last[4] + piece[4], True
+                else:
+                    merged.append(piece)
+            pieces = merged
+        out = []
+        for net, track, y0, y1, ends in pieces:
             short = round(least - (y1 - y0), 6)
-            # a run from the top edge grows downward and any other upward, so that a pin keeps its edge
             if short > 0 and abs(y1 - top) < 1e-9:
                 y0 -= short
             elif short > 0:

@@ -120,6 +120,7 @@ class Stage:
         return [net for net in self.entries if net not in self.outputs]
 
     def _via(self, net, track, y, entry=False):
+        y = round(y, 6)
         via1(self.drawing, self.frame.track(track), y)
         self.vias.setdefault(net, []).append((track, y))
         if entry:

@@ -21,7 +21,7 @@ MACRO npx_cmp42
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.66 32.655 5.86 33.915 ;
+        RECT 5.66 27.975 5.86 33.915 ;
     END
   END X1_N
   PIN X2
@@ -77,7 +77,7 @@ MACRO npx_cmp42
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.66 0.105 5.86 4.895 ;
+        RECT 5.66 0.105 5.86 10.075 ;
     END
   END CI
   PIN CI_N
@@ -85,7 +85,7 @@ MACRO npx_cmp42
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.74 0.105 3.94 4.485 ;
+        RECT 3.74 0.105 3.94 10.075 ;
     END
   END CI_N
   PIN S
@@ -280,8 +280,6 @@ MACRO npx_cmp42
       RECT 2.78 5.195 2.98 7.825 ;
       RECT 3.26 6.105 3.46 9.565 ;
       RECT 6.14 7.945 6.34 9.565 ;
-      RECT 3.74 4.485 3.94 10.075 ;
-      RECT 5.66 4.895 5.86 10.075 ;
       RECT 2.78 8.765 2.98 10.58 ;
       RECT 1.82 5.105 2.02 11.08 ;
       RECT 4.7 3.53 4.9 11.08 ;
@@ -315,7 +313,6 @@ MACRO npx_cmp42
       RECT 2.78 28.475 2.98 30.695 ;
       RECT 3.26 28.975 3.46 32.435 ;
       RECT 6.14 30.815 6.34 32.435 ;
-      RECT 5.66 27.975 5.86 32.655 ;
       RECT 6.62 25.95 6.82 33.355 ;
       RECT 2.78 31.635 2.98 33.765 ;
   END

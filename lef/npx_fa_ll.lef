@@ -21,7 +21,7 @@ MACRO npx_fa_ll
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.66 15.47 5.86 16.695 ;
+        RECT 5.66 10.79 5.86 16.695 ;
     END
   END A_N
   PIN B
@@ -185,7 +185,6 @@ MACRO npx_fa_ll
       RECT 2.78 11.29 2.98 13.51 ;
       RECT 3.26 11.79 3.46 15.25 ;
       RECT 6.14 13.63 6.34 15.25 ;
-      RECT 5.66 10.79 5.86 15.47 ;
       RECT 6.62 8.765 6.82 16.17 ;
       RECT 2.78 14.45 2.98 16.58 ;
   END

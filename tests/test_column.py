@@ -1,3 +1,4 @@
+import klayout.db as kdb
 import pytest
 
 from flupa import adders, module
@@ -201,3 +202,18 @@ def test_counter_carry_ignores_ci(kit):
     # CI enters at the bottom and rises no higher than stage C, so the first counter never touches it
     top_of_c = next(y1 for stage, _, y1 in drawing.stages if stage == "C")
     assert all(y1 <= top_of_c for net, _, (_, _, _, y1) in drawing.pins if net in ("CI", "CI_N"))
+
+
+def test_pins_cover_all_metal2_of_their_net(drawings):
+    unit = 1000
+
+    def region(boxes):
+        found = kdb.Region()
+        for x0, y0, x1, y1 in boxes:
+            found.insert(kdb.Box(round(x0 * unit), round(y0 * unit), round(x1 * unit), round(y1 * unit)))
+        return found.merged()
+
+    for name, drawing in drawings.items():
+        pins = region(box for _, layer, box in drawing.pins if layer == "Metal2")
+        rest = region(drawing.shapes("Metal2")) - pins
+        assert rest.interacting(pins).is_empty(), name
