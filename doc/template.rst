@@ -188,7 +188,8 @@ A stage is one two-input module, drawn once by ``module.Stage`` from y = 0 witho
 is configured by A_i, A_j and B_i and by the names of its output pair (Y, Y_N), and it forms
 Q = B_i ? A_i : A_j and Q_N from the complements. Y is restored from Q_N and so follows Q. The pass
 nodes are named after the outputs (QP and QP_N for the pair P, P_N). Every Via1 of a net that leaves
-the stage is one of its terminals, and every Metal2 shape of the stage is kept with its net.
+the stage is one of its terminals, and every Metal2 shape of the stage is kept with its net. Heights
+below are at the library's sizes (``module.SIZES``).
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +327,7 @@ Pins. npx_fa_ll and npx_cmp42 are stacked as follows.
      - S, S_N
 
 Each stage holds the same four pass devices as its schematic. The carry muxes CO and C are drawn from
-their complements, so that A (or X4) drops straight from the jumper of the stage above on track 14.
+their complements, so that A, X1 or X4 drops straight from the jumper of the stage above on track 14.
 The sum stages take P on their gap, so that it runs on track 10 through the stage above them.
 
 .. list-table::
