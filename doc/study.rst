@@ -254,3 +254,191 @@ The estimate of 193 ps lies 6% under the simulated 205.7 ps. Its parts are off b
 input's slope bends, and the pMOS sees more than its middle current once Q_N passes 0.25 V. A factor of
 2 in the delay, or a delay taken from the wrong rail (the other rail crosses 50% 92 ps earlier in the
 same run), would show.
+
+Full adder forms
+----------------
+
+npx_fa_ll can take either of two forms. The two-stage form (``cells/npx_fa_ll.spice``) restores P = A
+^ B by its own inverters before S = P ^ CI and CO = P ? CI : A, so each stage has one pass device in
+series. The one-stage form computes the sum in a single stage with two pass devices in series. Level 1
+gives M = B_N ? A : A_N and M_N = B_N ? A_N : A, level 2 gives QS = CI_N ? M : M_N and QS_N = CI_N ? M_N
+: M, and the restoring inverters give S_N from QS and S from QS_N. The sweep and the comparison below
+cover the sum only. The one-stage form's carry is not drawn.
+
+Sum stage
+~~~~~~~~~
+
+``flupa/sum_stage.py`` draws the one-stage sum in the module's frame, with the module's edge rules,
+inputs at the top edge, S and S_N at the bottom edge and nothing on Metal3. The restoring inverters are
+those of the module. Level 2 is placed above them and level 1 above level 2. Each level is a pair of
+strips on either side of its gap track, placed with the module's clearances, about track 10 for level 1
+and track 11 for level 2. The inner gates (B, CI) are contacted in the gap. The outer gates (B_N, CI_N)
+run on to a poly line on the tie track, track 16 for level 1 and track 5 for level 2, and are contacted
+there. An input that lies on both strips of a level is joined by a Metal1 lane above the level.
+
+Each pass device has one or two fingers of the level width. With two fingers a strip reads A | M | A_N
+| M | A from the bottom, under the gates B_N, B, B, B_N, and the other strip A_N | M_N | A | M_N | A_N
+under the same gates. Level 2 reads M | QS | M_N | QS | M and M_N | QS_N | M | QS_N | M_N under CI_N,
+CI, CI, CI_N. The two fingers of each device lie on either side of the middle row. Between the two
+inner gates the poly in the gap runs at the width of the contact's pad, because a pad alone leaves a
+notch under Gat.b.
+
+.. table:: Metal2 tracks of the sum stage
+
+   ===== ============================================= ==============================
+   track level 1 and above                             level 2 and the inverters
+   ===== ============================================= ==============================
+   5     CI_N, passing                                 CI_N (tie), then S_N
+   6                                                   M_N from the lane, then S
+   7     A_N (pin)                                     QS, down to its inverter
+   8     A (pin)
+   9     M                                             M
+   10    B (pin, gap)
+   11    CI, passing                                   CI (gap)
+   12    M_N                                           M_N
+   13    A_N from the lane                             QS_N, down to its inverter
+   14    A from the lane
+   15                                                  M from the lane
+   16    B_N (pin, tie)
+   ===== ============================================= ==============================
+
+The stage is 7.14 um high with one finger and 9.24 um with two, for every inverter width of the
+sweep. The level width is at most 2.03 um, as in the module, and a wider level is refused with an
+error that names it. The schematic of each point is written from the levels and inverters in
+``flupa/sum_stage.py``, with each pass device at w equal to the level width and m equal to the
+fingers, because signoff's lvs merges the parallel fingers of the layout and only m multiplies.
+
+Sweep
+~~~~~
+
+``flupa size --form one-stage`` draws the sum stage at every point of the grid into
+``build/forms/POINT``, extracts it with ``signoff extract`` on a configuration of its own and measures
+it at typ and slow. With ``--check`` each point is first run through the drc and lvs checks of
+``signoff run`` on that configuration, on one core. The grid holds level widths of 1 and 2 um with 1 or
+2 fingers (pass devices of 1, 2 and 4 um), Wn of 2 and 4 um and Wp of 0.3, 0.6 and 1.0 um, 24 points.
+The table is ``doc/study/forms.csv``, whose first line names the run. The command never changes the
+library's sizing.
+
+The noise margins come from the bench of the Restoring inverters section, with the driving inverters
+at the point's sizing and S and S_N driving a second stage on A and A_N. V_OH is read 1 ns after the
+50% crossing of the edge that raises the pass node at the cell's input, which is the stage's input.
+To fit the budget the sweep runs six edges, the rise and fall of each pair with the other two pairs
+low. Each edge moves both pass nodes, so each node is raised once through each pair. Against all 24
+edges of the full bench, the six edges gave NM_H 0.06 to 1.4 mV high at the three points compared:
+level 2 um x 2 with Wn/Wp 4/1 um and 2/0.3 um, and level 1 um x 1 with 2/0.3 um.
+
+The stage delay is that of the middle stage of a chain of three equal stages. S and S_N of each stage
+drive the chained pair of the next, the other pairs are held by ideal sources, and the first stage is
+driven through the cell's own restoring inverter at the point's sizing. Each edge starts from the DC
+point of its own state. Its delay runs from the later 50% crossing of the middle stage's input pair to
+the later 50% crossing of its S pair, the time after which the next stage has both rails, and the
+figure is the worst of the rise and fall in the four states of the held pairs. The sweep chains A,
+because A reaches the pass node through both levels in series, while B and CI switch a gate, and
+because each stage then drives the next stage's whole pass network, level 1, level 2 and the pass
+node, rather than a row of gates. At level 2 um x 2, Wn/Wp 4/1 um, A gave 427 and 770 ps at typ and
+slow against 183 and 317 ps through B and 195 and 360 ps through CI. At level 1 um x 1, Wn/Wp 2/0.3 um
+it gave 555 and 1043 ps against 253 and 447 ps and 269 and 497 ps.
+
+A point qualifies when both noise margins exceed the 10% limit by at least 20 mV at typ and slow, and
+the qualifying point with the least slow delay is chosen. A point that fails to draw, pass the check,
+extract or simulate is recorded with its reason and never chosen.
+
+Results
+~~~~~~~
+
+``flupa size --form one-stage --check --jobs 2`` on 2026-12-20 passed every point through signoff's drc
+and lvs and measured 23 of the 24, in 9.03 core-minutes (398 s wall) against a budget of 15. The checks
+took 4.51 core-minutes more. No point qualifies, so nothing is chosen and the command exits with 1.
+
+.. table:: Sum stage sweep (flupa size --form one-stage, 2026-12-20); widths in um, margins in % of VDD
+
+   ===== ======= === === ====== ======== ========= ========= ======== ========= ==========
+   level fingers Wn  Wp  area   NM_H typ NM_H slow NM_L slow guard mV delay typ delay slow
+                         um2                                          ps        ps
+   ===== ======= === === ====== ======== ========= ========= ======== ========= ==========
+   1     1       2   0.3 68.54  8.66     4.94      32.77     -54.7    554.9     1043.0
+   1     1       2   0.6 68.54  5.12     1.84      35.61     -88.1    461.3     880.8
+   1     1       2   1   68.54  2.02     -0.62     37.78     -114.7   433.1     837.5
+   1     1       4   0.3 68.54  10.50    5.11      28.85     -52.8    573.3     1046.0
+   1     1       4   0.6 68.54  7.49     2.37      31.98     -82.4    460.0     856.8
+   1     1       4   1   68.54  4.51     0.14      33.99     -106.5   422.3     798.6
+   1     2       2   0.3 88.70  10.61    7.68      32.56     -25.1    665.7     1219.9
+   1     2       2   0.6 88.70  7.57     4.63      35.61     -58.0    515.1     964.3
+   1     2       2   1   88.70  4.82     2.34      37.78     -82.7    457.5     868.6
+   1     2       4   0.3 88.70  13.54    8.68      28.97     -14.2    643.8     1145.4
+   1     2       4   0.6 88.70  10.96    5.73      32.00     -46.1    470.2     859.8
+   1     2       4   1   88.70  8.55     3.78      34.01     -67.2    405.6     757.3
+   2     1       2   0.3 68.54  12.41    9.04      32.62     -10.4    605.7     1098.9
+   2     1       2   0.6 68.54  9.35     5.89      35.62     -44.4    463.8     857.3
+   2     1       2   1   68.54  6.63     3.65      37.79     -68.6    408.4     764.0
+   2     1       4   0.3 68.54  15.13    8.97      28.99     -11.1    598.0     1052.5
+   2     1       4   0.6 68.54  12.50    6.29      31.98     -40.1    428.5     773.6
+   2     1       4   1   68.54  10.14    4.29      34.00     -61.7    366.7     674.5
+   2     2       2   0.3 88.70  12.83    10.56     32.55     6.1      850.7     1502.6
+   2     2       2   0.6 88.70  10.11    7.90      35.59     -22.7    611.5     1100.4
+   2     2       2   1   88.70  7.70     5.69      37.78     -46.5    514.1     940.8
+   2     2       4   0.3 88.70  failed
+   2     2       4   0.6 88.70  13.97    8.84      31.94     -12.5    530.1     932.0
+   2     2       4   1   88.70  11.83    6.80      34.00     -34.6    426.8     769.6
+   ===== ======= === === ====== ======== ========= ========= ======== ========= ==========
+
+The guard column is the least excess of either noise margin over the limit at either corner. NM_L
+lies above 28% of VDD at every point, so NM_H at slow decides. Of the points measured, only the 4 um
+devices (level 2 um x 2) with Wn/Wp 2/0.3 um clear the 10% limit at slow, by 6.1 mV, short of the
+guard, and that point is also the slowest of the sweep. A wider pMOS lifts V_IH, and a narrower pass device leaves the pass node lower
+1 ns after its edge, so every other point misses the limit itself. The point at level 2 um x 2 with
+Wn/Wp 4/0.3 um failed in the noise-margin bench at slow. There the input rail A, driven by the stage's
+own inverter with its 0.3 um pMOS, crossed 50% 1.0036 ns into the bench's 2 ns transient, too late for
+a level 1 ns after it.
+
+Comparison
+~~~~~~~~~~
+
+``flupa forms`` measures both forms with the full benches, that is every edge of the noise-margin
+bench (24 for an adder) and the chain through each of A, B and CI, whose slowest gives the delay. In
+both forms S and S_N alone drive the load of the noise-margin bench. The one-stage form is drawn,
+extracted and measured again at the sweep's chosen point, or at the point of greatest guard when none
+qualifies. The two-stage form is npx_fa_ll at the library's sizing (pass 2.0 um, Wn/Wp 4.0/1.0 um),
+read from ``build/extracted/npx_fa_ll.spice`` with ``cells/npx_fa_ll.spice``, and its area from
+``build/lef/npx_fa_ll.lef``. The command stops with exit code 2 when either file is missing. Area is
+the LEF width times height. The chosen form is the one with the least slow delay among those that
+qualify.
+
+.. list-table:: Full adder forms (flupa forms, 2026-12-20); margins in % of VDD
+   :header-rows: 1
+
+   * - form
+     - sizing
+     - S delay, slow / typ (ps)
+     - worst input
+     - NM_H, typ / slow
+     - NM_L, typ / slow
+     - area (um2)
+     - result
+   * - one-stage, sum only
+     - level 2 um x 2, Wn/Wp 2/0.3 um
+     - 1502.6 / 850.7
+     - A
+     - 12.76 / 10.43
+     - 32.71 / 32.52
+     - 88.70
+     - guard 4.7 mV, does not qualify
+   * - two-stage (npx_fa_ll)
+     - pass 2.0 um, Wn/Wp 4.0/1.0 um
+     - not measured
+     -
+     -
+     -
+     -
+     - ``build/extracted/npx_fa_ll.spice`` is missing, because npx_fa_ll has no layout yet
+
+The one-stage form's carry is not part of this sweep, so its row holds the sum stage alone, and its area
+leaves out the carry. Through B and CI the one-stage form gave 497.0 and 507.4 ps at slow. On the full
+bench its NM_H at slow is 10.43% of VDD, against 10.56% on the sweep's six edges.
+
+The run measured the one-stage form in 1.19 core-minutes and stopped at the missing netlist, so no form
+is chosen yet. Because the one-stage form qualifies at no point of the grid, the two-stage form will be
+chosen if it qualifies, and no form otherwise. The noise-margin bench still times every pass node from
+the cell's input edge. That is the stage's input in the one-stage form, but the second stage of
+npx_fa_ll must be timed from P (design review DR21), so its row is measured once the bench does so and
+the layout exists.

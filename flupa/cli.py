@@ -50,10 +50,18 @@ def main(argv=None):
         study.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
 
     size = commands.add_parser("size", help="sweep the widths of npx_xor2 on extracted layouts and choose the library's sizing")
+    size.add_argument("--form", choices=("module", "one-stage"), default="module",
+                      help="module: npx_xor2 for the library's sizing (default); one-stage: the full adder's sum stage")
     size.add_argument("--corner", default="typ,slow", help="corners (default typ,slow, which the choice needs)")
     size.add_argument("--build", default="build", help="folder for the points' drawings and runs (default build)")
     size.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
-    size.add_argument("--table", default=str(sizing_table()), help="where the sweep's table goes (default doc/study/sizing.csv)")
+    size.add_argument("--table", default=None,
+                      help="where the sweep's table goes (default doc/study/sizing.csv, or doc/study/forms.csv)")
+    size.add_argument("--check", action="store_true", help="one-stage: run signoff's drc and lvs on every point first")
+
+    forms = commands.add_parser("forms", help="measure both full adder forms at their best sizing and choose one")
+    forms.add_argument("--build", default="build", help="folder with extracted/ and lef/ of npx_fa_ll (default build)")
+    forms.add_argument("--table", default=str(forms_table()), help="the one-stage sweep's table (default doc/study/forms.csv)")
 
     args = parser.parse_args(argv)
     try:
@@ -70,7 +78,9 @@ def main(argv=None):
         elif args.command in ("nm", "vm"):
             return study_command(args)
         elif args.command == "size":
-            return size_command(args)
+            return forms_size_command(args) if args.form == "one-stage" else size_command(args)
+        elif args.command == "forms":
+            return forms_command(args)
     except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
@@ -117,6 +127,10 @@ def sizing_table():
     return ROOT / "doc" / "study" / "sizing.csv"
 
 
+def forms_table():
+    return ROOT / "doc" / "study" / "forms.csv"
+
+
 def size_command(args):
     from . import files
     from .study import sizing
@@ -124,8 +138,10 @@ def size_command(args):
     chosen_corners = corners.select(args.corner, corners.load())
     if args.jobs is not None and args.jobs < 1:
         raise StudyError("--jobs must be at least 1")
+    if args.check:
+        raise StudyError("--check belongs to --form one-stage")
     limit = sizing.margin_limit()
-    table = Path(args.table)
+    table = Path(args.table or sizing_table())
     try:
         files.probe(table.parent)
     except OSError as error:
@@ -145,6 +161,44 @@ def size_command(args):
     if problem:
         print(f"flupa: {problem}", file=sys.stderr)
     return 0 if chosen is not None else 1
+
+
+def forms_size_command(args):
+    from . import files
+    from .study import forms, sizing
+
+    chosen_corners = corners.select(args.corner, corners.load())
+    if args.jobs is not None and args.jobs < 1:
+        raise StudyError("--jobs must be at least 1")
+    limit = sizing.margin_limit()
+    table = Path(args.table or forms_table())
+    try:
+        files.probe(table.parent)
+    except OSError as error:
+        raise StudyError(f"cannot write to {table.parent}: {files.reason(error)}") from None
+    started = time.monotonic()
+    records = forms.sweep(chosen_corners, args.build, args.jobs, check_drawing=args.check)
+    wall = time.monotonic() - started
+    chosen = forms.choose(records, limit)
+    checked = ", each checked by signoff drc and lvs" if args.check else ""
+    run = f"run of {time.strftime('%Y-%m-%d')} with --corner {args.corner}{checked}"
+    files.write(table, forms.table_text(forms.rows(records, limit, chosen), run))
+    for line in forms.report(records, limit, chosen, wall):
+        print(line)
+    print(f"size: wrote {table}")
+    return 0 if chosen is not None else 1
+
+
+def forms_command(args):
+    from .rules import Kit
+    from .study import forms, sizing
+
+    chosen_corners = corners.select("typ,slow", corners.load())
+    limit = sizing.margin_limit()
+    started = time.monotonic()
+    result = forms.compare(args.table, args.build, chosen_corners, Kit(), limit, print)
+    print(f"# {result['minutes']:.2f} core-minutes, {time.monotonic() - started:.0f} s wall")
+    return 0 if result["chosen"] is not None else 1
 
 
 def check_command(args):

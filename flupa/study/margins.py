@@ -52,14 +52,15 @@ class Inverter:
         return sum(device.width for device in self.nmos), sum(device.width for device in self.pmos)
 
 
-def read_cell(kind, netlist_path):
-    """The extracted netlist of a library cell, checked against its ports, and the cell's schematic."""
+def read_cell(kind, netlist_path, schematic_path=None):
+    """The extracted netlist of a cell, checked against its ports, and the cell's schematic (cells/NAME.spice
+    unless another is given)."""
     path = Path(netlist_path)
     if not path.is_file():
         raise StudyError(f"{kind.name}: no extracted netlist {path} (run signoff extract first)")
     try:
         cell = netlist.parse(path.read_text(), str(path), name=kind.name, parasitics=True)
-        schematic = netlist.read(ROOT / "cells" / f"{kind.name}.spice")
+        schematic = netlist.read(schematic_path or ROOT / "cells" / f"{kind.name}.spice")
     except netlist.NetlistError as error:
         raise StudyError(str(error)) from None
     if sorted(cell.ports) != sorted(kind.ports):
@@ -232,18 +233,22 @@ def state_key(state):
 class Study:
     """Both studies of one cell at one setting, in one ngspice process."""
 
-    def __init__(self, name, setting, netlist_path, kit, sizes=None):
-        self.kind = lookup(name)
+    def __init__(self, name, setting, netlist_path, kit, sizes=None, kind=None, schematic=None, events=None,
+                 loaded=None):
+        self.kind = kind or lookup(name)
         self.name = self.kind.name
         self.setting = setting
         self.vdd = setting.vdd
-        self.netlist, self.cell, self.schematic = read_cell(self.kind, netlist_path)
+        self.netlist, self.cell, self.schematic = read_cell(self.kind, netlist_path, schematic)
         self.inverters = find_inverters(self.cell)
         self.drive = driver(self.inverters, sizes or SIZES)
         self.pairs = netlist.pairs(self.kind.inputs)
         self.kit = kit
-        self.side = load_side(self.schematic, self.kind.inputs, list(self.kind.outputs))
+        # the output pairs that drive the load's input pairs, in order (every pair unless given)
+        self.loaded = list(loaded) if loaded is not None else list(self.kind.outputs)
+        self.side = load_side(self.schematic, self.kind.inputs, self.loaded)
         self.names = self._schematic_names()
+        self.events = list(events) if events is not None else list(edges(self.kind.inputs))
 
     def _schematic_names(self):
         """The pass node of each inverter as the schematic names it, where the schematic has that inverter."""
@@ -251,7 +256,7 @@ class Study:
         return {inverter.output: found.get(inverter.output, inverter.node) for inverter in self.inverters}
 
     def deck(self):
-        return deck(self.name, self.cell.ports, self.kind.inputs, list(self.kind.outputs), self.netlist.resolve(),
+        return deck(self.name, self.cell.ports, self.kind.inputs, self.loaded, self.netlist.resolve(),
                     self.inverters, self.drive, self.setting, self.side)
 
     def run(self, folder):
@@ -335,7 +340,7 @@ class Study:
         """The level of each pass node that an edge moves, 1 ns after the 50% crossing of the rail moving its way."""
         vdd = self.vdd
         found = []
-        for index, event in enumerate(edges(self.kind.inputs)):
+        for index, event in enumerate(self.events):
             before, after = event.state(self.pairs), event.state(self.pairs, after=True)
             moved = {}
             for inverter in self.inverters:

@@ -42,6 +42,8 @@ file holds a row.
     flupa nm xor2 --corner typ,slow    # noise margins of the restoring inverters
     flupa vm --corner typ,slow         # switching points and equation (1), every cell
     flupa size                         # the sizing sweep of npx_xor2 and the library's choice
+    flupa size --form one-stage --check   # the one-stage full adder's sum stage, swept
+    flupa forms                        # both full adder forms compared
 
 A wrong cell name, an output folder that cannot be written, a missing kit file, a rule table under
 which the column cannot be drawn (the error names the rule) or ports that disagree with the drawn pins
@@ -64,6 +66,13 @@ with `signoff extract` on a configuration of its own, measures its noise margins
 output critical charge, and writes the table `doc/study/sizing.csv`. It prints every point, a point
 that failed with its reason, the core-minutes used and the chosen point, and exits with 1 when no
 point qualifies. It is run by hand and not in CI.
+
+`flupa size --form one-stage` sweeps the sum stage of the one-stage full adder the same way, in
+`build/forms/POINT`, writes `doc/study/forms.csv` and never changes the library's sizing. With `--check`
+each point is first run through signoff's drc and lvs, and a point that fails them is recorded as
+failed. `flupa forms` measures that stage at the sweep's best point and npx_fa_ll from `build/extracted`
+and `build/lef`, and stops with exit code 2 while npx_fa_ll has no layout. `doc/study.rst` (Full adder
+forms) gives both.
 
 The Verilog models take their path delays from the committed typical Liberty file. A cell that is
 not in that file yet gets a model without delays and a note on the terminal.
