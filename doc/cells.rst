@@ -121,21 +121,29 @@ Series pass devices
 
 No path from an input or a supply to a restoring inverter may pass more than two pass transistors in
 series. ``flupa series`` counts them on the hand-written schematics in ``cells/``. A pass transistor is
-any nMOS that is not part of a restoring inverter. From the input of each restoring inverter the count
-follows source and drain connections through pass nodes until it reaches a port, VDD, VSS or the output
-of a restoring inverter, and it never steps back through the device that it came by. A restored net
-therefore starts a new stage with a count of 0. Each inverter is given the greatest count over its
-paths, and the cell the greatest over its inverters.
+any nMOS that is not part of a restoring inverter, and devices in parallel on the same gate count as
+one, as a folded device may be written. From the input of each restoring inverter the count follows
+source and drain connections through pass nodes until it reaches a port, VDD, VSS or the output of a
+restoring inverter, and it never steps back through the device that it came by. A restored net
+therefore starts a new stage with a count of 0. A chain whose gates hold both rails of a pair (B and
+B_N, or a restored P and P_N) never conducts and is not counted. In a two-level network such as the
+sum stage of the one-stage full adder, the walk would otherwise cross from a level-1 node through the
+select devices of level 2 to the complement pass node and back, and count four. Each inverter is given
+the greatest count over its conducting chains, and the cell the greatest over its inverters.
 
 The command prints one ``name = number`` line for each inverter (``series_y_n`` for the inverter that
 drives Y_N) and ``series`` for the cell, followed by the path that sets the cell's figure. It exits
 with 1 when a count breaks the limit. A missing or unreadable schematic stops it with exit code 2, and
 so does a structure that cannot be counted:
 
-- pass nodes that close a loop, including two devices in parallel between the same two pass nodes
+- pass nodes that close a loop whose gates can all be high together
 - a pass node that reaches no port, supply or restored net
+- an inverter that no conducting chain reaches
 - a pMOS that is not part of a restoring inverter
 - a cell without a restoring inverter
+
+The sum stage of the one-stage form (``tests/cases/series_sum.spice``, as ``flupa/sum_stage.py``
+writes it) counts 2 for both of its inverters, along A, M and QS.
 
 ``make series`` runs it on every schematic in ``cells/``, and ``make test`` runs it before the unit
 tests. The table below was printed by ``flupa series`` on 2026-12-20. npx_fa_ll and npx_cmp42 are

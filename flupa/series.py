@@ -54,40 +54,59 @@ def stages(schematic):
     stray = [device.name for device in schematic.devices if device.kind == "p" and device.name not in members]
     if stray:
         raise NetlistError(f"{cell}: pMOS {', '.join(stray)} not part of a restoring inverter, so its paths cannot be counted")
-    passing = [device for device in schematic.devices if device.kind == "n" and device.name not in members]
+    passing = merged([device for device in schematic.devices if device.kind == "n" and device.name not in members])
     ends = set(schematic.ports) | set(SUPPLIES) | set(restoring)
     return [Stage(output, node, *_longest(cell, output, passing, ends, node)) for output, node in restoring.items()]
 
 
+def merged(devices):
+    """One device for each set of devices in parallel on the same gate, as a folded device is written."""
+    found = {}
+    for device in devices:
+        found.setdefault((device.gate, frozenset((device.drain, device.source))), device)
+    return list(found.values())
+
+
+def complement(net):
+    return net[:-2] if net.endswith("_N") else f"{net}_N"
+
+
 def _longest(cell, output, devices, ends, start):
-    """Count and path (end, device, node, ..., start) of the longest chain of pass devices that ends at start."""
+    """Count and path (end, device, node, ..., start) of the longest chain of pass devices that ends at start.
+
+    A chain whose gates hold both rails of a pair never conducts, so it is not counted. Such chains
+    cross from one pass node to its complement through the next level's select devices.
+    """
     if start in ends:
         return 0, (start,)
 
-    # the pass nodes form a tree below start when there is no loop, so each is reached once
-    seen = {start}
-
-    def walk(node, arrived_by):
+    def walk(node, gates, nodes, arrived_by):
+        touching = [device for device in devices if node in (device.drain, device.source) and device is not arrived_by]
+        if not touching:
+            raise NetlistError(f"{cell}: pass node {node} before the inverter driving {output} reaches no port, supply or restored net")
         best = None
-        for device in devices:
-            if device is arrived_by or node not in (device.drain, device.source):
+        for device in touching:
+            if complement(device.gate) in gates:
                 continue
             other = device.source if device.drain == node else device.drain
             if other in ends:
                 found = (1, (other, device.name, node))
-            elif other in seen:
+            elif other in nodes:
                 raise NetlistError(f"{cell}: pass devices form a loop through {other} ({device.name}) before the inverter driving {output}")
             else:
-                seen.add(other)
-                count, path = walk(other, device)
+                deeper = walk(other, gates | {device.gate}, nodes | {other}, device)
+                if deeper is None:
+                    continue
+                count, path = deeper
                 found = (count + 1, path + (device.name, node))
             if best is None or found[0] > best[0]:
                 best = found
-        if best is None:
-            raise NetlistError(f"{cell}: pass node {node} before the inverter driving {output} reaches no port, supply or restored net")
         return best
 
-    return walk(start, None)
+    best = walk(start, frozenset(), frozenset({start}), None)
+    if best is None:
+        raise NetlistError(f"{cell}: no conducting chain of pass devices reaches the inverter driving {output}")
+    return best
 
 
 def check(path):

@@ -67,10 +67,23 @@ def test_a_supply_as_the_far_end_counts():
     assert stage.path == ("VDD", "XMQ3", "M", "XMQ2", "Q")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: two instances of one device in parallel between two pass nodes "
-                   "are one folded device, not a loop, but the check refuses the node reached twice")
 def test_a_device_written_as_two_parallel_instances_counts_as_one():
     assert counts("series_folded.spice") == {"Y": 2}
+
+
+def test_two_levels_in_series_count_two_and_never_cross_to_the_complement():
+    result = series.check(CASES / "series_sum.spice")
+    assert {stage.output: stage.count for stage in result.stages} == {"S_N": 2, "S": 2}
+    assert result.greatest.path == ("A", "XML11", "M", "XML21", "QS")
+
+
+@pytest.mark.parametrize(("case", "expected"), [
+    # the chain back to Q through A and A_N, or on to VSS through B and B_N, holds both rails of a pair
+    ("series_loop.spice", {"Y": 2}),
+    ("series_parallel.spice", {"Y": 1}),
+])
+def test_chains_through_both_rails_of_a_pair_are_not_counted(case, expected):
+    assert counts(case) == expected
 
 
 def test_inverters_on_ports_and_restored_nets_count_none():
@@ -80,8 +93,8 @@ def test_inverters_on_ports_and_restored_nets_count_none():
 # structures that cannot be counted
 
 @pytest.mark.parametrize(("case", "message"), [
-    ("series_loop.spice", "series_loop: pass devices form a loop through Q (XMQ3) before the inverter driving Y"),
-    ("series_parallel.spice", "series_parallel: pass devices form a loop through M (XMQ3) before the inverter driving Y"),
+    ("series_ring.spice", "series_ring: pass devices form a loop through Q (XMQ3) before the inverter driving Y"),
+    ("series_blocked.spice", "series_blocked: no conducting chain of pass devices reaches the inverter driving Y"),
     ("series_floating.spice", "series_floating: pass node M before the inverter driving Y reaches no port, supply or restored net"),
     ("series_keeper.spice", "series_keeper: pMOS XMK1 not part of a restoring inverter"),
     ("series_unrestored.spice", "series_unrestored: no restoring inverter"),

@@ -1,4 +1,4 @@
-* pass nodes Q, M and N joined in a ring, so the walk from Q comes back to it
+* pass nodes Q, M and N joined in a ring through A and A_N, which are never high together, so the ring never conducts
 .subckt series_loop A A_N B B_N Y VDD VSS
 XMQ1 Q B M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMQ2 M A N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

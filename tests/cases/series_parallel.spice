@@ -1,4 +1,4 @@
-* pass nodes M and N joined by two devices in parallel, which close a loop as a ring does
+* pass nodes M and N joined by two devices in parallel on A and A_N, which are never high together
 .subckt series_parallel A A_N B B_N Y VDD VSS
 XMQ1 Q B M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMQ2 M A N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

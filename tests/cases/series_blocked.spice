@@ -1,0 +1,7 @@
+* the only chain to Q runs through B and B_N, which are never high together, so nothing ever drives Q
+.subckt series_blocked A A_N B B_N Y VDD VSS
+XMQ1 Q B M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMQ2 M B_N A VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMN1 Y Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMP1 Y Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+.ends series_blocked
