@@ -124,3 +124,11 @@ def test_evaluate_follows_verilog_precedence(text, state, expected):
 def test_evaluate_refuses_garbled_text(text):
     with pytest.raises(NetlistError, match="cannot read the function"):
         netlist.evaluate(text, {"A": 0, "B": 1, "C": 0})
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: from M the walk also steps through the level-2 device to QS_N, "
+                   "a chain on both CI rails that never conducts, and stops at three in series")
+def test_function_of_two_levels_in_series():
+    schematic = netlist.read(ROOT / "tests" / "cases" / "series_sum.spice")
+    inputs = ["A", "A_N", "B", "B_N", "CI", "CI_N"]
+    netlist.check_function(netlist.output_function(schematic, "S"), "A ^ B ^ CI", inputs, "series_sum S")
