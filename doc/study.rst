@@ -192,21 +192,21 @@ qualify and two neighbours of the chosen point. Every point of the sweep is in
 
 .. table:: Sizing sweep of npx_xor2 (flupa size, 2026-12-20); widths in um, margins in % of VDD
 
-   ===== ==== ==== ====== ========= ========== ========= ========= ========= ========= ======== =======
-   pass  Wn   Wp   area   NM_H typ  NM_H slow  guard mV  delay typ delay slow Qcrit fC  product  result
-                   um2                                   ps        ps                  ps um2
-   ===== ==== ==== ====== ========= ========== ========= ========= ========= ========= ======== =======
-   0.5   2    0.3  48.38  12.21     5.33       -50.4     349       659       9.14      31902    floor
-   2     1    0.15 52.42  16.47     13.07      33.1      406       773       9.47      40505    qualifies
-   2     2    0.15 52.42  19.50     14.92      53.1      404       758       10.18     39720    qualifies
-   2     2    0.3  48.38  18.86     13.72      40.2      339       593       11.34     28706    qualifies
-   2     2    0.6  48.38  15.82     11.11      11.9      243       432       15.68     20915    guard
-   2     2    1.0  48.38  13.33     8.68       -14.3     206       372       20.91     18019    guard
-   2     4    0.15 52.42  21.70     16.60      71.3      484       899       11.76     47121    qualifies
-   2     4    0.3  48.38  21.16     16.16      66.5      385       655       13.10     31701    qualifies
-   2     4    0.6  48.38  18.50     13.98      43.0      252       437       17.47     21146    qualifies
-   2     4    1.0  48.38  16.27     11.87      20.2      206       364       23.29     17588    chosen
-   ===== ==== ==== ====== ========= ========== ========= ========= ========= ========= ======== =======
+   ===== ==== ==== ====== ========= ========== ========= ========= ========== ========= ======== =======
+   pass  Wn   Wp   area   NM_H typ  NM_H slow  guard mV  delay typ delay slow  Qcrit fC  product  result
+                   um2                                   ps        ps                    ps um2
+   ===== ==== ==== ====== ========= ========== ========= ========= ========== ========= ======== =======
+   0.5   2    0.3  48.38  12.21     5.33       -50.4     349       659        9.14      31902    floor
+   2     1    0.15 52.42  16.47     13.07      33.1      406       773        9.47      40505    qualifies
+   2     2    0.15 52.42  19.50     14.92      53.1      404       758        10.18     39720    qualifies
+   2     2    0.3  48.38  18.86     13.72      40.2      339       593        11.34     28706    qualifies
+   2     2    0.6  48.38  15.82     11.11      11.9      243       432        15.68     20915    guard
+   2     2    1.0  48.38  13.33     8.68       -14.3     206       372        20.91     18019    guard
+   2     4    0.15 52.42  21.70     16.60      71.3      484       899        11.76     47121    qualifies
+   2     4    0.3  48.38  21.16     16.16      66.5      385       655        13.10     31701    qualifies
+   2     4    0.6  48.38  18.50     13.98      43.0      252       437        17.47     21146    qualifies
+   2     4    1.0  48.38  16.27     11.87      20.2      206       364        23.29     17588    chosen
+   ===== ==== ==== ====== ========= ========== ========= ========= ========== ========= ======== =======
 
 The guard column is the least excess of either noise margin over the limit at either corner. The
 widths run along the bit pitch, so they leave the cell's height alone, and every point has the area of
