@@ -113,6 +113,13 @@ function in any legal input state.
      - ``!((B_N & A_N) | (B & A))``
      - ``!((B_N & A) | (B & A_N))``
 
+In npx_fa_ll and npx_cmp42 the select of each later stage is restored from both rails of the earlier
+pairs, so the function of S, read the same way, holds both rails of every pair, and S has an arc from
+each. CO of npx_fa_ll is restored from CI_N or A_N through P and CO_N from CI or A, so CO has no arc
+from CI and CO_N none from CI_N. CO and CO_N of npx_cmp42 are driven by X1 to X3 alone and have no
+arc from CI or CI_N, as the 4-2 counter requires. ``tests/test_char.py`` holds the rails of every
+output of the two cells.
+
 In every bench the complement input switches together with its true input, as the ``legal`` setting
 of ``signoff/npcpl.toml`` states, so an arc from A and an arc from A_N describe the same edge.
 
@@ -146,10 +153,38 @@ runs one thread, set in its run folder's ``.spiceinit`` and again in its first c
 The grid holds five input slews (20, 50, 120, 300 and 600 ps, 20 to 80%) and five loads (1, 3, 8, 24
 and 64 fF on each output). Inputs are straight ramps, and delays are taken between the 50% points.
 Every edge of every input pair is first simulated at the middle of the grid in every state of the
-other inputs and from three starting points: the DC operating point, after the same pair made the
+other inputs and from several starting points: the DC operating point, after the same pair made the
 opposite edge 4 ns earlier, and after each other pair entered its value 4 ns earlier. A pass node
 stands at its DC level in the first case and well below it in the others, so the starting point changes
-the delay. For each arc the slowest of these is kept, and only that one is swept over the grid. At
+the delay. For each arc the slowest of these is kept, and only that one is swept over the grid.
+
+A cell with at most 100 such edges has every one simulated (24 in a module cell, 96 in npx_fa_ll).
+npx_cmp42 has 960 (five pairs, 16 side states, two directions and six starting points), so its search
+is reduced. Each side state is first simulated from the DC operating point alone and each arc keeps
+its slowest, then the other starting points are tried only in the side states that some arc kept, and
+the slowest edge measured for each arc is swept. ``flupa char --search full`` or ``--search reduced``
+sets the search of every cell of the run. Pin capacitance is taken over the edges that the search
+measured.
+
+Until their layouts are drawn, npx_fa_ll and npx_cmp42 are characterised on stand-ins, their
+schematics copied to ``build/extracted`` and a LEF that holds only a SIZE line. The two searches were
+compared on npx_fa_ll by ``flupa char npx_fa_ll --corner typ,slow --jobs 2`` with ``--search full``
+and ``--search reduced`` (2026-12-20). At typ the reduced search measured 66 of the 96 edges and gave
+every table of the full search exactly. At slow it measured 54, and for B falling into CO_N and B
+rising into CO it kept another side state than the full search, which moved the delays of the cell by
+-0.39% to +0.27%, the transitions by -0.14% to +0.11% and the energies by up to +2.05%. The full search
+took 6.27 core-minutes for both corners and the reduced one 4.32. npx_cmp42 with the reduced search
+measured 315 edges at typ and 335 at slow and swept 40 and 37, in 84.01 core-minutes for both corners,
+so the cell alone takes four times the 20 core-minutes that the characterisation of the whole library
+has (``budget:char_cmp42`` in ``signoff/pending``). Most of it is the sweep, 25 transients for each
+edge that some arc keeps. The three module cells took 1.09 core-minutes in the same worktree, and
+their Liberty files were byte for byte the committed ones. At slow the latest output in the tables of
+npx_cmp42, S falling on an X2 edge at 600 ps and 64 fF, crosses 50% 1.58 ns after its input with a
+transition of 0.58 ns, so it ends close to the end of the 2 ns energy window.
+
+The inputs of the characteriser are ideal sources, so it cannot see a cell that loads its own input
+nets. The noise-margin bench, whose inputs are driven by npx inverters, finds such a case in npx_cmp42
+(``doc/study.rst``). At
 the first sizing, an output that a degraded high pulls down into 40 fF at slow needed more than 2 ns
 to settle, which is why
 the earlier edge comes 4 ns ahead and each transient runs 4 ns past the 50% point. A measurement stops
@@ -180,7 +215,7 @@ grid in ``flupa/char/cell.py`` must grow with them.
      - VDD times the charge drawn from the cell's own VDD in the window, less the leakage over the
        window and less C times VDD squared for each output that rises; the window runs from the start
        of the input ramp to 2 ns after its 50% point (0.1 to 2.2 ns at the middle slew), and each
-       output that the edge switches carries half of the energy
+       output that the edge switches carries an equal share of the energy
    * - total energy of an edge
      - the energy above plus VDD times the charge drawn from every input that is high or rising in the
        window; it is not in the Liberty files, and the comparison with the kit's cells is to use it

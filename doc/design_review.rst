@@ -218,9 +218,10 @@ figures. They stand as estimates until the bench in the last column measures the
      - high
      - Each stage is timed from the 50% crossing of its own input edge, which for a one-stage cell is
        the cell's input.
-     - The nm benches print the edge that sets each V_OH, timed from the 50% crossing of the rail that
-       raises the pass node at the cell's input. Two-stage cells and the form comparison are not yet
-       covered (study:fa_forms).
+     - The nm benches time each pass node from the latest 50% crossing among the moving inputs of its
+       own stage and print the edge and the rail that set each V_OH. ``tests/test_study.py`` holds the
+       sum stage of npx_fa_ll timed from P and the carry mux of npx_cmp42 timed from P2_N. The form
+       comparison is not yet covered (study:fa_forms).
    * - DR22
      - A node of the first counter of npx_cmp42 that drives the carry mux as data is loaded differently
        with X4, and reaches C through one device or through P2 depending on it, so holding X4 and CI

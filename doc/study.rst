@@ -33,7 +33,9 @@ DC curves
 ~~~~~~~~~
 
 The devices of each inverter are copied from the extracted netlist, with their diffusion areas, into
-an unloaded inverter whose input is swept from 0 to VDD in 2 mV steps. V_IL and V_IH are the lowest
+an unloaded inverter whose input is swept from 0 to VDD in 2 mV steps. The copies of every inverter
+of the cell form a circuit of their own, which the ngspice process loads before the cell's bench, and
+one source drives all of them in each of the three sweeps. V_IL and V_IH are the lowest
 and highest inputs at which the slope of the curve is -1, and Vm is the input at which the output
 equals it. The same devices are swept alone for equation (1), each with abs(V_DS) = VDD. VThn and
 abs(VThp) are the V_GS intercepts of the steepest tangent to sqrt(I_D), and beta_n and beta_p follow
@@ -44,29 +46,51 @@ Pass node levels
 
 Every input rail of the cell is driven by one of the cell's own extracted restoring inverters at the
 library's sizing (Wn/Wp 4.0/1.0 um), whose input is a 50 ps ramp. The cell's outputs drive a second
-instance of the same cell on its first input pair (Y on A, Y_N on A_N). The load's other pair is held
-in a state under which, in the cell's schematic, a pass device with its source or drain on A and one
-on A_N both have their gates high, so that each output sees a conducting pass device and the pass node
-behind it, as it would in a following stage. The held states are tried with the true rail high
-first, and the first that qualifies is taken. The study stops with an error on a cell under which
-no state qualifies.
+instance of the same cell on its first input pairs, in order (Y on A and Y_N on A_N in a module cell,
+S on A and CO on B in npx_fa_ll, S on X1, C on X2 and CO on X3 in npx_cmp42). The load's other pairs
+are held in a state under which, in the cell's schematic and whatever the driven pairs carry, every
+driven pin that feeds a pass device's source or drain has one whose gate is high, so that each output
+sees a conducting pass device and the pass node behind it, as it would in a following stage. A pin that
+drives gates alone (B of npx_fa_ll, X2 of npx_cmp42) needs no such device. The held states are tried
+with the true rails high first, and the first that qualifies is taken. The study stops with an error
+on a cell under which no state qualifies.
 
 .. table:: Held state of the load
 
-   ======== ============= ==============================================
-   cell     load's B, B_N conducting pass devices on A and A_N (gate)
-   ======== ============= ==============================================
-   npx_and2 high, low     XMQ1 and XMQ3 (B)
-   npx_or2  low, high     XMQ1 and XMQ3 (B_N)
-   npx_xor2 high, low     XMQ4 and XMQ2 (B); B low would also qualify
-   ======== ============= ==============================================
+   ========= ============== ==============================================
+   cell      held pairs     conducting pass devices on the driven pins
+   ========= ============== ==============================================
+   npx_and2  B high         XMQ1 and XMQ3 (B)
+   npx_or2   B low          XMQ1 and XMQ3 (B_N)
+   npx_xor2  B high         XMQ4 and XMQ2 (B); B low would also qualify
+   npx_fa_ll CI high        on A and A_N, one of XMQ1 and XMQ4 (B_N, B)
+   npx_cmp42 X4, CI high    on X1 and X3, selected by X2 and by P1
+   ========= ============== ==============================================
 
-Each edge of each input pair, in each state of the other pair, starts from the DC operating point.
-The level of a pass node is read 1 ns after the 50% crossing of the input rail that moves the same
-way as the node, which for a rising node is the rail that raises it, either through the pass
-device's drain or through its gate. V_OH is the least such level over the edges that raise the node
-and V_OL the greatest over the edges that lower it. NM_H = V_OH - V_IH and NM_L = V_IL - V_OL. The
-target of the switching point is V_OH / 2.
+Each edge of each input pair, in each state of the other pairs, starts from the DC operating point,
+and every edge that moves a pass node is simulated. The level of a pass node is read 1 ns after the
+50% crossing of the edge that moves it at the input of its own stage (design review DR21). The inputs
+of a stage are the nets on the gates and sources of its pass devices, which are cell inputs in a first
+stage and restored nets in a later one, such as P of npx_fa_ll or P2 of npx_cmp42. Of the devices that
+conduct after the edge, every input net that moves counts, on the rail of its pair that moves the same
+way as the node, and the node is read 1 ns after the latest of their crossings, because it cannot
+settle before that. In a one-stage cell this is the input rail that moves the node's way, through the
+pass device's source or through its gate. When X4 of npx_cmp42 rises with M high, for example, the
+pass node QC is raised through XMQ22 by X4 at its source and P2_N at its gate, and it is read 1 ns
+after P2_N crosses 50%, which on the schematic at slow came 27 ps after X4.
+
+The stages, the nodes that each edge moves and the rails that time them are read from the logic of the
+schematic, so the extracted netlist must keep the schematic's names for every pass node and restored
+net. The study stops on an extraction that names them otherwise, and on a cell whose pass node stands
+on the other side of VDD/2 from its logic value at the DC operating point of any input state. A
+transient runs 2 ns for an edge that moves first-stage nodes alone and 0.45 ns longer for each further
+stage that it reaches, which is the lag of a stage behind the one before it at slow (3.35 ns for the
+fourth stage of npx_cmp42). A rail that has not crossed VDD/2 by the end, or a reading that would fall
+after it, stops the study with the edge and the rail named.
+
+V_OH is the least such level over the edges that raise the node and V_OL the greatest over the edges
+that lower it, and the bench prints the edge and the rail of each. NM_H = V_OH - V_IH and NM_L = V_IL
+- V_OL. The target of the switching point is V_OH / 2.
 
 Results
 ~~~~~~~
@@ -142,12 +166,71 @@ rules out a reading at the wrong time or on the wrong edge (the DC level is 0.91
 V) and any error of a factor of 2 in V_OH. It does not resolve a factor of 2 in the node's
 capacitance, which moves the estimate by only about 40 mV (0.560 V at 15 fF).
 
+Cells of two or more stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until their layouts are drawn, npx_fa_ll and npx_cmp42 are studied on their schematics, copied to
+``build/extracted``. ``flupa nm npx_fa_ll --corner typ,slow --jobs 2`` on 2026-12-20 gave the figures
+below. V_IH is 0.562 V at typ and 0.511 V at slow for every inverter, and every NM_L is 33.9% of VDD at
+typ and 34.0% at slow.
+
+.. table:: Noise margins of npx_fa_ll on its schematic (flupa nm, 2026-12-20), V_OH in V
+
+   ======================= ======== ========== ========= =========== ===================================
+   inverter (input, stage) V_OH typ NM_H % typ V_OH slow NM_H % slow edge and rail that set V_OH at slow
+   ======================= ======== ========== ========= =========== ===================================
+   P (QP_N, 1)             0.757    16.22      0.645     12.43       B rises with A high, CI low; B
+   P_N (QP, 1)             0.758    16.32      0.648     12.70       B rises with A low, CI low; B
+   S (QS_N, 2)             0.748    15.43      0.622     10.26       B falls with A low, CI low; P_N
+   S_N (QS, 2)             0.752    15.79      0.625     10.55       A rises with B high, CI high; P_N
+   CO (QCO_N, 2)           0.757    16.20      0.644     12.36       A falls with B low, CI high; P_N
+   CO_N (QCO, 2)           0.757    16.25      0.644     12.36       A rises with B high, CI low; P_N
+   ======================= ======== ========== ========= =========== ===================================
+
+The sum stage sets the least NM_H at both corners, 15.43% at typ and 10.26% at slow. At slow that is
+2.8 mV over the limit, well short of the 20 mV guard that the sizing asked of the module cells, and the
+extracted layout will add wiring to every pass node. On the edge that sets it, P_N crosses 50% 156 ps
+after B_N, and the pass node QS_N does not rise monotonically: it reads 0.622 V 1 ns after P_N and
+0.636 V 1 ns after B_N. While P and P_N are both high the sum stage joins CI_N to CI, and CI_N, the
+source that raises QS_N, sags to 0.75 V. The switching points lie 10.7% of VDD above their targets at
+typ and 13.0% at slow.
+
+On npx_cmp42 the bench stops at both corners. At typ the DC operating point of X1=1 X2=0 X3=0 X4=1
+CI=0 holds QC at 0.129 V where the schematic gives a 1, with X4 at 0.22 V, CI at 0.05 V and both P2
+and P2_N high. At slow the edge on which X1 rises with X2 low, X3 low, X4 low and CI high leaves P2_N
+at 1.080 V at the end of its 3.35 ns transient. In both cases the carry mux C = P2 ? CI : X4 joins CI
+to X4, and CI_N to X4_N, while P2 and P2_N are both high. They are both high for a while when P2
+switches, because the pass node that falls is pulled down at once and the one that rises only slowly. The pMOS of the driver (1 um) loses to the nMOS of the other input's driver (4 um), and X4 is
+also a source of P2's own stage, so the stage can hold itself there. A run on 2026-12-20 of the
+bench's transients at slow on all 160 edges, with the DC check left out, 3.8 ns transients and every
+edge that failed set aside, found 6 edges that never settle, all of them X1 edges. On the edges that
+did settle it left P2's pass node at 0.569 V and S's at 0.580 V 1 ns after their own inputs, NM_H of
+5.4% and 6.4% of VDD against the 10% limit. At typ the same run found 9 such edges among the first
+120, and the 121st started from the DC state above. The characteriser drives the inputs with
+ideal sources and does not see any of this. The remedy belongs to the cell's schematic and is open
+(``study:nm_cmp42`` in ``signoff/pending``).
+
+The bench simulates every edge that moves a pass node. A reduction was tried that kept one edge for
+each set of values, before and after the edge, of a node's own stage inputs and of the nets that set
+the state of the devices it drives, which left 64 of the 160 edges of npx_cmp42 and all 24 of
+npx_fa_ll. Against the run above it found V_OH 51 mV too high for P2 (0.620 against 0.569 V) and 34 mV
+too high for S, because the lowest levels come from the contention through the carry mux and the
+input drivers, outside the node's own stage. It was dropped.
+
 Budget
 ~~~~~~
 
 The steps of ``make study`` on 2026-12-20 at the chosen sizing, run with ``--jobs 3``, took 0.82
 core-minutes for both studies on the three module cells at two corners (0.40 for ``flupa nm`` and 0.42
 for ``flupa vm``), against 3. In CI the six signoff benches run the same work once more.
+
+Since the copies of the inverters form a circuit of their own, ``flupa nm`` and ``flupa vm`` on the
+three module cells and npx_fa_ll at both corners with ``--jobs 2`` took 0.60 core-minutes each
+(2026-12-20), 0.02 to 0.03 for a module cell and corner and 0.24 and 0.23 for npx_fa_ll at typ and
+slow. Every figure that they print for the module cells was the same as before the change. The run of
+npx_cmp42 at slow on all 160 edges above took 5.90 core-minutes for one study, so its four benches
+would take about 24 core-minutes, eight times the 3 core-minutes of the benches of the whole library
+(``budget:study_benches`` in ``signoff/pending``).
 
 Sizing
 ------

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import ROOT
 from .build import BuildError, build_cells, build_library
 from .char import CharError, corners, run
+from .char.cell import FULL_SEARCH, SEARCHES
 from .draw import LayoutError
 from .library import CELLS, UnknownCell
 from .netlist import NetlistError
@@ -40,6 +41,9 @@ def main(argv=None):
     char.add_argument("--build", default="build", help="folder with extracted/ and lef/ (default build)")
     char.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
     char.add_argument("--config", default=None, help="configuration that lists the corners")
+    char.add_argument("--search", choices=SEARCHES, default=None,
+                      help="side-state search: every edge, or each arc's slowest side state from DC first "
+                           f"(default: full up to {FULL_SEARCH} edges a cell)")
 
     for command, lines in (("nm", "noise margins"), ("vm", "switching points and equation (1)")):
         study = commands.add_parser(command, help=f"{lines} of the restoring inverters, on extracted netlists")
@@ -88,7 +92,8 @@ def char_command(args):
     names = [args.name] if args.name else list(CELLS)
     if args.jobs is not None and args.jobs < 1:
         raise CharError("--jobs must be at least 1")
-    results, written, lacking, wall = run.timed(names, chosen, args.build, args.jobs)
+    grid = {"search": args.search} if args.search else None
+    results, written, lacking, wall = run.timed(names, chosen, args.build, args.jobs, grid)
     for line in run.report(results, written, lacking, wall):
         print(line)
     return 0

@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import module
+from .draw import LayoutError
 
 
 @dataclass
@@ -39,12 +40,40 @@ CELLS = {
 }
 
 
+def _undrawn(name):
+    def generate(kit):
+        raise LayoutError(f"{name}: no layout generator yet")
+    return generate
+
+
+# characterised and studied on stand-in views; they join CELLS when their generators land
+UNDRAWN = {
+    "npx_fa_ll": CellKind(
+        name="npx_fa_ll",
+        generate=_undrawn("npx_fa_ll"),
+        inputs=["A", "A_N", "B", "B_N", "CI", "CI_N"],
+        outputs={"S": "A ^ B ^ CI", "S_N": "~(A ^ B ^ CI)",
+                 "CO": "A & B | CI & (A ^ B)", "CO_N": "~(A & B | CI & (A ^ B))"},
+    ),
+    "npx_cmp42": CellKind(
+        name="npx_cmp42",
+        generate=_undrawn("npx_cmp42"),
+        inputs=["X1", "X1_N", "X2", "X2_N", "X3", "X3_N", "X4", "X4_N", "CI", "CI_N"],
+        outputs={"S": "X1 ^ X2 ^ X3 ^ X4 ^ CI", "S_N": "~(X1 ^ X2 ^ X3 ^ X4 ^ CI)",
+                 "C": "(X1 ^ X2 ^ X3) & X4 | CI & (X1 ^ X2 ^ X3 ^ X4)",
+                 "C_N": "~((X1 ^ X2 ^ X3) & X4 | CI & (X1 ^ X2 ^ X3 ^ X4))",
+                 "CO": "X1 & X2 | X3 & (X1 ^ X2)", "CO_N": "~(X1 & X2 | X3 & (X1 ^ X2))"},
+    ),
+}
+
+
 class UnknownCell(Exception):
     pass
 
 
 def lookup(name):
     full = name if name.startswith("npx_") else f"npx_{name}"
-    if full not in CELLS:
-        raise UnknownCell(f"unknown cell '{name}' (cells: {', '.join(sorted(CELLS))})")
-    return CELLS[full]
+    known = {**CELLS, **UNDRAWN}
+    if full not in known:
+        raise UnknownCell(f"unknown cell '{name}' (cells: {', '.join(sorted(known))})")
+    return known[full]

@@ -16,7 +16,8 @@ import pytest
 from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
-from flupa.char.cell import Arc, Characteriser, choose, edge_energy, pin_capacitance, settled, slowest, supply_energy
+from flupa.char.cell import (Arc, Characteriser, choose, edge_energy, events, full_search, pin_capacitance,
+                             search, settled, slowest, supply_energy)
 from flupa.char.session import Session
 from flupa.cli import main
 
@@ -572,3 +573,123 @@ def test_session_refuses_a_vector_that_ngspice_would_drop(tmp_path, kit):
             session.run([ramp(496)])
     finally:
         session.close()
+
+
+# the reduced side-state search
+
+def side_event(pair, rising, side, history="dc"):
+    return Event(pair, rising, tuple(side), history)
+
+
+def scripted(delays):
+    measured = []
+
+    def measure(event, edges):
+        measured.append(event)
+        return {"outputs": {"Y": {"delay": delays[event], "slew": 1e-10}}, "energy": 1e-14, "drawn": {}}
+    return measure, measured
+
+
+def search_case():
+    slow_side, fast_side = (("B", 1),), (("B", 0),)
+    delays = {
+        side_event("A", True, fast_side): 1.0e-10, side_event("A", True, fast_side, "own"): 3.0e-10,
+        side_event("A", True, fast_side, "B"): 1.1e-10,
+        side_event("A", True, slow_side): 2.0e-10, side_event("A", True, slow_side, "own"): 2.2e-10,
+        side_event("A", True, slow_side, "B"): 2.4e-10,
+    }
+    return delays, side_event("A", True, slow_side, "B"), fast_side
+
+
+def test_reduced_search_takes_the_slowest_side_state_then_its_slowest_history_in_both_orders():
+    delays, slowest_event, fast_side = search_case()
+    every = [(event, {"Y": "rise"}) for event in delays]
+    for order in (every, every[::-1]):
+        measure, measured = scripted(delays)
+        middle = search(order, measure, full=False)
+        assert choose(middle) == {Arc("A", "Y", "rise"): slowest_event}
+        # the histories of the faster side state are never run, although one of them is the slowest edge of all
+        assert sorted(event.label() for event in measured) == sorted(
+            event.label() for event in delays if event.history == "dc" or event.side != fast_side)
+
+
+def test_full_search_finds_the_slowest_history_in_any_side_state():
+    delays, _, fast_side = search_case()
+    every = [(event, {"Y": "rise"}) for event in delays]
+    for order in (every, every[::-1]):
+        measure, measured = scripted(delays)
+        assert choose(search(order, measure, full=True)) == {Arc("A", "Y", "rise"): side_event("A", True, fast_side, "own")}
+        assert len(measured) == len(delays)
+
+
+def test_search_is_full_up_to_its_limit():
+    delays, _, _ = search_case()
+    every = [(event, {"Y": "rise"}) for event in delays]
+    assert full_search(every, None, limit=len(every))
+    assert not full_search(every, None, limit=len(every) - 1)
+    assert full_search(every, "full", limit=0)
+    assert not full_search(every, "reduced", limit=len(every))
+
+
+def test_reduced_search_needs_edges_from_dc():
+    delays, _, _ = search_case()
+    every = [(event, {"Y": "rise"}) for event in delays if event.history != "dc"]
+    with pytest.raises(CharError, match="no edge from DC"):
+        search(every, scripted(delays)[0], full=False)
+
+
+def test_unknown_search(build, typ, capsys):
+    with pytest.raises(CharError, match=r"unknown search 'fast' \(searches: full, reduced\)"):
+        Characteriser("npx_and2", typ, build, search="fast")
+    with pytest.raises(SystemExit):
+        main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--search", "fast"])
+    assert "invalid choice: 'fast'" in capsys.readouterr().err
+
+
+def test_char_report_names_each_run():
+    def result(cell, corner, seconds, kind):
+        return {"cell": cell, "corner": corner, "seconds": seconds,
+                "search": {"kind": kind, "events": 96, "measured": 66 if kind == "reduced" else 96, "swept": 16}}
+    lines = run.report([result("npx_fa_ll", "typ", 150.0, "reduced"), result("npx_fa_ll", "slow", 102.0, "full")], [], {}, 80.0)
+    assert lines == [
+        "char: npx_fa_ll at typ: reduced search, 66 of 96 edges at the middle point, 16 swept, 2.50 core-minutes",
+        "char: npx_fa_ll at slow: full search, 96 of 96 edges at the middle point, 16 swept, 1.70 core-minutes",
+        "char: 2 cell and corner runs, 4.20 core-minutes, 80 s wall"]
+
+
+# cells of two stages
+
+@pytest.mark.parametrize(("name", "output", "rails"), [
+    ("npx_fa_ll", "S", {"A", "A_N", "B", "B_N", "CI", "CI_N"}),
+    ("npx_fa_ll", "CO", {"A", "A_N", "B", "B_N", "CI_N"}),
+    ("npx_fa_ll", "CO_N", {"A", "A_N", "B", "B_N", "CI"}),
+    ("npx_cmp42", "S", {"X1", "X1_N", "X2", "X2_N", "X3", "X3_N", "X4", "X4_N", "CI", "CI_N"}),
+    ("npx_cmp42", "C", {"X1", "X1_N", "X2", "X2_N", "X3", "X3_N", "X4", "X4_N", "CI_N"}),
+    ("npx_cmp42", "C_N", {"X1", "X1_N", "X2", "X2_N", "X3", "X3_N", "X4", "X4_N", "CI"}),
+    ("npx_cmp42", "CO", {"X1", "X1_N", "X2", "X2_N", "X3_N"}),
+    ("npx_cmp42", "CO_N", {"X1", "X1_N", "X2", "X2_N", "X3"}),
+])
+def test_arcs_of_two_stage_cells_start_on_the_driving_rails(tmp_path, typ, name, output, rails):
+    # S is restored from CI through P, so both rails of every pair drive it; CO of npx_cmp42 never sees CI
+    characteriser = Characteriser(name, typ, stand_in(tmp_path, name))
+    assert set(characteriser.functions[output].pins()) == rails
+    switched = {found for event, edges in events(characteriser.functions, characteriser.pairs) if event.pair == "CI"
+                for found in edges}
+    assert ("CO" in switched) == (name == "npx_fa_ll")
+
+
+def stand_in(tmp_path, name):
+    """A build folder whose extraction of a cell is its schematic, with a LEF of its size alone."""
+    folder = tmp_path / "build"
+    (folder / "extracted").mkdir(parents=True, exist_ok=True)
+    (folder / "lef").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "cells" / f"{name}.spice", folder / "extracted" / f"{name}.spice")
+    (folder / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 9.6 BY 15.12 ;\nEND {name}\n")
+    return folder
+
+
+@pytest.mark.parametrize(("name", "count", "full"), [("npx_xor2", 24, True), ("npx_fa_ll", 96, True), ("npx_cmp42", 960, False)])
+def test_the_search_of_each_cell(tmp_path, typ, name, count, full):
+    characteriser = Characteriser(name, typ, stand_in(tmp_path, name))
+    every = events(characteriser.functions, characteriser.pairs)
+    assert (len(every), full_search(every, None)) == (count, full)

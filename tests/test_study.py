@@ -5,11 +5,12 @@ import shutil
 import pytest
 
 from flupa import ROOT, netlist
-from flupa.char import corners
+from flupa.char import bench, corners
+from flupa.char.session import Session
 from flupa.cli import main
 from flupa.library import CELLS, lookup
 from flupa.rules import Kit
-from flupa.study import StudyError
+from flupa.study import StudyError, margins, stages
 from flupa.study import run as study_run
 from flupa.study.curves import (equation_one, greatest, least, read_sweep, read_table, square_law, switching_point,
                                 unity_gain)
@@ -130,17 +131,17 @@ def test_least_and_greatest_in_both_orders():
         greatest([])
 
 
-def edge(label, output, direction, level):
-    return {"label": label, "moved": {output: {"direction": direction, "level": level, "dc": 0.99}}}
+def edge(label, output, direction, level, rail="A"):
+    return {"label": label, "moved": {output: {"direction": direction, "level": level, "dc": 0.99, "rail": rail}}}
 
 
 def test_v_oh_is_the_least_rise_and_v_ol_the_greatest_fall_in_both_orders():
-    edges = [edge("A rises", "Y_N", "rise", 0.70), edge("B rises", "Y_N", "rise", 0.55),
-             edge("A falls", "Y_N", "fall", 0.002), edge("B falls", "Y_N", "fall", 0.004)]
+    edges = [edge("A rises", "Y_N", "rise", 0.70, "A"), edge("B rises", "Y_N", "rise", 0.55, "B"),
+             edge("A falls", "Y_N", "fall", 0.002, "A"), edge("B falls", "Y_N", "fall", 0.004, "B_N")]
     for order in (edges, edges[::-1]):
         found = output_levels("Y_N", order)
-        assert (found["v_oh"], found["v_oh_edge"]) == (0.55, "B rises")
-        assert (found["v_ol"], found["v_ol_edge"]) == (0.004, "B falls")
+        assert (found["v_oh"], found["v_oh_edge"], found["v_oh_rail"]) == (0.55, "B rises", "B")
+        assert (found["v_ol"], found["v_ol_edge"], found["v_ol_rail"]) == (0.004, "B falls", "B_N")
 
 
 def test_an_inverter_whose_input_never_rises_fails():
@@ -295,7 +296,7 @@ def test_drivers_start_in_the_first_legal_state():
     drive = driver(inverters)
     side = load_side(schematic, kind.inputs, list(kind.outputs))
     setting = Setting("typ", VDD, ("* models",))
-    lines = deck("npx_or2", schematic.ports, kind.inputs, list(kind.outputs), "npx_or2.spice", inverters, drive,
+    lines = deck("npx_or2", schematic.ports, kind.inputs, list(kind.outputs), "npx_or2.spice", drive,
                  setting, side).splitlines()
     assert f".subckt inv_{drive.key} in out VDD VSS" in lines
     first = next(netlist.legal_states(kind.inputs))
@@ -353,9 +354,12 @@ def test_pass_node_at_one_nanosecond_is_below_its_dc_level(tmp_path, typ):
 
 def test_report_counts_core_minutes():
     def result(seconds):
-        return {"cell": "npx_and2", "corner": "typ", "describe": "tt", "seconds": seconds}
-    assert study_run.report([result(45.0), result(45.0)], lambda item: [], 31.6)[-1] == \
-        "# 2 cell and corner runs, 1.50 core-minutes, 32 s wall"
+        return {"cell": "npx_and2", "corner": "typ", "describe": "tt", "seconds": seconds, "edges": [{}] * 4,
+                "edge_count": 8}
+    assert study_run.report([result(45.0), result(45.0)], lambda item: [], 31.6) == [
+        "# npx_and2 at typ (tt): 4 of 8 edges, 0.75 core-minutes",
+        "# npx_and2 at typ (tt): 4 of 8 edges, 0.75 core-minutes",
+        "# 2 cell and corner runs, 1.50 core-minutes, 32 s wall"]
     assert study_run.report([result(30.0), result(96.0)], lambda item: [], 70.0)[-1] == \
         "# 2 cell and corner runs, 2.10 core-minutes, 70 s wall"
 
@@ -407,7 +411,7 @@ def test_a_curve_left_by_an_earlier_run_is_removed(tmp_path, typ, monkeypatch):
     (folder / "vtc_y.txt").write_text(" 0.0 1.2\n 0.6 0.6\n 1.2 0.0\n")
     study = Study("npx_and2", project_setting(typ, Kit()), netlist_path, Kit())
 
-    def stop(self, session, folder, inverter):
+    def stop(self, session, folder):
         assert not (folder / "vtc_y.txt").exists()
         raise StudyError("stopped after the check")
     monkeypatch.setattr(Study, "curves", stop)
@@ -445,3 +449,230 @@ def test_study_result_in_the_way(build, typ, monkeypatch):
     monkeypatch.setattr(Study, "run", lambda self, folder: {"cell": self.name})
     with pytest.raises(StudyError, match=re.escape(f"cannot write to {folder}: Is a directory")):
         study_run._job("npx_and2", project_setting(typ, Kit()), build / "extracted" / "npx_and2.spice", folder)
+
+
+# cells of more than one stage
+
+def stages_of(name):
+    return stages.stages(netlist.read(ROOT / "cells" / f"{name}.spice"))
+
+
+def event_states(name, text):
+    kind = lookup(name)
+    pairs = netlist.pairs(kind.inputs)
+    event = next(event for event in edges(kind.inputs) if margins.label(event) == text)
+    return event.state(pairs), event.state(pairs, after=True)
+
+
+def test_stage_depths_follow_the_restored_nets():
+    depths = {output: stage.depth for output, stage in stages_of("npx_fa_ll").items()}
+    assert depths == {"P": 1, "P_N": 1, "S": 2, "S_N": 2, "CO": 2, "CO_N": 2}
+    depths = {output: stage.depth for output, stage in stages_of("npx_cmp42").items()}
+    assert depths == {"P1": 1, "P1_N": 1, "M": 2, "M_N": 2, "CO": 2, "CO_N": 2, "P2": 3, "P2_N": 3,
+                      "S": 4, "S_N": 4, "C": 4, "C_N": 4}
+    assert {stage.depth for stage in stages_of("npx_xor2").values()} == {1}
+
+
+def test_a_second_stage_is_timed_from_its_own_input():
+    # A moves P, so the pass nodes of the sum stage start on P's edge and not on A's
+    found = stages_of("npx_fa_ll")
+    before, after = event_states("npx_fa_ll", "A rises with B low, CI low")
+    moved = {move.output: move for move in stages.moves(found, before, after)}
+    assert set(moved) == {"P", "P_N", "S", "S_N"}
+    assert moved["S_N"].direction == "rise" and moved["S_N"].rails == ("P",)
+    assert moved["S"].direction == "fall" and moved["S"].rails == ("P_N",)
+    assert moved["P"].direction == "fall" and moved["P"].rails == ("A_N",)
+    assert moved["P_N"].direction == "rise" and moved["P_N"].rails == ("A",)
+    # CI moves the same sum stage through its source, straight from the cell input
+    before, after = event_states("npx_fa_ll", "CI rises with A low, B low")
+    moved = {move.output: move for move in stages.moves(found, before, after)}
+    assert set(moved) == {"S", "S_N"} and moved["S_N"].rails == ("CI",)
+
+
+def test_a_node_moved_through_gate_and_source_is_timed_from_both():
+    # X4 feeds the carry mux of npx_cmp42 both as data and, through P2, as its select
+    found = stages_of("npx_cmp42")
+    before, after = event_states("npx_cmp42", "X4 rises with X1 low, X2 low, X3 high, CI low")
+    moved = {move.output: move for move in stages.moves(found, before, after)}
+    assert set(moved) == {"P2", "P2_N", "S", "S_N", "C", "C_N"}
+    assert moved["C_N"].direction == "rise" and set(moved["C_N"].rails) == {"X4", "P2_N"}
+    assert moved["C"].direction == "fall" and set(moved["C"].rails) == {"X4_N", "P2"}
+    assert moved["S"].rails == ("P2_N",) and moved["P2"].rails == ("X4",)
+
+
+def test_the_latest_crossing_times_a_node_in_both_orders():
+    for crossings in ({"X4": 0.25e-9, "P2_N": 0.61e-9}, {"P2_N": 0.61e-9, "X4": 0.25e-9}):
+        assert margins.latest(crossings) == ("P2_N", 0.61e-9)
+    with pytest.raises(StudyError):
+        margins.latest({})
+
+
+def test_a_node_whose_stage_input_never_moves_fails():
+    stage = stages_of("npx_fa_ll")["S"]
+    before = {"P": 0, "P_N": 1, "CI": 0, "CI_N": 1, "QS_N": 0}
+    after = dict(before, QS_N=1)
+    with pytest.raises(StudyError, match=r"pass node QS_N rises while no input of its stage \(P_N CI_N P CI\) moves"):
+        stages.driving_rails(stage, before, after)
+
+
+def test_a_stage_that_feeds_itself_fails(tmp_path):
+    path = tmp_path / "loop.spice"
+    path.write_text(".subckt loop A A_N Y Y_N VDD VSS\n"
+                    "XMQ1 Q Y_N A VSS sg13_lv_nmos w=2u l=0.13u\nXMQ2 Q Y A_N VSS sg13_lv_nmos w=2u l=0.13u\n"
+                    "XMQ3 Q_N Y_N A_N VSS sg13_lv_nmos w=2u l=0.13u\nXMQ4 Q_N Y A VSS sg13_lv_nmos w=2u l=0.13u\n"
+                    "XMN1 Y_N Q VSS VSS sg13_lv_nmos w=4u l=0.13u\nXMP1 Y_N Q VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                    "XMN2 Y Q_N VSS VSS sg13_lv_nmos w=4u l=0.13u\nXMP2 Y Q_N VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                    ".ends loop\n")
+    with pytest.raises(StudyError, match="loop: the stage driving Y.* feeds its own input"):
+        stages.stages(netlist.read(path))
+
+
+def test_a_pass_node_without_a_level_fails():
+    found = stages_of("npx_xor2")
+    with pytest.raises(StudyError, match="pass node Q_N has no level at A=1 A_N=0 B=1 B_N=1: routes conduct both levels"):
+        stages.values(found, {"A": 1, "A_N": 0, "B": 1, "B_N": 1})
+    with pytest.raises(StudyError, match="no route conducts"):
+        stages.values(found, {"A": 1, "A_N": 0, "B": 0, "B_N": 0})
+
+
+def test_the_rails_of_one_stage_cells_are_the_moving_pair():
+    # a one-stage cell is timed from the rail of the moving pair that moves the node's way
+    for name in CELLS:
+        kind = lookup(name)
+        pairs = netlist.pairs(kind.inputs)
+        found = stages_of(name)
+        for event in edges(kind.inputs):
+            up = event.pair if event.rising else pairs[event.pair]
+            down = pairs[event.pair] if event.rising else event.pair
+            for move in stages.moves(found, event.state(pairs), event.state(pairs, after=True)):
+                assert move.rails == ((up,) if move.direction == "rise" else (down,)), (name, margins.label(event))
+
+
+def test_transients_run_longer_for_each_stage():
+    assert margins.transient_stop(1) == margins.STOP
+    assert margins.transient_stop(4) == pytest.approx(margins.STOP + 3 * margins.STAGE)
+    with pytest.raises(StudyError, match="depths start at 1"):
+        margins.transient_stop(0)
+
+
+def test_load_side_of_cells_with_gate_only_inputs():
+    # B of npx_fa_ll and X2 of npx_cmp42 drive gates only, and the driven pins' own pairs select a route
+    found = {name: load_side(netlist.read(ROOT / "cells" / f"{name}.spice"), lookup(name).inputs, list(lookup(name).outputs))
+             for name in ("npx_fa_ll", "npx_cmp42")}
+    assert found == {"npx_fa_ll": {"CI": 1, "CI_N": 0}, "npx_cmp42": {"X4": 1, "X4_N": 0, "CI": 1, "CI_N": 0}}
+
+
+def stand_in(tmp_path, name, text=None):
+    path = tmp_path / f"{name}.spice"
+    path.write_text(text if text is not None else (ROOT / "cells" / f"{name}.spice").read_text())
+    return path
+
+
+def test_an_extraction_that_renames_an_internal_net_fails(tmp_path, typ):
+    schematic = (ROOT / "cells" / "npx_fa_ll.spice").read_text()
+    path = stand_in(tmp_path, "npx_fa_ll", re.sub(r"\bP\b", "n7", schematic))
+    with pytest.raises(StudyError, match="npx_fa_ll: the extracted inverter driving n7 is not in the schematic"):
+        Study("npx_fa_ll", project_setting(typ, Kit()), path, Kit())
+    path = stand_in(tmp_path, "npx_fa_ll", re.sub(r"\bQP_N\b", "n8", schematic))
+    with pytest.raises(StudyError, match="npx_fa_ll: the extracted inverter driving P has input n8, the schematic QP_N"):
+        Study("npx_fa_ll", project_setting(typ, Kit()), path, Kit())
+
+
+class ScriptedSession:
+    """Stands in for ngspice: each values() call takes the next table of figures."""
+
+    def __init__(self, *tables):
+        self.tables = list(tables)
+        self.commands = []
+
+    def values(self, commands, names):
+        self.commands += commands
+        table = self.tables.pop(0)
+        return {name: table[name] for name in names}
+
+    def run(self, commands):
+        self.commands += commands
+        return []
+
+
+def cmp42_edge(tmp_path, typ, text):
+    study = Study("npx_cmp42", project_setting(typ, Kit()), stand_in(tmp_path, "npx_cmp42"), Kit())
+    plan, _ = study.plan()
+    item = next(item for item in plan if margins.label(item[1]) == text)
+    levels = {margins.state_key(state): {output: 1.0 for output in study.stages}
+              for state in netlist.legal_states(study.kind.inputs)}
+    return study, item, levels
+
+
+EDGE = "X4 rises with X1 low, X2 low, X3 high, CI low"
+
+
+def test_the_transient_of_a_deep_edge_and_its_readings(tmp_path, typ):
+    study, item, levels = cmp42_edge(tmp_path, typ, EDGE)
+    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_p2": 0.0, "e_p2_n": 1.2}
+    times = {"t_x4_rise": 0.125e-9, "t_x4_n_fall": 0.126e-9, "t_p2_fall": 0.31e-9, "t_p2_n_rise": 0.33e-9}
+    readings = {f"at_{output.lower()}": 0.6 for output in study.stages}
+    session = ScriptedSession(ends, times, readings)
+    found = study.transients(session, levels, [item])[0]
+    assert f"tran {margins.TRAN_STEP:.4g} {margins.transient_stop(4):.4g} 0 {margins.TRAN_STEP:.4g}" in session.commands
+    # QC rises through X4 and P2_N and is read 1 ns after the later of the two
+    assert (found["moved"]["C_N"]["rail"], found["moved"]["C_N"]["time"]) == ("P2_N", 0.33e-9)
+    assert "meas tran at_c_n find v(xdut.QC) at=1.33e-09" in session.commands
+    assert (found["moved"]["C"]["rail"], found["moved"]["C"]["time"]) == ("P2", 0.31e-9)
+    assert (found["moved"]["P2"]["rail"], found["moved"]["P2"]["time"]) == ("X4", 0.125e-9)
+
+
+def test_a_rail_that_never_moves_fails(tmp_path, typ):
+    study, item, levels = cmp42_edge(tmp_path, typ, EDGE)
+    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_p2": 1.2, "e_p2_n": 1.2}
+    with pytest.raises(StudyError, match=re.escape(f"npx_cmp42: {EDGE}: P2 stands at 1.200 V at 3.35 ns, so it never "
+                                                   "falls through VDD/2")):
+        study.transients(ScriptedSession(ends), levels, [item])
+
+
+def test_a_rail_that_crosses_too_late_fails(tmp_path, typ):
+    study, item, levels = cmp42_edge(tmp_path, typ, EDGE)
+    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_p2": 0.0, "e_p2_n": 1.2}
+    # 2.35 ns leaves exactly 1 ns to the end of the transient, and 1 ps more is past it
+    times = {"t_x4_rise": 0.125e-9, "t_x4_n_fall": 0.126e-9, "t_p2_fall": 0.31e-9, "t_p2_n_rise": 2.35e-9}
+    readings = {f"at_{output.lower()}": 0.6 for output in study.stages}
+    study.transients(ScriptedSession(ends, times, readings), levels, [item])
+    times["t_p2_n_rise"] = 2.351e-9
+    with pytest.raises(StudyError, match="moves P2_N through VDD/2 at 2.351 ns, too late to read QC 1 ns later within 3.35 ns"):
+        study.transients(ScriptedSession(ends, times, readings), levels, [item])
+
+
+def test_dc_levels_must_agree_with_the_schematic(tmp_path, typ):
+    study = Study("npx_fa_ll", project_setting(typ, Kit()), stand_in(tmp_path, "npx_fa_ll"), Kit())
+    levels = {}
+    for state in netlist.legal_states(study.kind.inputs):
+        logic = stages.values(study.stages, state)
+        levels[margins.state_key(state)] = {output: 0.9 * logic[stage.node] for output, stage in study.stages.items()}
+    study.check_levels(levels)
+    state = {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "CI": 0, "CI_N": 1}
+    levels[margins.state_key(state)]["CO"] = 0.129
+    with pytest.raises(StudyError, match="npx_fa_ll: pass node QCO_N sits at 0.129 V at A=1 B=0 CI=0, where the schematic gives 1"):
+        study.check_levels(levels)
+
+
+def test_the_sum_stage_is_read_after_its_own_input_in_a_run(tmp_path):
+    # the schematic stands in for the extracted netlist to keep the run short
+    slow = corners.load()["slow"]
+    study = Study("npx_fa_ll", project_setting(slow, Kit()), stand_in(tmp_path, "npx_fa_ll"), Kit())
+    plan, total = study.plan()
+    item = next(item for item in plan if margins.label(item[1]) == "B falls with A low, CI low")
+    session = Session(tmp_path / "run", study.deck(), bench.init_lines(Kit()))
+    try:
+        levels = study.levels(session)
+        study.check_levels(levels)
+        found = study.transients(session, levels, [item])[0]
+        cell_input = session.values(["meas tran t_b_n when v(b_n)=0.54 rise=1"], ["t_b_n"])["t_b_n"]
+        early = session.values([f"meas tran early find v(xdut.QS_N) at={cell_input + margins.AFTER:.6g}"], ["early"])["early"]
+    finally:
+        session.close()
+    assert total == 24 and len(plan) == 24
+    moved = found["moved"]["S"]
+    assert (moved["direction"], moved["rail"]) == ("rise", "P_N")
+    # P_N crosses well after B_N, and a reading timed from B_N finds another level
+    assert moved["time"] - cell_input > 0.1e-9
+    assert abs(early - moved["level"]) > 0.005

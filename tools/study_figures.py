@@ -101,15 +101,16 @@ def rise_plot(result, output, path, run):
     item = figures(result)[output]
     edge = next(edge for edge in result["edges"] if edge["label"] == item["v_oh_edge"]
                 and edge["moved"].get(output, {}).get("direction") == "rise")
-    columns = read_table(folder / edge["wave"], 3 + len(result["inverters"]))
-    index = 3 + sorted(result["inverters"]).index(output)
+    outputs = sorted(result["inverters"])
+    columns = read_table(folder / edge["wave"], 1 + len(outputs) + len(edge["rails"]))
+    rail = edge["moved"][output]["rail"]
     times = [value * 1e9 for value in columns[0]]
-    reference = edge["times"][0] * 1e9
+    reference = edge["moved"][output]["time"] * 1e9
     figure, axes = plot.subplots(figsize=(7, 4.5))
-    axes.plot(times, columns[1], color="tab:blue", label=f"{edge['rails'][0]} (rising rail)")
-    axes.plot(times, columns[index], color="black", label=f"pass node {item['node']}")
+    axes.plot(times, columns[1 + len(outputs) + edge["rails"].index(rail)], color="tab:blue", label=f"{rail} (rising rail)")
+    axes.plot(times, columns[1 + outputs.index(output)], color="black", label=f"pass node {item['node']}")
     axes.axhline(result["vdd"] / 2, color="grey", linewidth=0.5)
-    axes.axvline(reference, color="tab:blue", linestyle=":", label=f"50% of {edge['rails'][0]}, {reference:.3f} ns")
+    axes.axvline(reference, color="tab:blue", linestyle=":", label=f"50% of {rail}, {reference:.3f} ns")
     axes.plot([reference + 1], [item["v_oh"]], "o", color="tab:red", label=f"1 ns later: V_OH {item['v_oh']:.3f} V")
     axes.axhline(item["v_ih"], color="tab:red", linestyle="--", linewidth=0.8, label=f"V_IH {item['v_ih']:.3f} V")
     axes.axhline(item["v_oh_dc"], color="tab:purple", linestyle="-.", linewidth=0.8, label=f"DC level {item['v_oh_dc']:.3f} V")

@@ -17,6 +17,9 @@ from .session import Session
 SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
 # the top covers two of the library's largest input pins and 10 fF of channel (liberty.load_range)
 LOADS = (1e-15, 3e-15, 8e-15, 24e-15, 64e-15)
+# a cell with more edges than this finds each arc's slowest side state from DC before it tries the histories
+FULL_SEARCH = 100
+SEARCHES = ("full", "reduced")
 
 
 @dataclass(frozen=True)
@@ -87,6 +90,32 @@ def events(functions, pairs):
     return found
 
 
+def search(every, measure, full):
+    """Figures at the middle grid point of the events that the search measures, by event.
+
+    every is the list of events with their switched outputs, and measure gives the figures of one.
+    The full search measures them all. The reduced search measures every side state from DC, takes
+    each arc's slowest, and then tries the other histories in those side states only.
+    """
+    if full:
+        return {event: (edges, measure(event, edges)) for event, edges in every}
+    middle = {event: (edges, measure(event, edges)) for event, edges in every if event.history == "dc"}
+    if not middle:
+        raise CharError("no edge from DC to start the search from")
+    sides = {(event.pair, event.rising, event.side) for event in choose(middle).values()}
+    for event, edges in every:
+        if event.history != "dc" and (event.pair, event.rising, event.side) in sides:
+            middle[event] = (edges, measure(event, edges))
+    return middle
+
+
+def full_search(every, mode, limit=FULL_SEARCH):
+    """Whether the search measures every event: as asked, or when the cell has at most limit of them."""
+    if mode is None:
+        return len(every) <= limit
+    return mode == "full"
+
+
 def settled(edges, starts, vdd, share=0.1):
     """Empty when every switching output starts within share of VDD of its rail, else what is out."""
     out = []
@@ -133,8 +162,11 @@ def digest(path):
 
 
 class Characteriser:
-    def __init__(self, name, corner, build, kit_name="ihp-sg13g2", slews=SLEWS, loads=LOADS):
+    def __init__(self, name, corner, build, kit_name="ihp-sg13g2", slews=SLEWS, loads=LOADS, search=None):
         self.slews, self.loads = tuple(slews), tuple(loads)
+        if search is not None and search not in SEARCHES:
+            raise CharError(f"unknown search '{search}' (searches: {', '.join(SEARCHES)})")
+        self.search = search
         self.middle = (self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2])
         self.kind = lookup(name)
         self.name = self.kind.name
@@ -173,9 +205,9 @@ class Characteriser:
         session = self.session(folder)
         try:
             leakage = self.leakage(session)
-            middle = {}
-            for event, edges in events(self.functions, self.pairs):
-                middle[event] = (edges, self.measure(session, event, edges, *self.middle, leakage))
+            every = events(self.functions, self.pairs)
+            full = full_search(every, self.search)
+            middle = search(every, lambda event, edges: self.measure(session, event, edges, *self.middle, leakage), full)
             choice = choose(middle)
             tables = self.sweep(session, choice, middle, leakage)
             capacitance = pin_capacitance(middle, self.inputs, self.pairs, self.vdd)
@@ -197,6 +229,8 @@ class Characteriser:
             "outputs": self.output_views(choice, tables),
             "leakage": [{"when": when, "value": value} for when, value in leakage.items()],
             "choices": {f"{arc.pair} {arc.output} {arc.edge}": event.label() for arc, event in choice.items()},
+            "search": {"kind": "full" if full else "reduced", "events": len(every), "measured": len(middle),
+                       "swept": len(tables)},
             "seconds": spice_seconds + time.process_time() - started,
         }
 

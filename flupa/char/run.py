@@ -96,8 +96,14 @@ def simulated_at(result, corner):
 
 
 def report(results, written, lacking, wall):
+    lines = []
+    for result in results:
+        found = result["search"]
+        lines.append(f"char: {result['cell']} at {result['corner']}: {found['kind']} search, {found['measured']} of "
+                     f"{found['events']} edges at the middle point, {found['swept']} swept, "
+                     f"{result['seconds'] / 60:.2f} core-minutes")
     seconds = sum(result["seconds"] for result in results)
-    lines = [f"char: {len(results)} cell and corner runs, {seconds / 60:.2f} core-minutes, {wall:.0f} s wall"]
+    lines.append(f"char: {len(results)} cell and corner runs, {seconds / 60:.2f} core-minutes, {wall:.0f} s wall")
     lines += [f"char: wrote {path}" for path in written]
     for corner, missing in lacking.items():
         lines.append(f"char: {corner} Liberty not written, not characterised yet: {', '.join(missing)}")

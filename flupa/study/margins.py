@@ -6,18 +6,22 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ROOT, netlist
+from .. import ROOT, files, netlist
 from ..char import CharError, bench
 from ..char.session import Session
 from ..library import lookup
 from ..module import SIZES
 from . import StudyError
 from .curves import equation_one, greatest, least, read_sweep, square_law, switching_point, unity_gain
+from .stages import moves, stages, values
 
 START = 0.1e-9
 RAMP = 0.05e-9
 AFTER = 1e-9
+# a transient runs STOP for a one-stage cell and STAGE longer for each further stage that the edge reaches,
+# the lag of a stage behind the one before it at slow
 STOP = 2e-9
+STAGE = 0.45e-9
 TRAN_STEP = 5e-12
 DC_STEP = 2e-3
 MODELS = {kind: model for model, kind in netlist.DEVICES.items()}
@@ -99,13 +103,17 @@ def device_lines(devices, renames):
     return lines
 
 
+def inverter_lines(inverter):
+    lines = [f".subckt inv_{inverter.key} in out VDD VSS"]
+    lines += device_lines(inverter.nmos + inverter.pmos, {inverter.node: "in", inverter.output: "out"})
+    return lines + [".ends"]
+
+
 def subcircuits(inverters):
     lines = []
     for inverter in inverters:
         key = inverter.key
-        lines.append(f".subckt inv_{key} in out VDD VSS")
-        lines += device_lines(inverter.nmos + inverter.pmos, {inverter.node: "in", inverter.output: "out"})
-        lines.append(".ends")
+        lines += inverter_lines(inverter)
         lines.append(f".subckt nfet_{key} d g s")
         lines += device_lines(inverter.nmos, {inverter.output: "d", inverter.node: "g", "VSS": "s"})
         lines.append(".ends")
@@ -115,23 +123,58 @@ def subcircuits(inverters):
     return lines
 
 
+def curves_deck(cell, inverters, setting):
+    """Copies of every inverter and of its devices alone, each sweep driving all copies from one source."""
+    vdd = setting.vdd
+    lines = [f"* {cell} restoring inverters at {setting.name}, dc curves", *setting.header, bench.OPTIONS]
+    lines += subcircuits(inverters)
+    lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vvtc vtc_in 0 0", "vfitn fitn_g 0 0", f"vfitp fitp_g 0 {vdd:g}"]
+    for inverter in inverters:
+        key = inverter.key
+        lines += [
+            f"xvtc_{key} vtc_in vtc_out_{key} vdd vss inv_{key}",
+            f"vfitn_d_{key} fitn_d_{key} 0 {vdd:g}",
+            f"xfitn_{key} fitn_d_{key} fitn_g vss nfet_{key}",
+            f"vfitp_d_{key} fitp_d_{key} 0 0",
+            f"xfitp_{key} fitp_d_{key} fitp_g vdd pfet_{key}",
+        ]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 def load_side(schematic, inputs, outputs):
-    """Held values of the load's other pairs, in the first state (true rails high first) that turns on a
-    pass device on each rail of every driven pair, by the schematic."""
+    """Held values of the load's other pairs, in the first state (true rails high first) under which, whatever
+    the driven pairs carry, a pass device conducts from each driven pin that feeds one, by the schematic."""
     input_pairs = list(netlist.pairs(inputs).items())
     output_pairs = list(netlist.pairs(outputs).items())
     if not output_pairs:
         raise StudyError(f"{schematic.name}: the cell has no dual-rail output to load")
-    driven = [pin for pair in input_pairs[:len(output_pairs)] for pin in pair]
+    driven_pairs = input_pairs[:len(output_pairs)]
+    driven = [pin for pair in driven_pairs for pin in pair if netlist.pass_devices(schematic, pin)]
     held = input_pairs[len(output_pairs):]
-    for values in itertools.product((1, 0), repeat=len(held)):
-        state = dict(netlist.SUPPLIES)
-        for (true, false), value in zip(held, values):
-            state[true], state[false] = value, 1 - value
-        if all(any(state.get(gate) == 1 for gate, _ in netlist.pass_devices(schematic, pin)) for pin in driven):
-            return {pin: value for pin, value in state.items() if pin not in netlist.SUPPLIES}
+    stages_of_cell = stages(schematic)
+    for chosen in itertools.product((1, 0), repeat=len(held)):
+        side = {}
+        for (true, false), value in zip(held, chosen):
+            side[true], side[false] = value, 1 - value
+        if all(_conducts(schematic, stages_of_cell, dict(side, **carried), driven)
+               for carried in _pair_states(driven_pairs)):
+            return side
     raise StudyError(f"{schematic.name}: no state of {' '.join(true for true, _ in held) or 'the held pairs'} "
                      f"turns on a pass device from each of {' '.join(driven)}, so the load would present no pass node")
+
+
+def _pair_states(pairs):
+    for chosen in itertools.product((1, 0), repeat=len(pairs)):
+        state = {}
+        for (true, false), value in zip(pairs, chosen):
+            state[true], state[false] = value, 1 - value
+        yield state
+
+
+def _conducts(schematic, stages_of_cell, state, pins):
+    levels = values(stages_of_cell, state)
+    return all(any(levels.get(gate) == 1 for gate, _ in netlist.pass_devices(schematic, pin)) for pin in pins)
 
 
 def load_connections(ports, inputs, outputs, side):
@@ -171,25 +214,11 @@ def edge_commands(start, end):
     return commands
 
 
-def deck(cell, ports, inputs, outputs, netlist_path, inverters, drive, setting, side):
+def deck(cell, ports, inputs, outputs, netlist_path, drive, setting, side):
     vdd = setting.vdd
-    lines = [f"* {cell} restoring inverters at {setting.name}", *setting.header, f".include {netlist_path}", bench.OPTIONS]
-    lines += subcircuits(inverters)
+    lines = [f"* {cell} pass nodes at {setting.name}", *setting.header, f".include {netlist_path}", bench.OPTIONS]
+    lines += inverter_lines(drive)
     lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
-
-    # dc curves and device sweeps
-    for inverter in inverters:
-        key = inverter.key
-        lines += [
-            f"vvtc_{key} vtc_in_{key} 0 0",
-            f"xvtc_{key} vtc_in_{key} vtc_out_{key} vdd vss inv_{key}",
-            f"vfitn_{key} fitn_g_{key} 0 0",
-            f"vfitn_d_{key} fitn_d_{key} 0 {vdd:g}",
-            f"xfitn_{key} fitn_d_{key} fitn_g_{key} vss nfet_{key}",
-            f"vfitp_{key} fitp_g_{key} 0 {vdd:g}",
-            f"vfitp_d_{key} fitp_d_{key} 0 0",
-            f"xfitp_{key} fitp_d_{key} fitp_g_{key} vdd pfet_{key}",
-        ]
 
     # inputs driven by restoring inverters from a legal state, outputs loaded by the same cell
     first = next(netlist.legal_states(inputs))
@@ -207,6 +236,18 @@ def deck(cell, ports, inputs, outputs, netlist_path, inverters, drive, setting, 
     return "\n".join(lines) + "\n"
 
 
+def transient_stop(depth):
+    """Length of the transient of an edge that reaches a stage at this depth."""
+    if depth < 1:
+        raise StudyError(f"a stage at depth {depth}: depths start at 1")
+    return STOP + (depth - 1) * STAGE
+
+
+def latest(crossings):
+    """The rail with the latest 50% crossing, from {rail: time}, and that time; the node cannot settle before it."""
+    return greatest(crossings.items())
+
+
 def edges(inputs):
     """Every edge of every input pair in every side state, each starting from DC."""
     pairs = netlist.pairs(inputs)
@@ -214,8 +255,8 @@ def edges(inputs):
     for pair in trues:
         others = [pin for pin in trues if pin != pair]
         for rising in (True, False):
-            for values in itertools.product((0, 1), repeat=len(others)):
-                yield bench.Event(pair, rising, tuple(zip(others, values)))
+            for chosen in itertools.product((0, 1), repeat=len(others)):
+                yield bench.Event(pair, rising, tuple(zip(others, chosen)))
 
 
 def label(event):
@@ -229,6 +270,25 @@ def state_key(state):
     return tuple(sorted(state.items()))
 
 
+def match_inverters(name, inverters, stages_of_cell):
+    """Give each extracted inverter the schematic's spelling of its output; every stage must be found with its pass node."""
+    by_name = {output.lower(): stage for output, stage in stages_of_cell.items()}
+    found = []
+    for inverter in inverters:
+        stage = by_name.pop(inverter.output.lower(), None)
+        if stage is None:
+            raise StudyError(f"{name}: the extracted inverter driving {inverter.output} is not in the schematic")
+        if inverter.node.lower() != stage.node.lower():
+            raise StudyError(f"{name}: the extracted inverter driving {inverter.output} has input {inverter.node}, "
+                             f"the schematic {stage.node}")
+        inverter.output = stage.output
+        found.append(inverter)
+    if by_name:
+        missing = " ".join(stage.output for stage in by_name.values())
+        raise StudyError(f"{name}: no extracted inverter drives {missing}")
+    return found
+
+
 class Study:
     """Both studies of one cell at one setting, in one ngspice process."""
 
@@ -238,38 +298,60 @@ class Study:
         self.setting = setting
         self.vdd = setting.vdd
         self.netlist, self.cell, self.schematic = read_cell(self.kind, netlist_path)
-        self.inverters = find_inverters(self.cell)
+        self.stages = stages(self.schematic)
+        self.inverters = match_inverters(self.name, find_inverters(self.cell), self.stages)
+        self.by_output = {inverter.output: inverter for inverter in self.inverters}
         self.drive = driver(self.inverters, sizes or SIZES)
         self.pairs = netlist.pairs(self.kind.inputs)
         self.kit = kit
         self.side = load_side(self.schematic, self.kind.inputs, list(self.kind.outputs))
-        self.names = self._schematic_names()
 
-    def _schematic_names(self):
-        """The pass node of each inverter as the schematic names it, where the schematic has that inverter."""
-        found = netlist.inverters(self.schematic)
-        return {inverter.output: found.get(inverter.output, inverter.node) for inverter in self.inverters}
+    def probe(self, net):
+        """The voltage of a rail: a cell input at the top level, a restored net inside the cell."""
+        if net in self.kind.inputs:
+            return f"v({bench.node(net)})"
+        if net in self.by_output:
+            return f"v(xdut.{bench.node(net)})"
+        raise StudyError(f"{self.name}: {net} is neither an input nor a restored net of the extraction")
 
     def deck(self):
         return deck(self.name, self.cell.ports, self.kind.inputs, list(self.kind.outputs), self.netlist.resolve(),
-                    self.inverters, self.drive, self.setting, self.side)
+                    self.drive, self.setting, self.side)
+
+    def plan(self):
+        """Every edge that moves a pass node, with its index among all edges and its moves, and the count of all edges."""
+        every = list(edges(self.kind.inputs))
+        found = []
+        for index, event in enumerate(every):
+            moved = moves(self.stages, event.state(self.pairs), event.state(self.pairs, after=True))
+            if moved:
+                found.append((index, event, moved))
+        return found, len(every)
 
     def run(self, folder):
         folder = Path(folder)
         started = time.process_time()
         # a curve left by an earlier run must never be read as this one's
-        for pattern in ("vtc_*.txt", "fitn_*.txt", "fitp_*.txt", "edge_*.txt", "result.json"):
+        for pattern in ("vtc_*.txt", "fitn_*.txt", "fitp_*.txt", "edge_*.txt", "bench.cir", "result.json"):
             for stale in folder.glob(pattern):
                 stale.unlink()
+        plan, total = self.plan()
         try:
-            session = Session(folder, self.deck(), bench.init_lines(self.kit))
+            session = Session(folder, curves_deck(self.name, self.inverters, self.setting), bench.init_lines(self.kit))
         except CharError as error:
             raise StudyError(str(error)) from None
         try:
             session.run(["set wr_singlescale"])
-            figures = {inverter.output: self.curves(session, folder, inverter) for inverter in self.inverters}
+            figures = self.curves(session, folder)
+            # the cell's bench is a second circuit of the same ngspice process
+            try:
+                (folder / "bench.cir").write_text(self.deck())
+            except OSError as error:
+                raise StudyError(f"cannot write to {folder}: {files.reason(error)}") from None
+            session.run(["source bench.cir"])
             levels = self.levels(session)
-            transients = self.transients(session, folder, levels)
+            self.check_levels(levels)
+            transients = self.transients(session, levels, plan)
         except CharError as error:
             raise StudyError(str(error)) from None
         finally:
@@ -288,32 +370,40 @@ class Study:
             "driver": self.drive.output,
             "inverters": figures,
             "edges": transients,
+            "edge_count": total,
             "seconds": spice_seconds + time.process_time() - started,
         }
 
-    def curves(self, session, folder, inverter):
-        key = inverter.key
+    def curves(self, session, folder):
+        """DC curve, V_IL, V_IH, switching point and equation (1) of every inverter, from three sweeps."""
         vdd = self.vdd
-        session.run([f"dc vvtc_{key} 0 {vdd:g} {DC_STEP:g}", f"wrdata vtc_{key}.txt v(vtc_out_{key})"])
-        vin, vout = read_sweep(folder / f"vtc_{key}.txt", 0, vdd, DC_STEP)
-        v_il, v_ih = unity_gain(vin, vout)
-        vm = switching_point(vin, vout)
-        session.run([f"dc vfitn_{key} 0 {vdd:g} {DC_STEP:g}", f"wrdata fitn_{key}.txt i(vfitn_d_{key})"])
-        vgs, current = read_sweep(folder / f"fitn_{key}.txt", 0, vdd, DC_STEP)
-        vthn, beta_n = square_law(vgs, current)
-        session.run([f"dc vfitp_{key} 0 {vdd:g} {DC_STEP:g}", f"wrdata fitp_{key}.txt i(vfitp_d_{key})"])
-        vg, current = read_sweep(folder / f"fitp_{key}.txt", 0, vdd, DC_STEP)
-        # the pMOS gate falls from vdd, so its V_SG rises as the sweep is read backwards
-        vsg = [vdd - value for value in reversed(vg)]
-        vthp, beta_p = square_law(vsg, list(reversed(current)))
-        k = beta_p / beta_n
-        wn, wp = inverter.widths
-        return {
-            "node": self.names[inverter.output], "wn": wn, "wp": wp,
-            "v_il": v_il, "v_ih": v_ih, "vm": vm,
-            "vthn": vthn, "vthp": vthp, "beta_n": beta_n, "beta_p": beta_p, "k": k,
-            "eq1": equation_one(vdd, vthn, vthp, k),
-        }
+        sweeps = (("vtc", "vvtc", "v(vtc_out_{})"), ("fitn", "vfitn", "i(vfitn_d_{})"), ("fitp", "vfitp", "i(vfitp_d_{})"))
+        for prefix, source, vector in sweeps:
+            commands = [f"dc {source} 0 {vdd:g} {DC_STEP:g}"]
+            commands += [f"wrdata {prefix}_{inverter.key}.txt {vector.format(inverter.key)}" for inverter in self.inverters]
+            session.run(commands)
+        found = {}
+        for inverter in self.inverters:
+            key = inverter.key
+            vin, vout = read_sweep(folder / f"vtc_{key}.txt", 0, vdd, DC_STEP)
+            v_il, v_ih = unity_gain(vin, vout)
+            vm = switching_point(vin, vout)
+            vgs, current = read_sweep(folder / f"fitn_{key}.txt", 0, vdd, DC_STEP)
+            vthn, beta_n = square_law(vgs, current)
+            vg, current = read_sweep(folder / f"fitp_{key}.txt", 0, vdd, DC_STEP)
+            # the pMOS gate falls from vdd, so its V_SG rises as the sweep is read backwards
+            vsg = [vdd - value for value in reversed(vg)]
+            vthp, beta_p = square_law(vsg, list(reversed(current)))
+            k = beta_p / beta_n
+            wn, wp = inverter.widths
+            stage = self.stages[inverter.output]
+            found[inverter.output] = {
+                "node": stage.node, "depth": stage.depth, "wn": wn, "wp": wp,
+                "v_il": v_il, "v_ih": v_ih, "vm": vm,
+                "vthn": vthn, "vthp": vthp, "beta_n": beta_n, "beta_p": beta_p, "k": k,
+                "eq1": equation_one(vdd, vthn, vthp, k),
+            }
+        return found
 
     def levels(self, session):
         """DC level of every pass node in every legal input state."""
@@ -327,50 +417,76 @@ class Study:
                 name = f"dc_{inverter.key}"
                 commands.append(f"let {name} = v(xdut.{inverter.node})")
                 names.append(name)
-            values = session.values(commands, names)
-            found[state_key(state)] = {inverter.output: values[f"dc_{inverter.key}"] for inverter in self.inverters}
+            read = session.values(commands, names)
+            found[state_key(state)] = {inverter.output: read[f"dc_{inverter.key}"] for inverter in self.inverters}
         return found
 
-    def transients(self, session, folder, levels):
-        """The level of each pass node that an edge moves, 1 ns after the 50% crossing of the rail moving its way."""
+    def check_levels(self, levels):
+        """Stop when a pass node's DC level stands on the other side of VDD/2 from its value in the schematic."""
+        for state in netlist.legal_states(self.kind.inputs):
+            logic = values(self.stages, state)
+            for output, stage in self.stages.items():
+                level = levels[state_key(state)][output]
+                if (level > self.vdd / 2) != bool(logic[stage.node]):
+                    held = " ".join(f"{pin}={state[pin]}" for pin in self.pairs)
+                    raise StudyError(f"{self.name}: pass node {stage.node} sits at {level:.3f} V at {held}, where the "
+                                     f"schematic gives {logic[stage.node]}")
+
+    def transients(self, session, levels, plan):
+        """The level of each pass node that an edge moves, 1 ns after the 50% crossing of the rail of its own stage
+        that moves its way; the transient runs longer for each stage that the edge reaches."""
         vdd = self.vdd
         found = []
-        for index, event in enumerate(edges(self.kind.inputs)):
+        for index, event, moved in plan:
             before, after = event.state(self.pairs), event.state(self.pairs, after=True)
-            moved = {}
-            for inverter in self.inverters:
-                old, new = levels[state_key(before)][inverter.output], levels[state_key(after)][inverter.output]
-                if (old < vdd / 2) != (new < vdd / 2):
-                    moved[inverter.output] = "rise" if new > old else "fall"
-            if not moved:
-                continue
-            up = event.pair if event.rising else self.pairs[event.pair]
-            down = self.pairs[event.pair] if event.rising else event.pair
-            commands = edge_commands(drive_levels(before, self.vdd), drive_levels(after, self.vdd))
-            commands.append(f"tran {TRAN_STEP:.4g} {STOP:.4g} 0 {TRAN_STEP:.4g}")
-            commands.append(f"meas tran t_up when v({bench.node(up)})={vdd / 2:.6g} rise=1")
-            commands.append(f"meas tran t_down when v({bench.node(down)})={vdd / 2:.6g} fall=1")
-            times = session.values(commands, ["t_up", "t_down"])
-            commands, names = [], []
-            for output, direction in moved.items():
-                inverter = next(item for item in self.inverters if item.output == output)
-                at = times["t_up" if direction == "rise" else "t_down"] + AFTER
-                if at > STOP:
-                    raise StudyError(f"{self.name}: {label(event)} reaches its 50% point too late to read 1 ns after it")
+            stop = transient_stop(max(self.stages[move.output].depth for move in moved))
+            crossings = list(dict.fromkeys((rail, move.direction) for move in moved for rail in move.rails))
+            names = {item: f"t_{bench.node(item[0])}_{item[1]}" for item in crossings}
+            commands = edge_commands(drive_levels(before, vdd), drive_levels(after, vdd))
+            commands.append(f"tran {TRAN_STEP:.4g} {stop:.4g} 0 {TRAN_STEP:.4g}")
+            ends = {item: f"e_{bench.node(item[0])}" for item in crossings}
+            # the last point, because a find at the stop time can fall just past the transient's end
+            commands += [f"let {ends[item]} = {self.probe(item[0])}[length(time) - 1]" for item in crossings]
+            final = session.values(commands, list(ends.values()))
+            for rail, direction in crossings:
+                level = final[ends[rail, direction]]
+                if (level > vdd / 2) != (direction == "rise"):
+                    raise StudyError(f"{self.name}: {label(event)}: {rail} stands at {level:.3f} V at {stop * 1e9:.2f} ns, "
+                                     f"so it never {'rises' if direction == 'rise' else 'falls'} through VDD/2 and the "
+                                     f"stage that it drives cannot be timed")
+            commands = [f"meas tran {names[rail, direction]} when {self.probe(rail)}={vdd / 2:.6g} {direction}=1"
+                        for rail, direction in crossings]
+            try:
+                times = session.values(commands, list(names.values()))
+            except CharError as error:
+                rails = ", ".join(f"{rail} ({direction})" for rail, direction in crossings)
+                raise StudyError(f"{self.name}: {label(event)}: cannot time {rails} at VDD/2: {error}") from None
+            commands, readings, timed = [], [], {}
+            for move in moved:
+                rail, crossing = latest({rail: times[names[rail, move.direction]] for rail in move.rails})
+                inverter = self.by_output[move.output]
+                at = crossing + AFTER
+                if at > stop:
+                    raise StudyError(f"{self.name}: {label(event)} moves {rail} through VDD/2 at {crossing * 1e9:.3f} ns, "
+                                     f"too late to read {inverter.node} 1 ns later within {stop * 1e9:.2f} ns")
                 name = f"at_{inverter.key}"
                 commands.append(f"meas tran {name} find v(xdut.{inverter.node}) at={at:.6g}")
-                names.append(name)
-            values = session.values(commands, names)
+                readings.append(name)
+                timed[move.output] = (rail, crossing)
+            read = session.values(commands, readings)
             wave = f"edge_{index}.txt"
-            probes = " ".join(f"v(xdut.{inverter.node})" for inverter in self.inverters)
-            session.run([f"wrdata {wave} v({bench.node(up)}) v({bench.node(down)}) {probes}"])
+            probes = " ".join(f"v(xdut.{inverter.node})" for inverter in sorted(self.inverters, key=lambda item: item.output))
+            rails = " ".join(self.probe(rail) for rail, _ in crossings)
+            session.run([f"wrdata {wave} {probes} {rails}"])
             found.append({
                 "label": label(event),
-                "rails": [up, down],
-                "times": [times["t_up"], times["t_down"]],
-                "moved": {output: {"direction": direction, "level": values[f"at_{output.lower()}"],
-                                   "dc": levels[state_key(after)][output]}
-                          for output, direction in moved.items()},
+                "rails": [rail for rail, _ in crossings],
+                "times": [times[names[item]] for item in crossings],
+                "stop": stop,
+                "moved": {move.output: {"direction": move.direction, "level": read[f"at_{self.by_output[move.output].key}"],
+                                        "dc": levels[state_key(after)][move.output],
+                                        "rail": timed[move.output][0], "time": timed[move.output][1]}
+                          for move in moved},
                 "wave": wave,
             })
         return found
@@ -387,8 +503,9 @@ def output_levels(output, transients):
     high_edge, v_oh = least(rises)
     low_edge, v_ol = greatest(falls)
     return {
-        "v_oh": v_oh, "v_oh_edge": high_edge["label"], "v_oh_dc": high_edge["moved"][output]["dc"],
-        "v_ol": v_ol, "v_ol_edge": low_edge["label"],
+        "v_oh": v_oh, "v_oh_edge": high_edge["label"], "v_oh_rail": high_edge["moved"][output]["rail"],
+        "v_oh_dc": high_edge["moved"][output]["dc"],
+        "v_ol": v_ol, "v_ol_edge": low_edge["label"], "v_ol_rail": low_edge["moved"][output]["rail"],
     }
 
 

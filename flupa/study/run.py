@@ -84,22 +84,23 @@ def inverter_lines(found, names):
 
 
 def noise_lines(result):
-    """Noise-margin figures of one run as 'name = number', each least one with the inverter and edge that set it."""
+    """Noise-margin figures of one run as 'name = number', each least one with the inverter, edge and rail that set it."""
     found = figures(result)
     lines = inverter_lines(found, NOISE)
     for output, item in found.items():
         key = output.lower()
-        lines.append(f"# inverter driving {output} (input {item['node']}): v_oh_{key} 1 ns after {item['v_oh_edge']}, "
-                     f"v_ol_{key} 1 ns after {item['v_ol_edge']}")
+        lines.append(f"# inverter driving {output} (input {item['node']}, stage {item['depth']}): v_oh_{key} 1 ns after "
+                     f"{item['v_oh_rail']} rises through VDD/2 as {item['v_oh_edge']}, v_ol_{key} 1 ns after "
+                     f"{item['v_ol_rail']} falls through VDD/2 as {item['v_ol_edge']}")
     high, nm_h = least((output, item["nm_h_pct"]) for output, item in found.items())
     low, nm_l = least((output, item["nm_l_pct"]) for output, item in found.items())
     lines += [
         f"nm_h_pct = {nm_h:.2f}",
         f"# nm_h_pct from the inverter driving {high} (input {found[high]['node']}), V_OH {found[high]['v_oh']:.4f} V "
-        f"at 1 ns after {found[high]['v_oh_edge']}, V_IH {found[high]['v_ih']:.4f} V",
+        f"1 ns after {found[high]['v_oh_rail']} rises as {found[high]['v_oh_edge']}, V_IH {found[high]['v_ih']:.4f} V",
         f"nm_l_pct = {nm_l:.2f}",
         f"# nm_l_pct from the inverter driving {low} (input {found[low]['node']}), V_OL {found[low]['v_ol']:.4f} V "
-        f"at 1 ns after {found[low]['v_ol_edge']}, V_IL {found[low]['v_il']:.4f} V",
+        f"1 ns after {found[low]['v_ol_rail']} falls as {found[low]['v_ol_edge']}, V_IL {found[low]['v_il']:.4f} V",
     ]
     return lines
 
@@ -120,7 +121,8 @@ def switching_lines(result):
 def report(results, lines, wall):
     text = []
     for result in results:
-        text.append(f"# {result['cell']} at {result['corner']} ({result['describe']})")
+        text.append(f"# {result['cell']} at {result['corner']} ({result['describe']}): {len(result['edges'])} of "
+                    f"{result['edge_count']} edges, {result['seconds'] / 60:.2f} core-minutes")
         text += lines(result)
     seconds = sum(result["seconds"] for result in results)
     text.append(f"# {len(results)} cell and corner runs, {seconds / 60:.2f} core-minutes, {wall:.0f} s wall")

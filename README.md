@@ -51,12 +51,20 @@ corner, a missing or unreadable extracted netlist, or any ngspice error, and pri
 that its ngspice runs used. It writes a corner's Liberty file only when every cell of the library has
 a result for the current netlists at that corner's models, supply and temperature, and only when the
 load grid covers two of the library's largest input pins plus 10 fF of channel (`doc/cells.rst`). Its run folders are `build/char/CELL/CORNER`, with the deck, every
-command sent to ngspice and its log.
+command sent to ngspice and its log. `--search full` or `--search reduced` sets how each arc's slowest
+side state is found (`doc/cells.rst`), and the command prints the search, the edges measured and the
+core-minutes of each cell and corner.
+
+npx_fa_ll and npx_cmp42 have no layout generator yet. `flupa char` and `flupa nm` take them by name on
+a stand-in: the schematic copied to `build/extracted/NAME.spice` and a LEF with its SIZE line in
+`build/lef/NAME.lef`. They are not part of the library that `flupa library` draws and `flupa char`
+writes into Liberty.
 
 `flupa nm` and `flupa vm` measure the restoring inverters on the extracted netlists, print
 `name = number` lines and the core-minutes used, and stop the same way on an unknown corner, a missing
 or unreadable netlist, an ngspice error or a curve that gives no figure. Their run folders are
-`build/study/CELL/CORNER`. With `--signoff` they run as signoff's command benches. `doc/study.rst`
+`build/study/CELL/CORNER`. With `--signoff` they run as signoff's command benches. Each stops with
+the edge and the rail named when a pass node cannot be timed from its own stage. `doc/study.rst`
 describes the benches and gives the figures.
 
 `flupa size` draws npx_xor2 at every point of the sizing grid into `build/size/POINT`, extracts each
