@@ -690,3 +690,13 @@ def test_the_sum_stage_is_read_after_its_own_input_in_a_run(tmp_path):
     # P_N crosses well after B_N, and a reading timed from B_N finds another level
     assert moved["time"] - cell_input > 0.1e-9
     assert abs(early - moved["level"]) > 0.005
+
+
+def test_inverter_copy_renames_an_inner_net_spelt_in_lower_case():
+    # the extraction spells the restored net P of npx_fa_ll as p, while the study names it as the schematic does
+    devices = [netlist.Device("X6", "n", "p", "qp_n", "VSS", "VSS", 4.0, {"w": "4u"}),
+               netlist.Device("X0", "p", "p", "qp_n", "VDD", "VDD", 1.0, {"w": "1u"})]
+    inverter = margins.Inverter("P", "qp_n", devices[:1], devices[1:])
+    lines = margins.inverter_lines(inverter)
+    assert lines[1].split()[1:5] == ["out", "in", "VSS", "VSS"]
+    assert lines[2].split()[1:5] == ["out", "in", "VDD", "VDD"]

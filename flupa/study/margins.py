@@ -96,9 +96,11 @@ def driver(inverters, sizes=SIZES):
 
 
 def device_lines(devices, renames):
+    # spice names are case-blind, and an extraction may spell an inner net in lower case
+    renames = {net.lower(): new for net, new in renames.items()}
     lines = []
     for device in devices:
-        terminals = [renames.get(net, net) for net in (device.drain, device.gate, device.source, device.bulk)]
+        terminals = [renames.get(net.lower(), net) for net in (device.drain, device.gate, device.source, device.bulk)]
         parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
         lines.append(f"{device.name} {' '.join(terminals)} {MODELS[device.kind]} {parameters}")
     return lines
