@@ -221,6 +221,9 @@ def _value(schematic, net, depth, negate, toward=None):
     if net in restoring:
         # a restored net starts a new stage, so its series count starts again
         inner = restoring[net]
+        if inner in schematic.ports:
+            # an inverter fed straight from an input, as a buffered copy of it
+            return _value(schematic, inner, 0, not negate)
         return _true(schematic, inner, 0) if negate else _complement(schematic, inner, 0)
     if negate:
         return _complement(schematic, net, depth, toward)

@@ -132,3 +132,13 @@ def test_function_of_two_levels_in_series():
     schematic = netlist.read(ROOT / "tests" / "cases" / "series_sum.spice")
     inputs = ["A", "A_N", "B", "B_N", "CI", "CI_N"]
     netlist.check_function(netlist.output_function(schematic, "S"), "A ^ B ^ CI", inputs, "series_sum S")
+
+
+def test_function_through_a_buffered_input():
+    cell = netlist.read(CASES / "buffered_mux.spice")
+    inputs = ["A", "A_N", "B", "B_N", "C", "C_N"]
+    for output, intended in (("Y", "B & C | ~B & A"), ("Y_N", "~(B & C | ~B & A)")):
+        function = netlist.output_function(cell, output)
+        netlist.check_function(function, intended, inputs, f"buffered_mux {output}")
+    # Y is restored from Q_N, which the buffer feeds from A through AB_N
+    assert "A" in netlist.output_function(cell, "Y").pins()

@@ -700,3 +700,14 @@ def test_inverter_copy_renames_an_inner_net_spelt_in_lower_case():
     lines = margins.inverter_lines(inverter)
     assert lines[1].split()[1:5] == ["out", "in", "VSS", "VSS"]
     assert lines[2].split()[1:5] == ["out", "in", "VDD", "VDD"]
+
+
+def test_an_inverter_fed_straight_from_an_input_is_a_stage_of_its_own():
+    found = stages.stages(netlist.read(ROOT / "tests" / "cases" / "series_buffer.spice"))
+    assert {output: (stage.node, stage.depth) for output, stage in found.items()} == {
+        "Z": ("A", 1), "Z_N": ("A_N", 1), "Y": ("Z_N", 2), "Y_N": ("Z", 2)}
+    before, after = {"A": 0, "A_N": 1}, {"A": 1, "A_N": 0}
+    assert stages.values(found, after)["Y"] == 0
+    moved = {move.output: move for move in stages.moves(found, before, after)}
+    assert moved["Z"].direction == "rise" and moved["Z"].rails == ("A",)
+    assert moved["Y"].direction == "rise" and moved["Y"].rails == ("Z_N",)

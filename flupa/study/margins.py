@@ -321,6 +321,12 @@ class Study:
             return f"v(xdut.{bench.node(net)})"
         raise StudyError(f"{self.name}: {net} is neither an input nor a restored net of the extraction")
 
+    def node_probe(self, inverter):
+        """The voltage at an inverter's input: its pass node inside the cell, or the cell input that feeds a buffer."""
+        if inverter.node in self.kind.inputs:
+            return f"v({bench.node(inverter.node)})"
+        return f"v(xdut.{inverter.node})"
+
     def deck(self):
         return deck(self.name, self.cell.ports, self.kind.inputs, self.loaded, self.netlist.resolve(),
                     self.drive, self.setting, self.side)
@@ -427,7 +433,7 @@ class Study:
             names = []
             for inverter in self.inverters:
                 name = f"dc_{inverter.key}"
-                commands.append(f"let {name} = v(xdut.{inverter.node})")
+                commands.append(f"let {name} = {self.node_probe(inverter)}")
                 names.append(name)
             read = session.values(commands, names)
             found[state_key(state)] = {inverter.output: read[f"dc_{inverter.key}"] for inverter in self.inverters}
@@ -482,12 +488,12 @@ class Study:
                     raise StudyError(f"{self.name}: {label(event)} moves {rail} through VDD/2 at {crossing * 1e9:.3f} ns, "
                                      f"too late to read {inverter.node} 1 ns later within {stop * 1e9:.2f} ns")
                 name = f"at_{inverter.key}"
-                commands.append(f"meas tran {name} find v(xdut.{inverter.node}) at={at:.6g}")
+                commands.append(f"meas tran {name} find {self.node_probe(inverter)} at={at:.6g}")
                 readings.append(name)
                 timed[move.output] = (rail, crossing)
             read = session.values(commands, readings)
             wave = f"edge_{index}.txt"
-            probes = " ".join(f"v(xdut.{inverter.node})" for inverter in sorted(self.inverters, key=lambda item: item.output))
+            probes = " ".join(self.node_probe(inverter) for inverter in sorted(self.inverters, key=lambda item: item.output))
             rails = " ".join(self.probe(rail) for rail, _ in crossings)
             session.run([f"wrdata {wave} {probes} {rails}"])
             found.append({

@@ -72,7 +72,8 @@ def stages(schematic):
             raise StudyError(f"{schematic.name}: the stage driving {output} feeds its own input")
         open_stages.append(output)
         node = restored[output]
-        routes = tuple(_routes(schematic, node, ends))
+        # a buffer's input is a cell input or a restored net itself, with no pass device before it
+        routes = (Route((), node),) if node in ends else tuple(_routes(schematic, node, ends))
         if not routes:
             raise StudyError(f"{schematic.name}: pass node {node} has no pass device")
         depth = 1 + max((visit(net).depth for route in routes for net in route.nets if net in restored), default=0)
