@@ -156,9 +156,13 @@ Every edge of every input pair is first simulated at the middle of the grid in e
 other inputs and from several starting points: the DC operating point, after the same pair made the
 opposite edge 4 ns earlier, and after each other pair entered its value 4 ns earlier. A pass node
 stands at its DC level in the first case and well below it in the others, so the starting point changes
-the delay. For each arc the slowest of these is kept, and only that one is swept over the grid.
+the delay. For each arc the slowest of these is kept, and only that one is swept over the grid. At
+the first sizing, an output that a degraded high pulls down into 40 fF at slow needed more than 2 ns
+to settle, which is why the earlier edge comes 4 ns ahead and each transient runs 4 ns past the 50%
+point. A measurement stops with an error when an output that the edge switches is not within 10% of
+VDD of its starting rail as the edge begins.
 
-A cell with at most 100 such edges has every one simulated (24 in a module cell, 96 in npx_fa_ll).
+A cell with at most 100 such edges has every one simulated (12 in npx_and2 and npx_or2, 24 in npx_xor2, 96 in npx_fa_ll).
 npx_cmp42 has 960 (five pairs, 16 side states, two directions and six starting points), so its search
 is reduced. Each side state is first simulated from the DC operating point alone and each arc keeps
 its slowest, then the other starting points are tried only in the side states that some arc kept, and
@@ -177,19 +181,18 @@ took 6.27 core-minutes for both corners and the reduced one 4.32. npx_cmp42 with
 measured 315 edges at typ and 335 at slow and swept 40 and 37, in 84.01 core-minutes for both corners,
 so the cell alone takes four times the 20 core-minutes that the characterisation of the whole library
 has (``budget:char_cmp42`` in ``signoff/pending``). Most of it is the sweep, 25 transients for each
-edge that some arc keeps. The three module cells took 1.09 core-minutes in the same worktree, and
+edge that some arc keeps. A full search of npx_cmp42 at the middle grid point alone, run once on
+2026-12-20 through the characteriser's own measurement, took 26.82 core-minutes at typ and 26.36 at
+slow. Against it the reduced search kept another edge for 13 of the 52 arcs at typ and 10 at slow,
+and its middle delays were at most 0.13% (typ) and 0.58% (slow, X1 falling into C_N rising) below the
+slowest. The three module cells took 1.09 core-minutes in the same worktree, and
 their Liberty files were byte for byte the committed ones. At slow the latest output in the tables of
 npx_cmp42, S falling on an X2 edge at 600 ps and 64 fF, crosses 50% 1.58 ns after its input with a
 transition of 0.58 ns, so it ends close to the end of the 2 ns energy window.
 
 The inputs of the characteriser are ideal sources, so it cannot see a cell that loads its own input
 nets. The noise-margin bench, whose inputs are driven by npx inverters, finds such a case in npx_cmp42
-(``doc/study.rst``). At
-the first sizing, an output that a degraded high pulls down into 40 fF at slow needed more than 2 ns
-to settle, which is why
-the earlier edge comes 4 ns ahead and each transient runs 4 ns past the 50% point. A measurement stops
-with an error when an output that the edge switches is not within 10% of VDD of its starting rail as
-the edge begins.
+(``doc/study.rst``).
 
 The outputs drive pass inputs, which take charge through a transistor's source as well as its gate and
 grow with the sizing. The top of the load grid and every output's max_capacitance must therefore

@@ -84,13 +84,15 @@ schematic, so the extracted netlist must keep the schematic's names for every pa
 net. The study stops on an extraction that names them otherwise, and on a cell whose pass node stands
 on the other side of VDD/2 from its logic value at the DC operating point of any input state. A
 transient runs 2 ns for an edge that moves first-stage nodes alone and 0.45 ns longer for each further
-stage that it reaches, which is the lag of a stage behind the one before it at slow (3.35 ns for the
-fourth stage of npx_cmp42). A rail that has not crossed VDD/2 by the end, or a reading that would fall
+stage that it reaches (3.35 ns for the fourth stage of npx_cmp42). The step is the lag of the adder's
+second stage at slow given in the Cells section of the architecture. On the schematics at slow the
+latest crossing that timed a node came at 0.53 ns in npx_fa_ll and at 1.18 ns in npx_cmp42, so the
+readings fell well inside transients of 2.45 and 3.35 ns. A rail that has not crossed VDD/2 by the end, or a reading that would fall
 after it, stops the study with the edge and the rail named.
 
 V_OH is the least such level over the edges that raise the node and V_OL the greatest over the edges
-that lower it, and the bench prints the edge and the rail of each. NM_H = V_OH - V_IH and NM_L = V_IL
-- V_OL. The target of the switching point is V_OH / 2.
+that lower it, and the bench prints the edge and the rail of each. NM_H = V_OH - V_IH and
+NM_L = V_IL - V_OL. The target of the switching point is V_OH / 2.
 
 Results
 ~~~~~~~
