@@ -6,7 +6,8 @@ requirements and the plan. Items DR1 to DR14 are the findings of the first revie
 review of the sizing change, DR19 to DR22 of the review of the full-adder forms and the slice plan,
 DR23 and DR24 of the review of the landed measurement code, DR25 of the probe of slice timing, and
 DR26 to DR28 of the review of the slice's timing view, and DR29 to DR34 of the review of the energy
-definition after the sizing sweep. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+definition after the sizing sweep, and DR35 to DR41 of the review of the adders' carry mux and sizing
+after the adders were first drawn. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -349,3 +350,66 @@ figures. They stand as estimates until the bench in the last column measures the
        edge, a B edge with A held high and an npx_and2 toggle with B = 0, against the comparison's
        figure and a power analysis of the same activity.
      - not yet covered (study:power_check)
+   * - DR35
+     - The two-stage adder of the plan latches. While P and P_N are both high after an A or B edge,
+       the carry mux joins CI to A and CI_N to A_N, and A is the data input of P's own stage. The
+       library's inverters drive low harder than high (Wn 4 um against Wp 1 um), so A is dragged low
+       while A_N stays low, both pass nodes of P's stage sit low and P and P_N stay high. The
+       extracted npx_cmp42 held that state for good after X1 rose with X2 = X3 = X4 = 0 and CI = 1,
+       at typ and at slow, and the reviewer's forced start held it in 4 of 8 input states of the
+       adder at Wp 1 um and in all 8 at Wp 0.6 um.
+     - high
+     - The carry mux takes a restored copy of A (AB = inv(A_N), AB_N = inv(A)), so nothing the mux
+       does reaches P's stage. With it no forced start held, in the adder or in two npx_cmp42 in a
+       row with CO of the first driving CI of the second, at typ and slow.
+     - the DC check of ``flupa nm``, which stops when a pass node sits on the wrong side of VDD/2 in
+       any state, and the nm benches of both cells in signoff; a transient that forces P and P_N high
+       at the start is not yet covered (study:latch)
+   * - DR36
+     - The sum stage's margin was judged on schematics with bench drivers, while the plan qualifies
+       forms on extracted layouts with the 20 mV guard. About 0.9 fF of wiring takes 13.5% on a
+       schematic below the guard, and inside a ripple chain with CI from an npx CO the reviewer read
+       11.6% at slow.
+     - medium
+     - The forms are compared on extracted layouts. A ripple chain with CI from an npx CO is not
+       measured yet.
+     - ``flupa forms`` and the nm benches of npx_fa_ll and npx_cmp42 on extracted netlists; the chain
+       is not yet covered (study:fa_chain)
+   * - DR37
+     - Putting CI on the sum stage's gates and P on its sources slows the carry. Each CO edge makes CI
+       and CI_N both high for a moment and shorts P to P_N through the sum stage, so the carry mux's
+       own select sags while the carry passes: CI(0) to CO(4) of a 4-bit ripple at slow took
+       1449/1436 ps against 1353/1174 ps (rise/fall) with P on the gates.
+     - medium
+     - Not adopted. P stays on the sum stage's gates and CI on its sources, in both counters of
+       npx_cmp42 as well.
+     - ``cells/npx_fa_ll.spice`` and ``cells/npx_cmp42.spice``, matched by signoff's lvs
+   * - DR38
+     - Inverters of their own in the adder break the plan's rule that every later cell takes the
+       library's sizes, and cost speed and hardening: a stage at Wn/Wp 4/0.6 um is 20% slower than at
+       4/1 um, V_IL falls from 0.368 to 0.346 V, and an output held high is restored by a weaker pMOS.
+     - medium
+     - Adopted for the sum and carry stages only, which miss NM_H at slow with the library's 4/1 um
+       (9.3% on the extracted npx_fa_ll of the first drawing). The P stages and the buffers keep the
+       library's sizes, because a slower P lowers the sum stage's V_OH (10.8% at 4/0.6 everywhere
+       against 11.7% with the P stage at 4/1 on the schematic at slow). NM_L is a spec row of its own.
+     - the nm_h and nm_l rows of npx_fa_ll and npx_cmp42 at typ and slow; the critical charge of the
+       weaker outputs is not yet covered (study:qcrit)
+   * - DR39
+     - The Wn fault patches the library's size table, which the adder's own table does not follow.
+     - low
+     - The fault stays on npx_xor2, whose row it must fail. The adders are held by their own spec rows.
+     - the inverter_wn fault of ``signoff/npcpl.toml``
+   * - DR40
+     - The buffers add an inverter gate to A, A_N, X1 and X4, and CI drives more gates, which can make
+       an adder's pin the library's largest and move the top of the load grid (DR26).
+     - low
+     - The characteriser refuses a Liberty file whose load grid misses the rule, so the grid is
+       rechecked whenever the pins grow.
+     - ``flupa char`` and ``tests/test_liberty.py``
+   * - DR41
+     - The proposal did not say which of M and X4 drives P2's gates. With X4 on the gates, the carry
+       mux's data would again reach P2's stage.
+     - low
+     - M is on P2's gates and X4 on its sources, and the carry mux takes the restored copy of X4.
+     - ``cells/npx_cmp42.spice``, matched by signoff's lvs
