@@ -382,28 +382,21 @@ def test_library_folder_in_the_way(build, capsys):
     assert not (build / "char").exists()
 
 
-def quick_result(monkeypatch):
-    def run(self, folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        return {"cell": self.name, "corner": self.corner.name}
-    monkeypatch.setattr(Characteriser, "run", run)
-
-
-def test_result_in_the_way(build, typ, monkeypatch):
-    quick_result(monkeypatch)
+def test_result_in_the_way(build, typ):
     folder = build / "char" / "npx_and2" / "typ"
     (folder / "result.json").mkdir(parents=True)
     with pytest.raises(CharError, match=re.escape(f"cannot write to {folder}: Is a directory")):
-        run._job("npx_and2", typ, build, {})
+        run._store({"cell": "npx_and2", "corner": "typ"}, folder)
     assert [path.name for path in folder.iterdir()] == ["result.json"]
 
 
 @pytest.mark.parametrize(("umask", "mode"), [(0o022, 0o644), (0o077, 0o600)], ids=["022", "077"])
-def test_result_takes_the_umask(build, typ, monkeypatch, umask, mode):
-    quick_result(monkeypatch)
+def test_result_takes_the_umask(build, typ, umask, mode):
+    folder = build / "char" / "npx_and2" / "typ"
+    folder.mkdir(parents=True)
     old = os.umask(umask)
     try:
-        run._job("npx_and2", typ, build, {})
+        run._store({"cell": "npx_and2", "corner": "typ"}, folder)
     finally:
         os.umask(old)
     path = build / "char" / "npx_and2" / "typ" / "result.json"
@@ -693,3 +686,21 @@ def test_the_search_of_each_cell(tmp_path, typ, name, count, full):
     characteriser = Characteriser(name, typ, stand_in(tmp_path, name))
     every = events(characteriser.functions, characteriser.pairs)
     assert (len(every), full_search(every, None)) == (count, full)
+
+
+# sweeps shared out over the workers
+
+@pytest.mark.parametrize(("count", "sizes"), [(8, [8]), (9, [8, 1]), (17, [8, 8, 1]), (0, [])])
+def test_kept_edges_go_out_in_fixed_shares(count, sizes):
+    kept = [f"edge {index}" for index in range(count)]
+    found = run.shares(kept)
+    assert [len(share) for share in found] == sizes
+    assert [edge for share in found for edge in share] == kept
+
+
+def test_a_result_needs_the_tables_of_every_kept_edge(build, typ):
+    characteriser = Characteriser("npx_and2", typ, build)
+    first, second = Event("A", True, (("B", 1),)), Event("B", True, (("A", 1),))
+    plan = {"middle": {}, "choice": {}, "kept": [first, second], "leakage": {}, "full": True, "events": 2}
+    with pytest.raises(CharError, match=re.escape("npx_and2: no tables for B rises, A=1, from DC")):
+        characteriser.result(plan, {first: {}}, 0.0)

@@ -19,6 +19,8 @@ SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
 LOADS = (1e-15, 3e-15, 8e-15, 24e-15, 64e-15)
 # a cell with more edges than this finds each arc's slowest side state from DC before it tries the histories
 FULL_SEARCH = 100
+# kept edges swept in one ngspice process; a cell that keeps more has its sweep shared out over the workers
+SHARE = 8
 SEARCHES = ("full", "reduced")
 
 
@@ -201,6 +203,16 @@ class Characteriser:
         return Session(Path(folder), self.deck(), bench.init_lines(self.kit))
 
     def run(self, folder):
+        """The whole characterisation in one ngspice process."""
+        plan = self.plan(folder, sweep_all=True)
+        return self.result(plan, plan["tables"], plan["seconds"])
+
+    def plan(self, folder, sweep_all=False):
+        """Leakage, the search at the middle point and each arc's choice, in one ngspice process.
+
+        The sweep follows in the same process when sweep_all is set or the kept edges fit one share;
+        otherwise the plan lists the kept edges for sweep_part to share out.
+        """
         started = time.process_time()
         session = self.session(folder)
         try:
@@ -209,10 +221,31 @@ class Characteriser:
             full = full_search(every, self.search)
             middle = search(every, lambda event, edges: self.measure(session, event, edges, *self.middle, leakage), full)
             choice = choose(middle)
-            tables = self.sweep(session, choice, middle, leakage)
-            capacitance = pin_capacitance(middle, self.inputs, self.pairs, self.vdd)
+            kept = list(dict.fromkeys(choice.values()))
+            tables = None
+            if sweep_all or len(kept) <= SHARE:
+                tables = self.sweep(session, kept, middle, leakage)
         finally:
             spice_seconds = session.close()
+        return {"leakage": leakage, "middle": middle, "choice": choice, "kept": kept, "full": full,
+                "events": len(every), "tables": tables, "seconds": spice_seconds + time.process_time() - started}
+
+    def sweep_part(self, folder, plan, kept):
+        """Tables of some of a plan's kept edges, in an ngspice process of their own, and the seconds spent."""
+        started = time.process_time()
+        session = self.session(folder)
+        try:
+            tables = self.sweep(session, kept, plan["middle"], plan["leakage"])
+        finally:
+            spice_seconds = session.close()
+        return tables, spice_seconds + time.process_time() - started
+
+    def result(self, plan, tables, seconds):
+        middle, choice = plan["middle"], plan["choice"]
+        missing = [event.label() for event in plan["kept"] if event not in tables]
+        if missing:
+            raise CharError(f"{self.name}: no tables for {', '.join(missing)}")
+        capacitance = pin_capacitance(middle, self.inputs, self.pairs, self.vdd)
         return {
             "cell": self.name,
             "corner": self.corner.name,
@@ -227,11 +260,11 @@ class Characteriser:
             "loads": [value * 1e12 for value in self.loads],
             "inputs": {pin: {"capacitance": capacitance[pin]} for pin in self.inputs},
             "outputs": self.output_views(choice, tables),
-            "leakage": [{"when": when, "value": value} for when, value in leakage.items()],
+            "leakage": [{"when": when, "value": value} for when, value in plan["leakage"].items()],
             "choices": {f"{arc.pair} {arc.output} {arc.edge}": event.label() for arc, event in choice.items()},
-            "search": {"kind": "full" if full else "reduced", "events": len(every), "measured": len(middle),
+            "search": {"kind": "full" if plan["full"] else "reduced", "events": plan["events"], "measured": len(middle),
                        "swept": len(tables)},
-            "seconds": spice_seconds + time.process_time() - started,
+            "seconds": seconds,
         }
 
     def measure(self, session, event, edges, slew, load_value, leakage):
@@ -254,9 +287,9 @@ class Characteriser:
         total = edge_energy(self.vdd, -values["q_vdd"], drawn, event.state(self.pairs, after=True), leaked, load_value * rises)
         return {"outputs": figures, "energy": energy, "total": total, "drawn": drawn}
 
-    def sweep(self, session, choice, middle, leakage):
+    def sweep(self, session, kept, middle, leakage):
         tables = {}
-        for event in dict.fromkeys(choice.values()):
+        for event in kept:
             edges = middle[event][0]
             grid = {}
             for i, slew in enumerate(self.slews):

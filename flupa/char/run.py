@@ -8,19 +8,34 @@ from .. import files
 from ..library import CELLS, lookup
 from ..workers import spread
 from . import CharError, liberty
-from .cell import Characteriser, digest
+from .cell import SHARE, Characteriser, digest
 
 GENERATOR = "flupa char"
 
 
-def _job(name, corner, build, grid):
-    folder = Path(build) / "char" / name / corner.name
-    result = Characteriser(name, corner, build, **grid).run(folder)
+def _folder(build, name, corner):
+    return Path(build) / "char" / name / corner.name
+
+
+def _plan(name, corner, build, grid):
+    return Characteriser(name, corner, build, **grid).plan(_folder(build, name, corner))
+
+
+def _part(name, corner, build, grid, plan, index, kept):
+    folder = _folder(build, name, corner) / f"sweep{index}"
+    return Characteriser(name, corner, build, **grid).sweep_part(folder, plan, kept)
+
+
+def _store(result, folder):
     try:
         files.write(folder / "result.json", json.dumps(result, indent=1) + "\n")
     except OSError as error:
         raise CharError(f"cannot write to {folder}: {files.reason(error)}") from None
-    return result
+
+
+def shares(kept, size=SHARE):
+    """The kept edges in shares of a fixed size, in order, so that a run's split never hangs on the core count."""
+    return [kept[start:start + size] for start in range(0, len(kept), size)]
 
 
 def _writable(folder):
@@ -45,10 +60,31 @@ def characterise(names, corners, build="build", jobs=None, grid=None):
             # fail on a missing netlist or schematic before any worker starts
             Characteriser(kind.name, corner, build, **grid)
             _writable(build / "char" / kind.name / corner.name)
+    # the searches first, then the sweeps of the cells that keep more edges than one share, spread out
     tasks = [(kind.name, corner, build, grid) for kind in kinds for corner in corners]
-    results, failures = spread(_job, tasks, jobs, CharError, lambda task: f"{task[0]} at {task[1].name}")
+    plans, failures = spread(_plan, tasks, jobs, CharError, lambda task: f"{task[0]} at {task[1].name}")
     if failures:
         raise CharError("; ".join(failures))
+    parts = []
+    for task, plan in zip(tasks, plans):
+        if plan["tables"] is None:
+            parts += [task + (plan, index, kept) for index, kept in enumerate(shares(plan["kept"]))]
+    swept, failures = spread(_part, parts, jobs, CharError, lambda part: f"{part[0]} at {part[1].name}, share {part[5]}")
+    if failures:
+        raise CharError("; ".join(failures))
+    results = []
+    for task, plan in zip(tasks, plans):
+        name, corner = task[0], task[1]
+        tables, seconds = plan["tables"], plan["seconds"]
+        if tables is None:
+            tables = {}
+            for part, (found, spent) in zip(parts, swept):
+                if part[0] == name and part[1] is corner:
+                    tables.update(found)
+                    seconds += spent
+        result = Characteriser(name, corner, build, **grid).result(plan, tables, seconds)
+        _store(result, _folder(build, name, corner))
+        results.append(result)
     written, lacking = [], {}
     for corner in corners:
         path, missing = assemble(corner, build)
