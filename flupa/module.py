@@ -3,7 +3,7 @@
 from .column import Column, edge_margin
 from .draw import Drawing, LayoutError
 from .primitives import Sizes, contact_places, gate, hwire, mos, poly_contact, poly_stub, via1, vwire, wire_between
-from .template import Frame
+from .template import CELL_TRACKS, Frame
 
 CONFIGS = {
     "npx_and2": {"A_i": "A", "A_j": "VSS", "B_i": "B"},
@@ -101,19 +101,22 @@ class Stage:
     """
 
     def __init__(self, kit, name, config, outputs=("Y", "Y_N"), sizes=None, cell=None):
+        self.config = dict(config)
+        self._start(kit, name, outputs, cell)
+        self.nodes = (f"Q{self.outputs[0]}", f"Q{self.outputs[1]}")
+        self.height = self._draw(sizes or SIZES)
+        self._join()
+
+    def _start(self, kit, name, outputs, cell):
         self.kit = kit
         self.name = name
-        self.config = dict(config)
         self.outputs = tuple(outputs)
-        self.nodes = (f"Q{self.outputs[0]}", f"Q{self.outputs[1]}")
         self.frame = Frame(kit)
         self.rules = Sizes(kit)
         self.drawing = Drawing(kit, f"{cell}: stage {name}" if cell else name)
         self.vias = {}
         self.entries = {}
         self.metal2 = []
-        self.height = self._draw(sizes or SIZES)
-        self._join()
 
     @property
     def inputs(self):
@@ -166,28 +169,7 @@ class Stage:
         height = max([y_top + rules.active_end + rules.active_space / 2, y_top + margin] + [y + margin for y in y_jumpers])
 
         # restoring inverters: Y_N from Q below, Y from Q_N above
-        pmos_x = frame.pmos_left
-        nmos_x = frame.nmos_left
-        for device, w, low, high in (("pMOS", wp, frame.pmos_left, frame.pmos_right),
-                                     ("nMOS", wn, frame.nmos_left, frame.nmos_right)):
-            room = round(high - low, 6)
-            if rules.footprint(w) > room + 1e-9:
-                raise LayoutError(f"{title}: inverter {device} W={w:g} um does not fit its region, which leaves {room:g} um")
-        prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, wp, fingers=2, gates=False, pitch=row)
-        nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, wn, fingers=2, gates=False, pitch=row)
-        for y in gates:
-            gate(drawing, pmos_x - rules.endcap, nmos_x + wn + rules.endcap, y)
-        pad_x = frame.snap_mid(pmos_x + rules.footprint(wp), nmos_x)
-        poly_stub(drawing, pad_x, gates[0], y_gate1_pad)
-        poly_stub(drawing, pad_x, gates[1], y_gate2_pad)
-        poly_contact(drawing, pad_x, y_gate1_pad)
-        poly_contact(drawing, pad_x, y_gate2_pad)
-        for index in (0, 2):
-            hwire(drawing, pcuts[index][0], ncuts[index][1], prows[index])
-        hwire(drawing, 0, pcuts[1][1], prows[1])
-        hwire(drawing, ncuts[1][0], frame.pitch, nrows[1])
-        self._via(self.outputs[1], TRACK["Y_N"], y_out1, entry=True)
-        self._via(self.outputs[0], TRACK["Y"], y_out2, entry=True)
+        pad_x = self._inverters(wp, wn, row, y_out1, (y_gate1_pad, y_gate2_pad), (TRACK["Y"], TRACK["Y_N"]))
 
         # pass strips with shared gates: B_i above the middle row, its complement below
         left_x, right_x = strip_places(drawing, frame, pass_width)
@@ -239,6 +221,41 @@ class Stage:
             if net in places:
                 self.entries.setdefault(net, self.vias[net][0])
         return round(height, 6)
+
+    def _inverters(self, wp, wn, row, y_out1, pads, tracks):
+        """The restoring inverter pair with its gate pads at the two heights of pads; returns the pads' x.
+
+        Y_N comes from the lower gate on the row at y_out1 and Y from the upper gate four row pitches
+        higher, each with its via on its own track of tracks (Y first).
+        """
+        frame, rules, drawing = self.frame, self.rules, self.drawing
+        title = drawing.name
+        pmos_x = frame.pmos_left
+        nmos_x = frame.nmos_left
+        for device, w, low, high in (("pMOS", wp, frame.pmos_left, frame.pmos_right),
+                                     ("nMOS", wn, frame.nmos_left, frame.nmos_right)):
+            room = round(high - low, 6)
+            if rules.footprint(w) > room + 1e-9:
+                raise LayoutError(f"{title}: inverter {device} W={w:g} um does not fit its region, which leaves {room:g} um")
+        prows, gates, pcuts = mos(drawing, "p", pmos_x, y_out1, wp, fingers=2, gates=False, pitch=row)
+        nrows, _, ncuts = mos(drawing, "n", nmos_x, y_out1, wn, fingers=2, gates=False, pitch=row)
+        for y in gates:
+            gate(drawing, pmos_x - rules.endcap, nmos_x + wn + rules.endcap, y)
+        pad_x = frame.snap_mid(pmos_x + rules.footprint(wp), nmos_x)
+        for y_gate, y_pad in zip(gates, pads):
+            poly_stub(drawing, pad_x, y_gate, y_pad)
+            poly_contact(drawing, pad_x, y_pad)
+
+        # output rows reach their tracks, which may lie past the nMOS contacts
+        places = {0: tracks[1], 2: tracks[0]}
+        for index, track in places.items():
+            x = frame.track(track)
+            hwire(drawing, min(pcuts[index][0], x), max(ncuts[index][1], x), prows[index])
+        hwire(drawing, 0, pcuts[1][1], prows[1])
+        hwire(drawing, ncuts[1][0], frame.pitch, nrows[1])
+        self._via(self.outputs[1], tracks[1], prows[0], entry=True)
+        self._via(self.outputs[0], tracks[0], prows[2], entry=True)
+        return pad_x
 
     def _join(self):
         """Metal2 between the vias of one net on one track, kept with every via pad as the stage's Metal2."""
@@ -293,6 +310,61 @@ class Stage:
         if all(y0 > high for y0, _ in others):
             edges.add("bottom")
         return edges
+
+
+class Buffer(Stage):
+    """The restoring inverter pair of a stage without its pass strips, fed straight from an input pair.
+
+    With inputs (A, A_N) and outputs (AB, AB_N), AB = inv(A_N) and AB_N = inv(A), so AB follows A. A is on
+    the lower gate pad and AB_N on the row above it, A_N on the upper pad and AB on the row below it.
+    tracks gives the track of each of the four nets, and the outputs default to those of Stage.
+    """
+
+    def __init__(self, kit, name, inputs, outputs, tracks, sizes=None, cell=None):
+        self._start(kit, name, outputs, cell)
+        self.pair = tuple(inputs)
+        nets = self.pair + self.outputs
+        if len(set(nets)) != 4 or any(net in ("VDD", "VSS") for net in nets):
+            raise LayoutError(f"{self.drawing.name}: inputs {', '.join(self.pair)} and outputs "
+                              f"{', '.join(self.outputs)} must be four nets and no supply")
+        self.tracks = {self.outputs[0]: TRACK["Y"], self.outputs[1]: TRACK["Y_N"], **tracks}
+        for net in nets:
+            if net not in self.tracks:
+                raise LayoutError(f"{self.drawing.name}: no track for {net}")
+            if self.tracks[net] not in CELL_TRACKS:
+                raise LayoutError(f"{self.drawing.name}: {net} on track {self.tracks[net]}, outside the cell tracks "
+                                  f"{CELL_TRACKS[0]} to {CELL_TRACKS[-1]}")
+        self.height = self._draw(sizes or SIZES)
+        self._join()
+        self._check_spacing()
+
+    def _draw(self, sizes):
+        frame, rules = self.frame, self.rules
+        wp, wn = sizes["inverter_p"], sizes["inverter_n"]
+        row = max(rules.mos_pitch(wp), rules.mos_pitch(wn))
+        margin = edge_margin(rules)
+        y_low_pad = frame.up(margin)
+        y_out1 = y_low_pad + rules.wire_pitch
+        y_high_pad = y_out1 + 4 * row + rules.wire_pitch
+
+        tracks = self.tracks
+        pad_x = self._inverters(wp, wn, row, y_out1, (y_low_pad, y_high_pad),
+                                (tracks[self.outputs[0]], tracks[self.outputs[1]]))
+
+        # gate pads out to the input tracks
+        for net, y_pad in zip(self.pair, (y_low_pad, y_high_pad)):
+            wire_between(self.drawing, pad_x, frame.track(tracks[net]), y_pad)
+            self._via(net, tracks[net], y_pad, entry=True)
+        return round(max(y_high_pad + margin, y_out1 + 4 * row + rules.active_end + rules.active_space / 2), 6)
+
+    def _check_spacing(self):
+        """Refuse two nets whose vias on one track come closer than Mn.b."""
+        space = self.rules.m2_space
+        for index in set(track for _, track, _, _ in self.metal2):
+            found = self.occupied(index)
+            for (net, _, y1), (other, y0, _) in zip(found, found[1:]):
+                if y0 < y1 + space - 1e-9:
+                    raise LayoutError(f"{self.drawing.name}: {net} and {other} on track {index} come closer than Mn.b")
 
 
 def generate(kit, name, config=None, sizes=None):

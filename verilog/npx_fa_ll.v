@@ -7,6 +7,6 @@ module npx_fa_ll (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
 
   assign S = ~((~((B_N & A) | (B & A_N)) & CI_N) | (~((B_N & A_N) | (B & A)) & CI));
   assign S_N = ~((~((B_N & A) | (B & A_N)) & CI) | (~((B_N & A_N) | (B & A)) & CI_N));
-  assign CO = ~((~((B_N & A_N) | (B & A)) & CI_N) | (~((B_N & A) | (B & A_N)) & A_N));
-  assign CO_N = ~((~((B_N & A_N) | (B & A)) & CI) | (~((B_N & A) | (B & A_N)) & A));
+  assign CO = ~((~((B_N & A_N) | (B & A)) & CI_N) | (~((B_N & A) | (B & A_N)) & ~A));
+  assign CO_N = ~((~((B_N & A_N) | (B & A)) & CI) | (~((B_N & A) | (B & A_N)) & ~A_N));
 endmodule
