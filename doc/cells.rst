@@ -156,7 +156,8 @@ writes it) counts 2 for both of its inverters, along A, M and QS.
 tests. The table below was printed by ``flupa series`` on 2026-12-20. npx_fa_ll and npx_cmp42 are
 written in the two-stage form, in which the intermediate nets (P of npx_fa_ll, P1, M and P2 of
 npx_cmp42) are restored by inverters of their own, so each of their inverters sees one pass
-transistor.
+transistor. The buffers of the carry muxes (AB and AB_N of npx_fa_ll, X1B, X1B_N, X4B and X4B_N of
+npx_cmp42) are fed straight from the cell's inputs and count 0.
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +175,10 @@ transistor.
      - 2
      - 1
    * - npx_fa_ll
-     - 6
+     - 8
      - 1
    * - npx_cmp42
-     - 12
+     - 16
      - 1
 
 Characterisation

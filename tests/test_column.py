@@ -5,6 +5,7 @@ from flupa import adders, module
 from flupa.column import Column, Jog, Point
 from flupa.draw import LayoutError
 from flupa.library import CELLS
+from flupa.template import Frame
 
 XOR = {"A_i": "A", "A_j": "A_N", "B_i": "B_N"}
 XOR_PINS = {"A": 8, "A_N": 12, "B": 5, "B_N": 10}
@@ -49,6 +50,70 @@ def test_missing_stage_terminal(kit):
     stage = module.Stage(kit, "X", XOR)
     with pytest.raises(LayoutError, match=r"X: no terminal CI \(terminals: Y_N, Y, B_N, B, A, A_N\)"):
         stage.terminal("CI")
+
+
+BUFFER_TRACKS = {"A_N": 12, "A": 14, "AB_N": 6, "AB": 14}
+
+
+def buffer(kit, tracks=BUFFER_TRACKS, sizes=None, inputs=("A_N", "A"), outputs=("AB_N", "AB")):
+    return module.Buffer(kit, "B", inputs, outputs, tracks, sizes=sizes)
+
+
+def test_buffer_terminals_and_free_tracks(kit):
+    stage = buffer(kit)
+    assert stage.height == pytest.approx(2.34)
+    assert stage.inputs == ["A_N", "A"]
+    # AB_N = inv(A) on the upper row from the upper pad, AB = inv(A_N) on the lower row from the lower pad
+    assert stage.terminal("A_N") == (12, pytest.approx(0.25))
+    assert stage.terminal("AB") == (14, pytest.approx(0.66))
+    assert stage.terminal("AB_N") == (6, pytest.approx(1.68))
+    assert stage.terminal("A") == (14, pytest.approx(2.09))
+    for index in (4, 5, 8, 9, 10, 11, 15, 16):
+        assert stage.free(index) == [(0.0, stage.height)], index
+    assert stage.reach("A", 14) == {"top"}
+    assert stage.reach("AB", 14) == {"bottom"}
+    assert stage.reach("A_N", 12) == {"top", "bottom"}
+    assert stage.reach("AB_N", 6) == {"top", "bottom"}
+    # the outputs default to the tracks of a stage's Y and Y_N
+    plain = buffer(kit, tracks={"A_N": 12, "A": 14})
+    assert plain.terminal("AB_N") == (6, pytest.approx(1.68))
+    assert plain.terminal("AB") == (5, pytest.approx(0.66))
+
+
+def test_buffer_tracks_closer_than_mn_b(kit):
+    # the lower pad and the lower row are 0.41 apart, so their via pads leave 0.12 of Mn.b's 0.21
+    with pytest.raises(LayoutError, match="B: A_N and AB on track 14 come closer than Mn.b"):
+        buffer(kit, tracks=dict(BUFFER_TRACKS, A_N=14))
+    with pytest.raises(LayoutError, match="B: AB_N and A on track 6 come closer than Mn.b"):
+        buffer(kit, tracks=dict(BUFFER_TRACKS, A=6))
+    # the lower pad and the upper row are far enough apart to share a track
+    assert buffer(kit, tracks=dict(BUFFER_TRACKS, A_N=6)).terminal("A_N") == (6, pytest.approx(0.25))
+
+
+@pytest.mark.parametrize("tracks, message", [
+    ({"A_N": 12}, "B: no track for A"),
+    (dict(BUFFER_TRACKS, A=17), "B: A on track 17, outside the cell tracks 4 to 16"),
+    (dict(BUFFER_TRACKS, AB=3), "B: AB on track 3, outside the cell tracks 4 to 16"),
+])
+def test_buffer_track_missing_or_outside(kit, tracks, message):
+    with pytest.raises(LayoutError, match=message):
+        buffer(kit, tracks=tracks)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    (("A", "A"), ("AB_N", "AB")),
+    (("A_N", "A"), ("A", "AB")),
+    (("A_N", "VDD"), ("AB_N", "AB")),
+])
+def test_buffer_nets_repeated_or_supplies(kit, inputs, outputs):
+    with pytest.raises(LayoutError, match="must be four nets and no supply"):
+        buffer(kit, tracks={"A_N": 12, "A": 14, "VDD": 14}, inputs=inputs, outputs=outputs)
+
+
+def test_buffer_inverters_at_their_limits(kit):
+    buffer(kit, sizes=dict(module.SIZES, inverter_n=6.39))
+    with pytest.raises(LayoutError, match="B: inverter nMOS W=6.395 um does not fit its region"):
+        buffer(kit, sizes=dict(module.SIZES, inverter_n=6.395))
 
 
 def test_module_through_the_column_keeps_its_pins(kit, drawings):
@@ -175,8 +240,8 @@ def test_lanes_share_tracks_and_metal1_in_either_order(kit):
 
 def test_stacked_cells(drawings):
     expected = {
-        "npx_fa_ll": (16.80, ["P", "CO", "S"]),
-        "npx_cmp42": (34.02, ["P1", "CO", "M", "P2", "C", "S"]),
+        "npx_fa_ll": (18.90, ["P", "AB", "CO", "S"]),
+        "npx_cmp42": (37.80, ["P1", "X1B", "CO", "M", "P2", "X4B", "C", "S"]),
     }
     for name, (height, stages) in expected.items():
         drawing = drawings[name]
@@ -195,6 +260,44 @@ def test_every_port_is_a_pin_at_its_edge(drawings, name):
         assert edge_of(drawing, port) == "bottom", (name, port)
     labels = sorted(label.text for label in drawing.cell.labels)
     assert labels == sorted(kind.inputs + list(kind.outputs) + ["VDD", "VDD", "VSS", "VSS"]), name
+
+
+def pmos_widths(drawing, stage):
+    """Widths of the pMOS actives of one stage of a drawing, which lie in the NWell band."""
+    _, y0, y1 = next(item for item in drawing.stages if item[0] == stage)
+    right = Frame(drawing.kit).pmos_right
+    return sorted({round(x1 - x0, 6) for x0, b0, x1, b1 in drawing.shapes("Activ")
+                   if b0 >= y0 - 1e-9 and b1 <= y1 + 1e-9 and 0.3 < x0 and x1 <= right + 1e-9})
+
+
+def test_adder_sizes_per_stage(kit, drawings):
+    drawing = drawings["npx_fa_ll"]
+    assert pmos_widths(drawing, "P") == [1.0]
+    assert pmos_widths(drawing, "AB") == [1.0]
+    assert pmos_widths(drawing, "CO") == [0.6]
+    assert pmos_widths(drawing, "S") == [0.6]
+    counter = drawings["npx_cmp42"]
+    for stage, width in (("P1", 1.0), ("X1B", 1.0), ("CO", 0.6), ("M", 0.6),
+                         ("P2", 1.0), ("X4B", 1.0), ("C", 0.6), ("S", 0.6)):
+        assert pmos_widths(counter, stage) == [width], stage
+
+    # a table of the caller's replaces the cell's own, stage by stage
+    table = dict(adders.ADDER_SIZES["npx_fa_ll"], AB=dict(module.SIZES, inverter_p=0.6), S=module.SIZES)
+    swept = adders.full_adder(kit, sizes=table)
+    assert pmos_widths(swept, "AB") == [0.6]
+    assert pmos_widths(swept, "S") == [1.0]
+
+
+@pytest.mark.parametrize("generate, cell, stage", [
+    (adders.full_adder, "npx_fa_ll", "AB"),
+    (adders.compressor, "npx_cmp42", "X4B"),
+])
+def test_adder_sizes_missing_a_stage(kit, generate, cell, stage):
+    table = {name: sizes for name, sizes in adders.ADDER_SIZES[cell].items() if name != stage}
+    with pytest.raises(LayoutError, match=f"{cell}: no sizes for stage {stage} "):
+        generate(kit, sizes=table)
+    with pytest.raises(LayoutError, match=f"{cell}: no sizes for stage P"):
+        generate(kit, sizes={})
 
 
 def test_counter_carry_ignores_ci(kit):

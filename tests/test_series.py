@@ -7,7 +7,9 @@ from flupa.cli import main
 from flupa.netlist import NetlistError
 
 CASES = ROOT / "tests" / "cases"
-CELLS = {"npx_and2": 2, "npx_or2": 2, "npx_xor2": 2, "npx_fa_ll": 6, "npx_cmp42": 12}
+CELLS = {"npx_and2": 2, "npx_or2": 2, "npx_xor2": 2, "npx_fa_ll": 8, "npx_cmp42": 16}
+# outputs of the buffers, whose inverters are fed straight from the cell's inputs
+BUFFERED = {"AB", "AB_N", "X1B", "X1B_N", "X4B", "X4B_N"}
 
 
 def counts(case):
@@ -135,10 +137,12 @@ def test_every_schematic_is_counted():
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_inverter_of_the_library_sees_one_pass_device(name):
+def test_every_inverter_of_the_library_sees_one_pass_device_or_none(name):
     result = series.check(series.locate(name))
     assert len(result.stages) == CELLS[name]
-    assert [stage.count for stage in result.stages] == [1] * CELLS[name]
+    assert {stage.output: stage.count for stage in result.stages} == {
+        stage.output: 0 if stage.output in BUFFERED else 1 for stage in result.stages}
+    assert result.greatest.count == 1
 
 
 def test_library_run(capsys):

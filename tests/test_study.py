@@ -478,10 +478,10 @@ def event_states(name, text):
 
 def test_stage_depths_follow_the_restored_nets():
     depths = {output: stage.depth for output, stage in stages_of("npx_fa_ll").items()}
-    assert depths == {"P": 1, "P_N": 1, "S": 2, "S_N": 2, "CO": 2, "CO_N": 2}
+    assert depths == {"P": 1, "P_N": 1, "AB": 1, "AB_N": 1, "S": 2, "S_N": 2, "CO": 2, "CO_N": 2}
     depths = {output: stage.depth for output, stage in stages_of("npx_cmp42").items()}
-    assert depths == {"P1": 1, "P1_N": 1, "M": 2, "M_N": 2, "CO": 2, "CO_N": 2, "P2": 3, "P2_N": 3,
-                      "S": 4, "S_N": 4, "C": 4, "C_N": 4}
+    assert depths == {"P1": 1, "P1_N": 1, "X1B": 1, "X1B_N": 1, "M": 2, "M_N": 2, "CO": 2, "CO_N": 2,
+                      "P2": 3, "P2_N": 3, "X4B": 1, "X4B_N": 1, "S": 4, "S_N": 4, "C": 4, "C_N": 4}
     assert {stage.depth for stage in stages_of("npx_xor2").values()} == {1}
 
 
@@ -490,11 +490,12 @@ def test_a_second_stage_is_timed_from_its_own_input():
     found = stages_of("npx_fa_ll")
     before, after = event_states("npx_fa_ll", "A rises with B low, CI low")
     moved = {move.output: move for move in stages.moves(found, before, after)}
-    assert set(moved) == {"P", "P_N", "S", "S_N"}
+    assert set(moved) == {"P", "P_N", "AB", "AB_N", "S", "S_N"}
     assert moved["S_N"].direction == "rise" and moved["S_N"].rails == ("P",)
     assert moved["S"].direction == "fall" and moved["S"].rails == ("P_N",)
     assert moved["P"].direction == "fall" and moved["P"].rails == ("A_N",)
     assert moved["P_N"].direction == "rise" and moved["P_N"].rails == ("A",)
+    assert moved["AB"].rails == ("A_N",) and moved["AB_N"].rails == ("A",)
     # CI moves the same sum stage through its source, straight from the cell input
     before, after = event_states("npx_fa_ll", "CI rises with A low, B low")
     moved = {move.output: move for move in stages.moves(found, before, after)}
@@ -502,13 +503,14 @@ def test_a_second_stage_is_timed_from_its_own_input():
 
 
 def test_a_node_moved_through_gate_and_source_is_timed_from_both():
-    # X4 feeds the carry mux of npx_cmp42 both as data and, through P2, as its select
+    # X4 feeds the carry mux of npx_cmp42 both as data, through X4B, and as its select, through P2
     found = stages_of("npx_cmp42")
     before, after = event_states("npx_cmp42", "X4 rises with X1 low, X2 low, X3 high, CI low")
     moved = {move.output: move for move in stages.moves(found, before, after)}
-    assert set(moved) == {"P2", "P2_N", "S", "S_N", "C", "C_N"}
-    assert moved["C_N"].direction == "rise" and set(moved["C_N"].rails) == {"X4", "P2_N"}
-    assert moved["C"].direction == "fall" and set(moved["C"].rails) == {"X4_N", "P2"}
+    assert set(moved) == {"P2", "P2_N", "X4B", "X4B_N", "S", "S_N", "C", "C_N"}
+    assert moved["C_N"].direction == "rise" and set(moved["C_N"].rails) == {"X4B", "P2_N"}
+    assert moved["C"].direction == "fall" and set(moved["C"].rails) == {"X4B_N", "P2"}
+    assert moved["X4B"].rails == ("X4_N",) and moved["X4B_N"].rails == ("X4",)
     assert moved["S"].rails == ("P2_N",) and moved["P2"].rails == ("X4",)
 
 
@@ -623,13 +625,14 @@ EDGE = "X4 rises with X1 low, X2 low, X3 high, CI low"
 
 def test_the_transient_of_a_deep_edge_and_its_readings(tmp_path, typ):
     study, item, levels = cmp42_edge(tmp_path, typ, EDGE)
-    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_p2": 0.0, "e_p2_n": 1.2}
-    times = {"t_x4_rise": 0.125e-9, "t_x4_n_fall": 0.126e-9, "t_p2_fall": 0.31e-9, "t_p2_n_rise": 0.33e-9}
+    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_x4b": 1.2, "e_x4b_n": 0.0, "e_p2": 0.0, "e_p2_n": 1.2}
+    times = {"t_x4_rise": 0.125e-9, "t_x4_n_fall": 0.126e-9, "t_x4b_rise": 0.21e-9, "t_x4b_n_fall": 0.22e-9,
+             "t_p2_fall": 0.31e-9, "t_p2_n_rise": 0.33e-9}
     readings = {f"at_{output.lower()}": 0.6 for output in study.stages}
     session = ScriptedSession(ends, times, readings)
     found = study.transients(session, levels, [item])[0]
     assert f"tran {margins.TRAN_STEP:.4g} {margins.transient_stop(4):.4g} 0 {margins.TRAN_STEP:.4g}" in session.commands
-    # QC rises through X4 and P2_N and is read 1 ns after the later of the two
+    # QC rises through X4B and P2_N and is read 1 ns after the later of the two
     assert (found["moved"]["C_N"]["rail"], found["moved"]["C_N"]["time"]) == ("P2_N", 0.33e-9)
     assert "meas tran at_c_n find v(xdut.QC) at=1.33e-09" in session.commands
     assert (found["moved"]["C"]["rail"], found["moved"]["C"]["time"]) == ("P2", 0.31e-9)
@@ -638,7 +641,7 @@ def test_the_transient_of_a_deep_edge_and_its_readings(tmp_path, typ):
 
 def test_a_rail_that_never_moves_fails(tmp_path, typ):
     study, item, levels = cmp42_edge(tmp_path, typ, EDGE)
-    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_p2": 1.2, "e_p2_n": 1.2}
+    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_x4b": 1.2, "e_x4b_n": 0.0, "e_p2": 1.2, "e_p2_n": 1.2}
     with pytest.raises(StudyError, match=re.escape(f"npx_cmp42: {EDGE}: P2 stands at 1.200 V at 3.35 ns, so it never "
                                                    "falls through VDD/2")):
         study.transients(ScriptedSession(ends), levels, [item])
@@ -646,9 +649,10 @@ def test_a_rail_that_never_moves_fails(tmp_path, typ):
 
 def test_a_rail_that_crosses_too_late_fails(tmp_path, typ):
     study, item, levels = cmp42_edge(tmp_path, typ, EDGE)
-    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_p2": 0.0, "e_p2_n": 1.2}
+    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_x4b": 1.2, "e_x4b_n": 0.0, "e_p2": 0.0, "e_p2_n": 1.2}
     # 2.35 ns leaves exactly 1 ns to the end of the transient, and 1 ps more is past it
-    times = {"t_x4_rise": 0.125e-9, "t_x4_n_fall": 0.126e-9, "t_p2_fall": 0.31e-9, "t_p2_n_rise": 2.35e-9}
+    times = {"t_x4_rise": 0.125e-9, "t_x4_n_fall": 0.126e-9, "t_x4b_rise": 0.21e-9, "t_x4b_n_fall": 0.22e-9,
+             "t_p2_fall": 0.31e-9, "t_p2_n_rise": 2.35e-9}
     readings = {f"at_{output.lower()}": 0.6 for output in study.stages}
     study.transients(ScriptedSession(ends, times, readings), levels, [item])
     times["t_p2_n_rise"] = 2.351e-9
