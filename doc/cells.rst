@@ -115,8 +115,8 @@ function in any legal input state.
 
 In npx_fa_ll and npx_cmp42 the select of each later stage is restored from both rails of the earlier
 pairs, so the function of S, read the same way, holds both rails of every pair, and S has an arc from
-each. CO of npx_fa_ll is restored from CI_N or A_N through P and CO_N from CI or A, so CO has no arc
-from CI and CO_N none from CI_N. CO and CO_N of npx_cmp42 are driven by X1 to X3 alone and have no
+each. CO of npx_fa_ll is restored from CI_N or, through the buffer AB_N, from A, and CO_N from CI or,
+through AB, from A_N, so CO has no arc from CI and CO_N none from CI_N. CO and CO_N of npx_cmp42 are driven by X1 to X3 alone and have no
 arc from CI or CI_N, as the 4-2 counter requires. ``tests/test_char.py`` holds the rails of every
 output of the two cells.
 

@@ -233,12 +233,42 @@ below are at the library's sizes (``module.SIZES``).
 
 A bottom row that carries the top net of the other strip (the XOR form) is joined to it by a Metal1
 jumper above the strips, at 4.34 and 4.75 um, with a Via1 at each end. A bottom row tied to VDD or
-VSS runs to its rail on Metal1. Any other bottom net makes the mux form (CO = P ? CI : A) and keeps
+VSS runs to its rail on Metal1. Any other bottom net makes the mux form (CO = P ? CI : AB) and keeps
 its own Via1 on track 6 or 14 as a terminal. The XOR form is 5.00 um tall and the other forms are
 4.185 um. Every stage keeps half of every spacing from its top and bottom, so stages and bands stack
 in any order. No stage draws Metal2 on tracks 4, 9, 11, 15 and 16, and tracks 8, 10 and 12 are free
 below their top terminals. ``Stage.free`` gives the free heights of any track, keeping Mn.b from the
 stage's own Metal2, and ``Stage.reach`` gives the edges that a terminal reaches.
+
+A buffer (``module.Buffer``) is the restoring inverter pair of a stage without its pass strips, fed
+straight from an input pair. It is drawn and joined like a stage, and a column takes it as one. With
+inputs (A, A_N) and outputs (AB, AB_N), AB is restored from A_N and AB_N from A, so AB follows A. The
+caller names the four nets and gives each its track. The outputs default to the tracks of a stage's Y
+and Y_N. Each gate pad reaches its input track on Metal1 in its own row, and each output row runs past
+the nMOS contacts when its track lies beyond them. At the library's sizes a buffer is 2.34 um tall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - terminal
+     - track
+     - y in the buffer (um)
+   * - A (lower gate pad)
+     - given
+     - 0.25
+   * - AB_N (lower output row)
+     - given, 5 by default
+     - 0.66
+   * - AB (upper output row)
+     - given, 6 by default
+     - 1.68
+   * - A_N (upper gate pad)
+     - given
+     - 2.09
+
+A pad and the output row next to it are 0.41 um apart, so they cannot share a track, because their
+Via1 pads would come closer than Mn.b. Such a pair, a net without a track, a track off 4 to 16, and
+inputs and outputs that are not four distinct signal nets are refused.
 
 ``column.Column`` stacks stages from the top of the cell down. A band between two stages, or above
 the first or below the last, holds the jogs declared after a stage. A jog moves a net from one track
@@ -260,7 +290,12 @@ the cell. The cell is the stack of stages and bands, rounded up to a multiple of
 remainder is left above the top stage or band.
 
 npx_and2, npx_or2 and npx_xor2 are each one stage with its terminals pinned, at the sizes given under
-Pins. npx_fa_ll and npx_cmp42 are stacked as follows.
+Pins. npx_fa_ll and npx_cmp42 are stacked as follows, top first. Each stage and buffer is drawn at its
+entry of ``adders.ADDER_SIZES``, in which the P stages and the buffers keep ``module.SIZES`` and the
+sum and carry stages (S and CO of npx_fa_ll, M, CO, C and S of npx_cmp42) take Wp 0.6 um. Wp 0.6 um
+and 1 um give the same row pitch (0.255 um), so the stage heights do not depend on it.
+``full_adder`` and ``compressor`` take another table of the same form, and a stage missing from it is
+refused.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +313,15 @@ Pins. npx_fa_ll and npx_cmp42 are stacked as follows.
      - B_N
      - P, P_N
    * -
+     - AB (buffer)
+     -
+     -
+     -
+     - AB_N, AB
+   * -
      - CO
      - CI_N
-     - A_N
+     - AB_N
      - P
      - CO_N, CO
    * -
@@ -296,9 +337,15 @@ Pins. npx_fa_ll and npx_cmp42 are stacked as follows.
      - X2_N
      - P1, P1_N
    * -
+     - X1B (buffer)
+     -
+     -
+     -
+     - X1B_N, X1B
+   * -
      - CO
      - X3_N
-     - X1_N
+     - X1B_N
      - P1
      - CO_N, CO
    * -
@@ -314,9 +361,15 @@ Pins. npx_fa_ll and npx_cmp42 are stacked as follows.
      - M_N
      - P2, P2_N
    * -
+     - X4B (buffer)
+     -
+     -
+     -
+     - X4B_N, X4B
+   * -
      - C
      - CI_N
-     - X4_N
+     - X4B_N
      - P2
      - C_N, C
    * -
@@ -326,9 +379,34 @@ Pins. npx_fa_ll and npx_cmp42 are stacked as follows.
      - P2
      - S, S_N
 
-Each stage holds the same four pass devices as its schematic. The carry muxes CO and C are drawn from
-their complements, so that A, X1 or X4 drops straight from the jumper of the stage above on track 14.
-The sum stages take P on their gap, so that it runs on track 10 through the stage above them.
+Each stage holds the same four pass devices as its schematic, and each buffer the inverter pair that
+restores A (X1, X4) as the data of the carry mux. A buffer is placed between its P stage and its
+carry mux. There A (X1, X4) drops from the jumper of the P stage on track 14 to the buffer's upper gate pad and A_N (X1_N, X4_N) from the top row of the P stage on
+track 12 to its lower pad. The buffer's inputs are given as (A_N, A), so AB_N leaves its upper row
+on track 6 and AB its lower row on track 14, straight above the bottom rows of the carry mux, which
+is drawn from its complement. The buffer needs no jog of its own. The sum stages take P on
+their gap, so that it runs on track 10 through the stages above them, and P_N passes the buffer on
+track 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - buffer
+     - inputs A_N, A (track)
+     - outputs AB_N, AB (track)
+   * - npx_fa_ll
+     - AB
+     - A_N 12, A 14
+     - AB_N 6, AB 14
+   * - npx_cmp42
+     - X1B
+     - X1_N 12, X1 14
+     - X1B_N 6, X1B 14
+   * -
+     - X4B
+     - X4_N 12, X4 14
+     - X4B_N 6, X4B 14
 
 .. list-table::
    :header-rows: 1
@@ -346,11 +424,11 @@ The sum stages take P on their gap, so that it runs on track 10 through the stag
 The output pairs of npx_fa_ll and the pairs S and C of npx_cmp42 are on adjacent tracks. The A and B
 pairs lie where the strips and the gap of their stage put them. CI of npx_fa_ll and X3 of npx_cmp42
 enter on tracks 11 and 9, beside the gap, because their jogs into the strips below are then one track
-long. On tracks 15 and 16 the first band of npx_fa_ll would need one more lane and the cell one more
-row (17.22 um). CO of npx_cmp42 leaves on tracks 9 and 11, because C takes 15 and 16 and no other
+long. They pass the buffer on these tracks and jog below it, because A_N takes track 12 in the
+buffer. CO of npx_cmp42 leaves on tracks 9 and 11, because C takes 15 and 16 and no other
 pair of adjacent tracks is free through the last four stages. CI of npx_cmp42 enters at the bottom
-edge and rises on tracks 8 and 12 to the top rows of S and C, and it reaches no stage of the first
-counter, so CO does not depend on it.
+edge and rises on tracks 8 and 12 to the top rows of S and C. It reaches neither the buffer X4B nor
+any stage of the first counter, so CO does not depend on it.
 
 .. list-table::
    :header-rows: 1
@@ -360,18 +438,21 @@ counter, so CO does not depend on it.
      - LEF size (um)
      - area (um2)
    * - npx_fa_ll
-     - 1.50, 1.00
-     - 9.60 by 16.80
-     - 161.28
+     - 0.50, 0.50, 1.00
+     - 9.60 by 18.90
+     - 181.44
    * - npx_cmp42
-     - 1.50, 1.00, 1.00, 1.00, 1.00
-     - 9.60 by 34.02
-     - 326.59
+     - 0.50, 0.50, 1.00, 1.00, 0.50, 1.00
+     - 9.60 by 37.80
+     - 362.88
 
-The sizes are those of ``lef/npx_fa_ll.lef`` and ``lef/npx_cmp42.lef`` as written by ``make cells``.
-Both cells pass the drc, lvs, lef and original checks of
-``signoff run signoff/npcpl.toml --only drc,lvs,lef,original,abutment``, and LVS matches their
-24 and 48 devices and 12 and 18 ports to ``cells/npx_fa_ll.spice`` and ``cells/npx_cmp42.spice``.
+The bands are those below P, AB and CO of npx_fa_ll, and below P1, X1B, CO, M, P2 and C of npx_cmp42.
+X4B and C meet without a band. The stack of npx_fa_ll is 18.525 um, 0.045 um more than 44 rows, so
+the cell takes 45. The sizes are those of ``lef/npx_fa_ll.lef`` and ``lef/npx_cmp42.lef`` as written
+by ``make cells``. Both cells pass the drc, lvs, lef and original checks of
+``signoff run signoff/npcpl.toml --only drc,lvs,lef,original``, and LVS matches their 28 and 56
+devices and 12 and 18 ports to ``cells/npx_fa_ll.spice`` and ``cells/npx_cmp42.spice``, widths
+included.
 
 Abutment array
 --------------
