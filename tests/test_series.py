@@ -7,9 +7,9 @@ from flupa.cli import main
 from flupa.netlist import NetlistError
 
 CASES = ROOT / "tests" / "cases"
-# restoring inverters of each cell, and those of them that buffer an input
 CELLS = {"npx_and2": 2, "npx_or2": 2, "npx_xor2": 2, "npx_fa_ll": 8, "npx_cmp42": 16}
-BUFFERS = {"npx_fa_ll": {"AB", "AB_N"}, "npx_cmp42": {"X1B", "X1B_N", "X4B", "X4B_N"}}
+# outputs of the buffers, whose inverters are fed straight from the cell's inputs
+BUFFERED = {"AB", "AB_N", "X1B", "X1B_N", "X4B", "X4B_N"}
 
 
 def counts(case):
@@ -137,12 +137,12 @@ def test_every_schematic_is_counted():
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_inverter_of_the_library_sees_one_pass_device_or_buffers_an_input(name):
+def test_every_inverter_of_the_library_sees_one_pass_device_or_none(name):
     result = series.check(series.locate(name))
     assert len(result.stages) == CELLS[name]
-    buffers = BUFFERS.get(name, set())
     assert {stage.output: stage.count for stage in result.stages} == {
-        stage.output: 0 if stage.output in buffers else 1 for stage in result.stages}
+        stage.output: 0 if stage.output in BUFFERED else 1 for stage in result.stages}
+    assert result.greatest.count == 1
 
 
 def test_library_run(capsys):
