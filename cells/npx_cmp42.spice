@@ -20,18 +20,18 @@ XMQ5 QM P1_N X3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ6 QM P1 X3_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ7 QM_N P1_N X3_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ8 QM_N P1 X3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMN5 M_N QM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN5 M_N QM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP5 M_N QM VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN6 M QM_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN6 M QM_N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP6 M QM_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * CO = P1 ? X3 : X1B
 XMQ9 QCO P1 X3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ10 QCO P1_N X1B VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ11 QCO_N P1 X3_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ12 QCO_N P1_N X1B_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMN7 CO_N QCO VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN7 CO_N QCO VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP7 CO_N QCO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN8 CO QCO_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN8 CO QCO_N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP8 CO QCO_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * second counter
 * P2 = X4 ^ M: QP2 = M_N ? X4 : X4_N
@@ -53,17 +53,17 @@ XMQ17 QS P2_N CI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ18 QS P2 CI_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ19 QS_N P2_N CI_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ20 QS_N P2 CI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMN13 S_N QS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN13 S_N QS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP13 S_N QS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN14 S QS_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN14 S QS_N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP14 S QS_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * C = P2 ? CI : X4B
 XMQ21 QC P2 CI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ22 QC P2_N X4B VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ23 QC_N P2 CI_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ24 QC_N P2_N X4B_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMN15 C_N QC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN15 C_N QC VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP15 C_N QC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN16 C QC_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN16 C QC_N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP16 C QC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 .ends npx_cmp42

@@ -19,17 +19,17 @@ XMQ5 QS P_N CI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ6 QS P CI_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ7 QS_N P_N CI_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ8 QS_N P CI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMN5 S_N QS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN5 S_N QS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP5 S_N QS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN6 S QS_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN6 S QS_N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP6 S QS_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * CO = P ? CI : AB
 XMQ9 QCO P CI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ10 QCO P_N AB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ11 QCO_N P CI_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ12 QCO_N P_N AB_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMN7 CO_N QCO VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN7 CO_N QCO VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP7 CO_N QCO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN8 CO QCO_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMN8 CO QCO_N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMP8 CO QCO_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 .ends npx_fa_ll

@@ -2,9 +2,9 @@ from .column import Column
 from .draw import LayoutError
 from .module import SIZES, Buffer, Stage
 
-# the sum and carry stages restore at Wp 0.6 um, a point of the sizing sweep that keeps the adders'
-# high noise margin at the slow corner (design review DR35 to DR41); the P stages and buffers keep SIZES
-OUTPUT_SIZES = dict(SIZES, inverter_p=0.60)
+# the sum and carry stages restore at Wn/Wp 6/0.6 um, chosen by flupa size --form two-stage to keep the
+# adders' high noise margin at the slow corner (design review DR35 to DR41); the P stages and buffers keep SIZES
+OUTPUT_SIZES = dict(SIZES, inverter_n=6.00, inverter_p=0.60)
 ADDER_SIZES = {
     "npx_fa_ll": {"P": SIZES, "AB": SIZES, "CO": OUTPUT_SIZES, "S": OUTPUT_SIZES},
     "npx_cmp42": {"P1": SIZES, "X1B": SIZES, "CO": OUTPUT_SIZES, "M": OUTPUT_SIZES,

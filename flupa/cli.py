@@ -54,8 +54,9 @@ def main(argv=None):
         study.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
 
     size = commands.add_parser("size", help="sweep the widths of npx_xor2 on extracted layouts and choose the library's sizing")
-    size.add_argument("--form", choices=("module", "one-stage"), default="module",
-                      help="module: npx_xor2 for the library's sizing (default); one-stage: the full adder's sum stage")
+    size.add_argument("--form", choices=("module", "one-stage", "two-stage"), default="module",
+                      help="module: npx_xor2 for the library's sizing (default); one-stage: the full adder's sum stage; "
+                           "two-stage: the inverters of npx_fa_ll's sum and carry stages")
     size.add_argument("--corner", default="typ,slow", help="corners (default typ,slow, which the choice needs)")
     size.add_argument("--build", default="build", help="folder for the points' drawings and runs (default build)")
     size.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
@@ -85,7 +86,11 @@ def main(argv=None):
         elif args.command in ("nm", "vm"):
             return study_command(args)
         elif args.command == "size":
-            return forms_size_command(args) if args.form == "one-stage" else size_command(args)
+            if args.form == "one-stage":
+                return forms_size_command(args)
+            if args.form == "two-stage":
+                return two_stage_command(args)
+            return size_command(args)
         elif args.command == "forms":
             return forms_command(args)
         elif args.command == "series":
@@ -139,6 +144,47 @@ def sizing_table():
 
 def forms_table():
     return ROOT / "doc" / "study" / "forms.csv"
+
+
+def two_stage_table():
+    return ROOT / "doc" / "study" / "forms_two_stage.csv"
+
+
+def two_stage_command(args):
+    from . import files
+    from .study import forms, sizing
+
+    chosen_corners = corners.select(args.corner, corners.load())
+    if args.jobs is not None and args.jobs < 1:
+        raise StudyError("--jobs must be at least 1")
+    if args.check:
+        raise StudyError("--check belongs to --form one-stage")
+    limit = sizing.margin_limit()
+    table = Path(args.table or two_stage_table())
+    try:
+        files.probe(table.parent)
+    except OSError as error:
+        raise StudyError(f"cannot write to {table.parent}: {files.reason(error)}") from None
+    started = time.monotonic()
+    records = forms.sweep_two_stage(chosen_corners, args.build, args.jobs)
+    wall = time.monotonic() - started
+    chosen = forms.choose(records, limit)
+    run = f"run of {time.strftime('%Y-%m-%d')} with --corner {args.corner}"
+    files.write(table, forms.two_stage_text(forms.two_stage_rows(records, limit, chosen), run))
+    for record in records:
+        point = record["point"]
+        if record["status"] != "ok":
+            print(f"{point.describe()}: failed, {record['reason']}")
+            continue
+        typ, slow = record["corners"]["typ"], record["corners"]["slow"]
+        print(f"{point.describe()}: NM_H {typ['nm_h_pct']:.2f}/{slow['nm_h_pct']:.2f}%, NM_L {typ['nm_l_pct']:.2f}/"
+              f"{slow['nm_l_pct']:.2f}% (typ/slow), guard {1000 * sizing.guard(record, limit):.1f} mV, delay "
+              f"{typ['delay'] * 1e12:.1f}/{slow['delay'] * 1e12:.1f} ps through {slow['input']}, area {record['area']:.2f} um2")
+    minutes = sum(record["seconds"] for record in records) / 60
+    print(f"# {len(records)} points, {minutes:.2f} core-minutes, {wall:.0f} s wall")
+    print(f"chosen: {chosen['point'].describe()}" if chosen else "no point qualifies")
+    print(f"size: wrote {table}")
+    return 0 if chosen is not None else 1
 
 
 def size_command(args):

@@ -163,10 +163,10 @@ MACRO npx_cmp42
       RECT 2.255 18.67 4.945 18.88 ;
       RECT 5.615 18.67 7.825 18.88 ;
       RECT 1.76 19.17 3.505 19.38 ;
-      RECT 0.915 19.58 6.295 19.79 ;
+      RECT 0.915 19.58 8.315 19.79 ;
       RECT 0.19 20.09 1.175 20.3 ;
-      RECT 2.635 20.09 9.41 20.3 ;
-      RECT 0.915 20.6 6.295 20.81 ;
+      RECT 2.615 20.09 9.41 20.3 ;
+      RECT 0.915 20.6 8.315 20.81 ;
       RECT 1.76 21.01 6.385 21.22 ;
       RECT 2.255 21.42 4.945 21.63 ;
       RECT 2.485 21.83 4.475 22.04 ;
@@ -182,10 +182,10 @@ MACRO npx_cmp42
       RECT 2.735 24.26 5.425 24.47 ;
       RECT 2.255 24.67 4.465 24.88 ;
       RECT 1.76 25.17 3.505 25.38 ;
-      RECT 0.915 25.58 6.295 25.79 ;
+      RECT 0.915 25.58 8.315 25.79 ;
       RECT 0.19 26.09 1.175 26.3 ;
-      RECT 2.635 26.09 9.41 26.3 ;
-      RECT 0.915 26.6 6.295 26.81 ;
+      RECT 2.615 26.09 9.41 26.3 ;
+      RECT 0.915 26.6 8.315 26.81 ;
       RECT 1.76 27.01 6.385 27.22 ;
       RECT 2.255 27.42 4.945 27.63 ;
       RECT 2.485 27.83 4.475 28.04 ;
@@ -222,8 +222,8 @@ MACRO npx_cmp42
       RECT 3.695 36.785 6.865 36.995 ;
       RECT 2.735 37.195 5.905 37.405 ;
       RECT 0.19 1.065 1.175 1.275 ;
-      RECT 2.635 1.065 9.41 1.275 ;
-      RECT 0.915 1.575 6.295 1.785 ;
+      RECT 2.615 1.065 9.41 1.275 ;
+      RECT 0.915 1.575 8.315 1.785 ;
       RECT 1.76 1.985 6.385 2.195 ;
       RECT 2.255 2.395 4.945 2.605 ;
       RECT 2.485 2.805 4.475 3.015 ;
@@ -239,10 +239,10 @@ MACRO npx_cmp42
       RECT 2.735 5.235 7.825 5.445 ;
       RECT 2.255 5.645 7.345 5.855 ;
       RECT 1.76 6.145 3.505 6.355 ;
-      RECT 0.915 6.555 6.295 6.765 ;
+      RECT 0.915 6.555 8.315 6.765 ;
       RECT 0.19 7.065 1.175 7.275 ;
-      RECT 2.635 7.065 9.41 7.275 ;
-      RECT 0.915 7.575 6.295 7.785 ;
+      RECT 2.615 7.065 9.41 7.275 ;
+      RECT 0.915 7.575 8.315 7.785 ;
       RECT 1.76 7.985 6.385 8.195 ;
       RECT 2.255 8.395 4.945 8.605 ;
       RECT 2.485 8.805 4.475 9.015 ;
@@ -279,7 +279,7 @@ MACRO npx_cmp42
       RECT 2.255 18.17 3.025 18.38 ;
       RECT 3.695 18.26 7.345 18.47 ;
       RECT 1.76 0.145 3.505 0.355 ;
-      RECT 0.915 0.555 6.295 0.765 ;
+      RECT 0.915 0.555 8.315 0.765 ;
     LAYER Metal2 ;
       RECT 3.26 0.105 3.46 3.565 ;
       RECT 6.14 1.945 6.34 3.565 ;

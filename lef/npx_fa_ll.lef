@@ -113,10 +113,10 @@ MACRO npx_fa_ll
   OBS
     LAYER Metal1 ;
       RECT 1.76 0.145 3.505 0.355 ;
-      RECT 0.915 0.555 6.295 0.765 ;
+      RECT 0.915 0.555 8.315 0.765 ;
       RECT 0.19 1.065 1.175 1.275 ;
-      RECT 2.635 1.065 9.41 1.275 ;
-      RECT 0.915 1.575 6.295 1.785 ;
+      RECT 2.615 1.065 9.41 1.275 ;
+      RECT 0.915 1.575 8.315 1.785 ;
       RECT 1.76 1.985 6.385 2.195 ;
       RECT 2.255 2.395 4.945 2.605 ;
       RECT 2.485 2.805 4.475 3.015 ;
@@ -132,10 +132,10 @@ MACRO npx_fa_ll
       RECT 2.735 5.235 7.825 5.445 ;
       RECT 2.255 5.645 7.345 5.855 ;
       RECT 1.76 6.145 3.505 6.355 ;
-      RECT 0.915 6.555 6.295 6.765 ;
+      RECT 0.915 6.555 8.315 6.765 ;
       RECT 0.19 7.065 1.175 7.275 ;
-      RECT 2.635 7.065 9.41 7.275 ;
-      RECT 0.915 7.575 6.295 7.785 ;
+      RECT 2.615 7.065 9.41 7.275 ;
+      RECT 0.915 7.575 8.315 7.785 ;
       RECT 1.76 7.985 6.385 8.195 ;
       RECT 2.255 8.395 4.945 8.605 ;
       RECT 2.485 8.805 4.475 9.015 ;

@@ -364,3 +364,43 @@ def test_compare_prints_the_one_stage_form_then_stops_without_the_two_stage_layo
     monkeypatch.setattr(forms, "two_stage", lambda build, corners, kit, folder: record(Q, delay=900e-12, area=110.0))
     result = forms.compare(table, tmp_path, list(CORNERS.values()), kit, LIMIT, said.append)
     assert result["chosen"] == "one-stage" and said[-1] == "chosen form: one-stage"
+
+
+# the two-stage form's own sweep
+
+def test_two_stage_point_changes_only_the_sum_and_carry_inverters(kit):
+    point = forms.OutputPoint(6.0, 0.3)
+    text = forms.output_schematic((ROOT / "cells" / "npx_fa_ll.spice").read_text(), point)
+    widths = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:3] in ("XMN", "XMP"):
+            widths[words[1], words[0][:3]] = words[6]
+    for output in ("S", "S_N", "CO", "CO_N"):
+        assert (widths[output, "XMN"], widths[output, "XMP"]) == ("w=6u", "w=0.3u")
+    for output in ("P", "P_N", "AB", "AB_N"):
+        assert (widths[output, "XMN"], widths[output, "XMP"]) == ("w=4u", "w=1u")
+    table = point.table()
+    assert table["S"]["inverter_p"] == table["CO"]["inverter_p"] == 0.3
+    assert table["P"]["inverter_p"] == table["AB"]["inverter_p"] == 1.0
+
+
+def test_two_stage_schematic_without_its_inverters_fails():
+    text = (ROOT / "cells" / "npx_fa_ll.spice").read_text()
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith("XMP8 "))
+    with pytest.raises(FormError, match="has 7 sum and carry inverter devices, not 8"):
+        forms.output_schematic(garbled, forms.OutputPoint(4.0, 0.6))
+
+
+def test_two_stage_table_names_its_run_and_marks_the_choice():
+    slow = {"nm_h": 0.16, "nm_l": 0.3, "nm_h_pct": 14.8, "nm_l_pct": 30.0, "vdd": 1.08, "delay": 9e-10, "input": "A"}
+    typ = dict(slow, vdd=1.2, delay=5e-10, nm_h_pct=13.3)
+    record = {"point": forms.OutputPoint(4.0, 0.6), "status": "ok", "reason": "", "height": 18.9, "area": 181.44,
+              "corners": {"typ": typ, "slow": slow}}
+    failed = {"point": forms.OutputPoint(6.0, 0.3), "status": "failed", "reason": "extract: no netlist",
+              "height": 18.9, "area": 181.44, "corners": {}}
+    text = forms.two_stage_text(forms.two_stage_rows([record, failed], 10, record), "run of a test")
+    lines = text.splitlines()
+    assert lines[0] == "# written by flupa size --form two-stage (flupa/study/forms.py), run of a test"
+    assert lines[2] == "4,0.6,ok,18.90,181.440,13.30,30.00,14.80,30.00,40.0,500.0,900.0,A,yes,yes,"
+    assert lines[3].startswith("6,0.3,failed,") and lines[3].endswith("extract: no netlist")

@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ROOT, files, module, netlist, sum_stage
+from .. import ROOT, adders, files, module, netlist, sum_stage
 from ..build import gds_bytes
 from ..char import CharError, bench
 from ..char.session import Session
@@ -644,3 +644,143 @@ def compare(table, build, corners, kit, limit_pct, say):
     _, chosen = comparison(one, two, limit_pct)
     say(f"chosen form: {chosen}" if chosen else "no form qualifies")
     return {"one": one, "two": two, "chosen": chosen, "minutes": seconds / 60}
+
+
+# the two-stage form's own sweep: the inverters of its sum and carry stages
+
+OUTPUT_GRID = ((4.0, 1.0), (4.0, 0.6), (6.0, 0.6), (4.0, 0.3), (6.0, 0.3))
+OUTPUT_STAGES = ("S", "CO")
+TWO_STAGE_COLUMNS = ("wn_um", "wp_um", "status", "height_um", "area_um2", "nm_h_typ_pct", "nm_l_typ_pct",
+                     "nm_h_slow_pct", "nm_l_slow_pct", "guard_mv", "delay_typ_ps", "delay_slow_ps", "worst_input",
+                     "qualifies", "chosen", "reason")
+
+
+@dataclass(frozen=True)
+class OutputPoint:
+    """Wn and Wp of the restoring inverters of npx_fa_ll's sum and carry stages; the rest stays as drawn."""
+    wn: float
+    wp: float
+
+    @property
+    def name(self):
+        return f"two_stage_wn{self.wn:g}_wp{self.wp:g}"
+
+    def describe(self):
+        return f"sum and carry inverters Wn/Wp {self.wn:g}/{self.wp:g} um"
+
+    def table(self):
+        sizes = dict(adders.ADDER_SIZES[TWO_STAGE.name])
+        for stage in OUTPUT_STAGES:
+            sizes[stage] = dict(sizes[stage], inverter_n=self.wn, inverter_p=self.wp)
+        return sizes
+
+
+def output_schematic(text, point):
+    """The hand-written schematic of npx_fa_ll with the sum and carry inverters at the point's widths."""
+    outputs = {net for stage in OUTPUT_STAGES for net in (stage, f"{stage}_N")}
+    lines, changed = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][:3] in ("XMN", "XMP") and words[1] in outputs:
+            width = point.wn if words[0].startswith("XMN") else point.wp
+            line, count = re.subn(r"\bw=[\d.]+u\b", f"w={width:g}u", line)
+            changed += count
+        lines.append(line)
+    if changed != 2 * len(outputs):
+        raise FormError(f"the schematic of {TWO_STAGE.name} has {changed} sum and carry inverter devices, "
+                        f"not {2 * len(outputs)}")
+    return "\n".join(lines) + "\n"
+
+
+def two_stage_config(folder):
+    return "\n".join([
+        'kind = "cells"', 'kit = "ihp-sg13g2"', f'name = "forms_{TWO_STAGE.name}"', "",
+        "[library]", f'cells = ["{TWO_STAGE.name}"]', f'layout = "{folder}/{{cell}}.gds"',
+        f'schematic = "{folder}/{{cell}}.spice"', "row = false", "",
+        "[[cell]]", f'name = "{TWO_STAGE.name}"', f'ports = "{" ".join(TWO_STAGE.ports)}"',
+        'legal = "(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)"', "",
+    ])
+
+
+def measure_output_point(point, folder, corners, kit):
+    """Draw, extract and simulate npx_fa_ll at one point; a failure at any step is recorded with its reason."""
+    started = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record = {"point": point, "status": "failed", "reason": "", "corners": {}, "check_seconds": 0.0}
+    step = "draw"
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        drawing = adders.full_adder(kit, point.table())
+        record["height"], record["area"] = drawing.height, round(drawing.width * drawing.height, 6)
+        files.write(folder / f"{TWO_STAGE.name}.gds", gds_bytes(drawing))
+        text = output_schematic((ROOT / "cells" / f"{TWO_STAGE.name}.spice").read_text(), point)
+        schematic = files.write(folder / f"{TWO_STAGE.name}.spice", text)
+        files.write(folder / "point.toml", two_stage_config(folder.resolve()))
+        step = "extract"
+        done = signoff(["extract", str(folder / "point.toml"), "--to", str(folder / "extracted"),
+                        "--out", str(folder / "signoff")])
+        extracted = folder / "extracted" / f"{TWO_STAGE.name}.spice"
+        if done.returncode != 0 or not extracted.is_file():
+            raise FormError(f"signoff extract failed (exit {done.returncode}): {said(done)}")
+        step = "simulate"
+        record["corners"] = measure_form(TWO_STAGE, schematic, extracted, TWO_STAGE_SIZES, folder, corners, kit)
+        record["status"] = "ok"
+    except (LayoutError, StudyError, CharError, NetlistError) as error:
+        record["corners"] = {}
+        record["reason"] = f"{step}: {error}"
+    except OSError as error:
+        record["corners"] = {}
+        record["reason"] = f"{step}: {files.reason(error)} ({error.filename})"
+    record["seconds"] = spent(started, children)
+    return record
+
+
+def _output_job(point, folder, corners):
+    return measure_output_point(point, Path(folder), corners, Kit())
+
+
+def sweep_two_stage(corners, build="build", jobs=None, points=None):
+    names = [corner.name for corner in corners]
+    if "typ" not in names or "slow" not in names:
+        raise FormError("the form study needs the typ and slow corners")
+    points = points or [OutputPoint(*values) for values in OUTPUT_GRID]
+    root = Path(build) / "forms"
+    try:
+        files.probe(root)
+    except OSError as error:
+        raise FormError(f"cannot write to {root}: {files.reason(error)}") from None
+    tasks = [(point, str(root / point.name), corners) for point in points]
+    records, _ = spread(_output_job, tasks, jobs, (), lambda task: task[0].name)
+    return records
+
+
+def two_stage_rows(records, limit_pct, chosen):
+    table = []
+    for record in records:
+        point = record["point"]
+        row = dict.fromkeys(TWO_STAGE_COLUMNS, "")
+        row.update(wn_um=f"{point.wn:g}", wp_um=f"{point.wp:g}", status=record["status"], reason=record["reason"])
+        if "area" in record:
+            row.update(height_um=f"{record['height']:.2f}", area_um2=f"{record['area']:.3f}")
+        if record["status"] == "ok":
+            typ, slow = record["corners"]["typ"], record["corners"]["slow"]
+            row.update(
+                nm_h_typ_pct=f"{typ['nm_h_pct']:.2f}", nm_l_typ_pct=f"{typ['nm_l_pct']:.2f}",
+                nm_h_slow_pct=f"{slow['nm_h_pct']:.2f}", nm_l_slow_pct=f"{slow['nm_l_pct']:.2f}",
+                guard_mv=f"{1000 * guard(record, limit_pct):.1f}",
+                delay_typ_ps=f"{typ['delay'] * 1e12:.1f}", delay_slow_ps=f"{slow['delay'] * 1e12:.1f}",
+                worst_input=slow["input"],
+                qualifies="yes" if qualifies(record, limit_pct) else "no",
+                chosen="yes" if record is chosen else "no",
+            )
+        table.append(row)
+    return table
+
+
+def two_stage_text(table, run):
+    stream = io.StringIO()
+    stream.write(f"# written by flupa size --form two-stage (flupa/study/forms.py), {run}\n")
+    writer = csv.DictWriter(stream, fieldnames=TWO_STAGE_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(table)
+    return stream.getvalue()

@@ -58,11 +58,6 @@ command sent to ngspice and its log. `--search full` or `--search reduced` sets 
 side state is found (`doc/cells.rst`), and the command prints the search, the edges measured and the
 core-minutes of each cell and corner.
 
-npx_fa_ll and npx_cmp42 have no layout generator yet. `flupa char` and `flupa nm` take them by name on
-a stand-in: the schematic copied to `build/extracted/NAME.spice` and a LEF with its SIZE line in
-`build/lef/NAME.lef`. They are not part of the library that `flupa library` draws and `flupa char`
-writes into Liberty.
-
 `flupa nm` and `flupa vm` measure the restoring inverters on the extracted netlists, print
 `name = number` lines and the core-minutes used, and stop the same way on an unknown corner, a missing
 or unreadable netlist, an ngspice error or a curve that gives no figure. Their run folders are
@@ -85,8 +80,10 @@ nodes that it cannot count (`doc/cells.rst`, Series pass devices).
 `flupa size --form one-stage` sweeps the sum stage of the one-stage full adder the same way, in
 `build/forms/POINT`, writes `doc/study/forms.csv` and never changes the library's sizing. With `--check`
 each point is first run through signoff's drc and lvs, and a point that fails them is recorded as
-failed. `flupa forms` measures that stage at the sweep's best point and npx_fa_ll from `build/extracted`
-and `build/lef`, and stops with exit code 2 while npx_fa_ll has no layout. `doc/study.rst` (Full adder
+failed. `flupa size --form two-stage` sweeps the inverters of npx_fa_ll's sum and carry stages in
+`build/forms/POINT` and writes `doc/study/forms_two_stage.csv`. `flupa forms` measures the one-stage
+sum stage at its sweep's best point and npx_fa_ll from `build/extracted` and `build/lef`, and stops
+with exit code 2 when either is missing. `doc/study.rst` (Full adder
 forms) gives both.
 
 The Verilog models take their path delays from the committed typical Liberty file. A cell that is
@@ -132,9 +129,11 @@ the project and runs `make cells` there, so `make signoff` takes only a `BUILD` 
 
 | cell | function | status |
 |---|---|---|
-| npx_and2 | Y = A & B | drawn, characterised at typ and slow; DRC, LVS, LEF, logic, Liberty and arcs pass in signoff; NM_H misses its limit at slow (pending) |
+| npx_and2 | Y = A & B | drawn, characterised at typ and slow; signed off in `signoff run` |
 | npx_or2 | Y = A \| B | as npx_and2 |
 | npx_xor2 | Y = A ^ B | as npx_and2 |
+| npx_fa_ll | S = A ^ B ^ CI, CO = A & B \| CI & (A ^ B) | two-stage form, drawn from stages, characterised at typ and slow (`doc/cells.rst`, Adders) |
+| npx_cmp42 | S, C and CO of a 4-2 counter, CO independent of CI | two counters of the npx_fa_ll form in one cell, as npx_fa_ll |
 
 Everything else that the requirements name is listed in `signoff/pending`, which `.ci/run` prints.
 
