@@ -392,7 +392,9 @@ figures. They stand as estimates until the bench in the last column measures the
      - Adopted for the sum and carry stages only, which miss NM_H at slow with the library's 4/1 um
        (9.3% on the extracted npx_fa_ll of the first drawing). The P stages and the buffers keep the
        library's sizes, because a slower P lowers the sum stage's V_OH (10.8% at 4/0.6 everywhere
-       against 11.7% with the P stage at 4/1 on the schematic at slow). NM_L is a spec row of its own.
+       against 11.7% with the P stage at 4/1 on the schematic at slow). The sum and carry inverters are
+       chosen by ``flupa size --form two-stage`` on extracted layouts with the 20 mV guard, which took
+       Wn/Wp 6/0.6 um, the fastest point of its grid. NM_L is a spec row of its own.
      - the nm_h and nm_l rows of npx_fa_ll and npx_cmp42 at typ and slow; the critical charge of the
        weaker outputs is not yet covered (study:qcrit)
    * - DR39

@@ -715,3 +715,17 @@ def test_an_inverter_fed_straight_from_an_input_is_a_stage_of_its_own():
     moved = {move.output: move for move in stages.moves(found, before, after)}
     assert moved["Z"].direction == "rise" and moved["Z"].rails == ("A",)
     assert moved["Y"].direction == "rise" and moved["Y"].rails == ("Z_N",)
+
+
+def test_a_two_level_stage_has_routes_through_both_levels_only():
+    found = stages.stages(netlist.read(ROOT / "tests" / "cases" / "series_sum.spice"))
+    stage = found["S_N"]
+    assert stage.node == "QS" and stage.depth == 1
+    assert sorted(stage.routes, key=lambda route: route.nets) == sorted([
+        stages.Route(("CI_N", "B_N"), "A"), stages.Route(("CI_N", "B"), "A_N"),
+        stages.Route(("CI", "B_N"), "A_N"), stages.Route(("CI", "B"), "A")], key=lambda route: route.nets)
+    for values in ((0, 0, 0), (1, 0, 1), (1, 1, 0), (0, 1, 1)):
+        state = {}
+        for pin, value in zip(("A", "B", "CI"), values):
+            state[pin], state[f"{pin}_N"] = value, 1 - value
+        assert stages.values(found, state)["S"] == values[0] ^ values[1] ^ values[2]

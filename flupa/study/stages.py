@@ -46,7 +46,8 @@ def _routes(schematic, node, ends, toward=None, gates=(), depth=0):
         raise StudyError(f"{schematic.name}: more than two pass devices in series before {node}")
     found = []
     for gate, other in netlist.pass_devices(schematic, node):
-        if other == toward:
+        # a route through both rails of a pair never conducts, as from level 2 back to the complement node
+        if other == toward or complement(gate) in gates:
             continue
         if other in ends:
             found.append(Route(gates + (gate,), other))
