@@ -86,6 +86,44 @@ slow. The skew of the inverter pulls its switching point down toward half of (VD
 run along the bit pitch, so the new sizing left every cell's area unchanged: 40.32 um2 for npx_and2
 and npx_or2 and 48.38 um2 for npx_xor2.
 
+Adders
+------
+
+npx_fa_ll is a full adder in the two-stage form of the plan. A first stage forms P = A ^ B and
+restores it by its own inverters, and two stages after it form S = CI ^ P and CO = P ? CI : AB, each
+with one pass transistor before its inverter. P is on the pass gates of both, and CI on the sources. AB
+and AB_N are a copy of A restored by an inverter pair that is fed straight from A_N and A. The carry mux
+takes that copy as its data, not A itself, because while P and P_N are both high after an A or B edge
+the mux joins its two data inputs, and A is the data input of P's own stage. With A there, the
+library's inverters, which drive low harder than high, held P and P_N high for good (design review
+DR35). npx_cmp42 is two such counters in one cell. The first adds X1, X2 and X3 into M and CO, with X1
+buffered for its carry mux, and the second adds X4, M and CI into S and C, with M on P2's gates, X4 on
+its sources and X4 buffered for the carry mux. CO therefore does not depend on CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - inputs, top edge
+     - inputs, bottom edge
+     - outputs, bottom edge
+   * - npx_fa_ll
+     - A, A_N, B, B_N, CI, CI_N
+     -
+     - S, S_N, CO, CO_N
+   * - npx_cmp42
+     - X1 to X4 and complements
+     - CI, CI_N
+     - S, S_N, C, C_N, CO, CO_N
+
+CI of npx_cmp42 enters at the bottom edge, where CO of the next bit's cell leaves, so that one channel
+under a row of npx_cmp42 carries every net that crosses a bit boundary. The stages are stacked in the
+column as ``doc/template.rst`` (Stages and columns) gives them. Pass transistors are 2 um wide. The P
+stages and the buffers take the library's inverters (Wn/Wp 4/1 um), and the sum and carry stages (S
+and CO, and M and C in npx_cmp42) take Wn/Wp 6/0.6 um, which ``flupa size --form two-stage`` chose on
+extracted layouts because the library's inverters leave the sum stage's NM_H at slow under the limit
+(``doc/study.rst``, Full adder forms).
+
 Functions on the driving rails
 ------------------------------
 

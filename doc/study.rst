@@ -344,11 +344,12 @@ Full adder forms
 ----------------
 
 npx_fa_ll can take either of two forms. The two-stage form (``cells/npx_fa_ll.spice``) restores P = A
-^ B by its own inverters before S = P ^ CI and CO = P ? CI : A, so each stage has one pass device in
-series. The one-stage form computes the sum in a single stage with two pass devices in series. Level 1
-gives M = B_N ? A : A_N and M_N = B_N ? A_N : A, level 2 gives QS = CI_N ? M : M_N and QS_N = CI_N ? M_N
-: M, and the restoring inverters give S_N from QS and S from QS_N. The sweep and the comparison below
-cover the sum only. The one-stage form's carry is not drawn.
+^ B by its own inverters before S = P ^ CI and CO = P ? CI : AB, where AB is A restored by a buffer,
+so each stage has one pass device in series (``doc/cells.rst``, Adders). The one-stage form computes
+the sum in a single stage with two pass devices in series. Level 1 gives M = B_N ? A : A_N and M_N =
+B_N ? A_N : A, level 2 gives QS = CI_N ? M : M_N and QS_N = CI_N ? M_N : M, and the restoring
+inverters give S_N from QS and S from QS_N. The one-stage form's carry is not drawn, so its sweep and
+the comparison below cover its sum only.
 
 Sum stage
 ~~~~~~~~~
@@ -476,26 +477,59 @@ Wn/Wp 4/0.3 um failed in the noise-margin bench at slow. There the input rail A,
 own inverter with its 0.3 um pMOS, crossed 50% 1.0036 ns into the bench's 2 ns transient, too late for
 a level 1 ns after it.
 
+Two-stage sweep
+~~~~~~~~~~~~~~~
+
+With the library's inverters (Wn/Wp 4/1 um) in every stage, the extracted npx_fa_ll misses NM_H at
+slow. Its sum stage is switched by P, which its own stage restores through a 1 um pMOS into the gates
+of the sum and carry stages, and 1 ns after P crosses 50% the sum stage's pass node has not reached
+V_IH plus 10% of VDD. ``flupa size --form two-stage`` therefore sweeps the restoring inverters of the
+sum and carry stages over Wn/Wp 4/1, 4/0.6, 6/0.6, 4/0.3 and 6/0.3 um, with the P stage and the buffer
+at the library's sizes, pass transistors of 2 um and the layout of ``flupa/adders.py``. Each point is
+drawn into ``build/forms/POINT`` with its schematic (``cells/npx_fa_ll.spice`` with those inverters'
+widths changed), extracted by ``signoff extract`` and measured on the full benches of the comparison
+below. The rule is that of the module's sweep, both noise margins 20 mV above the limit at typ and
+slow and the least slow delay among the points that qualify. The table is
+``doc/study/forms_two_stage.csv``.
+
+.. table:: Two-stage sweep (flupa size --form two-stage, 2026-12-20, 12.18 core-minutes); margins in % of VDD
+
+   ======== ====== ======== ========= ======== ========= ======== ========= ========== ========
+   Wn/Wp    area   NM_H typ NM_H slow NM_L typ NM_L slow guard mV delay typ delay slow result
+   um       um2                                                   ps        ps
+   ======== ====== ======== ========= ======== ========= ======== ========= ========== ========
+   4/1      181.44 15.19    7.94      33.85    34.02     -22.3    474.2     825.0
+   4/0.6    181.44 16.34    10.29     31.95    32.00     3.1      464.2     807.2
+   6/0.6    181.44 16.35    12.27     30.04    29.86     24.5     450.5     743.0      chosen
+   4/0.3    181.44 16.34    12.44     29.72    29.22     26.3     532.6     877.0      qualifies
+   6/0.3    181.44 16.35    12.44     27.91    27.11     26.4     479.4     817.2      qualifies
+   ======== ====== ======== ========= ======== ========= ======== ========= ========== ========
+
+A narrower pMOS and a wider nMOS both lower V_IH, and the wider nMOS also pulls the outputs down
+faster, so 6/0.6 um is both the fastest point and one that qualifies. At 0.3 um the P stage, at the
+library's sizes, sets the least NM_H (12.44%). The height does not change, because a 6 um nMOS fits the
+nMOS region and the pMOS widths share one row pitch.
+
 Comparison
 ~~~~~~~~~~
 
 ``flupa forms`` measures both forms with the full benches, that is every edge of the noise-margin
 bench (24 for an adder) and the chain through each of A, B and CI, whose slowest gives the delay. In
-both forms S and S_N alone drive the load of the noise-margin bench. The one-stage form is drawn,
-extracted and measured again at the sweep's chosen point, or at the point of greatest guard when none
-qualifies. The two-stage form is npx_fa_ll at the library's sizing (pass 2.0 um, Wn/Wp 4.0/1.0 um),
-read from ``build/extracted/npx_fa_ll.spice`` with ``cells/npx_fa_ll.spice``, and its area from
-``build/lef/npx_fa_ll.lef``. The command stops with exit code 2 when either file is missing. Area is
-the LEF width times height. The chosen form is the one with the least slow delay among those that
-qualify.
+both forms S and S_N alone drive the load of the noise-margin bench, and the bench's inputs are driven
+through an inverter at the library's sizing. The one-stage form is drawn, extracted and measured again
+at the sweep's chosen point, or at the point of greatest guard when none qualifies. The two-stage form
+is npx_fa_ll as drawn, read from ``build/extracted/npx_fa_ll.spice`` with ``cells/npx_fa_ll.spice``,
+and its area from ``build/lef/npx_fa_ll.lef``. The command stops with exit code 2 when either file is
+missing. Area is the LEF width times height. The chosen form is the one with the least slow delay among
+those that qualify.
 
-.. list-table:: Full adder forms (flupa forms, 2026-12-20); margins in % of VDD
+.. list-table:: Full adder forms (flupa forms, 2026-12-20, 4.15 core-minutes); margins in % of VDD
    :header-rows: 1
 
    * - form
      - sizing
      - S delay, slow / typ (ps)
-     - worst input
+     - through A / B / CI at slow (ps)
      - NM_H, typ / slow
      - NM_L, typ / slow
      - area (um2)
@@ -503,27 +537,24 @@ qualify.
    * - one-stage, sum only
      - level 2 um x 2, Wn/Wp 2/0.3 um
      - 1502.6 / 850.7
-     - A
+     - 1502.6 / 497.0 / 507.4
      - 12.76 / 10.43
      - 32.71 / 32.52
      - 88.70
      - guard 4.7 mV, does not qualify
    * - two-stage (npx_fa_ll)
-     - pass 2.0 um, Wn/Wp 4.0/1.0 um
-     - not measured
-     -
-     -
-     -
-     -
-     - ``build/extracted/npx_fa_ll.spice`` is missing, because npx_fa_ll has no layout yet
+     - pass 2 um, Wn/Wp 4/1 um in P and AB, 6/0.6 um in S and CO
+     - 743.0 / 450.5
+     - 743.0 / 523.0 / 690.7
+     - 16.35 / 12.27
+     - 30.04 / 29.86
+     - 181.44
+     - guard 24.5 mV, chosen
 
-The one-stage form's carry is not part of this sweep, so its row holds the sum stage alone, and its area
-leaves out the carry. Through B and CI the one-stage form gave 497.0 and 507.4 ps at slow. On the full
-bench its NM_H at slow is 10.43% of VDD, against 10.56% on the sweep's six edges.
-
-The run measured the one-stage form in 1.19 core-minutes and stopped at the missing netlist, so no form
-is chosen yet. Because the one-stage form qualifies at no point of the grid, the two-stage form will be
-chosen if it qualifies, and no form otherwise. The noise-margin bench still times every pass node from
-the cell's input edge. That is the stage's input in the one-stage form, but the second stage of
-npx_fa_ll must be timed from P (design review DR21), so its row is measured once the bench does so and
-the layout exists.
+The two-stage form is chosen. It is the only form that qualifies, and its sum is also twice as fast at
+slow through A as the one-stage form's best point. The one-stage form's row holds the sum stage alone,
+and its area leaves out the carry, which is not drawn. Its delay through A is that of two pass devices
+in series, each stage driving the next stage's whole pass network. On the full bench its NM_H at slow
+is 10.43% of VDD, against 10.56% on the sweep's six edges. Through B and CI the two forms are close,
+because in both a gate edge switches one level. The worst delay of CO is not part of these benches.
+The Liberty files give it for npx_fa_ll (``doc/cells.rst``).

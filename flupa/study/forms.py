@@ -33,7 +33,7 @@ ADDER_INPUTS = ["A", "A_N", "B", "B_N", "CI", "CI_N"]
 ONE_STAGE = CellKind(sum_stage.NAME, sum_stage.generate, sum_stage.INPUTS, sum_stage.OUTPUTS)
 TWO_STAGE = CellKind("npx_fa_ll", None, ADDER_INPUTS,
                      {"S": SUM, "S_N": f"~({SUM})", "CO": CARRY, "CO_N": f"~({CARRY})"})
-# the two-stage form is drawn at the library's sizing
+# the bench drives the two-stage form's inputs through an inverter at the library's sizing, as its P stage has
 TWO_STAGE_SIZES = dict(module.SIZES)
 
 GRID = {
@@ -575,7 +575,7 @@ def lef_area(path):
 
 
 def two_stage(build, corners, kit, folder=None):
-    """npx_fa_ll at the library's sizing, measured on its extraction by the full benches."""
+    """npx_fa_ll as drawn, measured on its extraction by the full benches."""
     build = Path(build)
     extracted = build / "extracted" / f"{TWO_STAGE.name}.spice"
     lef = build / "lef" / f"{TWO_STAGE.name}.lef"
@@ -622,8 +622,8 @@ def describe_form(form, record, limit_pct):
 
 
 def compare(table, build, corners, kit, limit_pct, say):
-    """Both forms on the full benches: the one-stage form at the sweep's best point, then npx_fa_ll at the
-    library's sizing; each is printed as it is measured, and a missing two-stage layout stops the comparison."""
+    """Both forms on the full benches: the one-stage form at the sweep's best point, then npx_fa_ll as
+    drawn; each is printed as it is measured, and a missing two-stage layout stops the comparison."""
     run, records = read_table(table)
     with_supplies(records, {corner.name: corner for corner in corners})
     nearest, why = best(records, limit_pct)
@@ -640,7 +640,7 @@ def compare(table, build, corners, kit, limit_pct, say):
     started = time.process_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     two = two_stage(build, corners, kit, folder / "two_stage")
     seconds += spent(*started)
-    say(describe_form("two-stage (npx_fa_ll, pass 2.0 um, Wn/Wp 4.0/1.0 um)", two, limit_pct))
+    say(describe_form("two-stage (npx_fa_ll, pass 2.0 um, Wn/Wp 4/1 um in P and AB, 6/0.6 um in S and CO)", two, limit_pct))
     _, chosen = comparison(one, two, limit_pct)
     say(f"chosen form: {chosen}" if chosen else "no form qualifies")
     return {"one": one, "two": two, "chosen": chosen, "minutes": seconds / 60}
