@@ -362,9 +362,9 @@ figures. They stand as estimates until the bench in the last column measures the
      - The carry mux takes a restored copy of A (AB = inv(A_N), AB_N = inv(A)), so nothing the mux
        does reaches P's stage. With it no forced start held, in the adder or in two npx_cmp42 in a
        row with CO of the first driving CI of the second, at typ and slow.
-     - the DC check of ``flupa nm``, which stops when a pass node sits on the wrong side of VDD/2 in
-       any state, and the nm benches of both cells in signoff; a transient that forces P and P_N high
-       at the start is not yet covered (study:latch)
+     - ``flupa latch``, which starts every select pair high in every input state and counts the states
+       that still hold 10 ns later, as the spec rows latch_fa_ll and latch_cmp42 at typ and slow;
+       ``tests/test_latch.py`` finds 4 held states in the first npx_fa_ll and none in the drawn one
    * - DR36
      - The sum stage's margin was judged on schematics with bench drivers, while the plan qualifies
        forms on extracted layouts with the 20 mV guard. About 0.9 fF of wiring takes 13.5% on a

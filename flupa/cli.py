@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import ROOT, series
+from . import ROOT, netlist, series
 from .build import BuildError, build_cells, build_library
 from .char import CharError, corners, run
 from .char.cell import FULL_SEARCH, SEARCHES
@@ -53,6 +53,12 @@ def main(argv=None):
         study.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
         study.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
 
+    latch = commands.add_parser("latch", help="start every select pair high in every input state and read what holds")
+    latch.add_argument("names", nargs="*", metavar="CELL", help="cells (default: every cell with a select pair)")
+    latch.add_argument("--corner", default=None, help="corners, such as typ,slow (default: every corner)")
+    latch.add_argument("--build", default="build", help="folder with extracted/ (default build)")
+    latch.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
+
     size = commands.add_parser("size", help="sweep the widths of npx_xor2 on extracted layouts and choose the library's sizing")
     size.add_argument("--form", choices=("module", "one-stage", "two-stage"), default="module",
                       help="module: npx_xor2 for the library's sizing (default); one-stage: the full adder's sum stage; "
@@ -95,6 +101,8 @@ def main(argv=None):
             return forms_command(args)
         elif args.command == "series":
             return series_command(args)
+        elif args.command == "latch":
+            return latch_command(args)
     except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
@@ -136,6 +144,36 @@ def study_command(args):
     for line in study_run.report(results, lines, wall):
         print(line)
     return 0
+
+
+def latch_command(args):
+    from .rules import Kit
+    from .study import latch
+
+    if args.signoff:
+        if len(args.names) != 1 or args.corner:
+            raise StudyError("--signoff takes one cell, and its corner from signoff")
+        setting, extracted, folder = study_run.signoff_setting()
+        result = latch.Latch(args.names[0], setting, extracted, Kit()).run(folder / "latch")
+        for line in latch.lines(result):
+            print(line)
+        return 0
+    table = corners.load()
+    chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
+    kit = Kit()
+    names = args.names or [name for name in CELLS if latch.selects(latch.stages(netlist.read(ROOT / "cells" / f"{name}.spice")))]
+    held = 0
+    for name in names:
+        for corner in chosen:
+            kind = study_run.lookup(name)
+            check = latch.Latch(kind.name, study_run.project_setting(corner, kit),
+                                Path(args.build) / "extracted" / f"{kind.name}.spice", kit)
+            result = check.run(Path(args.build) / "study" / "latch" / kind.name / corner.name)
+            for line in latch.lines(result):
+                print(line)
+            print(f"# {result['seconds'] / 60:.2f} core-minutes")
+            held += sum(1 for entry in result["states"] if entry["held"])
+    return 1 if held else 0
 
 
 def sizing_table():
