@@ -171,46 +171,49 @@ capacitance, which moves the estimate by only about 40 mV (0.560 V at 15 fF).
 Cells of two or more stages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until their layouts are drawn, npx_fa_ll and npx_cmp42 are studied on their schematics, copied to
-``build/extracted``. ``flupa nm npx_fa_ll --corner typ,slow --jobs 2`` on 2026-12-20 gave the figures
-below. V_IH is 0.562 V at typ and 0.511 V at slow for every inverter, and every NM_L is 33.9% of VDD at
-typ and 34.0% at slow.
+In npx_fa_ll and npx_cmp42 each stage is timed from its own input edge, as the bench above describes.
+``flupa nm npx_fa_ll npx_cmp42 --corner typ,slow --jobs 2`` on 2026-12-20 gave the figures below on the
+extracted cells as drawn (P stages and buffers at Wn/Wp 4/1 um, sum and carry stages at 6/0.6 um).
+V_IH is 0.562 V at typ and 0.511 V at slow for the inverters at 4/1 um, and 0.511 V and 0.464 V for
+those at 6/0.6 um.
 
-.. table:: Noise margins of npx_fa_ll on its schematic (flupa nm, 2026-12-20), V_OH in V
+.. table:: Noise margins of npx_fa_ll (flupa nm, 2026-12-20), V_OH in V, NM_H in % of VDD
 
-   ======================= ======== ========== ========= =========== ===================================
+   ======================= ======== ========== ========= =========== =====================================
    inverter (input, stage) V_OH typ NM_H % typ V_OH slow NM_H % slow edge and rail that set V_OH at slow
-   ======================= ======== ========== ========= =========== ===================================
-   P (QP_N, 1)             0.757    16.22      0.645     12.43       B rises with A high, CI low; B
-   P_N (QP, 1)             0.758    16.32      0.648     12.70       B rises with A low, CI low; B
-   S (QS_N, 2)             0.748    15.43      0.622     10.26       B falls with A low, CI low; P_N
-   S_N (QS, 2)             0.752    15.79      0.625     10.55       A rises with B high, CI high; P_N
-   CO (QCO_N, 2)           0.757    16.20      0.644     12.36       A falls with B low, CI high; P_N
-   CO_N (QCO, 2)           0.757    16.25      0.644     12.36       A rises with B high, CI low; P_N
-   ======================= ======== ========== ========= =========== ===================================
+   ======================= ======== ========== ========= =========== =====================================
+   P (QP_N, 1)             0.759    16.35      0.645     12.44       B falls with A low, CI low; B_N
+   P_N (QP, 1)             0.762    16.61      0.651     12.94       B rises with A low, CI low; B
+   S (QS_N, 2)             0.742    19.23      0.598     12.35       A falls with B low, CI low; P_N
+   S_N (QS, 2)             0.747    19.69      0.613     13.74       A rises with B high, CI high; P_N
+   CO (QCO_N, 2)           0.751    19.94      0.632     15.49       A falls with B low, CI high; P_N
+   CO_N (QCO, 2)           0.749    19.85      0.630     15.31       A rises with B high, CI low; P_N
+   ======================= ======== ========== ========= =========== =====================================
 
-The sum stage sets the least NM_H at both corners, 15.43% at typ and 10.26% at slow. At slow that is
-2.8 mV over the limit, well short of the 20 mV guard that the sizing asked of the module cells, and the
-extracted layout will add wiring to every pass node. On the edge that sets it, P_N crosses 50% 156 ps
-after B_N, and the pass node QS_N does not rise monotonically: it reads 0.622 V 1 ns after P_N and
-0.636 V 1 ns after B_N. While P and P_N are both high the sum stage joins CI_N to CI, and CI_N, the
-source that raises QS_N, sags to 0.75 V. The switching points lie 10.7% of VDD above their targets at
-typ and 13.0% at slow.
+The buffers AB and AB_N are fed straight from the bench's drivers and read 1.08 V at slow. The least
+NM_L is 30.04% at typ and 29.87% at slow, set by the sum stage's wider nMOS, which lowers V_IL. The
+sum stage sets the least NM_H at slow, 12.35%, 25 mV over the limit. On its edge P_N crosses 50%
+after B_N and only then raises the sum stage's pass node, so a reading 1 ns after the cell's input
+would give the node more time and a higher level.
 
-On npx_cmp42 the bench stops at both corners. At typ the DC operating point of X1=1 X2=0 X3=0 X4=1
-CI=0 holds QC at 0.129 V where the schematic gives a 1, with X4 at 0.22 V, CI at 0.05 V and both P2
-and P2_N high. At slow the edge on which X1 rises with X2 low, X3 low, X4 low and CI high leaves P2_N
-at 1.080 V at the end of its 3.35 ns transient. In both cases the carry mux C = P2 ? CI : X4 joins CI
-to X4, and CI_N to X4_N, while P2 and P2_N are both high. They are both high for a while when P2
-switches, because the pass node that falls is pulled down at once and the one that rises only slowly. The pMOS of the driver (1 um) loses to the nMOS of the other input's driver (4 um), and X4 is
-also a source of P2's own stage, so the stage can hold itself there. A run on 2026-12-20 of the
-bench's transients at slow on all 160 edges, with the DC check left out, 3.8 ns transients and every
-edge that failed set aside, found 6 edges that never settle, all of them X1 edges. On the edges that
-did settle it left P2's pass node at 0.569 V and S's at 0.580 V 1 ns after their own inputs, NM_H of
-5.4% and 6.4% of VDD against the 10% limit. At typ the same run found 9 such edges among the first
-120, and the 121st started from the DC state above. The characteriser drives the inputs with
-ideal sources and does not see any of this. The remedy belongs to the cell's schematic and is open
-(``study:nm_cmp42`` in ``signoff/pending``).
+npx_cmp42 measured all 160 edges at each corner, with no state held and no edge left unsettled, in
+7.55 core-minutes at typ and 7.09 at slow. The least NM_H is 15.88% at typ and 10.47% at slow, both in
+the inverter that drives P2. That stage is switched by M, the first counter's sum, which its stage
+restores through a 0.6 um pMOS, so at slow P2's pass node reads 0.624 V 1 ns after M_N crosses 50%, 5
+mV over the limit. The sum S of the second counter reads 10.70%, and every other inverter 11.45% or
+more. The least NM_L is 29.95% at typ and 29.66% at slow. The counter's own stage sizes have not been
+swept, so its margin at slow stands at the limit rather than 20 mV above it
+(``study:cmp42_sizing`` in ``signoff/pending``).
+
+The first drawing of the adders put A (X1 and X4 in npx_cmp42) straight on the carry mux and the
+library's inverters in every stage. There the bench stopped on npx_cmp42 at both corners. At typ the
+DC operating point of X1=1 X2=0 X3=0 X4=1 CI=0 held P2 and P2_N both high, and at slow the edge on
+which X1 rises with X2, X3 and X4 low and CI high left P2_N at 1.08 V at the end of its transient. The
+carry mux joined CI to X4 while P2 and P2_N were both high, the driver's 1 um pMOS lost to the other
+input's 4 um nMOS, and X4, a source of P2's own stage, held that stage there (design review DR35).
+``flupa latch`` starts every select pair high in every input state and counts the states that still
+hold 10 ns later. On the schematic of that first npx_fa_ll it finds 4 of 8 states held at typ, and
+none on the drawn cell.
 
 The bench simulates every edge that moves a pass node. A reduction was tried that kept one edge for
 each set of values, before and after the edge, of a node's own stage inputs and of the nets that set
@@ -229,9 +232,10 @@ for ``flupa vm``), against 3. In CI the six signoff benches run the same work on
 Since the copies of the inverters form a circuit of their own, ``flupa nm`` and ``flupa vm`` on the
 three module cells and npx_fa_ll at both corners with ``--jobs 2`` took 0.60 core-minutes each
 (2026-12-20), 0.02 to 0.03 for a module cell and corner and 0.24 and 0.23 for npx_fa_ll at typ and
-slow. Every figure that they print for the module cells was the same as before the change. The run of
-npx_cmp42 at slow on all 160 edges above took 5.90 core-minutes for one study, so its four benches
-would take about 24 core-minutes, eight times the 3 core-minutes of the benches of the whole library
+slow. Every figure that they print for the module cells was the same as before the change. On the
+extracted adders as drawn, ``flupa nm`` took 0.48 and 0.43 core-minutes for npx_fa_ll at typ and slow
+and 7.55 and 7.09 for npx_cmp42 (2026-12-20), so the four benches of npx_cmp42 take about 29
+core-minutes, ten times the 3 core-minutes of the benches of the whole library
 (``budget:study_benches`` in ``signoff/pending``).
 
 Sizing

@@ -179,12 +179,7 @@ def typical():
     return liberty.parse((ROOT / TYPICAL).read_text(), TYPICAL)
 
 
-UNCHARACTERISED = pytest.mark.xfail(reason="miss: npx_fa_ll and npx_cmp42 are drawn but not characterised, so the "
-                                           "committed Liberty files and the Verilog delays lack them", strict=True)
-
-
 @pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
-@UNCHARACTERISED
 def test_committed_liberty_reads(path):
     library = liberty.parse(path.read_text(), path.name)
     assert library.names == [path.stem]
@@ -195,8 +190,7 @@ def test_every_cell_has_a_model():
     assert sorted(path.stem for path in (ROOT / "verilog").glob("*.v")) == sorted(CELLS)
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=UNCHARACTERISED) if name in ("npx_fa_ll", "npx_cmp42") else name
-                                  for name in sorted(CELLS)])
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_specify_delays_are_the_liberty_middles(typical, name):
     text = (ROOT / "verilog" / f"{name}.v").read_text()
     lines = re.findall(r"^ *\((\w+) => (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", text, re.M)

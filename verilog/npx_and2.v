@@ -10,9 +10,9 @@ module npx_and2 (A, A_N, B, B_N, Y, Y_N);
 
   // typical delays at the middle of each table
   specify
-    (A_N => Y) = (0.122, 0.108);
-    (B => Y) = (0.100, 0.192);
-    (A => Y_N) = (0.125, 0.117);
-    (B => Y_N) = (0.105, 0.202);
+    (A_N => Y) = (0.135, 0.124);
+    (B => Y) = (0.113, 0.208);
+    (A => Y_N) = (0.138, 0.134);
+    (B => Y_N) = (0.118, 0.218);
   endspecify
 endmodule

@@ -10,9 +10,9 @@ module npx_or2 (A, A_N, B, B_N, Y, Y_N);
 
   // typical delays at the middle of each table
   specify
-    (A_N => Y) = (0.127, 0.118);
-    (B_N => Y) = (0.108, 0.205);
-    (A => Y_N) = (0.122, 0.108);
-    (B_N => Y_N) = (0.101, 0.189);
+    (A_N => Y) = (0.139, 0.135);
+    (B_N => Y) = (0.121, 0.221);
+    (A => Y_N) = (0.135, 0.123);
+    (B_N => Y_N) = (0.114, 0.204);
   endspecify
 endmodule

@@ -16,7 +16,7 @@ from .session import Session
 
 SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
 # the top covers two of the library's largest input pins and 10 fF of channel (liberty.load_range)
-LOADS = (1e-15, 3e-15, 8e-15, 24e-15, 64e-15)
+LOADS = (1e-15, 4e-15, 12e-15, 36e-15, 110e-15)
 # a cell with more edges than this finds each arc's slowest side state from DC before it tries the histories
 FULL_SEARCH = 100
 # kept edges swept in one ngspice process; a cell that keeps more has its sweep shared out over the workers
