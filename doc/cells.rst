@@ -124,6 +124,40 @@ and CO, and M and C in npx_cmp42) take Wn/Wp 6/0.6 um, which ``flupa size --form
 extracted layouts because the library's inverters leave the sum stage's NM_H at slow under the limit
 (``doc/study.rst``, Full adder forms).
 
+.. list-table:: Adders as drawn and characterised (flupa char --corner typ,slow, 2026-12-20); delays at typ
+   :header-rows: 1
+
+   * - cell
+     - LEF size (um)
+     - area (um2)
+     - transistors
+     - series pass transistors
+     - worst delay to S (ps)
+     - worst delay to CO, or C (ps)
+     - CI to CO, or C (ps)
+   * - npx_fa_ll
+     - 9.60 by 18.90
+     - 181.44
+     - 28
+     - 1
+     - 368 (B, S falling)
+     - 382 (B, CO falling)
+     - 231 (CO_N rising)
+   * - npx_cmp42
+     - 9.60 by 37.80
+     - 362.88
+     - 56
+     - 1
+     - 694 (X1, S falling)
+     - C 709 (X1, C_N falling), CO 401 (X2, CO_N falling)
+     - 231 (C_N rising)
+
+Delays are those of the committed typical Liberty at the middle of its grid (120 ps input slew, 12 fF
+on each output), from the input's 50% point to the output's. At slow the same arcs are 582 and 611 ps
+for npx_fa_ll, 1107, 1135 and 646 ps for npx_cmp42, and 337 ps from CI. The series count is that of
+``flupa series`` below, and the transistor count that of the schematic, which signoff's lvs matched.
+The noise margins of both cells are in ``doc/study.rst`` (Cells of two or more stages).
+
 Functions on the driving rails
 ------------------------------
 
@@ -246,8 +280,8 @@ runs one thread, set in its run folder's ``.spiceinit`` and again in its first c
      - 125 C
      - ``lib/npcpl_slow_1p08V_125C.lib``
 
-The grid holds five input slews (20, 50, 120, 300 and 600 ps, 20 to 80%) and five loads (1, 3, 8, 24
-and 64 fF on each output). Inputs are straight ramps, and delays are taken between the 50% points.
+The grid holds five input slews (20, 50, 120, 300 and 600 ps, 20 to 80%) and five loads (1, 4, 12, 36
+and 110 fF on each output). Inputs are straight ramps, and delays are taken between the 50% points.
 Every edge of every input pair is first simulated at the middle of the grid in every state of the
 other inputs and from several starting points: the DC operating point, after the same pair made the
 opposite edge 4 ns earlier, and after each other pair entered its value 4 ns earlier. A pass node
@@ -266,25 +300,28 @@ the slowest edge measured for each arc is swept. ``flupa char --search full`` or
 sets the search of every cell of the run. Pin capacitance is taken over the edges that the search
 measured.
 
-Until their layouts are drawn, npx_fa_ll and npx_cmp42 are characterised on stand-ins, their
-schematics copied to ``build/extracted`` and a LEF that holds only a SIZE line. The two searches were
-compared on npx_fa_ll by ``flupa char npx_fa_ll --corner typ,slow --jobs 2`` with ``--search full``
-and ``--search reduced`` (2026-12-20). At typ the reduced search measured 66 of the 96 edges and gave
-every table of the full search exactly. At slow it measured 54, and for B falling into CO_N and B
-rising into CO it kept another side state than the full search, which moved the delays of the cell by
--0.39% to +0.27%, the transitions by -0.14% to +0.11% and the energies by up to +2.05%. The full search
-took 6.27 core-minutes for both corners and the reduced one 4.32. npx_cmp42 with the reduced search
-measured 315 edges at typ and 335 at slow and swept 40 and 37, in 84.01 core-minutes for both corners,
-so the cell alone takes four times the 20 core-minutes that the characterisation of the whole library
-has (``budget:char_cmp42`` in ``signoff/pending``). Most of it is the sweep, 25 transients for each
-edge that some arc keeps. A full search of npx_cmp42 at the middle grid point alone, run once on
-2026-12-20 through the characteriser's own measurement, took 26.82 core-minutes at typ and 26.36 at
-slow. Against it the reduced search kept another edge for 13 of the 52 arcs at typ and 10 at slow,
-and its middle delays were at most 0.13% (typ) and 0.58% (slow, X1 falling into C_N rising) below the
-slowest. The three module cells took 1.09 core-minutes in the same worktree, and
-their Liberty files were byte for byte the committed ones. At slow the latest output in the tables of
-npx_cmp42, S falling on an X2 edge at 600 ps and 64 fF, crosses 50% 1.58 ns after its input with a
-transition of 0.58 ns, so it ends close to the end of the 2 ns energy window.
+The two searches were compared on npx_fa_ll, then characterised on its schematic as a stand-in for
+its extraction, by ``flupa char npx_fa_ll --corner typ,slow --jobs 2`` with ``--search full`` and
+``--search reduced`` (2026-12-20). At typ the reduced search measured 66 of the 96 edges and gave every
+table of the full search exactly. At slow it measured 54, and for B falling into CO_N and B rising into
+CO it kept another side state than the full search, which moved the delays of the cell by -0.39% to
++0.27%, the transitions by -0.14% to +0.11% and the energies by up to +2.05%. A full search of
+npx_cmp42 at the middle grid point alone, run once on its schematic, took 26.82 core-minutes at typ and
+26.36 at slow. Against it the reduced search kept another edge for 13 of the 52 arcs at typ and 10 at
+slow, and its middle delays were at most 0.13% (typ) and 0.58% (slow, X1 falling into C_N rising)
+below the slowest.
+
+A cell whose arcs keep more than eight edges has its sweep shared out over the workers once every
+search is done, eight edges to a share and each share in an ngspice process of its own, in the same
+order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave every table of the
+sweep in one process exactly. ``flupa char --corner typ,slow --jobs 7`` on the drawn cells
+(2026-12-20) took 50.37 core-minutes in 786 s. npx_cmp42 measured 330 edges at typ and 320 at slow
+and swept 45 and 42, in 23.07 and 21.44 core-minutes, npx_fa_ll took 2.23 and 1.89 and the three
+module cells 1.73 together, so the library takes two and a half times the 20 core-minutes of its
+budget, nearly all of it npx_cmp42 (``budget:char_cmp42`` in ``signoff/pending``). Most of that is the
+sweep, 25 transients for each kept edge at about 1.3 core-seconds each. At slow the latest output in
+the tables of npx_cmp42 ends close to the end of the 2 ns energy window, which does not grow with the
+count of stages.
 
 The inputs of the characteriser are ideal sources, so it cannot see a cell that loads its own input
 nets. The noise-margin bench, whose inputs are driven by npx inverters, finds such a case in npx_cmp42
@@ -294,10 +331,12 @@ The outputs drive pass inputs, which take charge through a transistor's source a
 grow with the sizing. The top of the load grid and every output's max_capacitance must therefore
 cover two of the library's largest input pins plus 10 fF of channel. ``flupa char`` refuses to write a
 Liberty file that breaks this rule, and ``tests/test_liberty.py`` holds the committed files to it. The
-largest pin of the present library is A_N of npx_xor2, 20.47 fF at typ, so the rule needs 50.9 fF
-against the 64 fF top. At the first sizing the same pin had 10.78 fF, and the top was 40 fF. When a
-sizing change makes the pins larger, ``flupa char`` names the pin and the capacitance needed, and the
-grid in ``flupa/char/cell.py`` must grow with them.
+largest pin of the present library is X3 of npx_cmp42, 45.93 fF at slow, which feeds the sources of
+both the sum stage M and the carry mux and, through them, the 6 um inverters of those stages, so the
+rule needs 101.9 fF against the 110 fF top. CI of npx_fa_ll is 45.19 fF for the same reason. Before
+the adders the largest pin was A_N of npx_xor2 (20.47 fF) and the top 64 fF, and at the first sizing
+10.78 fF and 40 fF. When the pins grow, ``flupa char`` names the pin and the capacitance needed, and
+the grid in ``flupa/char/cell.py`` must grow with them.
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +413,8 @@ Figures at the typical corner
 -----------------------------
 
 The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
-That file was written by ``make views`` on 2026-12-20, after the cells were redrawn at the chosen
-sizing, the load grid grew to 64 fF and the power tables took the cell's own supply alone. Its ``flupa
-char --corner typ,slow`` on four workers made six cell and corner runs in 1.42 core-minutes (27 s).
+That file was written on 2026-12-20 by ``flupa char --corner typ,slow --jobs 7``, after the adders
+were drawn and the load grid grew to 110 fF, and copied over the committed one as ``make views`` does.
+That run made ten cell and corner runs in 50.37 core-minutes (786 s).
 
 .. include:: cell_figures.rst
