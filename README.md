@@ -43,6 +43,7 @@ file holds a row.
     flupa vm --corner typ,slow         # switching points and equation (1), every cell
     flupa size                         # the sizing sweep of npx_xor2 and the library's choice
     flupa series                       # series pass devices before each restoring inverter, every schematic
+    flupa latch --corner typ,slow      # the adders from every select pair high, in every input state
     flupa size --form one-stage --check   # the one-stage full adder's sum stage, swept
     flupa forms                        # both full adder forms compared
 
@@ -76,6 +77,12 @@ restoring inverter on the schematics in `cells/`, or on the cells or schematic f
 It prints a `name = number` line for each inverter and the greatest count of each cell, exits with 1
 when a count exceeds 2, and stops with exit code 2 on a missing or unreadable schematic or on pass
 nodes that it cannot count (`doc/cells.rst`, Series pass devices).
+
+`flupa latch` starts every restored select pair of the adders (P and P_N, and M, P1 and P2 in
+npx_cmp42) high in every legal input state, with the inputs driven by the library's inverter, and
+prints `latch_held`, the count of states in which an output or a select still stands on the wrong side
+of VDD/2 10 ns later, with each such state. It exits with 1 when one holds, and it is the signoff bench
+of the spec rows latch_fa_ll and latch_cmp42 (`doc/study.rst`, Cells of two or more stages).
 
 `flupa size --form one-stage` sweeps the sum stage of the one-stage full adder the same way, in
 `build/forms/POINT`, writes `doc/study/forms.csv` and never changes the library's sizing. With `--check`
