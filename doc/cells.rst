@@ -323,6 +323,14 @@ sweep, 25 transients for each kept edge at about 1.3 core-seconds each. At slow 
 the tables of npx_cmp42 ends close to the end of the 2 ns energy window, which does not grow with the
 count of stages.
 
+signoff's arcs check passes every delay, slew, capacitance and leakage item of both adders, and every
+energy item but two: rise plus fall energy of S_N from A_N in npx_fa_ll at typ, 20 ps and 1 fF (81.6
+fJ against 128.7 to 218.7 fJ in signoff's own runs), and of C_N from X2_N in npx_cmp42 at slow, 20 ps
+and 110 fF (17.78 against 270.5 to 415.4 fJ), in ``make signoff`` on 2026-12-20. The characteriser
+gives each output an equal share of the energy of the one edge that it keeps for an arc, and an edge
+of an adder switches two to six outputs by side state. The cause of the two misses is not yet found,
+and both stand in ``signoff/pending``.
+
 The inputs of the characteriser are ideal sources, so it cannot see a cell that loads its own input
 nets. The noise-margin bench, whose inputs are driven by npx inverters, finds such a case in npx_cmp42
 (``doc/study.rst``).

@@ -404,3 +404,14 @@ def test_two_stage_table_names_its_run_and_marks_the_choice():
     assert lines[0] == "# written by flupa size --form two-stage (flupa/study/forms.py), run of a test"
     assert lines[2] == "4,0.6,ok,18.90,181.440,13.30,30.00,14.80,30.00,40.0,500.0,900.0,A,yes,yes,"
     assert lines[3].startswith("6,0.3,failed,") and lines[3].endswith("extract: no netlist")
+
+
+def test_two_stage_point_without_signoff_is_recorded_as_failed(tmp_path, kit, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    point = forms.OutputPoint(6.0, 0.6)
+    found = forms.measure_output_point(point, tmp_path / "point", [], kit)
+    assert (found["status"], found["reason"]) == ("failed", "extract: signoff is not installed")
+    assert found["area"] == 181.44
+    assert (tmp_path / "point" / "npx_fa_ll.gds").is_file()
+    config = (tmp_path / "point" / "point.toml").read_text()
+    assert 'cells = ["npx_fa_ll"]' in config and "ports = \"A A_N B B_N CI CI_N S S_N CO CO_N VDD VSS\"" in config

@@ -272,21 +272,22 @@ def measure_form(kind, schematic, extracted, sizes, folder, corners, kit, full=T
 
 # one point of the sum stage
 
-def point_config(name, folder):
+def point_config(name, folder, kind=None):
+    kind = kind or ONE_STAGE
     return "\n".join([
         'kind = "cells"',
         'kit = "ihp-sg13g2"',
         f'name = "{name}"',
         "",
         "[library]",
-        f'cells = ["{ONE_STAGE.name}"]',
+        f'cells = ["{kind.name}"]',
         f'layout = "{folder}/{{cell}}.gds"',
         f'schematic = "{folder}/{{cell}}.spice"',
         "row = false",
         "",
         "[[cell]]",
-        f'name = "{ONE_STAGE.name}"',
-        f'ports = "{" ".join(ONE_STAGE.ports)}"',
+        f'name = "{kind.name}"',
+        f'ports = "{" ".join(kind.ports)}"',
         "",
     ])
 
@@ -303,11 +304,12 @@ def signoff(arguments):
         raise FormError("signoff is not installed") from None
 
 
-def extract(folder):
+def extract(folder, kind=None):
     """signoff extract on the point's own configuration; the netlist it writes."""
+    kind = kind or ONE_STAGE
     done = signoff(["extract", str(folder / "point.toml"), "--to", str(folder / "extracted"),
                     "--out", str(folder / "signoff")])
-    extracted = folder / "extracted" / f"{ONE_STAGE.name}.spice"
+    extracted = folder / "extracted" / f"{kind.name}.spice"
     if done.returncode != 0 or not extracted.is_file():
         raise FormError(f"signoff extract failed (exit {done.returncode}): {said(done)}")
     return extracted
@@ -332,19 +334,24 @@ def check(folder):
 
 
 def measure(point, folder, corners, kit, check_drawing=False, full=False):
-    """Draw, extract and simulate one point, checked first by signoff's drc and lvs when asked; a failure at
-    any step is recorded with its reason."""
+    """One point of the sum stage, checked first by signoff's drc and lvs when asked."""
+    return measure_drawn(point, folder, corners, kit, ONE_STAGE, lambda: sum_stage.generate(kit, point.sizes),
+                         lambda: sum_stage.schematic(kit, point.sizes), point.sizes, check_drawing, full)
+
+
+def measure_drawn(point, folder, corners, kit, kind, draw, schematic_text, sizes, check_drawing=False, full=False):
+    """Draw, extract and simulate one point of a form; a failure at any step is recorded with its reason."""
     started = time.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     record = {"point": point, "status": "failed", "reason": "", "corners": {}, "check_seconds": 0.0}
     step = "draw"
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        drawing = sum_stage.generate(kit, point.sizes)
+        drawing = draw()
         record["height"], record["area"] = drawing.height, round(drawing.width * drawing.height, 6)
-        files.write(folder / f"{ONE_STAGE.name}.gds", gds_bytes(drawing))
-        schematic = files.write(folder / f"{ONE_STAGE.name}.spice", sum_stage.schematic(kit, point.sizes))
-        files.write(folder / "point.toml", point_config(f"forms_{point.name}", folder.resolve()))
+        files.write(folder / f"{kind.name}.gds", gds_bytes(drawing))
+        schematic = files.write(folder / f"{kind.name}.spice", schematic_text())
+        files.write(folder / "point.toml", point_config(f"forms_{point.name}", folder.resolve(), kind))
         if check_drawing:
             step = "check"
             checked = time.process_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -353,9 +360,9 @@ def measure(point, folder, corners, kit, check_drawing=False, full=False):
             if failing:
                 raise FormError("; ".join(failing))
         step = "extract"
-        extracted = extract(folder)
+        extracted = extract(folder, kind)
         step = "simulate"
-        record["corners"] = measure_form(ONE_STAGE, schematic, extracted, point.sizes, folder, corners, kit, full)
+        record["corners"] = measure_form(kind, schematic, extracted, sizes, folder, corners, kit, full)
         record["status"] = "ok"
     except (LayoutError, StudyError, CharError, NetlistError) as error:
         record["corners"] = {}
@@ -692,47 +699,11 @@ def output_schematic(text, point):
     return "\n".join(lines) + "\n"
 
 
-def two_stage_config(folder):
-    return "\n".join([
-        'kind = "cells"', 'kit = "ihp-sg13g2"', f'name = "forms_{TWO_STAGE.name}"', "",
-        "[library]", f'cells = ["{TWO_STAGE.name}"]', f'layout = "{folder}/{{cell}}.gds"',
-        f'schematic = "{folder}/{{cell}}.spice"', "row = false", "",
-        "[[cell]]", f'name = "{TWO_STAGE.name}"', f'ports = "{" ".join(TWO_STAGE.ports)}"',
-        'legal = "(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)"', "",
-    ])
-
-
 def measure_output_point(point, folder, corners, kit):
-    """Draw, extract and simulate npx_fa_ll at one point; a failure at any step is recorded with its reason."""
-    started = time.process_time()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    record = {"point": point, "status": "failed", "reason": "", "corners": {}, "check_seconds": 0.0}
-    step = "draw"
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        drawing = adders.full_adder(kit, point.table())
-        record["height"], record["area"] = drawing.height, round(drawing.width * drawing.height, 6)
-        files.write(folder / f"{TWO_STAGE.name}.gds", gds_bytes(drawing))
-        text = output_schematic((ROOT / "cells" / f"{TWO_STAGE.name}.spice").read_text(), point)
-        schematic = files.write(folder / f"{TWO_STAGE.name}.spice", text)
-        files.write(folder / "point.toml", two_stage_config(folder.resolve()))
-        step = "extract"
-        done = signoff(["extract", str(folder / "point.toml"), "--to", str(folder / "extracted"),
-                        "--out", str(folder / "signoff")])
-        extracted = folder / "extracted" / f"{TWO_STAGE.name}.spice"
-        if done.returncode != 0 or not extracted.is_file():
-            raise FormError(f"signoff extract failed (exit {done.returncode}): {said(done)}")
-        step = "simulate"
-        record["corners"] = measure_form(TWO_STAGE, schematic, extracted, TWO_STAGE_SIZES, folder, corners, kit)
-        record["status"] = "ok"
-    except (LayoutError, StudyError, CharError, NetlistError) as error:
-        record["corners"] = {}
-        record["reason"] = f"{step}: {error}"
-    except OSError as error:
-        record["corners"] = {}
-        record["reason"] = f"{step}: {files.reason(error)} ({error.filename})"
-    record["seconds"] = spent(started, children)
-    return record
+    """npx_fa_ll drawn, extracted and simulated at one point of its sum and carry inverters."""
+    text = (ROOT / "cells" / f"{TWO_STAGE.name}.spice").read_text()
+    return measure_drawn(point, folder, corners, kit, TWO_STAGE, lambda: adders.full_adder(kit, point.table()),
+                         lambda: output_schematic(text, point), TWO_STAGE_SIZES, full=True)
 
 
 def _output_job(point, folder, corners):
