@@ -190,56 +190,46 @@ def two_stage_table():
 
 def two_stage_command(args):
     from . import files
-    from .study import forms, sizing
+    from .study import forms
 
-    chosen_corners = corners.select(args.corner, corners.load())
-    if args.jobs is not None and args.jobs < 1:
-        raise StudyError("--jobs must be at least 1")
     if args.check:
         raise StudyError("--check belongs to --form one-stage")
-    limit = sizing.margin_limit()
-    table = Path(args.table or two_stage_table())
-    try:
-        files.probe(table.parent)
-    except OSError as error:
-        raise StudyError(f"cannot write to {table.parent}: {files.reason(error)}") from None
+    chosen_corners, limit, table = sweep_setup(args, two_stage_table())
     started = time.monotonic()
     records = forms.sweep_two_stage(chosen_corners, args.build, args.jobs)
     wall = time.monotonic() - started
     chosen = forms.choose(records, limit)
     run = f"run of {time.strftime('%Y-%m-%d')} with --corner {args.corner}"
     files.write(table, forms.two_stage_text(forms.two_stage_rows(records, limit, chosen), run))
-    for record in records:
-        point = record["point"]
-        if record["status"] != "ok":
-            print(f"{point.describe()}: failed, {record['reason']}")
-            continue
-        typ, slow = record["corners"]["typ"], record["corners"]["slow"]
-        print(f"{point.describe()}: NM_H {typ['nm_h_pct']:.2f}/{slow['nm_h_pct']:.2f}%, NM_L {typ['nm_l_pct']:.2f}/"
-              f"{slow['nm_l_pct']:.2f}% (typ/slow), guard {1000 * sizing.guard(record, limit):.1f} mV, delay "
-              f"{typ['delay'] * 1e12:.1f}/{slow['delay'] * 1e12:.1f} ps through {slow['input']}, area {record['area']:.2f} um2")
-    minutes = sum(record["seconds"] for record in records) / 60
-    print(f"# {len(records)} points, {minutes:.2f} core-minutes, {wall:.0f} s wall")
-    print(f"chosen: {chosen['point'].describe()}" if chosen else "no point qualifies")
+    for line in forms.two_stage_report(records, limit, chosen, wall):
+        print(line)
     print(f"size: wrote {table}")
     return 0 if chosen is not None else 1
 
 
-def size_command(args):
+def sweep_setup(args, default_table):
+    """Corners, noise-margin limit and writable table of a form sweep, from its options."""
     from . import files
     from .study import sizing
 
     chosen_corners = corners.select(args.corner, corners.load())
     if args.jobs is not None and args.jobs < 1:
         raise StudyError("--jobs must be at least 1")
-    if args.check:
-        raise StudyError("--check belongs to --form one-stage")
-    limit = sizing.margin_limit()
-    table = Path(args.table or sizing_table())
+    table = Path(args.table or default_table)
     try:
         files.probe(table.parent)
     except OSError as error:
         raise StudyError(f"cannot write to {table.parent}: {files.reason(error)}") from None
+    return chosen_corners, sizing.margin_limit(), table
+
+
+def size_command(args):
+    from . import files
+    from .study import sizing
+
+    if args.check:
+        raise StudyError("--check belongs to --form one-stage")
+    chosen_corners, limit, table = sweep_setup(args, sizing_table())
     started = time.monotonic()
     records = sizing.sweep(chosen_corners, args.build, args.jobs)
     wall = time.monotonic() - started
@@ -270,17 +260,9 @@ def series_command(args):
 
 def forms_size_command(args):
     from . import files
-    from .study import forms, sizing
+    from .study import forms
 
-    chosen_corners = corners.select(args.corner, corners.load())
-    if args.jobs is not None and args.jobs < 1:
-        raise StudyError("--jobs must be at least 1")
-    limit = sizing.margin_limit()
-    table = Path(args.table or forms_table())
-    try:
-        files.probe(table.parent)
-    except OSError as error:
-        raise StudyError(f"cannot write to {table.parent}: {files.reason(error)}") from None
+    chosen_corners, limit, table = sweep_setup(args, forms_table())
     started = time.monotonic()
     records = forms.sweep(chosen_corners, args.build, args.jobs, check_drawing=args.check)
     wall = time.monotonic() - started

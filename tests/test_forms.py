@@ -415,3 +415,17 @@ def test_two_stage_point_without_signoff_is_recorded_as_failed(tmp_path, kit, mo
     assert (tmp_path / "point" / "npx_fa_ll.gds").is_file()
     config = (tmp_path / "point" / "point.toml").read_text()
     assert 'cells = ["npx_fa_ll"]' in config and "ports = \"A A_N B B_N CI CI_N S S_N CO CO_N VDD VSS\"" in config
+
+
+def test_two_stage_report_names_the_choice_and_a_failed_point():
+    slow = {"nm_h": 0.16, "nm_l": 0.3, "nm_h_pct": 14.8, "nm_l_pct": 30.0, "vdd": 1.08, "delay": 9e-10, "input": "A"}
+    typ = dict(slow, vdd=1.2, delay=5e-10, nm_h_pct=13.3)
+    record = {"point": forms.OutputPoint(6.0, 0.6), "status": "ok", "reason": "", "area": 181.44, "seconds": 60.0,
+              "corners": {"typ": typ, "slow": slow}}
+    failed = {"point": forms.OutputPoint(4.0, 0.3), "status": "failed", "reason": "extract: no netlist", "seconds": 6.0,
+              "corners": {}}
+    lines = forms.two_stage_report([record, failed], 10, record, 30)
+    assert lines[0].startswith("sum and carry inverters Wn/Wp 6/0.6 um: NM_H 13.30/14.80%")
+    assert lines[1] == "sum and carry inverters Wn/Wp 4/0.3 um: failed, extract: no netlist"
+    assert lines[2:] == ["# 2 points, 1.10 core-minutes, 30 s wall", "chosen: sum and carry inverters Wn/Wp 6/0.6 um"]
+    assert forms.two_stage_report([failed], 10, None, 30)[-1] == "no point qualifies"

@@ -755,3 +755,21 @@ def two_stage_text(table, run):
     writer.writeheader()
     writer.writerows(table)
     return stream.getvalue()
+
+
+def two_stage_report(records, limit_pct, chosen, wall):
+    lines = []
+    for record in records:
+        point = record["point"]
+        if record["status"] != "ok":
+            lines.append(f"{point.describe()}: failed, {record['reason']}")
+            continue
+        typ, slow = record["corners"]["typ"], record["corners"]["slow"]
+        lines.append(f"{point.describe()}: NM_H {typ['nm_h_pct']:.2f}/{slow['nm_h_pct']:.2f}%, NM_L "
+                     f"{typ['nm_l_pct']:.2f}/{slow['nm_l_pct']:.2f}% (typ/slow), guard "
+                     f"{1000 * guard(record, limit_pct):.1f} mV, delay {typ['delay'] * 1e12:.1f}/"
+                     f"{slow['delay'] * 1e12:.1f} ps through {slow['input']}, area {record['area']:.2f} um2")
+    minutes = sum(record["seconds"] for record in records) / 60
+    lines.append(f"# {len(records)} points, {minutes:.2f} core-minutes, {wall:.0f} s wall")
+    lines.append(f"chosen: {chosen['point'].describe()}" if chosen else "no point qualifies")
+    return lines
