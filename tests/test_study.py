@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 import shutil
@@ -214,15 +215,11 @@ def test_load_takes_the_outputs_on_its_first_pair():
         load_connections(ports, inputs, ["Y", "Y_N"], {"B": 1})
 
 
-ONE_STAGE = pytest.mark.xfail(reason="miss: the study's load takes a cell of one stage, and finds no side state for "
-                                     "the two-stage npx_fa_ll and npx_cmp42", strict=True)
+# cells of one stage, whose load's pass devices are gated by held pins alone
+ONE_STAGE_CELLS = ("npx_and2", "npx_or2", "npx_xor2")
 
 
-def every_cell():
-    return [pytest.param(name, marks=ONE_STAGE) if name in ("npx_fa_ll", "npx_cmp42") else name for name in sorted(CELLS)]
-
-
-@pytest.mark.parametrize("name", every_cell())
+@pytest.mark.parametrize("name", ONE_STAGE_CELLS)
 def test_load_conducts_from_both_rails_of_its_driven_pair(tmp_path, typ, name):
     netlist_path = tmp_path / f"{name}.spice"
     shutil.copy(ROOT / "cells" / f"{name}.spice", netlist_path)
@@ -246,14 +243,33 @@ def test_load_conducts_from_both_rails_of_its_driven_pair(tmp_path, typ, name):
 
 
 # B high comes first, so npx_xor2, which conducts either way, keeps it
-LOAD_SIDES = {"npx_and2": {"B": 1, "B_N": 0}, "npx_or2": {"B": 0, "B_N": 1}, "npx_xor2": {"B": 1, "B_N": 0}}
+LOAD_SIDES = {"npx_and2": {"B": 1, "B_N": 0}, "npx_or2": {"B": 0, "B_N": 1}, "npx_xor2": {"B": 1, "B_N": 0},
+              "npx_fa_ll": {"CI": 1, "CI_N": 0}, "npx_cmp42": {"X4": 1, "X4_N": 0, "CI": 1, "CI_N": 0}}
 
 
-@pytest.mark.parametrize("name", every_cell())
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_load_side_of_each_cell(name):
     kind = CELLS[name]
     found = load_side(netlist.read(ROOT / "cells" / f"{name}.spice"), kind.inputs, list(kind.outputs))
     assert found == LOAD_SIDES[name]
+
+
+@pytest.mark.parametrize("name", ["npx_fa_ll", "npx_cmp42"])
+def test_the_adders_load_conducts_from_every_driven_pass_input_in_every_state(name):
+    # the driven pairs also switch the load's gates, so every state of them is tried
+    kind = CELLS[name]
+    schematic = netlist.read(ROOT / "cells" / f"{name}.spice")
+    pairs = list(netlist.pairs(kind.inputs).items())[:len(netlist.pairs(list(kind.outputs)))]
+    driven = [pin for pair in pairs for pin in pair if netlist.pass_devices(schematic, pin)]
+    assert driven
+    found = stages.stages(schematic)
+    for values in itertools.product((0, 1), repeat=len(pairs)):
+        state = dict(LOAD_SIDES[name])
+        for (true, false), value in zip(pairs, values):
+            state[true], state[false] = value, 1 - value
+        levels = stages.values(found, state)
+        for pin in driven:
+            assert any(levels.get(gate) == 1 for gate, _ in netlist.pass_devices(schematic, pin)), (name, pin, state)
 
 
 def test_a_load_that_conducts_in_no_side_state_fails():
