@@ -443,6 +443,20 @@ def fastest_form(forms):
 
 # the sweep's table
 
+def figure_columns(record, limit_pct, chosen):
+    """The table columns of a measured point that both forms' sweeps share."""
+    typ, slow = record["corners"]["typ"], record["corners"]["slow"]
+    return {
+        "nm_h_typ_pct": f"{typ['nm_h_pct']:.2f}", "nm_l_typ_pct": f"{typ['nm_l_pct']:.2f}",
+        "nm_h_slow_pct": f"{slow['nm_h_pct']:.2f}", "nm_l_slow_pct": f"{slow['nm_l_pct']:.2f}",
+        "guard_mv": f"{1000 * guard(record, limit_pct):.1f}",
+        "delay_typ_ps": f"{typ['delay'] * 1e12:.1f}", "delay_slow_ps": f"{slow['delay'] * 1e12:.1f}",
+        "worst_input": slow["input"],
+        "qualifies": "yes" if qualifies(record, limit_pct) else "no",
+        "chosen": "yes" if record is chosen else "no",
+    }
+
+
 def rows(records, limit_pct, chosen):
     table = []
     for record in records:
@@ -453,17 +467,9 @@ def rows(records, limit_pct, chosen):
         if "area" in record:
             row.update(height_um=f"{record['height']:.2f}", area_um2=f"{record['area']:.3f}")
         if record["status"] == "ok":
-            typ, slow = record["corners"]["typ"], record["corners"]["slow"]
-            row.update(
-                nm_h_typ_pct=f"{typ['nm_h_pct']:.2f}", nm_l_typ_pct=f"{typ['nm_l_pct']:.2f}",
-                nm_h_slow_pct=f"{slow['nm_h_pct']:.2f}", nm_l_slow_pct=f"{slow['nm_l_pct']:.2f}",
-                guard_mv=f"{1000 * guard(record, limit_pct):.1f}",
-                v_oh_slow=f"{slow['v_oh']:.4f}", v_ih_slow=f"{slow['v_ih']:.4f}",
-                delay_typ_ps=f"{typ['delay'] * 1e12:.1f}", delay_slow_ps=f"{slow['delay'] * 1e12:.1f}",
-                worst_input=slow["input"],
-                qualifies="yes" if qualifies(record, limit_pct) else "no",
-                chosen="yes" if record is chosen else "no",
-            )
+            slow = record["corners"]["slow"]
+            row.update(figure_columns(record, limit_pct, chosen), v_oh_slow=f"{slow['v_oh']:.4f}",
+                       v_ih_slow=f"{slow['v_ih']:.4f}")
             for pair, delay in slow["delays"].items():
                 row[f"delay_{pair.lower()}_slow_ps"] = f"{delay * 1e12:.1f}"
         table.append(row)
@@ -734,16 +740,7 @@ def two_stage_rows(records, limit_pct, chosen):
         if "area" in record:
             row.update(height_um=f"{record['height']:.2f}", area_um2=f"{record['area']:.3f}")
         if record["status"] == "ok":
-            typ, slow = record["corners"]["typ"], record["corners"]["slow"]
-            row.update(
-                nm_h_typ_pct=f"{typ['nm_h_pct']:.2f}", nm_l_typ_pct=f"{typ['nm_l_pct']:.2f}",
-                nm_h_slow_pct=f"{slow['nm_h_pct']:.2f}", nm_l_slow_pct=f"{slow['nm_l_pct']:.2f}",
-                guard_mv=f"{1000 * guard(record, limit_pct):.1f}",
-                delay_typ_ps=f"{typ['delay'] * 1e12:.1f}", delay_slow_ps=f"{slow['delay'] * 1e12:.1f}",
-                worst_input=slow["input"],
-                qualifies="yes" if qualifies(record, limit_pct) else "no",
-                chosen="yes" if record is chosen else "no",
-            )
+            row.update(figure_columns(record, limit_pct, chosen))
         table.append(row)
     return table
 
