@@ -200,7 +200,8 @@ def two_stage_command(args):
     wall = time.monotonic() - started
     chosen = forms.choose(records, limit)
     run = f"run of {time.strftime('%Y-%m-%d')} with --corner {args.corner}"
-    files.write(table, forms.two_stage_text(forms.two_stage_rows(records, limit, chosen), run))
+    files.write(table, forms.table_text(forms.two_stage_rows(records, limit, chosen), run, "two-stage",
+                                        forms.TWO_STAGE_COLUMNS))
     for line in forms.two_stage_report(records, limit, chosen, wall):
         print(line)
     print(f"size: wrote {table}")

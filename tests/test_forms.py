@@ -399,7 +399,8 @@ def test_two_stage_table_names_its_run_and_marks_the_choice():
               "corners": {"typ": typ, "slow": slow}}
     failed = {"point": forms.OutputPoint(6.0, 0.3), "status": "failed", "reason": "extract: no netlist",
               "height": 18.9, "area": 181.44, "corners": {}}
-    text = forms.two_stage_text(forms.two_stage_rows([record, failed], 10, record), "run of a test")
+    text = forms.table_text(forms.two_stage_rows([record, failed], 10, record), "run of a test", "two-stage",
+                            forms.TWO_STAGE_COLUMNS)
     lines = text.splitlines()
     assert lines[0] == "# written by flupa size --form two-stage (flupa/study/forms.py), run of a test"
     assert lines[2] == "4,0.6,ok,18.90,181.440,13.30,30.00,14.80,30.00,40.0,500.0,900.0,A,yes,yes,"
@@ -418,7 +419,8 @@ def test_two_stage_point_without_signoff_is_recorded_as_failed(tmp_path, kit, mo
 
 
 def test_two_stage_report_names_the_choice_and_a_failed_point():
-    slow = {"nm_h": 0.16, "nm_l": 0.3, "nm_h_pct": 14.8, "nm_l_pct": 30.0, "vdd": 1.08, "delay": 9e-10, "input": "A"}
+    slow = {"nm_h": 0.16, "nm_l": 0.3, "nm_h_pct": 14.8, "nm_l_pct": 30.0, "vdd": 1.08, "delay": 9e-10, "input": "A",
+            "edge": "A rises with B low, CI low"}
     typ = dict(slow, vdd=1.2, delay=5e-10, nm_h_pct=13.3)
     record = {"point": forms.OutputPoint(6.0, 0.6), "status": "ok", "reason": "", "area": 181.44, "seconds": 60.0,
               "corners": {"typ": typ, "slow": slow}}

@@ -476,28 +476,30 @@ def rows(records, limit_pct, chosen):
     return table
 
 
-def table_text(table, run):
+def table_text(table, run, form="one-stage", columns=COLUMNS):
     stream = io.StringIO()
-    stream.write(f"# written by flupa size --form one-stage (flupa/study/forms.py), {run}\n")
-    writer = csv.DictWriter(stream, fieldnames=COLUMNS, lineterminator="\n")
+    stream.write(f"# written by flupa size --form {form} (flupa/study/forms.py), {run}\n")
+    writer = csv.DictWriter(stream, fieldnames=columns, lineterminator="\n")
     writer.writeheader()
     writer.writerows(table)
     return stream.getvalue()
 
 
+def point_line(record, limit_pct):
+    """One measured or failed point of either sweep, as the sweeps print it."""
+    point = record["point"]
+    if record["status"] != "ok":
+        return f"{point.describe()}: failed, {record['reason']}"
+    typ, slow = record["corners"]["typ"], record["corners"]["slow"]
+    return (f"{point.describe()}: NM_H {typ['nm_h_pct']:.2f}/{slow['nm_h_pct']:.2f}%, "
+            f"NM_L {typ['nm_l_pct']:.2f}/{slow['nm_l_pct']:.2f}% of VDD (typ/slow), "
+            f"guard {1000 * guard(record, limit_pct):.1f} mV, "
+            f"delay {typ['delay'] * 1e12:.1f}/{slow['delay'] * 1e12:.1f} ps through {slow['input']} "
+            f"({slow['edge']} at slow), area {record['area']:.2f} um2")
+
+
 def report(records, limit_pct, chosen, wall):
-    lines = []
-    for record in records:
-        point = record["point"]
-        if record["status"] != "ok":
-            lines.append(f"{point.describe()}: failed, {record['reason']}")
-            continue
-        typ, slow = record["corners"]["typ"], record["corners"]["slow"]
-        lines.append(f"{point.describe()}: NM_H {typ['nm_h_pct']:.2f}/{slow['nm_h_pct']:.2f}%, "
-                     f"NM_L {typ['nm_l_pct']:.2f}/{slow['nm_l_pct']:.2f}% of VDD (typ/slow), "
-                     f"guard {1000 * guard(record, limit_pct):.1f} mV, "
-                     f"delay {typ['delay'] * 1e12:.1f}/{slow['delay'] * 1e12:.1f} ps through {slow['input']} "
-                     f"({slow['edge']} at slow), area {record['area']:.2f} um2")
+    lines = [point_line(record, limit_pct) for record in records]
     failed = sum(record["status"] != "ok" for record in records)
     minutes = sum(record["seconds"] for record in records) / 60
     checks = sum(record["check_seconds"] for record in records) / 60
@@ -745,27 +747,8 @@ def two_stage_rows(records, limit_pct, chosen):
     return table
 
 
-def two_stage_text(table, run):
-    stream = io.StringIO()
-    stream.write(f"# written by flupa size --form two-stage (flupa/study/forms.py), {run}\n")
-    writer = csv.DictWriter(stream, fieldnames=TWO_STAGE_COLUMNS, lineterminator="\n")
-    writer.writeheader()
-    writer.writerows(table)
-    return stream.getvalue()
-
-
 def two_stage_report(records, limit_pct, chosen, wall):
-    lines = []
-    for record in records:
-        point = record["point"]
-        if record["status"] != "ok":
-            lines.append(f"{point.describe()}: failed, {record['reason']}")
-            continue
-        typ, slow = record["corners"]["typ"], record["corners"]["slow"]
-        lines.append(f"{point.describe()}: NM_H {typ['nm_h_pct']:.2f}/{slow['nm_h_pct']:.2f}%, NM_L "
-                     f"{typ['nm_l_pct']:.2f}/{slow['nm_l_pct']:.2f}% (typ/slow), guard "
-                     f"{1000 * guard(record, limit_pct):.1f} mV, delay {typ['delay'] * 1e12:.1f}/"
-                     f"{slow['delay'] * 1e12:.1f} ps through {slow['input']}, area {record['area']:.2f} um2")
+    lines = [point_line(record, limit_pct) for record in records]
     minutes = sum(record["seconds"] for record in records) / 60
     lines.append(f"# {len(records)} points, {minutes:.2f} core-minutes, {wall:.0f} s wall")
     lines.append(f"chosen: {chosen['point'].describe()}" if chosen else "no point qualifies")
