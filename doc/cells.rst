@@ -290,7 +290,13 @@ the delay. For each arc the slowest of these is kept, and only that one is swept
 the first sizing, an output that a degraded high pulls down into 40 fF at slow needed more than 2 ns
 to settle, which is why the earlier edge comes 4 ns ahead and each transient runs 4 ns past the 50%
 point. A measurement stops with an error when an output that the edge switches is not within 10% of
-VDD of its starting rail as the edge begins.
+VDD of its starting rail as the edge begins, or of its new rail when the run ends.
+
+Each transient is integrated by ngspice's gear method with reltol 1e-4, abstol 1e-12 and chgtol
+1e-17, in steps of at most 200 ps, which the error control shortens around every edge, and every
+operating point starts with gmin stepping (ngspice's noopiter), since the plain Newton iteration fails
+on these pass networks at every point tried. These are the fastest settings within the limits of the
+run below (Accuracy against time).
 
 A cell with at most 100 such edges has every one simulated (12 in npx_and2 and npx_or2, 24 in npx_xor2, 96 in npx_fa_ll).
 npx_cmp42 has 960 (five pairs, 16 side states, two directions and six starting points), so its search
@@ -314,14 +320,218 @@ below the slowest.
 A cell whose arcs keep more than eight edges has its sweep shared out over the workers once every
 search is done, eight edges to a share and each share in an ngspice process of its own, in the same
 order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave every table of the
-sweep in one process exactly. ``flupa char --corner typ,slow --jobs 7`` on the drawn cells
-(2026-12-20) took 50.37 core-minutes in 786 s. npx_cmp42 measured 330 edges at typ and 320 at slow
-and swept 45 and 42, in 23.07 and 21.44 core-minutes, npx_fa_ll took 2.23 and 1.89 and the three
-module cells 1.73 together, so the library takes two and a half times the 20 core-minutes of its
-budget, nearly all of it npx_cmp42 (``budget:char_cmp42`` in ``signoff/pending``). Most of that is the
-sweep, 25 transients for each kept edge at about 1.3 core-seconds each. At slow the latest output in
-the tables of npx_cmp42 ends close to the end of the 2 ns energy window, which does not grow with the
-count of stages.
+sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time: at typ it
+measures 330 edges at the middle point and sweeps 44 kept edges over the grid, 1430 transients of 56
+transistors, against 199 for npx_xor2. The core-minutes of each cell in CI are in the budget table that
+every run of ``.ci/run`` prints.
+CIFIGURE
+
+Accuracy against time
+~~~~~~~~~~~~~~~~~~~~~
+
+The settings that cost the characteriser time were measured against accuracy by ``flupa cost char``,
+which characterises npx_fa_ll and npx_cmp42 at typ and slow once for each variant of the settings and
+compares every entry of every delay, slew and energy table of the 5 by 5 grid with the run at the
+first characteriser's settings (gear, reltol 1e-4, steps of at most a quarter of the input ramp and
+20 ps, the earlier edge 4 ns ahead, runs 4 ns past the 50% point, the reduced search). A variant is
+within the limits when every delay and slew stays within 1% or 1 ps and every energy within 2%.
+
+Two kinds of entry are judged apart. Where a variant moves an arc's slowest side state to another one,
+whose delay lay within a fraction of a percent of it, the arc's tables follow the other edge. Their
+delays and slews are judged as every other, but their energy is that of another edge, which can differ
+by a factor of two (S of npx_fa_ll from A at typ, 25.70 fJ against 49.53 fJ), because the power table
+of an arc holds the energy of the one edge that the arc keeps (design review DR42), so the energy of a
+moved arc is printed and does not decide. The energy entries whose edge the 2 ns window cuts short,
+at the two largest slews and the top load of npx_cmp42 at slow, are a small remainder of large terms
+(-0.14 to 2.2 fJ against the 128 fJ of the load's C V^2) and are printed apart as well. An entry counts as cut when a
+run of its edge at the first settings leaves an output more than 2% of VDD from its new rail as the
+window closes.
+
+The run of 2026-12-20 (``--jobs`` 2 to 5, on a machine that other runs shared) wrote
+``doc/study/char_cost.csv``. Its core-minutes varied by a third between two variants that are the
+same to the solver (reltol, and reltol with gmin stepping first), so the work of each variant is also
+counted in ngspice's Newton iterations over a fixed sample of 144 edges (12 edges of each cell and
+corner, each at three grid points). A variant's work is its iterations an edge times the edges that
+its whole run measured, and the fastest variant within the limits is the one of least work. Scores
+are each kind's largest change as a share of its limit (1.00 at the limit), in bold where they pass
+it.
+
+.. list-table:: Settings of the characteriser against accuracy (flupa cost char, 2026-12-20)
+   :header-rows: 1
+
+   * - variant
+     - change against the first settings
+     - core-minutes
+     - iterations an edge
+     - work (millions of iterations)
+     - delay
+     - slew
+     - energy
+     - moved arcs
+     - their delay
+     - their slew
+   * - reference
+     - none
+     - 97.05
+     - 1966
+     - 6.96
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - max_step
+     - step limit 200 ps
+     - 64.70
+     - 1359
+     - 4.81
+     - 0.16
+     - 0.69
+     - 0.84
+     - 22
+     - 0.36
+     - 0.90
+   * - trap
+     - trapezoidal integration
+     - 82.65
+     - 1708
+     - 6.02
+     - 0.26
+     - 0.69
+     - 0.80
+     - 31
+     - 0.35
+     - 0.57
+   * - gmin_first
+     - gmin stepping first
+     - 77.34
+     - 1907
+     - 6.75
+     - 0.01
+     - 0.15
+     - 0.02
+     - 0
+     - 0
+     - 0
+   * - reltol
+     - reltol 2e-4
+     - 54.58
+     - 1741
+     - 6.23
+     - 0.36
+     - 0.73
+     - 0.97
+     - 26
+     - 0.37
+     - 0.53
+   * - settle
+     - runs end 2.2 ns past the 50% point, and run again to 4 ns where an output has not settled
+     - 80.79
+     - 1948
+     - 6.90
+     - 0.03
+     - 0.24
+     - 0.02
+     - 0
+     - 0
+     - 0
+   * - history
+     - the earlier edge 3 ns ahead
+     - refused
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+   * - search_dc
+     - each arc's side state from DC alone
+     - 38.80
+     - 1966
+     - 4.90
+     - 0
+     - 0
+     - 0
+     - 46
+     - **2.04**
+     - **5.07**
+   * - faster
+     - max_step, trap and gmin_first
+     - 62.48
+     - 1010
+     - 3.60
+     - 0.28
+     - **1.27**
+     - 0.92
+     - 25
+     - 0.36
+     - **1.09**
+   * - faster_settle
+     - faster and settle
+     - 63.26
+     - 1147
+     - 4.09
+     - 0.28
+     - **1.27**
+     - 0.92
+     - 25
+     - 0.35
+     - **1.09**
+   * - max_step_gmin
+     - max_step and gmin_first, chosen
+     - 64.08
+     - 1299
+     - 4.60
+     - 0.15
+     - 0.69
+     - 0.84
+     - 22
+     - 0.36
+     - 0.90
+   * - max_step_gmin_reltol
+     - max_step, gmin_first and reltol
+     - 41.15
+     - 1080
+     - 3.89
+     - 0.59
+     - **1.15**
+     - 0.77
+     - 27
+     - 0.65
+     - **1.51**
+   * - reltol_gmin
+     - reltol and gmin_first
+     - 73.21
+     - 1682
+     - 6.01
+     - 0.36
+     - 0.73
+     - 0.97
+     - 26
+     - 0.37
+     - 0.53
+
+The characteriser runs at max_step_gmin, with 34% less work than the first settings. Steps of at
+most 200 ps leave the error control to place the time points, which it crowds around each edge while
+the quiet stretches before and after the edge take a few large steps. The slews move most, by up to
+0.98 ps (S of npx_cmp42 from CI at slow, 140.85 against 141.83 ps). Trapezoidal integration with the
+same step limit does less work still, and so does a looser reltol, but either takes the slews of
+npx_fa_ll and npx_cmp42 past 1% (S of npx_fa_ll from CI at slow, 20 ps and 36 fF, 338.75 against
+343.06 ps). Runs that end 2.2 ns past the 50% point save nothing once the steps are long, and 260 of
+them had to run again to 4 ns. With the earlier edge 3 ns ahead, the characteriser refused the
+variant, because at slow and 110 fF an output of the earlier edge still stood 0.11 V from its rail as
+the measured edge began, so the starting points keep 4 ns. A search from DC alone, with no other
+starting point tried, measures 2493 edges against 3542, but on the 46 arcs whose kept edge it changes
+the delays move by up to 2.04 times their limit and the slews by up to 5.07 times (C_N of npx_cmp42
+from X3 at typ, 96.46 against 101.54 ps).
+
+Under max_step_gmin 14 energy entries of cut edges moved by more than 2%, the most those of C and C_N
+of npx_cmp42 from X3 at slow, 600 ps and 110 fF (-0.046 against -0.079 fJ, and 0.079 against 0.046
+fJ). Energy at the top load of npx_cmp42 at slow waits for the window of DR42
+(``npcpl:arcs:npx_cmp42/slow/energy/C_N`` in ``signoff/pending``).
 
 signoff's arcs check passes every delay, slew, capacitance and leakage item of both adders, and every
 energy item but two: rise plus fall energy of S_N from A_N in npx_fa_ll at typ, 20 ps and 1 fF (81.6
@@ -421,8 +631,8 @@ Figures at the typical corner
 -----------------------------
 
 The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
-That file was written on 2026-12-20 by ``flupa char --corner typ,slow --jobs 7``, after the adders
-were drawn and the load grid grew to 110 fF, and copied over the committed one as ``make views`` does.
-That run made ten cell and corner runs in 50.37 core-minutes (786 s).
+That file was written on 2026-12-20 by ``make views`` (``flupa char --corner typ,slow --jobs 3``) at
+the settings that Accuracy against time chose. That run made ten cell and corner runs, 4563 transients,
+in 50.21 core-minutes (1178 s) on a machine that other runs shared.
 
 .. include:: cell_figures.rst

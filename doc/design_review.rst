@@ -7,7 +7,8 @@ review of the sizing change, DR19 to DR22 of the review of the full-adder forms 
 DR23 and DR24 of the review of the landed measurement code, DR25 of the probe of slice timing, and
 DR26 to DR28 of the review of the slice's timing view, and DR29 to DR34 of the review of the energy
 definition after the sizing sweep, and DR35 to DR41 of the review of the adders' carry mux and sizing
-after the adders were first drawn. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+after the adders were first drawn, and DR44 of the review of the adders' characterisation, energy and
+cost (its DR42 and DR43 join the table with the work that covers them). Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -415,3 +416,20 @@ figures. They stand as estimates until the bench in the last column measures the
      - low
      - M is on P2's gates and X4 on its sources, and the carry mux takes the restored copy of X4.
      - ``cells/npx_cmp42.spice``, matched by signoff's lvs
+   * - DR44
+     - With the measured 58 core-minutes of characterisation and about 29 of npx_cmp42's benches in
+       place of their budgets (20 and 3), the budgets sum to about 164 core-minutes, 82 minutes on 2
+       cores against 50. A transient of npx_cmp42 costs about 1.3 core-seconds against the 0.35 that
+       the budget assumed, which would put the critical-charge study near 100 core-minutes before the
+       register, the slice and the longer energy window are added. A figure that is only printed fails
+       nothing.
+     - high
+     - The cost repair comes before the register. The characteriser's and the benches' settings were
+       measured against accuracy (``flupa cost``, ``doc/cells.rst`` and ``doc/study.rst``) and the
+       fastest within the limits taken. Every CI run prints each step's core-minutes and simulator
+       runs beside its budget, and a step whose time cannot be read fails CI. A gate on time was not
+       taken, because these machines are noisy and the project's limits are counts; the two-core run
+       is measured at every review instead, and a step over its budget stands in ``signoff/pending``
+       with its figure.
+     - the budget table that ``.ci/run`` prints (``tools/budget.py``, ``tests/test_budget.py``), and the
+       two-core run of ``.ci/run`` (``taskset -c 0,1``, JOBS=2) at each review

@@ -25,9 +25,11 @@ process for each cell and corner.
 
 Both print ``name = number`` lines, with percentages of the corner's VDD, and end with the
 core-minutes used. With ``--signoff`` and one cell they run as a signoff command bench on the corner,
-model header and netlist that signoff gives. The benches are ``nm_and2``, ``nm_or2``, ``nm_xor2``,
-``vm_and2``, ``vm_or2`` and ``vm_xor2`` in ``signoff/npcpl.toml``. ``make study`` runs both commands
-on every cell, and ``tools/study_figures.py`` writes the tables and plots below from their runs.
+model header and netlist that signoff gives. One bench of each cell (``nm_and2`` to ``nm_cmp42`` in
+``signoff/npcpl.toml``) runs ``flupa nm --signoff``, which prints the switching points of ``flupa vm``
+as well, so that the noise-margin rows and the switching-point row of a cell come from one
+simulation. ``make study`` runs both commands on every cell, and ``tools/study_figures.py`` writes the
+tables and plots below from their runs.
 
 DC curves
 ~~~~~~~~~
@@ -89,6 +91,12 @@ second stage at slow given in the Cells section of the architecture. On the sche
 latest crossing that timed a node came at 0.53 ns in npx_fa_ll and at 1.18 ns in npx_cmp42, so the
 readings fell well inside transients of 2.45 and 3.35 ns. A rail that has not crossed VDD/2 by the end, or a reading that would fall
 after it, stops the study with the edge and the rail named.
+
+Each edge is first run for 1.5 ns plus 0.45 ns for each stage that it passes beyond the first that it
+moves, and run again at the full length above when a rail has not crossed or a reading falls past
+that end, so no figure is read from a run cut short. The transients are integrated by the trapezoidal
+rule in steps of at most 200 ps, which the error control shortens wherever the circuit moves (Budget,
+below).
 
 V_OH is the least such level over the edges that raise the node and V_OL the greatest over the edges
 that lower it, and the bench prints the edge and the rail of each. NM_H = V_OH - V_IH and
@@ -225,18 +233,87 @@ input drivers, outside the node's own stage. It was dropped.
 Budget
 ~~~~~~
 
-The steps of ``make study`` on 2026-12-20 at the chosen sizing, run with ``--jobs 3``, took 0.82
-core-minutes for both studies on the three module cells at two corners (0.40 for ``flupa nm`` and 0.42
-for ``flupa vm``), against 3. In CI the six signoff benches run the same work once more.
+Every edge of npx_cmp42 is a transient of two extracted counters and ten driving inverters, 132
+transistors, and the bench simulates 160 of them at each corner. In the first form of the bench each
+transient was limited to steps of 5 ps (20 ps in the forced-start bench of ``flupa latch``), which
+set most of its time points while the pass nodes creep, and the noise-margin and switching-point rows
+were two benches that ran the same simulation. At 2026-12-20 the four benches of npx_cmp42 took about
+29 core-minutes and the library's about 33, against a budget of 3.
 
-Since the copies of the inverters form a circuit of their own, ``flupa nm`` and ``flupa vm`` on the
-three module cells and npx_fa_ll at both corners with ``--jobs 2`` took 0.60 core-minutes each
-(2026-12-20), 0.02 to 0.03 for a module cell and corner and 0.24 and 0.23 for npx_fa_ll at typ and
-slow. Every figure that they print for the module cells was the same as before the change. On the
-extracted adders as drawn, ``flupa nm`` took 0.48 and 0.43 core-minutes for npx_fa_ll at typ and slow
-and 7.55 and 7.09 for npx_cmp42 (2026-12-20), so the four benches of npx_cmp42 take about 29
-core-minutes, ten times the 3 core-minutes of the benches of the whole library
+``flupa cost bench`` ran the noise-margin bench of every cell and the forced-start bench of npx_fa_ll
+and npx_cmp42 at typ and slow once for each variant of the settings below, and compared every V_OH,
+V_OL, V_IL and V_IH, and every level that the forced start leaves at 10 ns, with the run at the first
+settings. A variant is within the limit when none of them moves by more than 2 mV and the forced start
+holds no other state. Each variant ran 480 transients. Since the core-minutes of one variant varied by
+about 15% between runs on a shared machine, the work of a variant is counted in ngspice's Newton
+iterations over all of its runs, and the variant within the limit with the fewest is taken. The run
+of 2026-12-20 (``--jobs 6``) wrote ``doc/study/bench_cost.csv``:
+
+.. list-table:: Settings of the benches against time (flupa cost bench, 2026-12-20)
+   :header-rows: 1
+
+   * - variant
+     - change against the first settings
+     - thousands of iterations
+     - core-minutes
+     - largest change of an inverter's level (mV)
+     - largest change of a forced-start level (mV)
+   * - reference
+     - none
+     - 1191
+     - 24.55
+     - 0.00
+     - 0.000
+   * - max_step
+     - step limit 200 ps, not 5 ps (20 ps in the forced-start bench)
+     - 820
+     - 18.91
+     - 0.46
+     - 0.002
+   * - trap
+     - trapezoidal integration, not gear
+     - 1067
+     - 25.78
+     - 0.02
+     - 0.001
+   * - gmin_first
+     - gmin stepping from the first iteration of each operating point
+     - 1138
+     - 28.01
+     - 0.00
+     - 0.000
+   * - short
+     - pass-node runs of 1.5 ns plus 0.45 ns for each stage that the edge passes, run again to full length where a reading falls past the end
+     - 1050
+     - 25.78
+     - 0.00
+     - 0.000
+   * - faster
+     - max_step, trap and gmin_first
+     - 603
+     - 17.59
+     - 0.14
+     - 0.001
+   * - faster_short
+     - faster and short, chosen
+     - 594
+     - 17.48
+     - 0.14
+     - 0.001
+
+Every variant stayed within 2 mV, and no forced start changed what it held. The benches run at
+``faster_short``, which did half the work of the first settings. A pass node that creeps is smooth,
+so the error control of the integration takes few steps over it once the step limit no longer forces
+them, and gmin stepping from the first iteration saves the 100 plain iterations in which every
+operating point of these networks failed before. The short runs save little once the steps are long,
+1.4% of the iterations of ``faster``, and no edge had to run again. No edge was left out: the
+reduction by stage states that was tried before missed V_OH of npx_cmp42 by 51 mV (above), and no
+other rule for leaving edges out was found. At the chosen settings the benches of the library took
+17.48 core-minutes in this run, npx_cmp42 most of it, against a budget of 3
 (``budget:study_benches`` in ``signoff/pending``).
+
+The figures of the benches in CI are in the budget table that every run of ``.ci/run`` prints.
+CIFIGURE
 
 Sizing
 ------

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import ROOT, netlist, series
+from . import ROOT, netlist, series, usage
 from .build import BuildError, build_cells, build_library
 from .char import CharError, corners, run
 from .char.cell import FULL_SEARCH, SEARCHES
@@ -74,6 +74,15 @@ def main(argv=None):
     forms.add_argument("--build", default="build", help="folder with extracted/ and lef/ of npx_fa_ll (default build)")
     forms.add_argument("--table", default=str(forms_table()), help="the one-stage sweep's table (default doc/study/forms.csv)")
 
+    cost = commands.add_parser("cost", help="accuracy against time of the characteriser's or the benches' settings")
+    cost.add_argument("part", choices=("char", "bench"),
+                      help="char: the characteriser on npx_fa_ll and npx_cmp42; bench: the pass-node bench on every cell")
+    cost.add_argument("--variants", default=None, help="variants to run, such as reference,trap (default: every one)")
+    cost.add_argument("--corner", default="typ,slow", help="corners (default typ,slow)")
+    cost.add_argument("--build", default="build", help="folder with extracted/ and lef/; runs go to cost/ in it (default build)")
+    cost.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    cost.add_argument("--table", default=None, help="where the table goes (default doc/study/PART_cost.csv)")
+
     count = commands.add_parser("series", help="series pass devices before each restoring inverter, on the schematics")
     count.add_argument("names", nargs="*", metavar="CELL", help="cells or schematic files (default: every schematic in cells/)")
 
@@ -99,11 +108,14 @@ def main(argv=None):
             return size_command(args)
         elif args.command == "forms":
             return forms_command(args)
+        elif args.command == "cost":
+            return cost_command(args)
         elif args.command == "series":
             return series_command(args)
         elif args.command == "latch":
             return latch_command(args)
-    except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError) as error:
+    except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError,
+            usage.UsageError) as error:
         print(f"flupa: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
@@ -132,9 +144,14 @@ def study_command(args):
     if args.signoff:
         if len(args.names) != 1 or args.corner or args.jobs:
             raise StudyError("--signoff takes one cell, and its corner from signoff")
-        for result in study_run.bench(args.names[0]):
+        if args.command == "nm":
+            lines = study_run.bench_lines
+        _, _, folder = study_run.signoff_setting()
+        results = study_run.bench(args.names[0])
+        for result in results:
             for line in lines(result):
                 print(line)
+        usage.record(folder, sum(study_run.runs(result) for result in results))
         return 0
     table = corners.load()
     chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
@@ -157,6 +174,7 @@ def latch_command(args):
         result = latch.Latch(args.names[0], setting, extracted, Kit()).run(folder / "latch")
         for line in latch.lines(result):
             print(line)
+        usage.record(folder, study_run.runs(result))
         return 0
     table = corners.load()
     chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
@@ -287,6 +305,35 @@ def forms_command(args):
     result = forms.compare(args.table, args.build, chosen_corners, Kit(), limit, print)
     print(f"# {result['minutes']:.2f} core-minutes, {time.monotonic() - started:.0f} s wall")
     return 0 if result["chosen"] is not None else 1
+
+
+def cost_command(args):
+    from . import files
+    from .study import bench_cost, char_cost
+
+    cost = char_cost if args.part == "char" else bench_cost
+    chosen_corners = corners.select(args.corner, corners.load())
+    if args.jobs is not None and args.jobs < 1:
+        raise CharError("--jobs must be at least 1")
+    variants = cost.lookup(args.variants.split(",")) if args.variants else list(cost.VARIANTS)
+    table = Path(args.table or ROOT / "doc" / "study" / f"{args.part}_cost.csv")
+    try:
+        files.probe(table.parent)
+    except OSError as error:
+        raise CharError(f"cannot write to {table.parent}: {files.reason(error)}") from None
+    started = time.monotonic()
+    if args.part == "char":
+        cost.characterise(variants, chosen_corners, args.build, args.jobs)
+        cost.sample(variants, chosen_corners, args.build, args.jobs)
+    else:
+        cost.measure(variants, chosen_corners, args.build, args.jobs)
+    found = cost.rows(args.build, chosen_corners)
+    run = f"run of {time.strftime('%Y-%m-%d')} with --corner {args.corner} --jobs {args.jobs or 'every core'}"
+    files.write(table, cost.table_text(found, run))
+    for line in cost.report(found):
+        print(line)
+    print(f"cost: {time.monotonic() - started:.0f} s wall; wrote {table}")
+    return 0
 
 
 def check_command(args):

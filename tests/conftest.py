@@ -1,6 +1,7 @@
 import errno
 import importlib.util
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -41,6 +42,17 @@ def corner_drawings(kit):
     from flupa import module
     return {(name, point): module.generate(kit, name, sizes=sized(*point))
             for name in module.CONFIGS for point in SWEEP_CORNERS}
+
+
+@pytest.fixture
+def build(tmp_path):
+    """A build folder whose extracted netlist of npx_and2 is its schematic, to keep the runs short."""
+    folder = tmp_path / "build"
+    (folder / "extracted").mkdir(parents=True)
+    (folder / "lef").mkdir()
+    shutil.copy(ROOT / "cells" / "npx_and2.spice", folder / "extracted" / "npx_and2.spice")
+    shutil.copy(ROOT / "lef" / "npx_and2.lef", folder / "lef" / "npx_and2.lef")
+    return folder
 
 
 @pytest.fixture

@@ -17,22 +17,11 @@ from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
 from flupa.char.cell import (Arc, Characteriser, choose, edge_energy, events, full_search, pin_capacitance,
-                             search, settled, slowest, supply_energy)
+                             search, settled, slowest, supply_energy, when)
 from flupa.char.session import Session
 from flupa.cli import main
 
 SMALL = {"slews": (0.05e-9, 0.2e-9), "loads": (2e-15, 8e-15)}
-
-
-@pytest.fixture
-def build(tmp_path):
-    """A build folder whose extracted netlist of npx_and2 is its schematic, to keep the runs short."""
-    folder = tmp_path / "build"
-    (folder / "extracted").mkdir(parents=True)
-    (folder / "lef").mkdir()
-    shutil.copy(ROOT / "cells" / "npx_and2.spice", folder / "extracted" / "npx_and2.spice")
-    shutil.copy(ROOT / "lef" / "npx_and2.lef", folder / "lef" / "npx_and2.lef")
-    return folder
 
 
 @pytest.fixture(scope="module")
@@ -632,7 +621,7 @@ def test_reduced_search_needs_edges_from_dc():
 
 
 def test_unknown_search(build, typ, capsys):
-    with pytest.raises(CharError, match=r"unknown search 'fast' \(searches: full, reduced\)"):
+    with pytest.raises(CharError, match=r"unknown search 'fast' \(searches: full, reduced, dc\)"):
         Characteriser("npx_and2", typ, build, search="fast")
     with pytest.raises(SystemExit):
         main(["char", "npx_and2", "--corner", "typ", "--build", str(build), "--search", "fast"])
@@ -641,13 +630,15 @@ def test_unknown_search(build, typ, capsys):
 
 def test_char_report_names_each_run():
     def result(cell, corner, seconds, kind):
+        measured = 66 if kind == "reduced" else 96
         return {"cell": cell, "corner": corner, "seconds": seconds,
-                "search": {"kind": kind, "events": 96, "measured": 66 if kind == "reduced" else 96, "swept": 16}}
+                "search": {"kind": kind, "events": 96, "measured": measured, "swept": 16},
+                "runs": {"transients": measured + 16 * 25, "points": 8, "lengthened": 0}}
     lines = run.report([result("npx_fa_ll", "typ", 150.0, "reduced"), result("npx_fa_ll", "slow", 102.0, "full")], [], {}, 80.0)
     assert lines == [
-        "char: npx_fa_ll at typ: reduced search, 66 of 96 edges at the middle point, 16 swept, 2.50 core-minutes",
-        "char: npx_fa_ll at slow: full search, 96 of 96 edges at the middle point, 16 swept, 1.70 core-minutes",
-        "char: 2 cell and corner runs, 4.20 core-minutes, 80 s wall"]
+        "char: npx_fa_ll at typ: reduced search, 66 of 96 edges at the middle point, 16 swept, 466 transients, 2.50 core-minutes",
+        "char: npx_fa_ll at slow: full search, 96 of 96 edges at the middle point, 16 swept, 496 transients, 1.70 core-minutes",
+        "char: 2 cell and corner runs, 962 transients, 4.20 core-minutes, 80 s wall"]
 
 
 # cells of two stages
@@ -704,3 +695,69 @@ def test_a_result_needs_the_tables_of_every_kept_edge(build, typ):
     plan = {"middle": {}, "choice": {}, "kept": [first, second], "leakage": {}, "full": True, "events": 2}
     with pytest.raises(CharError, match=re.escape("npx_and2: no tables for B rises, A=1, from DC")):
         characteriser.result(plan, {first: {}}, 0.0)
+
+
+class ScriptedSession:
+    """A session that settles each switching output at a given time and measures whatever is asked."""
+
+    def __init__(self, vdd, settle_at):
+        self.vdd, self.settle_at, self.stops = vdd, settle_at, []
+
+    def values(self, commands, names):
+        transient = [command for command in commands if command.startswith("tran ")]
+        if transient:
+            stop = float(transient[0].split()[2])
+            self.stops.append(stop)
+            # Y rises and Y_N falls in the edge below
+            settled = stop >= self.settle_at
+            return {"e_y": self.vdd if settled else 0.8 * self.vdd, "e_y_n": 0.0 if settled else 0.2 * self.vdd}
+        starts = {"v_y": 0.0, "v_y_n": self.vdd}
+        return {name: starts.get(name, 1e-10) for name in names}
+
+
+def settle_case(build, typ, settle_after):
+    settings = dataclasses.replace(bench.REFERENCE, settle=2.2e-9)
+    characteriser = Characteriser("npx_and2", typ, build, settings=settings)
+    event = Event("A", True, (("B", 1),))
+    timing = bench.waveforms(event, characteriser.pairs, typ.vdd, 0.12e-9, settings)
+    session = ScriptedSession(typ.vdd, timing.stop + settle_after)
+    leakage = {when(event.state(characteriser.pairs), characteriser.inputs): 0.0}
+    measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, 0.12e-9, 12e-15, leakage)
+    return characteriser, timing, session, measured
+
+
+def test_a_short_run_whose_output_settles_just_after_it_runs_again_to_full_length(build, typ):
+    characteriser, timing, session, measured = settle_case(build, typ, 1e-12)
+    assert session.stops == pytest.approx([timing.stop, timing.middle + bench.SETTLE])
+    assert characteriser.lengthened == 1
+    assert measured["outputs"]["Y"]["delay"] == 1e-10
+
+
+def test_a_short_run_whose_output_settles_just_before_its_end_is_measured(build, typ):
+    characteriser, timing, session, _ = settle_case(build, typ, -1e-12)
+    assert session.stops == pytest.approx([timing.stop])
+    assert characteriser.lengthened == 0
+
+
+def test_an_output_that_never_settles_stops_the_run(build, typ):
+    with pytest.raises(CharError, match=r"npx_and2: Y is at 0\.960 V, Y_N is at 0\.240 V 4 ns after A rises, B=1, "
+                                        r"from DC, at 0\.12 ns and 12 fF; the edge has not settled"):
+        settle_case(build, typ, 2e-9)
+
+
+def test_settings_keep_the_energy_window_inside_every_run():
+    for settle in (bench.WINDOW - 1e-12, bench.SETTLE + 1e-12):
+        with pytest.raises(ValueError, match="must go on 2 to 4 ns past the 50% point"):
+            bench.Settings(settle=settle)
+    assert bench.Settings(settle=bench.WINDOW).settle == bench.WINDOW
+    with pytest.raises(ValueError, match="unknown integration method 'euler'"):
+        bench.Settings(method="euler")
+
+
+def test_options_of_the_reference_are_those_of_the_first_characteriser():
+    assert bench.REFERENCE.options() == bench.OPTIONS
+    faster = dataclasses.replace(bench.REFERENCE, method="trap", gmin_first=True, max_step=200e-12)
+    assert faster.options() == ".option klu method=trap reltol=1e-4 abstol=1e-12 chgtol=1e-17 noinit noopiter"
+    assert faster.step_limit(1.7e-12) == 200e-12
+    assert bench.REFERENCE.step_limit(1.7e-12) == pytest.approx(8.5e-12)
+    assert bench.REFERENCE.step_limit(50e-12) == 20e-12

@@ -1,11 +1,12 @@
 import itertools
+import json
 import math
 import re
 import shutil
 
 import pytest
 
-from flupa import ROOT, netlist
+from flupa import ROOT, netlist, usage
 from flupa.char import bench, corners
 from flupa.char.session import Session
 from flupa.cli import main
@@ -380,6 +381,25 @@ def test_pass_node_at_one_nanosecond_is_below_its_dc_level(tmp_path, typ):
     assert not [line for line in lines if "=" in line and not line.startswith("#") and len(line.split(" = ")) != 2]
 
 
+def test_signoff_bench_prints_both_rows_and_records_its_usage(tmp_path, typ, monkeypatch, capsys):
+    netlist_path = tmp_path / "cells.spice"
+    shutil.copy(ROOT / "cells" / "npx_and2.spice", netlist_path)
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(bench.model_lines(typ, Kit())) + "\n")
+    for name, value in {"SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": str(header),
+                        "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    assert main(["nm", "npx_and2", "--signoff"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in printed if not line.startswith("#")]
+    assert "nm_h_pct" in names and "nm_l_pct" in names and "vm_error_pct" in names
+    result = json.loads((tmp_path / "study" / "result.json").read_text())
+    record = usage.read(tmp_path / usage.NAME)
+    assert record["runs"] == result["runs"]["transients"] + result["runs"]["points"] + result["runs"]["sweeps"]
+    assert result["runs"]["transients"] == len(result["edges"]) and result["runs"]["sweeps"] == 3
+    assert record["user"] + record["system"] >= result["seconds"] > 0
+
+
 def test_report_counts_core_minutes():
     def result(seconds):
         return {"cell": "npx_and2", "corner": "typ", "describe": "tt", "seconds": seconds, "edges": [{}] * 4,
@@ -627,8 +647,8 @@ class ScriptedSession:
         return []
 
 
-def cmp42_edge(tmp_path, typ, text):
-    study = Study("npx_cmp42", project_setting(typ, Kit()), stand_in(tmp_path, "npx_cmp42"), Kit())
+def cmp42_edge(tmp_path, typ, text, settings=margins.SETTINGS.full()):
+    study = Study("npx_cmp42", project_setting(typ, Kit()), stand_in(tmp_path, "npx_cmp42"), Kit(), settings=settings)
     plan, _ = study.plan()
     item = next(item for item in plan if margins.label(item[1]) == text)
     levels = {margins.state_key(state): {output: 1.0 for output in study.stages}
@@ -647,7 +667,7 @@ def test_the_transient_of_a_deep_edge_and_its_readings(tmp_path, typ):
     readings = {f"at_{output.lower()}": 0.6 for output in study.stages}
     session = ScriptedSession(ends, times, readings)
     found = study.transients(session, levels, [item])[0]
-    assert f"tran {margins.TRAN_STEP:.4g} {margins.transient_stop(4):.4g} 0 {margins.TRAN_STEP:.4g}" in session.commands
+    assert f"tran {margins.TRAN_STEP:.4g} {margins.transient_stop(4):.4g} 0 {study.settings.max_step:.4g}" in session.commands
     # QC rises through X4B and P2_N and is read 1 ns after the later of the two
     assert (found["moved"]["C_N"]["rail"], found["moved"]["C_N"]["time"]) == ("P2_N", 0.33e-9)
     assert "meas tran at_c_n find v(xdut.QC) at=1.33e-09" in session.commands
@@ -661,6 +681,15 @@ def test_a_rail_that_never_moves_fails(tmp_path, typ):
     with pytest.raises(StudyError, match=re.escape(f"npx_cmp42: {EDGE}: P2 stands at 1.200 V at 3.35 ns, so it never "
                                                    "falls through VDD/2")):
         study.transients(ScriptedSession(ends), levels, [item])
+
+
+def test_a_rail_that_has_not_moved_at_the_end_of_a_short_run_runs_again_before_it_fails(tmp_path, typ):
+    study, item, levels = cmp42_edge(tmp_path, typ, EDGE, margins.SETTINGS)
+    ends = {"e_x4": 1.2, "e_x4_n": 0.0, "e_x4b": 1.2, "e_x4b_n": 0.0, "e_p2": 1.2, "e_p2_n": 1.2}
+    session = ScriptedSession(ends, ends)
+    with pytest.raises(StudyError, match=re.escape("P2 stands at 1.200 V at 3.35 ns")):
+        study.transients(session, levels, [item])
+    assert [line.split()[2] for line in session.commands if line.startswith("tran ")] == ["2.85e-09", "3.35e-09"]
 
 
 def test_a_rail_that_crosses_too_late_fails(tmp_path, typ):
@@ -745,3 +774,65 @@ def test_a_two_level_stage_has_routes_through_both_levels_only():
         for pin, value in zip(("A", "B", "CI"), values):
             state[pin], state[f"{pin}_N"] = value, 1 - value
         assert stages.values(found, state)["S"] == values[0] ^ values[1] ^ values[2]
+
+
+class ScriptedBench:
+    """A session in which every rail crosses VDD/2 at a given time and ends on its new side."""
+
+    def __init__(self, vdd, directions, crossing):
+        self.vdd, self.directions, self.crossing, self.stops = vdd, directions, crossing, []
+
+    def values(self, commands, names):
+        transient = [command for command in commands if command.startswith("tran ")]
+        if transient:
+            self.stops.append(float(transient[0].split()[2]))
+            return {name: self.vdd if self.directions[name[2:]] == "rise" else 0.0 for name in names}
+        if names[0].startswith("t_"):
+            return {name: self.crossing for name in names}
+        return {name: 0.7 for name in names}
+
+    def run(self, commands):
+        return []
+
+
+def short_case(typ, tmp_path, late):
+    netlist_path = tmp_path / "npx_and2.spice"
+    shutil.copy(ROOT / "cells" / "npx_and2.spice", netlist_path)
+    settings = margins.Settings(short=1.5e-9)
+    study = Study("npx_and2", project_setting(typ, Kit()), netlist_path, Kit(), settings=settings)
+    plan, _ = study.plan()
+    entry = plan[0]
+    directions = {bench.node(rail): move.direction for move in entry[2] for rail in move.rails}
+    levels = {margins.state_key(state): {output: 0.0 for output in study.by_output}
+              for state in netlist.legal_states(study.kind.inputs)}
+    # the reading falls 1 ns after the crossing, so this puts it just past or just inside the short run
+    session = ScriptedBench(typ.vdd, directions, 1.5e-9 - margins.AFTER + late)
+    record = study.transients(session, levels, [entry])[0]
+    return study, session, record
+
+
+def test_a_reading_just_past_a_short_run_runs_the_edge_again_to_full_length(typ, tmp_path):
+    study, session, record = short_case(typ, tmp_path, 1e-12)
+    assert session.stops == pytest.approx([1.5e-9, margins.transient_stop(1)])
+    assert study.lengthened == 1 and record["stop"] == pytest.approx(margins.transient_stop(1))
+
+
+def test_a_reading_just_inside_a_short_run_is_taken(typ, tmp_path):
+    study, session, record = short_case(typ, tmp_path, -1e-12)
+    assert session.stops == pytest.approx([1.5e-9])
+    assert study.lengthened == 0 and record["stop"] == pytest.approx(1.5e-9)
+
+
+def test_a_reading_past_the_full_run_stops_the_bench(typ, tmp_path):
+    with pytest.raises(StudyError, match="too late to read"):
+        short_case(typ, tmp_path, margins.transient_stop(1) - 1.5e-9 + 1e-12)
+
+
+def test_short_runs_grow_with_the_stages_that_an_edge_passes():
+    settings = margins.Settings(short=1.5e-9)
+    assert settings.stop([4, 4]) == pytest.approx(1.5e-9)
+    assert settings.stop([1, 2, 4]) == pytest.approx(1.5e-9 + 3 * margins.STAGE)
+    assert settings.stop([1]) == pytest.approx(1.5e-9)
+    assert margins.Settings(short=3e-9).stop([1]) == pytest.approx(margins.transient_stop(1))
+    assert margins.REFERENCE.stop([1, 4]) == pytest.approx(margins.transient_stop(4))
+    assert margins.REFERENCE.options() == bench.OPTIONS

@@ -12,7 +12,7 @@ module npx_or2 (A, A_N, B, B_N, Y, Y_N);
   specify
     (A_N => Y) = (0.139, 0.135);
     (B_N => Y) = (0.121, 0.221);
-    (A => Y_N) = (0.135, 0.123);
+    (A => Y_N) = (0.134, 0.123);
     (B_N => Y_N) = (0.114, 0.204);
   endspecify
 endmodule

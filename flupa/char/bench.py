@@ -1,6 +1,6 @@
 """The characterisation testbench: one deck for a cell and corner, and the commands of each run."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 START = 0.1e-9
 # at slow an output that a degraded high pulls down takes over 2 ns to settle into 40 fF, so an
@@ -9,6 +9,8 @@ HISTORY = 4e-9
 WINDOW = 2e-9
 SETTLE = 4e-9
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# an output that the edge switches must end within this share of VDD of its new rail, as of its old one before
+SETTLED = 0.1
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -42,12 +44,61 @@ def model_lines(corner, kit):
 OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 noinit"
 
 
-def deck(cell, ports, inputs, outputs, netlist, corner, kit):
+@dataclass(frozen=True)
+class Settings:
+    """What the characteriser trades against time: the solver's tolerances and steps, and the lengths of a run.
+
+    max_step None is the rule of the first characteriser, a quarter of the input ramp and at most 20 ps.
+    gmin_first starts each operating point with gmin stepping (ngspice's noopiter), which the pass
+    networks need anyway after 100 plain iterations. settle is how long a run goes on past the input's
+    50% point; a run whose outputs have not settled by then is repeated SETTLE past it.
+    """
+    reltol: float = 1e-4
+    chgtol: float = 1e-17
+    method: str = "gear"
+    max_step: float | None = None
+    gmin_first: bool = False
+    history: float = HISTORY
+    settle: float = SETTLE
+
+    def __post_init__(self):
+        if self.method not in ("gear", "trap"):
+            raise ValueError(f"unknown integration method '{self.method}'")
+        if not WINDOW <= self.settle <= SETTLE:
+            raise ValueError(f"a run must go on {WINDOW * 1e9:g} to {SETTLE * 1e9:g} ns past the 50% point, "
+                             f"not {self.settle * 1e9:g} ns")
+
+    def options(self):
+        words = [f"method={self.method}", f"reltol={exponent(self.reltol)}", "abstol=1e-12",
+                 f"chgtol={exponent(self.chgtol)}", "noinit"]
+        if self.gmin_first:
+            words.append("noopiter")
+        return ".option klu " + " ".join(words)
+
+    def step_limit(self, step):
+        return min(step * 5, 20e-12) if self.max_step is None else self.max_step
+
+    def lengthened(self):
+        return replace(self, settle=SETTLE)
+
+
+def exponent(value):
+    mantissa, power = f"{value:e}".split("e")
+    return f"{mantissa.rstrip('0').rstrip('.')}e{int(power)}"
+
+
+# the settings of the first characteriser, against which every other is measured, and the fastest that stays
+# within the limits of flupa cost char (doc/cells.rst)
+REFERENCE = Settings()
+SETTINGS = Settings(max_step=200e-12, gmin_first=True)
+
+
+def deck(cell, ports, inputs, outputs, netlist, corner, kit, settings=SETTINGS):
     lines = [
         f"* {cell} characterisation at {corner.name}: {corner.describe()}",
         *model_lines(corner, kit),
         f".include {netlist}",
-        OPTIONS,
+        settings.options(),
         f"xdut {' '.join(node(port) for port in ports)} {cell}",
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
@@ -106,7 +157,7 @@ class Timing:
         return self.edge_start, self.middle + WINDOW
 
 
-def waveforms(event, pairs, vdd, slew):
+def waveforms(event, pairs, vdd, slew, settings=SETTINGS):
     """PWL points of every input source, and the timing of the measured edge."""
     full = slew / (SLEW_HIGH - SLEW_LOW)
     before = event.state(pairs)
@@ -115,7 +166,7 @@ def waveforms(event, pairs, vdd, slew):
         edge_start = START
         early = set()
     else:
-        edge_start = START + HISTORY
+        edge_start = START + settings.history
         moved = event.pair if event.history == "own" else event.history
         early = {moved, pairs[moved]}
     start = {pin: (1 - value if pin in early else value) for pin, value in before.items()}
@@ -129,16 +180,16 @@ def waveforms(event, pairs, vdd, slew):
             wave += [(edge_start, before[pin] * vdd), (edge_start + full, after[pin] * vdd)]
         wave.append((1.0, after[pin] * vdd))
         points[pin] = wave
-    timing = Timing(edge_start, full, edge_start + full / 2 + SETTLE, points)
+    timing = Timing(edge_start, full, edge_start + full / 2 + settings.settle, points)
     return timing
 
 
-def run_commands(event, pairs, switching, vdd, slew, load_value, outputs):
-    """Commands of one transient, and the names of the figures it prints.
+def transient_commands(event, pairs, switching, vdd, slew, load_value, outputs, settings=SETTINGS):
+    """Commands of one transient, the names of the end levels of the switching outputs, and its timing.
 
     switching maps each output that the event switches to 'rise' or 'fall'.
     """
-    timing = waveforms(event, pairs, vdd, slew)
+    timing = waveforms(event, pairs, vdd, slew, settings)
     commands = []
     for pin, wave in timing.points.items():
         values = " ".join(f"{time:.6g} {level:.6g}" for time, level in wave)
@@ -146,10 +197,20 @@ def run_commands(event, pairs, switching, vdd, slew, load_value, outputs):
     for pin in outputs:
         commands.append(f"alter {load(pin)} = {load_value:.6g}")
     step = max(timing.full / 20, 1e-12)
-    commands.append(f"tran {step:.4g} {timing.stop:.6g} 0 {min(step * 5, 20e-12):.4g}")
+    commands.append(f"tran {step:.4g} {timing.stop:.6g} 0 {settings.step_limit(step):.4g}")
+    names = []
+    for output in switching:
+        # the last point, because a find at the stop time can fall just past the transient's end
+        commands.append(f"let e_{node(output)} = v({node(output)})[length(time) - 1]")
+        names.append(f"e_{node(output)}")
+    return commands, names, timing
+
+
+def measure_commands(event, switching, vdd, timing):
+    """Measurements of a transient that has run: delays, slews, starting levels and the charges of the window."""
     after = timing.edge_start * 0.999
     trigger = "rise" if event.rising else "fall"
-    names = []
+    commands, names = [], []
     for output, edge in switching.items():
         delay, slew_name = f"d_{node(output)}", f"s_{node(output)}"
         commands.append(f"meas tran {delay} trig v({node(event.pair)}) val={vdd / 2:.6g} {trigger}=1 td={after:.6g} "
@@ -157,15 +218,24 @@ def run_commands(event, pairs, switching, vdd, slew, load_value, outputs):
         first, second = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
         commands.append(f"meas tran {slew_name} trig v({node(output)}) val={first * vdd:.6g} {edge}=1 td={after:.6g} "
                         f"targ v({node(output)}) val={second * vdd:.6g} {edge}=1 td={after:.6g}")
-        names += [delay, slew_name]
         commands.append(f"meas tran v_{node(output)} find v({node(output)}) at={timing.edge_start:.6g}")
-        names.append(f"v_{node(output)}")
+        names += [delay, slew_name, f"v_{node(output)}"]
     start, stop = timing.window
     for pin in ["VDD"] + list(timing.points):
         name = f"q_{node(pin)}"
         commands.append(f"meas tran {name} integ i({source(pin)}) from={start:.6g} to={stop:.6g}")
         names.append(name)
-    return commands, names, timing
+    return commands, names
+
+
+def unsettled(switching, ends, vdd, share=SETTLED):
+    """Empty when every switching output ends within share of VDD of its new rail, else what is out."""
+    out = []
+    for output, edge in switching.items():
+        level = ends[output]
+        if (level < (1 - share) * vdd) if edge == "rise" else (level > share * vdd):
+            out.append(f"{output} is at {level:.3f} V")
+    return ", ".join(out)
 
 
 def operating_point(state, vdd):

@@ -1,5 +1,6 @@
 """Characterisation of one cell at one corner, in one ngspice process."""
 
+import dataclasses
 import hashlib
 import itertools
 import re
@@ -21,7 +22,7 @@ LOADS = (1e-15, 4e-15, 12e-15, 36e-15, 110e-15)
 FULL_SEARCH = 100
 # kept edges swept in one ngspice process; a cell that keeps more has its sweep shared out over the workers
 SHARE = 8
-SEARCHES = ("full", "reduced")
+SEARCHES = ("full", "reduced", "dc")
 
 
 @dataclass(frozen=True)
@@ -92,18 +93,21 @@ def events(functions, pairs):
     return found
 
 
-def search(every, measure, full):
+def search(every, measure, full, histories=True):
     """Figures at the middle grid point of the events that the search measures, by event.
 
     every is the list of events with their switched outputs, and measure gives the figures of one.
     The full search measures them all. The reduced search measures every side state from DC, takes
-    each arc's slowest, and then tries the other histories in those side states only.
+    each arc's slowest, and then tries the other histories in those side states only, unless
+    histories is false.
     """
     if full:
         return {event: (edges, measure(event, edges)) for event, edges in every}
     middle = {event: (edges, measure(event, edges)) for event, edges in every if event.history == "dc"}
     if not middle:
         raise CharError("no edge from DC to start the search from")
+    if not histories:
+        return middle
     sides = {(event.pair, event.rising, event.side) for event in choose(middle).values()}
     for event, edges in every:
         if event.history != "dc" and (event.pair, event.rising, event.side) in sides:
@@ -164,8 +168,11 @@ def digest(path):
 
 
 class Characteriser:
-    def __init__(self, name, corner, build, kit_name="ihp-sg13g2", slews=SLEWS, loads=LOADS, search=None):
+    def __init__(self, name, corner, build, kit_name="ihp-sg13g2", slews=SLEWS, loads=LOADS, search=None,
+                 settings=None):
         self.slews, self.loads = tuple(slews), tuple(loads)
+        self.settings = settings or bench.SETTINGS
+        self.lengthened = 0
         if search is not None and search not in SEARCHES:
             raise CharError(f"unknown search '{search}' (searches: {', '.join(SEARCHES)})")
         self.search = search
@@ -197,7 +204,8 @@ class Characteriser:
         self.vdd = corner.vdd
 
     def deck(self):
-        return bench.deck(self.name, self.ports, self.inputs, self.outputs, self.extracted.resolve(), self.corner, self.kit)
+        return bench.deck(self.name, self.ports, self.inputs, self.outputs, self.extracted.resolve(), self.corner, self.kit,
+                          self.settings)
 
     def session(self, folder):
         return Session(Path(folder), self.deck(), bench.init_lines(self.kit))
@@ -219,7 +227,8 @@ class Characteriser:
             leakage = self.leakage(session)
             every = events(self.functions, self.pairs)
             full = full_search(every, self.search)
-            middle = search(every, lambda event, edges: self.measure(session, event, edges, *self.middle, leakage), full)
+            middle = search(every, lambda event, edges: self.measure(session, event, edges, *self.middle, leakage), full,
+                            histories=self.search != "dc")
             choice = choose(middle)
             kept = list(dict.fromkeys(choice.values()))
             tables = None
@@ -228,19 +237,23 @@ class Characteriser:
         finally:
             spice_seconds = session.close()
         return {"leakage": leakage, "middle": middle, "choice": choice, "kept": kept, "full": full,
-                "events": len(every), "tables": tables, "seconds": spice_seconds + time.process_time() - started}
+                "events": len(every), "tables": tables, "seconds": spice_seconds + time.process_time() - started,
+                "runs": self.count(session)}
 
     def sweep_part(self, folder, plan, kept):
-        """Tables of some of a plan's kept edges, in an ngspice process of their own, and the seconds spent."""
+        """Tables of some of a plan's kept edges, in an ngspice process of their own, the seconds spent and the runs."""
         started = time.process_time()
         session = self.session(folder)
         try:
             tables = self.sweep(session, kept, plan["middle"], plan["leakage"])
         finally:
             spice_seconds = session.close()
-        return tables, spice_seconds + time.process_time() - started
+        return tables, spice_seconds + time.process_time() - started, self.count(session)
 
-    def result(self, plan, tables, seconds):
+    def count(self, session):
+        return {"transients": session.runs["tran"], "points": session.runs["op"], "lengthened": self.lengthened}
+
+    def result(self, plan, tables, seconds, runs=None):
         middle, choice = plan["middle"], plan["choice"]
         missing = [event.label() for event in plan["kept"] if event not in tables]
         if missing:
@@ -262,14 +275,29 @@ class Characteriser:
             "outputs": self.output_views(choice, tables),
             "leakage": [{"when": when, "value": value} for when, value in plan["leakage"].items()],
             "choices": {f"{arc.pair} {arc.output} {arc.edge}": event.label() for arc, event in choice.items()},
-            "search": {"kind": "full" if plan["full"] else "reduced", "events": plan["events"], "measured": len(middle),
-                       "swept": len(tables)},
+            "search": {"kind": "full" if plan["full"] else self.search or "reduced", "events": plan["events"],
+                       "measured": len(middle), "swept": len(tables)},
+            "settings": dataclasses.asdict(self.settings),
             "seconds": seconds,
+            "runs": runs or plan["runs"],
         }
 
     def measure(self, session, event, edges, slew, load_value, leakage):
-        commands, names, timing = bench.run_commands(event, self.pairs, edges, self.vdd, slew, load_value, self.outputs)
-        values = session.values(commands, names)
+        settings = self.settings
+        while True:
+            commands, names, timing = bench.transient_commands(event, self.pairs, edges, self.vdd, slew, load_value,
+                                                               self.outputs, settings)
+            ends = session.values(commands, names)
+            late = bench.unsettled(edges, {output: ends[f"e_{bench.node(output)}"] for output in edges}, self.vdd)
+            if not late:
+                break
+            if settings.settle >= bench.SETTLE:
+                raise CharError(f"{self.name}: {late} {settings.settle * 1e9:g} ns after {event.label()}, at "
+                                f"{slew * 1e9:g} ns and {load_value * 1e15:g} fF; the edge has not settled")
+            # a short run is never measured: the same edge runs again to the full length
+            settings = settings.lengthened()
+            self.lengthened += 1
+        values = session.values(*bench.measure_commands(event, edges, self.vdd, timing))
         starts = {output: values[f"v_{bench.node(output)}"] for output in edges}
         unsettled = settled(edges, starts, self.vdd)
         if unsettled:

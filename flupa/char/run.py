@@ -75,14 +75,15 @@ def characterise(names, corners, build="build", jobs=None, grid=None):
     results = []
     for task, plan in zip(tasks, plans):
         name, corner = task[0], task[1]
-        tables, seconds = plan["tables"], plan["seconds"]
+        tables, seconds, runs = plan["tables"], plan["seconds"], dict(plan["runs"])
         if tables is None:
             tables = {}
-            for part, (found, spent) in zip(parts, swept):
+            for part, (found, spent, counted) in zip(parts, swept):
                 if part[0] == name and part[1] is corner:
                     tables.update(found)
                     seconds += spent
-        result = Characteriser(name, corner, build, **grid).result(plan, tables, seconds)
+                    runs = {key: runs[key] + counted[key] for key in runs}
+        result = Characteriser(name, corner, build, **grid).result(plan, tables, seconds, runs)
         _store(result, _folder(build, name, corner))
         results.append(result)
     written, lacking = [], {}
@@ -137,9 +138,11 @@ def report(results, written, lacking, wall):
         found = result["search"]
         lines.append(f"char: {result['cell']} at {result['corner']}: {found['kind']} search, {found['measured']} of "
                      f"{found['events']} edges at the middle point, {found['swept']} swept, "
-                     f"{result['seconds'] / 60:.2f} core-minutes")
+                     f"{result['runs']['transients']} transients, {result['seconds'] / 60:.2f} core-minutes")
     seconds = sum(result["seconds"] for result in results)
-    lines.append(f"char: {len(results)} cell and corner runs, {seconds / 60:.2f} core-minutes, {wall:.0f} s wall")
+    transients = sum(result["runs"]["transients"] for result in results)
+    lines.append(f"char: {len(results)} cell and corner runs, {transients} transients, {seconds / 60:.2f} core-minutes, "
+                 f"{wall:.0f} s wall")
     lines += [f"char: wrote {path}" for path in written]
     for corner, missing in lacking.items():
         lines.append(f"char: {corner} Liberty not written, not characterised yet: {', '.join(missing)}")

@@ -12,6 +12,7 @@ FAILURES = re.compile(r"(?i)^(error|.*\bfailed!|.*no such command|pperror|.*time
 # ngspice asks on the terminal after some netlist errors, and would wait there for ever
 PROMPT = re.compile(r"(?i)(\(?y/n\)? ?\?|\(yes\)\??)\s*$")
 VALUE = re.compile(r"^([\w()]+) = (\S+)$")
+ITERATIONS = re.compile(r"^Total iterations = (\d+)$")
 # an error line is explained by the lines after it, and a fatal error line comes last before ngspice exits
 FOLLOWING = 12
 DETAILS = 3
@@ -37,6 +38,8 @@ class Session:
         except OSError as error:
             raise CharError(f"cannot write to {folder}: {reason(error)}") from None
         self.blocks = 0
+        # analyses sent, by kind: the cost of a run is counted in these
+        self.runs = {"tran": 0, "op": 0, "dc": 0}
         self.pending = ""
         self.question = None
         self.failed = False
@@ -68,6 +71,10 @@ class Session:
             if vector and len(vector.group(1).split()) > VECTOR_VALUES:
                 raise CharError(f"{command.split('=')[0].strip()} sets {len(vector.group(1).split())} values, more than "
                                 f"the {VECTOR_VALUES} that ngspice takes in one vector")
+        for command in commands:
+            kind = command.split(None, 1)[0].lower() if command.strip() else ""
+            if kind in self.runs:
+                self.runs[kind] += 1
         self.blocks += 1
         self.busy = True
         marker = f"@@end {self.blocks}"
@@ -135,6 +142,15 @@ class Session:
         if missing:
             raise CharError(f"ngspice gave no value for {', '.join(missing)} (block {self.blocks} of {self.folder / 'commands.txt'})")
         return found
+
+    def iterations(self):
+        """Newton iterations of every analysis of this process so far, a measure of its work that other runs on
+        the machine do not disturb."""
+        for line in self.run(["rusage totiter"]):
+            match = ITERATIONS.match(line.strip())
+            if match:
+                return int(match.group(1))
+        self._fail(f"ngspice printed no count of iterations (block {self.blocks} of {self.folder / 'commands.txt'})")
 
     def close(self):
         """Quit ngspice, or stop it after a failure or within a block, and return the CPU seconds that it used."""

@@ -1,6 +1,7 @@
 """Forced start of a cell of two or more stages: every restored select pair high at once, in every input state."""
 
 import time
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from .. import netlist
@@ -9,6 +10,7 @@ from ..char.session import Session
 from ..library import lookup
 from ..module import SIZES
 from . import StudyError
+from . import margins
 from .margins import (deck, drive_levels, driver, edge_commands, find_inverters, load_side, match_inverters,
                       read_cell)
 from .stages import stages, values
@@ -16,6 +18,10 @@ from .stages import stages, values
 # long enough for a held state to show: every stage settles within 2 ns at slow
 STOP = 10e-9
 TRAN_STEP = 20e-12
+# the settings of the first forced-start bench, against which every other is measured, and the solver's
+# settings taken with the pass-node bench's (a forced start runs its full 10 ns)
+REFERENCE = replace(margins.REFERENCE, max_step=TRAN_STEP)
+SETTINGS = replace(margins.SETTINGS, short=None)
 
 
 def selects(stages_of_cell):
@@ -35,8 +41,9 @@ def held(expected, levels, vdd):
 class Latch:
     """Each legal input state from a start with every select pair high, inputs driven by the library's inverter."""
 
-    def __init__(self, name, setting, netlist_path, kit, sizes=None, schematic=None):
+    def __init__(self, name, setting, netlist_path, kit, sizes=None, schematic=None, settings=None):
         self.kind = lookup(name)
+        self.settings = settings or SETTINGS
         self.name = self.kind.name
         self.setting = setting
         self.vdd = setting.vdd
@@ -53,7 +60,7 @@ class Latch:
 
     def deck(self):
         text = deck(self.name, self.cell.ports, self.kind.inputs, list(self.kind.outputs), self.netlist.resolve(),
-                    self.drive, self.setting, self.side)
+                    self.drive, self.setting, self.side, self.settings)
         forced = " ".join(f"v(xdut.{bench.node(net)})={self.vdd:g}" for net in self.forced)
         return text.replace("\n.end\n", f"\n.ic {forced}\n.end\n")
 
@@ -72,7 +79,7 @@ class Latch:
             for state in netlist.legal_states(self.kind.inputs):
                 levels = drive_levels(state, self.vdd)
                 commands = edge_commands(levels, levels)
-                commands.append(f"tran {TRAN_STEP:.4g} {STOP:.4g} 0 {TRAN_STEP:.4g}")
+                commands.append(f"tran {TRAN_STEP:.4g} {STOP:.4g} 0 {self.settings.max_step:.4g}")
                 names = {net: f"end_{bench.node(net)}" for net in watched}
                 # the last point, because a find at the stop time can fall just past the transient's end
                 commands += [f"let {names[net]} = {self.probe(net)}[length(time) - 1]" for net in watched]
@@ -80,7 +87,9 @@ class Latch:
                 expected = values(self.stages, state)
                 wrong = held({net: expected[net] for net in watched}, {net: read[names[net]] for net in watched},
                              self.vdd)
-                states.append({"state": " ".join(f"{pin}={state[pin]}" for pin in self.pairs), "held": wrong})
+                states.append({"state": " ".join(f"{pin}={state[pin]}" for pin in self.pairs), "held": wrong,
+                               "levels": {net: read[names[net]] for net in watched}})
+            iterations = session.iterations()
         except CharError as error:
             raise StudyError(f"{self.name}: {error}") from None
         finally:
@@ -91,7 +100,10 @@ class Latch:
             "forced": self.forced,
             "stop": STOP,
             "states": states,
+            "settings": asdict(self.settings),
             "seconds": spice_seconds + time.process_time() - started,
+            "runs": {"transients": session.runs["tran"], "points": session.runs["op"], "sweeps": session.runs["dc"]},
+            "iterations": iterations,
         }
 
 

@@ -3,7 +3,7 @@
 import itertools
 import math
 import time
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from .. import ROOT, files, netlist
@@ -25,6 +25,43 @@ STAGE = 0.45e-9
 TRAN_STEP = 5e-12
 DC_STEP = 2e-3
 MODELS = {kind: model for model, kind in netlist.DEVICES.items()}
+
+
+@dataclass(frozen=True)
+class Settings:
+    """What the pass-node bench trades against time: the solver's method and step, and the length of each run.
+
+    With short set, a run ends short plus STAGE for each stage that the edge passes beyond the first it
+    moves, and runs again to the full length of its depth when a rail has not crossed or a reading
+    falls past that end. Without it, every run has the full length.
+    """
+    method: str = "gear"
+    max_step: float = TRAN_STEP
+    gmin_first: bool = False
+    short: float | None = None
+
+    def __post_init__(self):
+        if self.method not in ("gear", "trap"):
+            raise ValueError(f"unknown integration method '{self.method}'")
+
+    def options(self):
+        line = bench.OPTIONS.replace("method=gear", f"method={self.method}")
+        return line + " noopiter" if self.gmin_first else line
+
+    def stop(self, depths):
+        full = transient_stop(max(depths))
+        if self.short is None:
+            return full
+        return min(full, self.short + (max(depths) - min(depths)) * STAGE)
+
+    def full(self):
+        return replace(self, short=None)
+
+
+# the settings of the first bench, against which every other is measured, and the fastest within 2 mV of it
+# (flupa cost bench, doc/study.rst)
+REFERENCE = Settings()
+SETTINGS = Settings(method="trap", max_step=200e-12, gmin_first=True, short=1.5e-9)
 
 
 @dataclass(frozen=True)
@@ -126,10 +163,10 @@ def subcircuits(inverters):
     return lines
 
 
-def curves_deck(cell, inverters, setting):
+def curves_deck(cell, inverters, setting, settings=SETTINGS):
     """Copies of every inverter and of its devices alone, each sweep driving all copies from one source."""
     vdd = setting.vdd
-    lines = [f"* {cell} restoring inverters at {setting.name}, dc curves", *setting.header, bench.OPTIONS]
+    lines = [f"* {cell} restoring inverters at {setting.name}, dc curves", *setting.header, settings.options()]
     lines += subcircuits(inverters)
     lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vvtc vtc_in 0 0", "vfitn fitn_g 0 0", f"vfitp fitp_g 0 {vdd:g}"]
     for inverter in inverters:
@@ -217,9 +254,9 @@ def edge_commands(start, end):
     return commands
 
 
-def deck(cell, ports, inputs, outputs, netlist_path, drive, setting, side):
+def deck(cell, ports, inputs, outputs, netlist_path, drive, setting, side, settings=SETTINGS):
     vdd = setting.vdd
-    lines = [f"* {cell} pass nodes at {setting.name}", *setting.header, f".include {netlist_path}", bench.OPTIONS]
+    lines = [f"* {cell} pass nodes at {setting.name}", *setting.header, f".include {netlist_path}", settings.options()]
     lines += inverter_lines(drive)
     lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
 
@@ -296,8 +333,10 @@ class Study:
     """Both studies of one cell at one setting, in one ngspice process."""
 
     def __init__(self, name, setting, netlist_path, kit, sizes=None, kind=None, schematic=None, events=None,
-                 loaded=None):
+                 loaded=None, settings=None):
         self.kind = kind or lookup(name)
+        self.settings = settings or SETTINGS
+        self.lengthened = 0
         self.name = self.kind.name
         self.setting = setting
         self.vdd = setting.vdd
@@ -329,7 +368,7 @@ class Study:
 
     def deck(self):
         return deck(self.name, self.cell.ports, self.kind.inputs, self.loaded, self.netlist.resolve(),
-                    self.drive, self.setting, self.side)
+                    self.drive, self.setting, self.side, self.settings)
 
     def plan(self):
         """Every edge that moves a pass node, with its index among all edges and its moves, and the count of all edges.
@@ -355,7 +394,8 @@ class Study:
                 stale.unlink()
         plan, total = self.plan()
         try:
-            session = Session(folder, curves_deck(self.name, self.inverters, self.setting), bench.init_lines(self.kit))
+            session = Session(folder, curves_deck(self.name, self.inverters, self.setting, self.settings),
+                              bench.init_lines(self.kit))
         except CharError as error:
             raise StudyError(str(error)) from None
         try:
@@ -370,6 +410,7 @@ class Study:
             levels = self.levels(session)
             self.check_levels(levels)
             transients = self.transients(session, levels, plan)
+            iterations = session.iterations()
         except CharError as error:
             raise StudyError(str(error)) from None
         finally:
@@ -389,7 +430,11 @@ class Study:
             "inverters": figures,
             "edges": transients,
             "edge_count": total,
+            "settings": asdict(self.settings),
             "seconds": spice_seconds + time.process_time() - started,
+            "runs": {"transients": session.runs["tran"], "points": session.runs["op"], "sweeps": session.runs["dc"],
+                     "lengthened": self.lengthened},
+            "iterations": iterations,
         }
 
     def curves(self, session, folder):
@@ -453,61 +498,75 @@ class Study:
     def transients(self, session, levels, plan):
         """The level of each pass node that an edge moves, 1 ns after the 50% crossing of the rail of its own stage
         that moves its way; the transient runs longer for each stage that the edge reaches."""
-        vdd = self.vdd
         found = []
         for index, event, moved in plan:
-            before, after = event.state(self.pairs), event.state(self.pairs, after=True)
-            stop = transient_stop(max(self.stages[move.output].depth for move in moved))
-            crossings = list(dict.fromkeys((rail, move.direction) for move in moved for rail in move.rails))
-            names = {item: f"t_{bench.node(item[0])}_{item[1]}" for item in crossings}
-            commands = edge_commands(drive_levels(before, vdd), drive_levels(after, vdd))
-            commands.append(f"tran {TRAN_STEP:.4g} {stop:.4g} 0 {TRAN_STEP:.4g}")
-            ends = {item: f"e_{bench.node(item[0])}" for item in crossings}
-            # the last point, because a find at the stop time can fall just past the transient's end
-            commands += [f"let {ends[item]} = {self.probe(item[0])}[length(time) - 1]" for item in crossings]
-            final = session.values(commands, list(ends.values()))
-            for rail, direction in crossings:
-                level = final[ends[rail, direction]]
-                if (level > vdd / 2) != (direction == "rise"):
-                    raise StudyError(f"{self.name}: {label(event)}: {rail} stands at {level:.3f} V at {stop * 1e9:.2f} ns, "
-                                     f"so it never {'rises' if direction == 'rise' else 'falls'} through VDD/2 and the "
-                                     f"stage that it drives cannot be timed")
-            commands = [f"meas tran {names[rail, direction]} when {self.probe(rail)}={vdd / 2:.6g} {direction}=1"
-                        for rail, direction in crossings]
-            try:
-                times = session.values(commands, list(names.values()))
-            except CharError as error:
-                rails = ", ".join(f"{rail} ({direction})" for rail, direction in crossings)
-                raise StudyError(f"{self.name}: {label(event)}: cannot time {rails} at VDD/2: {error}") from None
-            commands, readings, timed = [], [], {}
-            for move in moved:
-                rail, crossing = latest({rail: times[names[rail, move.direction]] for rail in move.rails})
-                inverter = self.by_output[move.output]
-                at = crossing + AFTER
-                if at > stop:
-                    raise StudyError(f"{self.name}: {label(event)} moves {rail} through VDD/2 at {crossing * 1e9:.3f} ns, "
-                                     f"too late to read {inverter.node} 1 ns later within {stop * 1e9:.2f} ns")
-                name = f"at_{inverter.key}"
-                commands.append(f"meas tran {name} find {self.node_probe(inverter)} at={at:.6g}")
-                readings.append(name)
-                timed[move.output] = (rail, crossing)
-            read = session.values(commands, readings)
-            wave = f"edge_{index}.txt"
-            probes = " ".join(self.node_probe(inverter) for inverter in sorted(self.inverters, key=lambda item: item.output))
-            rails = " ".join(self.probe(rail) for rail, _ in crossings)
-            session.run([f"wrdata {wave} {probes} {rails}"])
-            found.append({
-                "label": label(event),
-                "rails": [rail for rail, _ in crossings],
-                "times": [times[names[item]] for item in crossings],
-                "stop": stop,
-                "moved": {move.output: {"direction": move.direction, "level": read[f"at_{self.by_output[move.output].key}"],
-                                        "dc": levels[state_key(after)][move.output],
-                                        "rail": timed[move.output][0], "time": timed[move.output][1]}
-                          for move in moved},
-                "wave": wave,
-            })
+            depths = [self.stages[move.output].depth for move in moved]
+            stop, full = self.settings.stop(depths), transient_stop(max(depths))
+            record = self.edge(session, levels, index, event, moved, stop, last=stop >= full)
+            if record is None:
+                # a short run is never read: the edge runs again to the full length of its depth
+                self.lengthened += 1
+                record = self.edge(session, levels, index, event, moved, full, last=True)
+            found.append(record)
         return found
+
+    def edge(self, session, levels, index, event, moved, stop, last):
+        """One edge's record, or None when the run was too short for it and a longer one is to follow."""
+        vdd = self.vdd
+        before, after = event.state(self.pairs), event.state(self.pairs, after=True)
+        crossings = list(dict.fromkeys((rail, move.direction) for move in moved for rail in move.rails))
+        names = {item: f"t_{bench.node(item[0])}_{item[1]}" for item in crossings}
+        commands = edge_commands(drive_levels(before, vdd), drive_levels(after, vdd))
+        commands.append(f"tran {TRAN_STEP:.4g} {stop:.4g} 0 {self.settings.max_step:.4g}")
+        ends = {item: f"e_{bench.node(item[0])}" for item in crossings}
+        # the last point, because a find at the stop time can fall just past the transient's end
+        commands += [f"let {ends[item]} = {self.probe(item[0])}[length(time) - 1]" for item in crossings]
+        final = session.values(commands, list(ends.values()))
+        for rail, direction in crossings:
+            level = final[ends[rail, direction]]
+            if (level > vdd / 2) != (direction == "rise"):
+                if not last:
+                    return None
+                raise StudyError(f"{self.name}: {label(event)}: {rail} stands at {level:.3f} V at {stop * 1e9:.2f} ns, "
+                                 f"so it never {'rises' if direction == 'rise' else 'falls'} through VDD/2 and the "
+                                 f"stage that it drives cannot be timed")
+        commands = [f"meas tran {names[rail, direction]} when {self.probe(rail)}={vdd / 2:.6g} {direction}=1"
+                    for rail, direction in crossings]
+        try:
+            times = session.values(commands, list(names.values()))
+        except CharError as error:
+            rails = ", ".join(f"{rail} ({direction})" for rail, direction in crossings)
+            raise StudyError(f"{self.name}: {label(event)}: cannot time {rails} at VDD/2: {error}") from None
+        commands, readings, timed = [], [], {}
+        for move in moved:
+            rail, crossing = latest({rail: times[names[rail, move.direction]] for rail in move.rails})
+            inverter = self.by_output[move.output]
+            at = crossing + AFTER
+            if at > stop:
+                if not last:
+                    return None
+                raise StudyError(f"{self.name}: {label(event)} moves {rail} through VDD/2 at {crossing * 1e9:.3f} ns, "
+                                 f"too late to read {inverter.node} 1 ns later within {stop * 1e9:.2f} ns")
+            name = f"at_{inverter.key}"
+            commands.append(f"meas tran {name} find {self.node_probe(inverter)} at={at:.6g}")
+            readings.append(name)
+            timed[move.output] = (rail, crossing)
+        read = session.values(commands, readings)
+        wave = f"edge_{index}.txt"
+        probes = " ".join(self.node_probe(inverter) for inverter in sorted(self.inverters, key=lambda item: item.output))
+        rails = " ".join(self.probe(rail) for rail, _ in crossings)
+        session.run([f"wrdata {wave} {probes} {rails}"])
+        return {
+            "label": label(event),
+            "rails": [rail for rail, _ in crossings],
+            "times": [times[names[item]] for item in crossings],
+            "stop": stop,
+            "moved": {move.output: {"direction": move.direction, "level": read[f"at_{self.by_output[move.output].key}"],
+                                    "dc": levels[state_key(after)][move.output],
+                                    "rail": timed[move.output][0], "time": timed[move.output][1]}
+                      for move in moved},
+            "wave": wave,
+        }
 
 
 def output_levels(output, transients):

@@ -67,6 +67,11 @@ def signoff_setting(environment=None):
     return setting, Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"])
 
 
+def runs(result):
+    """Simulator analyses of one run: transients, operating points and DC sweeps."""
+    return sum(result["runs"][kind] for kind in ("transients", "points", "sweeps"))
+
+
 def bench(name, environment=None):
     setting, netlist, folder = signoff_setting(environment)
     return [_job(name, setting, netlist, folder / "study")]
@@ -116,6 +121,11 @@ def switching_lines(result):
         f"{found[worst]['vm']:.4f} V against a target of {found[worst]['target']:.4f} V, half of V_OH at 1 ns",
     ]
     return lines
+
+
+def bench_lines(result):
+    """The lines of both studies, which the noise-margin bench prints so that one run serves the spec rows of both."""
+    return noise_lines(result) + switching_lines(result)
 
 
 def report(results, lines, wall):

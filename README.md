@@ -46,6 +46,8 @@ file holds a row.
     flupa latch --corner typ,slow      # the adders from every select pair high, in every input state
     flupa size --form one-stage --check   # the one-stage full adder's sum stage, swept
     flupa forms                        # both full adder forms compared
+    flupa cost char                    # the characteriser's settings, accuracy against time
+    flupa cost bench                   # the same for the noise-margin and forced-start benches
 
 A wrong cell name, an output folder that cannot be written, a missing kit file, a rule table under
 which the column cannot be drawn (the error names the rule) or ports that disagree with the drawn pins
@@ -56,13 +58,18 @@ that its ngspice runs used. It writes a corner's Liberty file only when every ce
 a result for the current netlists at that corner's models, supply and temperature, and only when the
 load grid covers two of the library's largest input pins plus 10 fF of channel (`doc/cells.rst`). Its run folders are `build/char/CELL/CORNER`, with the deck, every
 command sent to ngspice and its log. `--search full` or `--search reduced` sets how each arc's slowest
-side state is found (`doc/cells.rst`), and the command prints the search, the edges measured and the
-core-minutes of each cell and corner.
+side state is found (`doc/cells.rst`; `--search dc` tries no starting point but DC), and the command
+prints the search, the edges measured, the transients and the core-minutes of each cell and corner. The
+solver's settings and the length of each run are those that `flupa cost char` chose (`doc/cells.rst`,
+Accuracy against time).
 
 `flupa nm` and `flupa vm` measure the restoring inverters on the extracted netlists, print
 `name = number` lines and the core-minutes used, and stop the same way on an unknown corner, a missing
 or unreadable netlist, an ngspice error or a curve that gives no figure. Their run folders are
-`build/study/CELL/CORNER`. With `--signoff` they run as signoff's command benches. Each stops with
+`build/study/CELL/CORNER`. With `--signoff` they run as signoff's command benches; `flupa nm` then
+prints the switching points as well, so that one bench serves both rows of a cell, and writes its
+core time and simulator runs to `usage.json` in signoff's folder for CI's budget table (as `flupa latch
+--signoff` does). Each stops with
 the edge and the rail named when a pass node cannot be timed from its own stage. `doc/study.rst`
 describes the benches and gives the figures.
 
@@ -92,6 +99,17 @@ failed. `flupa size --form two-stage` sweeps the inverters of npx_fa_ll's sum an
 sum stage at its sweep's best point and npx_fa_ll from `build/extracted` and `build/lef`, and stops
 with exit code 2 when either is missing. `doc/study.rst` (Full adder
 forms) gives both.
+
+`flupa cost char` characterises npx_fa_ll and npx_cmp42 at typ and slow once for each variant of the
+characteriser's settings (the solver's tolerance, method and step limit, the length of a run before and
+after its edge, the search), each in `build/cost/char/VARIANT`, and compares every table entry with the
+run at the first characteriser's settings. `flupa cost bench` runs the noise-margin bench of every cell
+and the forced-start bench of the adders the same way, in `build/cost/bench/VARIANT`, and compares every
+V_OH, V_OL, V_IL and V_IH and every level that the forced start leaves. Both print the core-minutes, the
+transients and the largest change of each variant, write `doc/study/char_cost.csv` or
+`doc/study/bench_cost.csv`, and mark the fastest variant within the limits of `doc/cells.rst` and
+`doc/study.rst`. A variant whose results are stored for the present netlists is not run again, and
+`--variants` runs some of them. They are run by hand and not in CI.
 
 The Verilog models take their path delays from the committed typical Liberty file. A cell that is
 not in that file yet gets a model without delays and a note on the terminal.
@@ -155,10 +173,17 @@ Everything else that the requirements name is listed in `signoff/pending`, which
 | `lef/`, `lib/`, `verilog/` | committed views, compared with rebuilt ones by signoff |
 | `signoff/` | `npcpl.toml` and `pending` |
 | `tests/` | pytest; `tests/cases` holds the project's own inputs and `tests/faults` the planted faults |
-| `tools/` | generators of the documentation's picture, cell figures, study tables and plots, and the C.V/I estimate of `doc/study.rst` |
+| `tools/` | generators of the documentation's picture, cell figures, study tables and plots, the C.V/I estimate of `doc/study.rst`, and CI's budget table |
 | `doc/` | template, cells, studies, design review |
 
 CI runs `.ci/run`: the Debian packages that `.ci/packages` finds missing (make, python3 and its venv
-module), a fresh virtual environment, `make test`, `make` (drawing, extraction and
-characterisation), then `signoff run signoff/npcpl.toml` whole, including the planted faults, and it
-prints the pending list, its wall time and the core count. `JOBS=N .ci/run` holds every step to N cores.
+module, GNU time), a fresh virtual environment, `make test`, `make extract` (drawing and extraction),
+`make char` (characterisation), then `signoff run signoff/npcpl.toml` whole, including the planted
+faults, and it prints the pending list, its wall time and the core count. `JOBS=N .ci/run` holds every
+step to N cores.
+
+After signoff's verdict CI prints the budget table of `tools/budget.py`: each of the project's budgets
+in core-minutes beside the user and system time that its step and the step's children took in this
+run, as GNU time measured it, with the benches of signoff's spec rows taken from the usage records
+that they write. A step whose time cannot be read fails CI; a step over its budget is only marked
+"over", since the time of one run varies with the machine.
