@@ -323,8 +323,12 @@ order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave ev
 sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time: at typ it
 measures 330 edges at the middle point and sweeps 44 kept edges over the grid, 1430 transients of 56
 transistors, against 199 for npx_xor2. The core-minutes of each cell in CI are in the budget table that
-every run of ``.ci/run`` prints.
-CIFIGURE
+every run of ``.ci/run`` prints. In the run of 2026-12-20 on a clean clone held to two cores
+(``taskset -c 0,1``, JOBS=2) the characterisation took 69.64 core-minutes for 4563 transients, 62.13
+of them npx_cmp42 (34.58 at typ and 27.55 at slow), against a budget of 20 (``budget:char_cmp42`` in
+``signoff/pending``). The same transients took 50.21 core-minutes in the ``make views`` run below, so
+the core-minutes of one run say little about another, and settings are compared by their Newton
+iterations (Accuracy against time).
 
 Accuracy against time
 ~~~~~~~~~~~~~~~~~~~~~
@@ -536,7 +540,8 @@ fJ). Energy at the top load of npx_cmp42 at slow waits for the window of DR42
 signoff's arcs check passes every delay, slew, capacitance and leakage item of both adders, and every
 energy item but two: rise plus fall energy of S_N from A_N in npx_fa_ll at typ, 20 ps and 1 fF (81.6
 fJ against 128.7 to 218.7 fJ in signoff's own runs), and of C_N from X2_N in npx_cmp42 at slow, 20 ps
-and 110 fF (17.78 against 270.5 to 415.4 fJ), in ``make signoff`` on 2026-12-20. The characteriser
+and 110 fF (17.78 against 270.5 to 415.4 fJ), in ``make signoff`` on 2026-12-20, and the same two
+at the present settings in the two-core CI run of 2026-12-20 (81.57 and 17.77 fJ). The characteriser
 gives each output an equal share of the energy of the one edge that it keeps for an arc, and an edge
 of an adder switches two to six outputs by side state. The cause of the two misses is not yet found,
 and both stand in ``signoff/pending``.

@@ -430,6 +430,7 @@ figures. They stand as estimates until the bench in the last column measures the
        runs beside its budget, and a step whose time cannot be read fails CI. A gate on time was not
        taken, because these machines are noisy and the project's limits are counts; the two-core run
        is measured at every review instead, and a step over its budget stands in ``signoff/pending``
-       with its figure.
+       with its figure. The critical-charge row is to be re-based on one strike of the extracted
+       npx_cmp42 when ``flupa qcrit`` is built, and the work of DR42 and DR43 comes with rows of its own.
      - the budget table that ``.ci/run`` prints (``tools/budget.py``, ``tests/test_budget.py``), and the
        two-core run of ``.ci/run`` (``taskset -c 0,1``, JOBS=2) at each review
