@@ -329,6 +329,11 @@ of them npx_cmp42 (34.58 at typ and 27.55 at slow), against a budget of 20 (``bu
 ``signoff/pending``). The same transients took 50.21 core-minutes in the ``make views`` run below, so
 the core-minutes of one run say little about another, and settings are compared by their Newton
 iterations (Accuracy against time).
+Run side by side on 2026-12-20, each held to two cores of its own with ``--jobs 2`` on the same
+extracted netlists, ``flupa char --corner typ,slow`` took 81.92 core-minutes (2530 s) at the first
+settings (the code of e2dfe3b) and 66.55 (2034 s) at the present ones. That is 19% less, against 34% fewer
+Newton iterations in the sample. What the time that does not follow the iterations is spent on was
+not measured.
 
 Accuracy against time
 ~~~~~~~~~~~~~~~~~~~~~
@@ -366,6 +371,7 @@ it.
    * - variant
      - change against the first settings
      - core-minutes
+     - core-seconds a transient
      - iterations an edge
      - work (millions of iterations)
      - delay
@@ -377,6 +383,7 @@ it.
    * - reference
      - none
      - 97.05
+     - 1.64
      - 1966
      - 6.96
      - 0
@@ -388,6 +395,7 @@ it.
    * - max_step
      - step limit 200 ps
      - 64.70
+     - 1.10
      - 1359
      - 4.81
      - 0.16
@@ -399,6 +407,7 @@ it.
    * - trap
      - trapezoidal integration
      - 82.65
+     - 1.41
      - 1708
      - 6.02
      - 0.26
@@ -410,6 +419,7 @@ it.
    * - gmin_first
      - gmin stepping first
      - 77.34
+     - 1.31
      - 1907
      - 6.75
      - 0.01
@@ -421,6 +431,7 @@ it.
    * - reltol
      - reltol 2e-4
      - 54.58
+     - 0.92
      - 1741
      - 6.23
      - 0.36
@@ -432,6 +443,7 @@ it.
    * - settle
      - runs end 2.2 ns past the 50% point, and run again to 4 ns where an output has not settled
      - 80.79
+     - 1.27
      - 1948
      - 6.90
      - 0.03
@@ -451,9 +463,11 @@ it.
      -
      -
      -
+     -
    * - search_dc
      - each arc's side state from DC alone
      - 38.80
+     - 0.93
      - 1966
      - 4.90
      - 0
@@ -465,6 +479,7 @@ it.
    * - faster
      - max_step, trap and gmin_first
      - 62.48
+     - 1.05
      - 1010
      - 3.60
      - 0.28
@@ -476,6 +491,7 @@ it.
    * - faster_settle
      - faster and settle
      - 63.26
+     - 0.99
      - 1147
      - 4.09
      - 0.28
@@ -487,6 +503,7 @@ it.
    * - max_step_gmin
      - max_step and gmin_first, chosen
      - 64.08
+     - 1.08
      - 1299
      - 4.60
      - 0.15
@@ -498,6 +515,7 @@ it.
    * - max_step_gmin_reltol
      - max_step, gmin_first and reltol
      - 41.15
+     - 0.69
      - 1080
      - 3.89
      - 0.59
@@ -509,6 +527,7 @@ it.
    * - reltol_gmin
      - reltol and gmin_first
      - 73.21
+     - 1.23
      - 1682
      - 6.01
      - 0.36
