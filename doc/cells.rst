@@ -353,7 +353,7 @@ of an arc holds the energy of the one edge that the arc keeps (design review DR4
 moved arc is printed and does not decide. The energy entries whose edge the 2 ns window cuts short,
 at the two largest slews and the top load of npx_cmp42 at slow, are a small remainder of large terms
 (-0.14 to 2.2 fJ against the 128 fJ of the load's C V^2) and are printed apart as well. An entry counts as cut when a
-run of its edge at the first settings leaves an output more than 2% of VDD from its new rail as the
+run of its edge at the first settings leaves an output short of its new rail by more than 2% of VDD as the
 window closes.
 
 The run of 2026-12-20 (``--jobs`` 2 to 5, on a machine that other runs shared) wrote
@@ -529,7 +529,7 @@ it.
      - 73.21
      - 1.23
      - 1682
-     - 6.01
+     - 6.02
      - 0.36
      - 0.73
      - 0.97

@@ -1,6 +1,8 @@
 """Files that are never seen half written: each goes to a temporary file beside it and is renamed into place."""
 
+import csv
 import errno
+import io
 import os
 from pathlib import Path
 
@@ -52,3 +54,13 @@ def probe(folder):
 
 def reason(error):
     return error.strerror or str(error)
+
+
+def csv_text(comment, columns, rows):
+    """A table as CSV text under one comment line, each row a dict by column."""
+    stream = io.StringIO()
+    stream.write(f"# {comment}\n")
+    writer = csv.DictWriter(stream, fieldnames=columns, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    return stream.getvalue()

@@ -343,3 +343,23 @@ def test_usage_unwritable(tmp_path):
     blocker.write_text("not a folder")
     with pytest.raises(usage.UsageError, match="cannot write"):
         usage.record(blocker, 1)
+
+
+BURN = """
+import subprocess, sys
+from pathlib import Path
+from flupa import usage
+subprocess.run([sys.executable, "-c", "n = 0\\nfor i in range(6000000): n += i"], check=True)
+usage.record(Path(sys.argv[1]), 1)
+"""
+
+
+def test_a_usage_record_agrees_with_gnu_time(tmp_path):
+    # the same process tree timed twice: by its own record and by GNU time, as CI times a step
+    result = subprocess.run(["/usr/bin/time", "-f", "%U %S", "-o", str(tmp_path / "time"), sys.executable, "-c", BURN,
+                             str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    user, system = (float(word) for word in (tmp_path / "time").read_text().split())
+    record = usage.read(tmp_path / usage.NAME)
+    assert record["user"] + record["system"] == pytest.approx(user + system, rel=0.15, abs=0.05)
+    assert user + system > 0.2

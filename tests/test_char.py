@@ -348,6 +348,14 @@ def test_an_output_must_stand_at_its_rail_when_the_edge_starts():
     assert settled(dict(reversed(edges.items())), {"Y": 0.6, "Y_N": 0.6}, 1.2) == "Y_N is at 0.600 V, Y is at 0.600 V"
 
 
+def test_an_output_must_stand_at_its_new_rail_when_the_run_ends():
+    edges = {"Y": "rise", "Y_N": "fall"}
+    assert settled(edges, {"Y": 1.081, "Y_N": 0.119}, 1.2, final=True) == ""
+    assert settled(edges, {"Y": 1.079, "Y_N": 0.119}, 1.2, final=True) == "Y is at 1.079 V"
+    assert settled(edges, {"Y": 1.081, "Y_N": 0.121}, 1.2, final=True) == "Y_N is at 0.121 V"
+    assert settled(dict(reversed(edges.items())), {"Y": 0.6, "Y_N": 0.6}, 1.2, final=True) == "Y_N is at 0.600 V, Y is at 0.600 V"
+
+
 # a build folder that cannot be written
 
 def test_run_folder_in_the_way(build, capsys):
@@ -761,3 +769,34 @@ def test_options_of_the_reference_are_those_of_the_first_characteriser():
     assert faster.step_limit(1.7e-12) == 200e-12
     assert bench.REFERENCE.step_limit(1.7e-12) == pytest.approx(8.5e-12)
     assert bench.REFERENCE.step_limit(50e-12) == 20e-12
+
+
+RC_DECK = """* rc low-pass
+v1 a 0 pulse(0 1 1n 10p 10p 5n 20n)
+r1 a b 1k
+c1 b 0 1p
+.end
+"""
+
+
+def test_newton_iterations_of_a_linear_transient_against_a_hand_count(tmp_path):
+    # a linear circuit converges in one solve and one confirming iteration, so 10 ns in 10 ps steps is about
+    # 1000 time points and 2000 iterations
+    session = Session(tmp_path / "run", RC_DECK, ["set num_threads=1"])
+    try:
+        start = session.iterations()
+        session.run(["tran 10p 10n 0 10p"])
+        spent = session.iterations() - start
+    finally:
+        session.close()
+    assert spent == pytest.approx(2 * 10e-9 / 10e-12, rel=0.05)
+
+
+def test_a_session_without_a_count_of_iterations_fails(tmp_path, monkeypatch):
+    session = Session(tmp_path / "run", RC_DECK, ["set num_threads=1"])
+    try:
+        monkeypatch.setattr(session, "run", lambda commands: ["Total iterations = many"])
+        with pytest.raises(CharError, match="ngspice printed no count of iterations"):
+            session.iterations()
+    finally:
+        session.close()

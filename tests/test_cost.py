@@ -6,6 +6,7 @@ import pytest
 
 from flupa import ROOT
 from flupa.char import CharError, bench, corners
+from flupa.char.cell import settled
 from flupa.cli import main
 from flupa.study import StudyError, bench_cost, char_cost, latch, margins
 
@@ -108,8 +109,10 @@ def test_energy_entries_of_edges_cut_short_are_judged_apart():
 
 def test_an_output_just_inside_and_just_past_two_percent_of_its_rail():
     switching = {"S": "rise", "C": "fall"}
-    assert char_cost.short_of(switching, {"S": 1.08 * 0.9801, "C": 1.08 * 0.0199}, 1.08) == []
-    assert char_cost.short_of(switching, {"S": 1.08 * 0.9799, "C": 1.08 * 0.0201}, 1.08) == ["S", "C"]
+    cut = char_cost.CUT
+    assert settled(switching, {"S": 1.08 * 0.9801, "C": 1.08 * 0.0199}, 1.08, cut, final=True) == ""
+    assert settled(switching, {"S": 1.08 * 0.9799, "C": 1.08 * 0.0201}, 1.08, cut, final=True) == \
+        "S is at 1.058 V, C is at 0.022 V"
 
 
 def test_window_cuts_the_edge_of_a_large_load_short(build):
@@ -280,3 +283,18 @@ def test_a_refused_variant_is_a_row_with_its_reason(build, monkeypatch):
     (char_cost.folder(build, variant) / char_cost.REFUSED).write_text("{")
     with pytest.raises(CharError, match="garbled record"):
         char_cost.refused(build, variant)
+
+
+def test_a_missing_or_garbled_sample_fails(build, monkeypatch):
+    monkeypatch.setattr(char_cost, "CELLS", ("npx_and2",))
+    variant = char_cost.VARIANTS[0]
+    char_cost.prepare(build, variant)
+    assert char_cost.sampled(build, variant) is None
+    char_cost._store(build, variant, char_cost.SAMPLED, {"iterations": 3000, "edges": 2})
+    assert char_cost.sampled(build, variant) == 1500
+    char_cost._store(build, variant, char_cost.SAMPLED, {"iterations": 3000, "edges": 0})
+    with pytest.raises(CharError, match="garbled record"):
+        char_cost.sampled(build, variant)
+    (char_cost.folder(build, variant) / char_cost.SAMPLED).write_text("[")
+    with pytest.raises(CharError, match="garbled record"):
+        char_cost.sampled(build, variant)

@@ -836,3 +836,6 @@ def test_short_runs_grow_with_the_stages_that_an_edge_passes():
     assert margins.Settings(short=3e-9).stop([1]) == pytest.approx(margins.transient_stop(1))
     assert margins.REFERENCE.stop([1, 4]) == pytest.approx(margins.transient_stop(4))
     assert margins.REFERENCE.options() == bench.OPTIONS
+    assert margins.Settings(method="trap", gmin_first=True).options() == bench.OPTIONS.replace("gear", "trap") + " noopiter"
+    with pytest.raises(ValueError, match="unknown integration method 'euler'"):
+        margins.Settings(method="euler")

@@ -9,8 +9,6 @@ HISTORY = 4e-9
 WINDOW = 2e-9
 SETTLE = 4e-9
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-# an output that the edge switches must end within this share of VDD of its new rail, as of its old one before
-SETTLED = 0.1
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -226,16 +224,6 @@ def measure_commands(event, switching, vdd, timing):
         commands.append(f"meas tran {name} integ i({source(pin)}) from={start:.6g} to={stop:.6g}")
         names.append(name)
     return commands, names
-
-
-def unsettled(switching, ends, vdd, share=SETTLED):
-    """Empty when every switching output ends within share of VDD of its new rail, else what is out."""
-    out = []
-    for output, edge in switching.items():
-        level = ends[output]
-        if (level < (1 - share) * vdd) if edge == "rise" else (level > share * vdd):
-            out.append(f"{output} is at {level:.3f} V")
-    return ", ".join(out)
 
 
 def operating_point(state, vdd):

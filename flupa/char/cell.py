@@ -122,12 +122,14 @@ def full_search(every, mode, limit=FULL_SEARCH):
     return mode == "full"
 
 
-def settled(edges, starts, vdd, share=0.1):
-    """Empty when every switching output starts within share of VDD of its rail, else what is out."""
+def settled(edges, levels, vdd, share=0.1, final=False):
+    """Empty when every switching output stands within share of VDD of its old rail, or with final of its new
+    one, else what is out."""
     out = []
     for output, edge in edges.items():
-        level = starts[output]
-        if (level > share * vdd) if edge == "rise" else (level < (1 - share) * vdd):
+        level = levels[output]
+        high = (edge == "rise") == final
+        if (level < (1 - share) * vdd) if high else (level > share * vdd):
             out.append(f"{output} is at {level:.3f} V")
     return ", ".join(out)
 
@@ -288,7 +290,7 @@ class Characteriser:
             commands, names, timing = bench.transient_commands(event, self.pairs, edges, self.vdd, slew, load_value,
                                                                self.outputs, settings)
             ends = session.values(commands, names)
-            late = bench.unsettled(edges, {output: ends[f"e_{bench.node(output)}"] for output in edges}, self.vdd)
+            late = settled(edges, {output: ends[f"e_{bench.node(output)}"] for output in edges}, self.vdd, final=True)
             if not late:
                 break
             if settings.settle >= bench.SETTLE:

@@ -6,8 +6,9 @@ import os
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
+from .. import files
 from ..char import CharError, bench, run
-from ..char.cell import Characteriser, digest, events
+from ..char.cell import Characteriser, digest, events, settled
 from ..workers import spread
 from . import choice
 
@@ -153,12 +154,6 @@ def within(row):
     return all(found <= 1 for found in scores)
 
 
-def short_of(switching, levels, vdd, share=CUT):
-    """The outputs that stand further than share of VDD from the rail that their edge goes to."""
-    return [output for output, edge in switching.items()
-            if abs(levels[output] - (vdd if edge == "rise" else 0.0)) > share * vdd]
-
-
 class Window:
     """Whether the energy window cut an edge short at a grid point, by a run of that edge at the reference
     settings; each edge and point is run once."""
@@ -183,14 +178,15 @@ class Window:
         try:
             commands, names, timing = bench.transient_commands(
                 event, characteriser.pairs, edges, characteriser.vdd, characteriser.slews[i], characteriser.loads[j],
-                characteriser.outputs)
+                characteriser.outputs, characteriser.settings)
             session.values(commands, names)
             names = {output: f"w_{bench.node(output)}" for output in edges}
             levels = session.values([f"meas tran {names[output]} find v({bench.node(output)}) at={timing.window[1]:.6g}"
                                      for output in edges], list(names.values()))
         finally:
             session.close()
-        return bool(short_of(edges, {output: levels[name] for output, name in names.items()}, characteriser.vdd))
+        return bool(settled(edges, {output: levels[name] for output, name in names.items()}, characteriser.vdd, CUT,
+                            final=True))
 
 
 def fastest(rows):
@@ -246,24 +242,38 @@ def sample(variants, corners, build, jobs):
         raise CharError("; ".join(failures))
     for variant in missing:
         figures = [figure for task, figure in zip(tasks, found) if task[0] is variant]
-        record = {"settings": asdict(variant.settings), "netlists": netlists(build),
-                  "iterations": sum(figure[0] for figure in figures), "edges": sum(figure[1] for figure in figures),
-                  "seconds": sum(figure[2] for figure in figures)}
-        (folder(build, variant) / SAMPLED).write_text(json.dumps(record, indent=1) + "\n")
+        _store(build, variant, SAMPLED, {"iterations": sum(figure[0] for figure in figures),
+                                         "edges": sum(figure[1] for figure in figures),
+                                         "seconds": sum(figure[2] for figure in figures)})
 
 
 def sampled(build, variant):
     """Newton iterations for each edge of the sample of a variant on the present netlists, or None."""
-    path = folder(build, variant) / SAMPLED
+    record = _record(build, variant, SAMPLED)
+    if record is None:
+        return None
+    try:
+        return record["iterations"] / record["edges"]
+    except (KeyError, TypeError, ZeroDivisionError):
+        raise CharError(f"garbled record {folder(build, variant) / SAMPLED}") from None
+
+
+def _record(build, variant, name):
+    """A record that a variant's run stored, or None unless it was made at its settings on the present netlists."""
+    path = folder(build, variant) / name
     if not path.is_file():
         return None
     try:
         record = json.loads(path.read_text())
         current = record["settings"] == asdict(variant.settings) and record["netlists"] == netlists(build)
-        figure = record["iterations"] / record["edges"]
-    except (ValueError, KeyError, TypeError, ZeroDivisionError):
+    except (ValueError, KeyError, TypeError):
         raise CharError(f"garbled record {path}") from None
-    return figure if current else None
+    return record if current else None
+
+
+def _store(build, variant, name, record):
+    record = dict(record, settings=asdict(variant.settings), netlists=netlists(build))
+    files.write(folder(build, variant) / name, json.dumps(record, indent=1) + "\n")
 
 
 def characterise(variants, corners, build, jobs):
@@ -283,8 +293,7 @@ def characterise(variants, corners, build, jobs):
         except CharError as error:
             if variant is VARIANTS[0]:
                 raise
-            record = {"reason": str(error), "settings": asdict(variant.settings), "netlists": netlists(build)}
-            (place / REFUSED).write_text(json.dumps(record, indent=1) + "\n")
+            _store(build, variant, REFUSED, {"reason": str(error)})
 
 
 def netlists(build):
@@ -293,16 +302,12 @@ def netlists(build):
 
 def refused(build, variant):
     """The reason why the characteriser refused a variant's runs on the present netlists, or None."""
-    path = folder(build, variant) / REFUSED
-    if not path.is_file():
+    record = _record(build, variant, REFUSED)
+    if record is None:
         return None
-    try:
-        record = json.loads(path.read_text())
-        current = record["settings"] == asdict(variant.settings) and record["netlists"] == netlists(build)
-        reason = record["reason"]
-    except (ValueError, KeyError, TypeError):
-        raise CharError(f"garbled record {path}") from None
-    return reason if current else None
+    if not isinstance(record.get("reason"), str):
+        raise CharError(f"garbled record {folder(build, variant) / REFUSED}")
+    return record["reason"]
 
 
 def stored(build, variant, corners):

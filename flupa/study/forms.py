@@ -477,12 +477,7 @@ def rows(records, limit_pct, chosen):
 
 
 def table_text(table, run, form="one-stage", columns=COLUMNS):
-    stream = io.StringIO()
-    stream.write(f"# written by flupa size --form {form} (flupa/study/forms.py), {run}\n")
-    writer = csv.DictWriter(stream, fieldnames=columns, lineterminator="\n")
-    writer.writeheader()
-    writer.writerows(table)
-    return stream.getvalue()
+    return files.csv_text(f"written by flupa size --form {form} (flupa/study/forms.py), {run}", columns, table)
 
 
 def point_line(record, limit_pct):

@@ -41,12 +41,10 @@ class Settings:
     short: float | None = None
 
     def __post_init__(self):
-        if self.method not in ("gear", "trap"):
-            raise ValueError(f"unknown integration method '{self.method}'")
+        self.options()
 
     def options(self):
-        line = bench.OPTIONS.replace("method=gear", f"method={self.method}")
-        return line + " noopiter" if self.gmin_first else line
+        return bench.Settings(method=self.method, gmin_first=self.gmin_first).options()
 
     def stop(self, depths):
         full = transient_stop(max(depths))

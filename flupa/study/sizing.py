@@ -1,7 +1,5 @@
 """The library's sizing: npx_xor2 drawn, extracted and measured over a grid of widths, and the point chosen."""
 
-import csv
-import io
 import itertools
 import re
 import resource
@@ -302,12 +300,7 @@ def rows(records, limit_pct, chosen):
 
 
 def table_text(table, run):
-    stream = io.StringIO()
-    stream.write(f"# written by flupa size (flupa/study/sizing.py), {run}\n")
-    writer = csv.DictWriter(stream, fieldnames=COLUMNS, lineterminator="\n")
-    writer.writeheader()
-    writer.writerows(table)
-    return stream.getvalue()
+    return files.csv_text(f"written by flupa size (flupa/study/sizing.py), {run}", COLUMNS, table)
 
 
 def report(records, limit_pct, chosen, wall):
