@@ -323,12 +323,13 @@ order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave ev
 sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time: at typ it
 measures 330 edges at the middle point and sweeps 44 kept edges over the grid, 1430 transients of 56
 transistors, against 199 for npx_xor2. The core-minutes of each cell in CI are in the budget table that
-every run of ``.ci/run`` prints. In the run of 2026-12-20 on a clean clone held to two cores
-(``taskset -c 0,1``, JOBS=2) the characterisation took 69.64 core-minutes for 4563 transients, 62.13
-of them npx_cmp42 (34.58 at typ and 27.55 at slow), against a budget of 20 (``budget:char_cmp42`` in
-``signoff/pending``). The same transients took 50.21 core-minutes in the ``make views`` run below, so
-the core-minutes of one run say little about another, and settings are compared by their Newton
-iterations (Accuracy against time).
+every run of ``.ci/run`` prints. In the last run of 2026-12-20 on a clean clone held to two cores
+(``taskset -c 0,1``, JOBS=2) the characterisation took 61.84 core-minutes for 4563 transients, 55.06
+of them npx_cmp42 (29.03 at typ and 26.03 at slow), against a budget of 20 (``budget:char_cmp42`` in
+``signoff/pending``). The same transients took 69.64 core-minutes in an earlier two-core run of the
+same day and 50.21 in the ``make views`` run below, so the core-minutes of one run say little about
+another, and settings are compared by their Newton iterations (Accuracy against time).
+
 Run side by side on 2026-12-20, each held to two cores of its own with ``--jobs 2`` on the same
 extracted netlists, ``flupa char --corner typ,slow`` took 81.92 core-minutes (2530 s) at the first
 settings (the code of e2dfe3b) and 66.55 (2034 s) at the present ones. That is 19% less, against 34% fewer

@@ -313,9 +313,9 @@ other rule for leaving edges out was found. At the chosen settings the benches o
 (``budget:study_benches`` in ``signoff/pending``).
 
 The figures of the benches in CI are in the budget table that every run of ``.ci/run`` prints. In the
-run of 2026-12-20 on a clean clone held to two cores (``taskset -c 0,1``, JOBS=2) the seven benches of
-signoff's spec rows took 16.86 core-minutes in 614 simulator runs, 13.44 of them the noise-margin
-bench of npx_cmp42 and 2.23 its forced-start bench.
+last run of 2026-12-20 on a clean clone held to two cores (``taskset -c 0,1``, JOBS=2) the seven
+benches of signoff's spec rows took 13.86 core-minutes in 614 simulator runs, 10.92 of them the
+noise-margin bench of npx_cmp42 and 1.86 its forced-start bench.
 
 Sizing
 ------
