@@ -91,8 +91,9 @@ size: $(VENV)/study
 series: $(VENV)/installed
 	$(PYTHON) -m flupa.cli series
 
-test: series
-	$(PYTHON) -m pytest -q
+# the hand check of the power tables reads the extracted npx_fa_ll
+test: series $(EXTRACTED)
+	FLUPA_BUILD=$(BUILD) $(PYTHON) -m pytest -q
 
 signoff: char
 	$(if $(filter /%,$(INSIDE)),$(error make signoff judges a build inside the project, where its faults can be rebuilt; $(BUILD) is outside))

@@ -289,8 +289,10 @@ stands at its DC level in the first case and well below it in the others, so the
 the delay. For each arc the slowest of these is kept, and only that one is swept over the grid. At
 the first sizing, an output that a degraded high pulls down into 40 fF at slow needed more than 2 ns
 to settle, which is why the earlier edge comes 4 ns ahead and each transient runs 4 ns past the 50%
-point. A measurement stops with an error when an output that the edge switches is not within 10% of
-VDD of its starting rail as the edge begins, or of its new rail when the run ends.
+point. An edge whose switched outputs are not within 2% of VDD of their new rails by then runs again to
+10 ns past the 50% point. A measurement stops with an error that names the cell, the edge, the slew and
+the load when the outputs have not settled by 10 ns, or when an output that the edge switches is not
+within 10% of VDD of its starting rail as the edge begins.
 
 Each transient is integrated by ngspice's gear method with reltol 1e-4, abstol 1e-12 and chgtol
 1e-17, in steps of at most 200 ps, which the error control shortens around every edge, and every
@@ -327,7 +329,7 @@ every run of ``.ci/run`` prints. In the last run of 2026-12-20 on a clean clone 
 (``taskset -c 0,1``, JOBS=2) the characterisation took 61.84 core-minutes for 4563 transients, 55.06
 of them npx_cmp42 (29.03 at typ and 26.03 at slow), against a budget of 20 (``budget:char_cmp42`` in
 ``signoff/pending``). The same transients took 69.64 core-minutes in an earlier two-core run of the
-same day and 50.21 in the ``make views`` run below, so the core-minutes of one run say little about
+same day and 50.21 in the run that wrote the Liberty files before the energy repair, so the core-minutes of one run say little about
 another, and settings are compared by their Newton iterations (Accuracy against time).
 
 Run side by side on 2026-12-20, each held to two cores of its own with ``--jobs 2`` on the same
@@ -554,17 +556,8 @@ from X3 at typ, 96.46 against 101.54 ps).
 
 Under max_step_gmin 14 energy entries of cut edges moved by more than 2%, the most those of C and C_N
 of npx_cmp42 from X3 at slow, 600 ps and 110 fF (-0.046 against -0.079 fJ, and 0.079 against 0.046
-fJ). Energy at the top load of npx_cmp42 at slow waits for the window of DR42
-(``npcpl:arcs:npx_cmp42/slow/energy/C_N`` in ``signoff/pending``).
-
-signoff's arcs check passes every delay, slew, capacitance and leakage item of both adders, and every
-energy item but two: rise plus fall energy of S_N from A_N in npx_fa_ll at typ, 20 ps and 1 fF (81.6
-fJ against 128.7 to 218.7 fJ in signoff's own runs), and of C_N from X2_N in npx_cmp42 at slow, 20 ps
-and 110 fF (17.78 against 270.5 to 415.4 fJ), in ``make signoff`` on 2026-12-20, and the same two
-at the present settings in the two-core CI run of 2026-12-20 (81.57 and 17.77 fJ). The characteriser
-gives each output an equal share of the energy of the one edge that it keeps for an arc, and an edge
-of an adder switches two to six outputs by side state. The cause of the two misses is not yet found,
-and both stand in ``signoff/pending``.
+fJ). The energy window has since grown to the settling of the outputs (Energy, below), so these
+entries are no longer cut.
 
 The inputs of the characteriser are ideal sources, so it cannot see a cell that loads its own input
 nets. The noise-margin bench, whose inputs are driven by npx inverters, finds such a case in npx_cmp42
@@ -581,6 +574,9 @@ the adders the largest pin was A_N of npx_xor2 (20.47 fF) and the top 64 fF, and
 10.78 fF and 40 fF. When the pins grow, ``flupa char`` names the pin and the capacitance needed, and
 the grid in ``flupa/char/cell.py`` must grow with them.
 
+Energy
+~~~~~~
+
 .. list-table::
    :header-rows: 1
 
@@ -592,11 +588,21 @@ the grid in ``flupa/char/cell.py`` must grow with them.
    * - leakage
      - the power delivered by every source, supply and inputs, at the DC operating point of each legal
        input state; the cell figure is their mean
-   * - energy
+   * - energy of an edge
      - VDD times the charge drawn from the cell's own VDD in the window, less the leakage over the
-       window and less C times VDD squared for each output that rises; the window runs from the start
-       of the input ramp to 2 ns after its 50% point (0.1 to 2.2 ns at the middle slew), and each
-       output that the edge switches carries an equal share of the energy
+       window and less C times VDD squared for each output that rises
+   * - window
+     - from the start of the input ramp to 2 ns after its 50% point, or to the time at which the last
+       output that the edge switches enters the band of 2% of VDD about its new rail, whichever is
+       later; only outputs are judged, because a degraded-high pass node creeps for hundreds of ns
+   * - power table of an output and its related pair
+     - at the middle of the grid, the energy of the edge from DC in each side state shared equally
+       among the outputs that it switches there, averaged over the side states in which the edge makes
+       the output's transition; the other grid points are the kept edge's energies, scaled so that its
+       middle point meets that mean
+   * - internal power of an input pin
+     - the energy of the pair's edges that switch no output, averaged over their side states at each
+       input slew and halved between the pin and its complement, under a ``when`` of those side states
    * - total energy of an edge
      - the energy above plus VDD times the charge drawn from every input that is high or rising in the
        window; it is not in the Liberty files, and the comparison with the kit's cells is to use it
@@ -617,8 +623,7 @@ of each edge, with the charge of every input that is high or rising. In a run on
 characteriser's deck on the schematic of npx_and2 at typ, with 1 fF added between B_N and Q_N, A
 rising while B is high and A's edge replayed from inverter drivers (below), the cell's own supply gave
 18.28 fJ and the total was 37.62 fJ, of which A delivered 15.77 fC and B 0.34 fC. B_N, held at 0 V,
-delivered 1.31 fC, which counts none. Input edges that switch no output carry no energy in the
-Liberty files.
+delivered 1.31 fC, which counts none.
 
 Both figures are checked by a second route in ``tests/test_char.py``. The testbench
 ``tests/cases/energy_and2.sp`` drives the same edge through inverters on a supply of their own, and
@@ -649,6 +654,147 @@ current from VDD was 654 nA at 2.2 ns, 207 nA at 10 ns and 23 nA at 199 ns, and 
 2477 pW (2.06 nA). The static-current study, which is not built yet, is to report this tail for every
 cell (``study:static_current`` in ``signoff/pending``).
 
+The energy window grows with the outputs because a counter's third stage into the top load at slow is
+still switching 2 ns after the edge, while the load's whole C V^2 is subtracted. In the run of
+2026-12-20 below, 19 edges of npx_cmp42 at slow had to run to 10 ns before their outputs stood in the
+band, and none at typ or in the other cells. The largest change that the new window and sharing made to
+any energy entry was S of npx_cmp42 from X1 falling at slow, 600 ps and 110 fF, from -0.16 to 42.01 fJ.
+The static-current study is to take its tail from where the window closes, so that no charge is
+counted twice.
+
+An edge of a multi-output cell switches different outputs in different side states. An A edge of
+npx_fa_ll switches S and S_N alone when B and CI are equal and CO and CO_N as well when they differ, and
+at typ and the middle of the grid its energy runs from 66.7 to 113.3 fJ over the eight side states. A
+power analysis adds the table of every output that toggles, so each output's table must hold a share,
+and that share must stand for every side state rather than for the kept edge alone, which is the
+slowest in delay. For S_N rising from A at typ the rule gives the mean of 25.2, 27.9, 33.4 and 50.1 fJ,
+34.1 fJ. Before it the table held 50.1 fJ, half of the kept edge (A falling with B and CI high), which
+switches two outputs, while a power analysis booked the same share in the side states that switch
+four.
+
+Edges that switch no output occur in npx_and2 and npx_or2 (A with B low, and B with A low, in
+npx_and2). Their energy from the cell's own VDD is small and has opposite signs in the two directions
+(2.12 fJ as B of npx_and2 rises with A low at typ and -2.12 fJ as it falls), and it is written as the
+internal power of the moving pins, half on each rail, under a ``when`` that holds in those side states alone, so that a
+power analysis adds it only to the toggles that switch nothing.
+
+signoff's arcs check
+~~~~~~~~~~~~~~~~~~~~
+
+signoff's arcs check judges each output's rise plus fall power of one arc at 20 ps and 1 fF, or at
+the top load where the table grows with the load. Its own runs of 2026-12-20
+(``signoff run signoff/npcpl.toml --only arcs``, decks in ``build/signoff/npcpl/models``) were run again
+by hand with ngspice and the figure recomputed from the waveforms that they wrote. Each run starts from
+DC, makes one edge of the related pair and lasts 2.1 ns (14.4 ns for npx_cmp42 at slow and 110 fF).
+Its energy is VDD times the charge from VDD less the current at the run's end over the whole run, less
+half of C V^2 for each output that the edge switches. The figure that signoff prints is the sum of one
+run in which the output falls and one in which it rises, over every such pair of side states, up to
+eight of each. The table passes within a factor of 1.35 of that sum, of the sum divided by the count of
+outputs that the first rising run switches, or of half of the latter. Each sum holds one edge of each direction once, so
+signoff's figure counts no edge twice, and the tables must pass on their own.
+
+.. list-table:: signoff's energy figure and its recomputation from the same waveforms (2026-12-20)
+   :header-rows: 1
+
+   * - item
+     - runs
+     - signoff (fJ)
+     - recomputed (fJ)
+     - table before (fJ)
+     - table now (fJ)
+   * - npx_xor2/typ/energy/Y
+     - B rises and falls with A low
+     - 31.51
+     - 31.51
+     - 18.64
+     - 18.72
+   * - npx_fa_ll/typ/energy/S_N
+     - four falls and four rises of A, two outputs in four side states and four in four
+     - 128.7 to 218.7
+     - 128.71 to 218.70
+     - 81.57
+     - 71.33
+   * - npx_cmp42/slow/energy/C_N
+     - eight falls and eight rises of X2 at 110 fF, four outputs in eight side states and six in eight
+     - 270.5 to 415.4
+     - 270.49 to 415.44
+     - 17.77
+     - 63.12 at 1 fF
+
+The first rising run of S_N switches four outputs, so the band that passes S_N of npx_fa_ll runs from
+11.9 to 73.8 fJ and again from 95.3 fJ up. The old table, 81.57 fJ, fell between the two, and the new one,
+71.33 fJ, is 3% inside the first. At the same run every energy item of every cell passed, 852 of 854
+items in all, the other two being the pending rows of the two old misses. npx_cmp42's C_N is now judged at
+1 fF, because its table no longer moves much with the load.
+
+Power bench
+~~~~~~~~~~~
+
+``flupa power CELL`` is a second route for the power tables. It drives the extracted cell with a fixed
+random sequence of 64 edges (seed 1, each edge moving one pair, every pair moving), each input from a
+copy of the library's own restoring inverter on a supply of its own, with 12 fF on every output. The
+bench's total is the energy from the cell's VDD plus that of the drivers' supply, less that of a second
+set of the same drivers that drive nothing. A power analysis of the same sequence takes from the
+Liberty file of the corner each toggled output's table at the measured slew of the moving rail and the
+load, each moving pin's own internal power where its ``when`` holds, half of C V^2 for each toggled net
+from the pin capacitance or the load, and the leakage of each held state. Edges are 1.5 ns apart in
+npx_fa_ll and 2.1 ns in npx_cmp42, and every output must stand within 2% of VDD of its rail before the
+next edge. The specification rows ``power_fa_ll`` and ``power_cmp42`` hold the analysis within 10% of
+the bench at typ and slow.
+
+.. list-table:: Power bench, run by ``flupa power`` on 2026-12-20 with the Liberty files of this page
+   :header-rows: 1
+
+   * - cell and corner
+     - bench (fJ)
+     - analysis (fJ)
+     - error
+     - cell's VDD, analysis against bench
+     - drivers' charge against the pins' capacitance
+   * - npx_fa_ll typ
+     - 9949.5
+     - 8518.3
+     - -14.38%
+     - +0.96%
+     - 1.59
+   * - npx_fa_ll slow
+     - 7949.8
+     - 6750.6
+     - -15.08%
+     - +1.38%
+     - 1.62
+   * - npx_cmp42 typ
+     - 18105.4
+     - 13228.4
+     - -26.94%
+     - -1.15%
+     - 2.55
+   * - npx_cmp42 slow
+     - 14558.0
+     - 10424.6
+     - -28.39%
+     - -0.65%
+     - 2.65
+
+The cell's own VDD agrees with the power tables within 1.4% in all four runs, so the tables hold what
+they are defined to hold. The rows still miss, by 14 to 28%, because the drivers deliver 1.6 to 2.7
+times the charge that the pins' capacitance books for their toggles. A pass input held high delivers
+charge when another pair moves a pass node onto it, which no Liberty group books, and the drivers' own
+short-circuit current under load is in the bench's total as well. The two were not separated. Both
+rows stand in ``signoff/pending``. With the tables of the kept edge, before the sharing rule, the same
+bench gave -7.87% and -8.70% on npx_fa_ll, because those tables booked about 4% too much on the VDD
+side at typ, which hid part of the input side's shortfall.
+
+A hand check in ``tests/test_power.py`` compares the power tables with C V^2 of the nodes that an A
+edge of npx_fa_ll moves (A rising with B and CI low, at typ). VDD charges AB, P and S there, with 38.3
+fJ of C V^2 from the extracted capacitors and the gate capacitance of the devices that they drive,
+against 68.9 fJ in the tables for S and S_N from A. It is a listed miss, since the two differ by a
+factor of 1.80 and the test holds them within 40%. The characteriser's transient of the same edge at
+the middle of the grid gives 96.85 fJ,
+so the hand sum, which leaves out the drain junctions, the crowbar current of the restoring inverters
+and the static current of the inverters on degraded highs, falls short of the tables and of the
+simulation alike.
+
 The Verilog models take their assignments from the same functions and their path delays from the
 typical Liberty at the middle of each table, written by ``flupa/views.py`` when the cells are built.
 
@@ -656,8 +802,9 @@ Figures at the typical corner
 -----------------------------
 
 The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
-That file was written on 2026-12-20 by ``make views`` (``flupa char --corner typ,slow --jobs 3``) at
-the settings that Accuracy against time chose. That run made ten cell and corner runs, 4563 transients,
-in 50.21 core-minutes (1178 s) on a machine that other runs shared.
+That file was written on 2026-12-20 by ``flupa char --corner typ,slow --jobs 6`` at the settings that
+Accuracy against time chose, with the energy window and sharing of Energy, and copied as ``make views``
+copies it. That run made ten cell and corner runs, 4662 transients, in 71.41 core-minutes (1201 s) on a
+machine that other runs shared.
 
 .. include:: cell_figures.rst

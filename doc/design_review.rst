@@ -8,7 +8,7 @@ DR23 and DR24 of the review of the landed measurement code, DR25 of the probe of
 DR26 to DR28 of the review of the slice's timing view, and DR29 to DR34 of the review of the energy
 definition after the sizing sweep, and DR35 to DR41 of the review of the adders' carry mux and sizing
 after the adders were first drawn, and DR44 of the review of the adders' characterisation, energy and
-cost (its DR42 and DR43 join the table with the work that covers them). Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+cost (DR42 with the energy repair, and DR43 joins the table with the work that covers it). Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -416,6 +416,34 @@ figures. They stand as estimates until the bench in the last column measures the
      - low
      - M is on P2's gates and X4 on its sources, and the carry mux takes the restored copy of X4.
      - ``cells/npx_cmp42.spice``, matched by signoff's lvs
+   * - DR42
+     - signoff re-simulates npx_cmp42/slow/energy/C_N at 20 ps and 110 fF as 270.5 to 415.4 fJ against
+       17.78 fJ in the table, because the 2 ns window closes while the counter's third stage is still
+       switching and the load's whole C V^2 is subtracted anyway. npx_fa_ll/typ/energy/S_N gives 81.6
+       against 128.7 to 218.7 fJ. The slowest edge's energy is shared equally among the outputs that it
+       switches, but an A edge of npx_fa_ll switches two outputs in some side states and four in others.
+       The reviewer added three cases. Every node never settles, because a degraded-high pass node creeps
+       for hundreds of ns (npx_and2 still drew 207 nA at 10 ns), so such a window would never close or
+       would swallow the static-current study's tail. An edge that switches no output (a PHI1 write of
+       npx_lat, npx_and2's A with B low) lands in no table. The plan's only power bench covered cells
+       whose edges switch one output pair.
+     - high
+     - The window closes 2 ns after the edge or once every switched output is within 2% of VDD of its
+       rail, whichever is later, a run unsettled at 10 ns fails, and the static-current tail is to start
+       there. Each side state's energy is shared equally among the outputs that it switches, and an
+       output's table takes the mean of those shares over the side states in which it switches. An edge
+       that switches no output goes to the input pin's own internal power. A power bench with random
+       activity on npx_fa_ll and npx_cmp42 holds a power analysis on the Liberty files within 10%.
+       signoff's figure was recomputed from its own waveforms and counts no edge twice
+       (``doc/cells.rst``).
+     - signoff's arcs energy items of every cell (all pass at the run of 2026-12-20); the specification
+       rows power_fa_ll and power_cmp42 (``flupa power``, both missed and listed in
+       ``signoff/pending``); ``tests/test_char.py`` (the window with an output just inside and just
+       outside the band at 10 ns in both orders, the window closing on the later output, the mean share
+       in both orders, states of two and four outputs, edges that switch nothing, the in-process sweep
+       and the unsettled start); ``tests/test_liberty.py`` (garbled input power); ``tests/test_power.py``
+       (the bench, and the hand check, a listed miss). npx_lat's PHI1 write waits for npx_lat
+       (cell:npx_lat).
    * - DR44
      - With the measured 58 core-minutes of characterisation and about 29 of npx_cmp42's benches in
        place of their budgets (20 and 3), the budgets sum to about 164 core-minutes, 82 minutes on 2

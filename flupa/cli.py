@@ -59,6 +59,13 @@ def main(argv=None):
     latch.add_argument("--build", default="build", help="folder with extracted/ (default build)")
     latch.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
 
+    power = commands.add_parser("power", help="energy of random input edges at the transistor level against a power "
+                                              "analysis on the Liberty file")
+    power.add_argument("name", metavar="CELL", help="a cell of two or more outputs, such as npx_fa_ll")
+    power.add_argument("--corner", default=None, help="corners, such as typ,slow (default: every corner)")
+    power.add_argument("--build", default="build", help="folder with extracted/ (default build)")
+    power.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
+
     size = commands.add_parser("size", help="sweep the widths of npx_xor2 on extracted layouts and choose the library's sizing")
     size.add_argument("--form", choices=("module", "one-stage", "two-stage"), default="module",
                       help="module: npx_xor2 for the library's sizing (default); one-stage: the full adder's sum stage; "
@@ -114,6 +121,8 @@ def main(argv=None):
             return series_command(args)
         elif args.command == "latch":
             return latch_command(args)
+        elif args.command == "power":
+            return power_command(args)
     except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError,
             usage.UsageError) as error:
         print(f"flupa: {error}", file=sys.stderr)
@@ -192,6 +201,36 @@ def latch_command(args):
             print(f"# {result['seconds'] / 60:.2f} core-minutes")
             held += sum(1 for entry in result["states"] if entry["held"])
     return 1 if held else 0
+
+
+def power_command(args):
+    from .rules import Kit
+    from .study import power
+
+    table = corners.load()
+    if args.signoff:
+        if args.corner:
+            raise StudyError("--signoff takes its corner from signoff")
+        setting, extracted, folder = study_run.signoff_setting()
+        if setting.name not in table:
+            raise StudyError(f"signoff's corner {setting.name} has no Liberty file in {corners.CONFIG}")
+        check = power.Power(args.name, setting, extracted, power.liberty_path(table[setting.name]), Kit())
+        result = check.run(folder / "power")
+        for line in power.lines(result):
+            print(line)
+        usage.record(folder, study_run.runs(result))
+        return 0
+    chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
+    kit = Kit()
+    kind = study_run.lookup(args.name)
+    for corner in chosen:
+        check = power.Power(kind.name, study_run.project_setting(corner, kit),
+                            Path(args.build) / "extracted" / f"{kind.name}.spice", power.liberty_path(corner), kit)
+        result = check.run(Path(args.build) / "power" / kind.name / corner.name)
+        for line in power.lines(result):
+            print(line)
+        print(f"# {result['seconds']:.1f} core-seconds")
+    return 0
 
 
 def sizing_table():

@@ -22,19 +22,25 @@ name = "nm_and2"
 
 [[bench]]
 name = "latch_fa_ll"
+
+[[bench]]
+name = "power_fa_ll"
 """
 
 # seconds of a run within every budget: 32 core-minutes in all
 TIMES = {"install": 30, "test": 30, "extract": 60, "char": 600, "signoff": 1200}
 BENCH_SECONDS = 30
+POWER_SECONDS = 15
 CHAR_RUNS = 7
 BENCH_RUNS = 3
+POWER_RUNS = 1
 
 BUILD = "install, unit tests and building every cell and slice"
 TESTS = "  install and unit tests"
 EXTRACT = "  drawing and extraction"
 CHAR = "characterisation of every cell at both corners"
 BENCHES = "benches of signoff's spec rows (noise margins, switching points, latch)"
+POWER = "power benches of the energy tables"
 SIGNOFF = "signoff's own checks and the planted faults"
 WHOLE = "whole CI"
 
@@ -67,11 +73,12 @@ def run(tmp_path):
             folder = tmp_path / "build" / "char" / cell / corner
             folder.mkdir(parents=True)
             (folder / "result.json").write_text(json.dumps({"cell": cell, "runs": char_runs(CHAR_RUNS)}))
-    for bench in ("nm_and2", "latch_fa_ll"):
+    for bench, spent, runs in (("nm_and2", BENCH_SECONDS, BENCH_RUNS), ("latch_fa_ll", BENCH_SECONDS, BENCH_RUNS),
+                               ("power_fa_ll", POWER_SECONDS, POWER_RUNS)):
         for corner in ("typ", "slow"):
             path = record_path(tmp_path, bench, corner)
             path.parent.mkdir(parents=True)
-            path.write_text(json.dumps({"user": BENCH_SECONDS - 1, "system": 1, "runs": BENCH_RUNS}))
+            path.write_text(json.dumps({"user": spent - 1, "system": 1, "runs": runs}))
     (tmp_path / "npcpl.toml").write_text(CONFIG)
     return tmp_path
 
@@ -97,7 +104,8 @@ def test_every_step_within_its_budget(budget, run, capsys):
     assert rows[EXTRACT] == ["1.00", "-"]
     assert rows[CHAR] == ["10.00", "20", str(CHAR_RUNS * len(CELLS) * 2)]
     assert rows[BENCHES] == ["2.00", "3", str(BENCH_RUNS * 4)]
-    assert rows[SIGNOFF] == ["18.00", "30", "-"]
+    assert rows[POWER] == ["0.50", "2", str(POWER_RUNS * 2)]
+    assert rows[SIGNOFF] == ["17.50", "28", "-"]
     assert rows["comparison with the kit's cells"] == ["-", "4", "-", "not", "built"]
     assert rows[WHOLE] == ["32.00", "100", "-"]
     assert len(lines) == len(budget.ROWS) + 1
@@ -107,7 +115,7 @@ def test_whole_ci_is_the_sum_of_the_steps(budget, run, capsys):
     write_time(run, "char", "733.17 4.05\n")
     write_time(run, "signoff", "Command exited with non-zero status 1\n1412.80 9.33\n")
     _, rows, _ = printed(budget, run, capsys)
-    steps = sum(float(rows[text][0]) for text in (BUILD, CHAR, BENCHES, SIGNOFF))
+    steps = sum(float(rows[text][0]) for text in (BUILD, CHAR, BENCHES, POWER, SIGNOFF))
     assert float(rows[WHOLE][0]) == pytest.approx(steps, abs=0.02)
     assert float(rows[WHOLE][0]) == pytest.approx((sum(TIMES.values()) - TIMES["char"] - TIMES["signoff"]
                                                    + 733.17 + 4.05 + 1412.80 + 9.33) / 60, abs=0.005)
@@ -130,7 +138,7 @@ def test_a_step_just_past_its_budget_is_over(budget, run, capsys, spent, over):
 @pytest.mark.parametrize("char, signoff", [(1500, 1900), (1300, 2100)])
 def test_two_steps_over(budget, run, capsys, char, signoff):
     write_time(run, "char", f"{char}.00 0.00\n")
-    write_time(run, "signoff", f"{signoff + 2 * 2 * BENCH_SECONDS}.00 0.00\n")
+    write_time(run, "signoff", f"{signoff + 2 * 2 * BENCH_SECONDS + 2 * POWER_SECONDS}.00 0.00\n")
     status, rows, _ = printed(budget, run, capsys)
     assert status == 0
     assert rows[CHAR][-1] == rows[SIGNOFF][-1] == "over"
@@ -208,9 +216,33 @@ def test_a_missing_bench_record_is_unknown(budget, run, capsys):
     status, rows, lines = printed(budget, run, capsys)
     assert status == 1
     assert rows[BENCHES] == ["?", "3", "?", "unknown"]
-    assert rows[SIGNOFF] == ["?", "30", "-", "unknown"]
+    assert rows[POWER] == ["0.50", "2", "2"]
+    assert rows[SIGNOFF] == ["?", "28", "-", "unknown"]
     assert rows[WHOLE] == ["32.00", "100", "-"]
     assert f"budget: unknown: no usage record {missing}" in lines
+
+
+def test_a_missing_power_record_is_unknown(budget, run, capsys):
+    missing = record_path(run, "power_fa_ll", "typ")
+    missing.unlink()
+    status, rows, lines = printed(budget, run, capsys)
+    assert status == 1
+    assert rows[POWER] == ["?", "2", "?", "unknown"]
+    assert rows[BENCHES] == ["2.00", "3", str(BENCH_RUNS * 4)]
+    assert rows[SIGNOFF] == ["?", "28", "-", "unknown"]
+    assert f"budget: unknown: no usage record {missing}" in lines
+
+
+@pytest.mark.parametrize("seconds, over", [(60.6, True), (59.4, False)])
+def test_power_benches_just_past_their_budget(budget, run, capsys, seconds, over):
+    for corner in ("typ", "slow"):
+        record_path(run, "power_fa_ll", corner).write_text(json.dumps({"user": seconds - 1, "system": 1, "runs": 1}))
+    write_time(run, "signoff", "1300.00 0.00\n")
+    status, rows, _ = printed(budget, run, capsys)
+    assert status == 0
+    assert rows[POWER][0] == f"{2 * seconds / 60:.2f}"
+    assert (rows[POWER][-1] == "over") == over
+    assert rows[BENCHES][-1] != "over"
 
 
 def test_every_missing_bench_record_is_counted(budget, run, capsys):
@@ -241,17 +273,17 @@ def test_a_garbled_bench_record_is_unknown(budget, run, capsys, text):
     assert any(line.startswith("budget: unknown: garbled usage record") for line in lines)
 
 
-@pytest.mark.parametrize("signoff, problem", [(119.99, True), (120.0, False)])
+@pytest.mark.parametrize("signoff, problem", [(149.99, True), (150.0, False)])
 def test_benches_longer_than_signoff_are_unknown(budget, run, capsys, signoff, problem):
     write_time(run, "signoff", f"{signoff:.2f} 0.00\n")
     status, rows, lines = printed(budget, run, capsys)
     assert status == int(problem)
     assert rows[BENCHES] == ["2.00", "3", str(BENCH_RUNS * 4)]
     if problem:
-        assert rows[SIGNOFF] == ["?", "30", "-", "unknown"]
-        assert lines[-1] == "budget: unknown: the benches' 120.00 s exceed the 119.99 s of the whole signoff run"
+        assert rows[SIGNOFF] == ["?", "28", "-", "unknown"]
+        assert lines[-1] == "budget: unknown: the benches' 150.00 s exceed the 149.99 s of the whole signoff run"
     else:
-        assert rows[SIGNOFF] == ["0.00", "30", "-"]
+        assert rows[SIGNOFF] == ["0.00", "28", "-"]
 
 
 @pytest.mark.parametrize("result", [None, "", "{", '{"cell": "npx_xor2"}', '{"runs": 7}', '{"runs": {"transients": 7}}',

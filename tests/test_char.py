@@ -16,8 +16,9 @@ import pytest
 from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
-from flupa.char.cell import (Arc, Characteriser, choose, edge_energy, events, full_search, pin_capacitance,
-                             search, settled, slowest, supply_energy, when)
+from flupa.char.cell import (SHARE, Arc, Characteriser, choose, edge_energy, energy_shares, events, full_search,
+                             pin_capacitance, pin_power, quiet_events, scaled, search, settled, slowest, supply_energy,
+                             when)
 from flupa.char.session import Session
 from flupa.cli import main
 
@@ -67,7 +68,7 @@ def test_capacitance_needs_an_edge_on_every_pin():
         pin_capacitance(middle, ["A", "A_N", "B", "B_N"], {"A": "A_N", "B": "B_N"}, 1.2)
 
 
-def test_history_edges_come_early_and_the_energy_window_stays_two_nanoseconds():
+def test_history_edges_come_early_and_the_energy_window_starts_at_two_nanoseconds():
     pairs = {"A": "A_N", "B": "B_N"}
     event = Event("A", True, (("B", 1),), "B")
     timing = bench.waveforms(event, pairs, 1.2, 0.06e-9)
@@ -706,10 +707,17 @@ def test_a_result_needs_the_tables_of_every_kept_edge(build, typ):
 
 
 class ScriptedSession:
-    """A session that settles each switching output at a given time and measures whatever is asked."""
+    """A session that settles each switching output at a given time and measures whatever is asked.
 
-    def __init__(self, vdd, settle_at):
-        self.vdd, self.settle_at, self.stops = vdd, settle_at, []
+    ends gives the level of Y and Y_N at the end of a run that reaches settle_at, entered the time at
+    which each enters its band, and starts their levels as the edge begins.
+    """
+
+    def __init__(self, vdd, settle_at, ends=None, entered=None, starts=None):
+        self.vdd, self.settle_at, self.stops, self.windows = vdd, settle_at, [], []
+        self.ends = ends or {"e_y": vdd, "e_y_n": 0.0}
+        self.entered = entered or {}
+        self.starts = starts or {"v_y": 0.0, "v_y_n": vdd}
 
     def values(self, commands, names):
         transient = [command for command in commands if command.startswith("tran ")]
@@ -717,18 +725,22 @@ class ScriptedSession:
             stop = float(transient[0].split()[2])
             self.stops.append(stop)
             # Y rises and Y_N falls in the edge below
-            settled = stop >= self.settle_at
-            return {"e_y": self.vdd if settled else 0.8 * self.vdd, "e_y_n": 0.0 if settled else 0.2 * self.vdd}
-        starts = {"v_y": 0.0, "v_y_n": self.vdd}
-        return {name: starts.get(name, 1e-10) for name in names}
+            if stop >= self.settle_at:
+                return dict(self.ends)
+            return {"e_y": 0.8 * self.vdd, "e_y_n": 0.2 * self.vdd}
+        charges = [command for command in commands if " integ " in command]
+        if charges:
+            self.windows.append(float(charges[0].rsplit("to=", 1)[1]))
+            return {name: -1e-15 if name == "q_vdd" else 0.0 for name in names}
+        return {name: self.entered.get(name, self.starts.get(name, 1e-10)) for name in names}
 
 
-def settle_case(build, typ, settle_after):
+def settle_case(build, typ, settle_after, **levels):
     settings = dataclasses.replace(bench.REFERENCE, settle=2.2e-9)
     characteriser = Characteriser("npx_and2", typ, build, settings=settings)
     event = Event("A", True, (("B", 1),))
     timing = bench.waveforms(event, characteriser.pairs, typ.vdd, 0.12e-9, settings)
-    session = ScriptedSession(typ.vdd, timing.stop + settle_after)
+    session = ScriptedSession(typ.vdd, timing.stop + settle_after, **levels)
     leakage = {when(event.state(characteriser.pairs), characteriser.inputs): 0.0}
     measured = characteriser.measure(session, event, {"Y": "rise", "Y_N": "fall"}, 0.12e-9, 12e-15, leakage)
     return characteriser, timing, session, measured
@@ -736,7 +748,7 @@ def settle_case(build, typ, settle_after):
 
 def test_a_short_run_whose_output_settles_just_after_it_runs_again_to_full_length(build, typ):
     characteriser, timing, session, measured = settle_case(build, typ, 1e-12)
-    assert session.stops == pytest.approx([timing.stop, timing.middle + bench.SETTLE])
+    assert session.stops == pytest.approx([timing.stop, timing.middle + bench.LATEST])
     assert characteriser.lengthened == 1
     assert measured["outputs"]["Y"]["delay"] == 1e-10
 
@@ -748,16 +760,52 @@ def test_a_short_run_whose_output_settles_just_before_its_end_is_measured(build,
 
 
 def test_an_output_that_never_settles_stops_the_run(build, typ):
-    with pytest.raises(CharError, match=r"npx_and2: Y is at 0\.960 V, Y_N is at 0\.240 V 4 ns after A rises, B=1, "
+    with pytest.raises(CharError, match=r"npx_and2: Y is at 0\.960 V, Y_N is at 0\.240 V 10 ns after A rises, B=1, "
                                         r"from DC, at 0\.12 ns and 12 fF; the edge has not settled"):
-        settle_case(build, typ, 2e-9)
+        settle_case(build, typ, 10e-9)
+
+
+@pytest.mark.parametrize("late", ["Y", "Y_N"])
+def test_an_output_just_outside_the_band_at_the_longest_run_stops_it(build, typ, late):
+    # at the longest run one output stands 2.01% of VDD from its rail and the other 1.99%
+    vdd = typ.vdd
+    inside = {"e_y": vdd * (1 - 0.0199), "e_y_n": vdd * 0.0199}
+    outside = {"e_y": vdd * (1 - 0.0201), "e_y_n": vdd * 0.0201}
+    ends = {name: (outside if name == f"e_{late.lower()}" else inside)[name] for name in inside}
+    with pytest.raises(CharError, match=rf"npx_and2: {late} is at [\d.]+ V 10 ns after A rises, B=1, from DC"):
+        settle_case(build, typ, 5e-9, ends=ends)
+    # both just inside at the longest run are measured, whichever was the later
+    _, timing, session, _ = settle_case(build, typ, 5e-9, ends=inside)
+    assert session.stops == pytest.approx([timing.stop, timing.middle + bench.LATEST])
+
+
+@pytest.mark.parametrize("order", [("t_y", "t_y_n"), ("t_y_n", "t_y")])
+def test_the_energy_window_closes_on_the_later_output_or_at_two_nanoseconds(build, typ, order):
+    early, late = order
+    _, timing, session, measured = settle_case(build, typ, -1e-12)
+    assert session.windows == pytest.approx([timing.middle + bench.WINDOW])
+    assert measured["closes"] == pytest.approx(bench.WINDOW)
+    entered = {early: timing.middle + 1.5e-9, late: timing.middle + 3.1e-9}
+    _, timing, session, measured = settle_case(build, typ, 5e-9, entered=entered)
+    assert session.windows == pytest.approx([timing.middle + 3.1e-9])
+    assert measured["closes"] == pytest.approx(3.1e-9)
+    # the leakage and the supply are taken over the same window
+    assert measured["energy"] == pytest.approx(typ.vdd * 1e-15 - 12e-15 * typ.vdd ** 2)
+
+
+def test_an_edge_that_starts_unsettled_is_refused_with_its_edge_and_point(build, typ):
+    starts = {"v_y": 0.15 * typ.vdd, "v_y_n": typ.vdd}
+    with pytest.raises(CharError, match=r"^npx_and2: Y is at 0\.180 V when A rises, B=1, from DC starts, at 0\.12 ns "
+                                        r"and 12 fF; the earlier edge has not settled$"):
+        settle_case(build, typ, -1e-12, starts=starts)
 
 
 def test_settings_keep_the_energy_window_inside_every_run():
-    for settle in (bench.WINDOW - 1e-12, bench.SETTLE + 1e-12):
-        with pytest.raises(ValueError, match="must go on 2 to 4 ns past the 50% point"):
+    for settle in (bench.WINDOW - 1e-12, bench.LATEST + 1e-12):
+        with pytest.raises(ValueError, match="must go on 2 to 10 ns past the 50% point"):
             bench.Settings(settle=settle)
     assert bench.Settings(settle=bench.WINDOW).settle == bench.WINDOW
+    assert bench.Settings(settle=bench.LATEST).settle == bench.LATEST
     with pytest.raises(ValueError, match="unknown integration method 'euler'"):
         bench.Settings(method="euler")
 
@@ -800,3 +848,112 @@ def test_a_session_without_a_count_of_iterations_fails(tmp_path, monkeypatch):
             session.iterations()
     finally:
         session.close()
+
+
+# energy of edges that switch several outputs, or none
+
+def energy_case(energies):
+    """Middle-point figures of A edges that make Y rise, from DC, with the outputs that each switches."""
+    middle = {}
+    for side, (outputs, energy) in energies.items():
+        edges = {output: "rise" if output in ("Y", "CO") else "fall" for output in outputs}
+        middle[side_event("A", True, side)] = (edges, {"energy": energy})
+    return middle
+
+
+def test_mean_share_of_unequal_side_states_in_both_orders():
+    energies = {(("B", 0),): (["Y", "Y_N"], 40e-15), (("B", 1),): (["Y", "Y_N"], 20e-15)}
+    for order in (list(energies.items()), list(energies.items())[::-1]):
+        shares = energy_shares(energy_case(dict(order)))
+        assert shares[Arc("A", "Y", "rise")] == pytest.approx(15e-15)
+        assert shares[Arc("A", "Y_N", "fall")] == pytest.approx(15e-15)
+
+
+def test_a_side_state_that_switches_four_outputs_shares_among_four():
+    # two outputs switched in one side state and four in the other, as an A edge of npx_fa_ll does
+    energies = {(("B", 0),): (["Y", "Y_N"], 60e-15), (("B", 1),): (["Y", "Y_N", "CO", "CO_N"], 100e-15)}
+    for order in (list(energies.items()), list(energies.items())[::-1]):
+        shares = energy_shares(energy_case(dict(order)))
+        assert shares[Arc("A", "Y", "rise")] == pytest.approx((30e-15 + 25e-15) / 2)
+        # CO switches in one side state alone, so its table takes that state's share
+        assert shares[Arc("A", "CO", "rise")] == pytest.approx(25e-15)
+        # the edge's whole energy is counted once over the outputs that it switches
+        side = (("B", 1),)
+        assert sum(100e-15 / 4 for _ in energies[side][0]) == pytest.approx(100e-15)
+
+
+def test_shares_come_from_the_edges_that_leave_dc():
+    middle = energy_case({(("B", 0),): (["Y", "Y_N"], 40e-15)})
+    middle[side_event("A", True, (("B", 0),), "own")] = ({"Y": "rise", "Y_N": "fall"}, {"energy": 400e-15})
+    assert energy_shares(middle)[Arc("A", "Y", "rise")] == pytest.approx(20e-15)
+
+
+def test_the_grid_follows_the_kept_edge_scaled_to_the_mean_share():
+    grid = {(0, 0): {"energy": 10e-15}, (1, 1): {"energy": 40e-15}, (2, 2): {"energy": 80e-15}}
+    found = scaled(grid, 20e-15, "npx_and2 A to Y rise", (1, 1))
+    assert found == pytest.approx({(0, 0): 5e-15, (1, 1): 20e-15, (2, 2): 40e-15})
+    for reference in (0.0, -1e-15):
+        with pytest.raises(CharError, match="npx_and2 A to Y rise: the kept edge gives -?[\\d.]+ fJ at the middle point"):
+            scaled({(1, 1): {"energy": reference}}, 20e-15, "npx_and2 A to Y rise", (1, 1))
+
+
+def test_an_edge_that_switches_no_output_goes_to_its_pins(tmp_path, typ):
+    characteriser = Characteriser("npx_and2", typ, stand_in(tmp_path, "npx_and2"))
+    quiet = quiet_events(characteriser.functions, characteriser.pairs)
+    assert sorted(event.label() for event in quiet) == [
+        "A falls, B=0, from DC", "A rises, B=0, from DC", "B falls, A=0, from DC", "B rises, A=0, from DC"]
+    energies = {event: [(3e-15 if event.rising else 1e-15) * (1 + index) for index in range(2)] for event in quiet}
+    power = pin_power(energies, characteriser.pairs, characteriser.inputs)
+    assert power["A"] == {"when": "!B & B_N", "rise": pytest.approx([1.5e-15, 3e-15]), "fall": pytest.approx([0.5e-15, 1e-15])}
+    # a rise of A is a fall of A_N, and a power analysis counts both halves
+    assert power["A_N"] == {"when": "!B & B_N", "rise": pytest.approx([0.5e-15, 1e-15]), "fall": pytest.approx([1.5e-15, 3e-15])}
+    assert power["B"]["when"] == "!A & A_N"
+
+
+def test_input_power_takes_the_mean_over_its_side_states_in_both_orders():
+    pairs, inputs = {"A": "A_N", "B": "B_N", "C": "C_N"}, ["A", "A_N", "B", "B_N", "C", "C_N"]
+    quiet = {side_event("A", rising, side): [energy] for side, energy in (((("B", 0), ("C", 0)), 2e-15),
+                                                                           ((("B", 0), ("C", 1)), 6e-15))
+             for rising in (True, False)}
+    for order in (list(quiet.items()), list(quiet.items())[::-1]):
+        power = pin_power(dict(order), pairs, inputs)
+        assert power["A"]["rise"] == pytest.approx([2e-15])
+        assert power["A"]["when"] == "(!B & B_N & !C & C_N) | (!B & B_N & C & !C_N)"
+    del quiet[side_event("A", False, (("B", 0), ("C", 1)))]
+    with pytest.raises(CharError, match="A switches no output in other side states when it rises than when it falls"):
+        pin_power(quiet, pairs, inputs)
+
+
+def test_an_output_switching_cell_has_no_quiet_edge(tmp_path, typ):
+    characteriser = Characteriser("npx_xor2", typ, stand_in(tmp_path, "npx_xor2"))
+    assert quiet_events(characteriser.functions, characteriser.pairs) == []
+    assert pin_power({}, characteriser.pairs, characteriser.inputs) == {}
+
+
+class PlanSession:
+    runs = {"tran": 0, "op": 0}
+
+    def close(self):
+        return 0.0
+
+
+def test_a_plan_that_keeps_one_share_sweeps_in_its_own_process(tmp_path, typ, monkeypatch):
+    characteriser = Characteriser("npx_and2", typ, stand_in(tmp_path, "npx_and2"))
+    measured = []
+
+    def measure(session, event, edges, slew, load_value, leakage):
+        measured.append((event, slew, load_value))
+        delay = 1e-10 + 1e-12 * len(measured)
+        return {"outputs": {output: {"delay": delay, "slew": 1e-10} for output in edges}, "energy": 1e-14, "drawn": {}}
+
+    monkeypatch.setattr(characteriser, "session", lambda folder: PlanSession())
+    monkeypatch.setattr(characteriser, "leakage", lambda session: {})
+    monkeypatch.setattr(characteriser, "measure", measure)
+    plan = characteriser.plan(tmp_path / "run")
+    assert 0 < len(plan["kept"]) <= SHARE
+    assert set(plan["tables"]) == set(plan["kept"])
+    grid = len(characteriser.slews) * len(characteriser.loads)
+    assert all(len(tables) == grid for tables in plan["tables"].values())
+    # and the four edges that switch nothing are measured at every slew
+    assert len(plan["quiet"]) == 4
+    assert all(len(energies) == len(characteriser.slews) for energies in plan["quiet"].values())

@@ -80,6 +80,52 @@ def test_written_liberty_reads_back(rows, columns, y, y_n):
     assert liberty.arc_delays(library) == {"npx_buf": [("A_N", "Y", *y), ("A", "Y_N", *y_n)]}
 
 
+def powered(slews):
+    found = record("npx_buf", slews, LOADS[5])
+    found["inputs"]["A"]["power"] = {"when": "!B & B_N", "rise": [0.001 * (index + 1) for index in range(len(slews))],
+                                     "fall": [-0.001] * len(slews)}
+    return found
+
+
+def test_input_power_is_written_with_its_side_states():
+    text = liberty.write(CORNER, [powered(SLEWS[5])], "flupa tests")
+    library = liberty.parse(text, "written")
+    pins = {pin.names[0]: pin for pin in library.find("cell")[0].find("pin")}
+    assert pins["A_N"].find("internal_power") == []
+    power = pins["A"].find("internal_power")
+    assert len(power) == 1 and power[0].attributes["when"] == "!B & B_N"
+    assert power[0].find("rise_power")[0].names == ["input_energy_5"]
+    assert power[0].find("rise_power")[0].attributes["values"] == [["0.001, 0.002, 0.003, 0.004, 0.005"]]
+    assert power[0].find("fall_power")[0].attributes["index_1"] == [["0.02, 0.05, 0.12, 0.3, 0.6"]]
+    assert "index_2" not in power[0].find("fall_power")[0].attributes
+
+
+def test_middle_of_an_input_power_row():
+    text = liberty.write(CORNER, [powered(SLEWS[5])], "flupa tests")
+    pins = {pin.names[0]: pin for pin in liberty.parse(text, "written").find("cell")[0].find("pin")}
+    rise = pins["A"].find("internal_power")[0].find("rise_power")[0]
+    assert liberty.row_middle(rise, "A") == pytest.approx(0.003)
+    rise.attributes["values"] = [["0.001, 0.002", "0.003, 0.004"]]
+    with pytest.raises(CharError, match="A: not one row of values"):
+        liberty.row_middle(rise, "A")
+    rise.attributes["values"] = [["0.001, n/a, 0.003"]]
+    with pytest.raises(CharError, match="A: values that are not numbers"):
+        liberty.row_middle(rise, "A")
+
+
+@pytest.mark.parametrize(("garble", "message"), [
+    (lambda power: power.pop("when"), "npx_buf A: internal power without its side states"),
+    (lambda power: power["rise"].pop(), "npx_buf A: rise power is not 5 numbers, one for each slew"),
+    (lambda power: power["fall"].__setitem__(0, "n/a"), "npx_buf A: fall power is not 5 numbers, one for each slew"),
+    (lambda power: power.pop("fall"), "npx_buf A: fall power is not 5 numbers, one for each slew"),
+])
+def test_garbled_input_power_is_refused(garble, message):
+    found = powered(SLEWS[5])
+    garble(found["inputs"]["A"]["power"])
+    with pytest.raises(CharError, match=re.escape(message)):
+        liberty.write(CORNER, [found], "flupa tests")
+
+
 def test_write_refuses_another_grid():
     first = record("npx_buf", SLEWS[5], LOADS[5])
     second = record("npx_inv", SLEWS[5], LOADS[3])

@@ -101,6 +101,9 @@ def test_signoff_refuses_a_build_outside_the_project(tmp_path, venv):
     assert f"make signoff judges a build inside the project, where its faults can be rebuilt; {tmp_path / 'elsewhere'} is outside" in result.stderr
 
 
-def test_tests_follow_the_series_count(venv, tmp_path):
-    lines = dry(venv, tmp_path / "build", "test").splitlines()
-    assert [line.split(" -m ")[1] for line in lines] == ["flupa.cli series", "pytest -q"]
+def test_tests_follow_the_series_count_and_the_extraction(venv, tmp_path):
+    build = tmp_path / "build"
+    lines = [line for line in dry(venv, build, "test").splitlines() if " -m " in line or line.startswith("signoff ")]
+    assert [line.split(" -m ")[1] if " -m " in line else line.split()[1] for line in lines] == [
+        "flupa.cli series", f"flupa.cli library --out {build}", "extract", "pytest -q"]
+    assert lines[-1].startswith(f"FLUPA_BUILD={build} ")

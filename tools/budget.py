@@ -18,14 +18,18 @@ ROWS = [
     ("  drawing and extraction", None, "extract"),
     ("characterisation of every cell at both corners", 20, "char"),
     ("benches of signoff's spec rows (noise margins, switching points, latch)", 3, "benches"),
+    ("power benches of the energy tables", 2, "power"),
     ("critical charge of every node at both corners", 35, None),
     ("slice simulation at the transistor level and its STA", 5, None),
     ("comparison with the kit's cells", 4, None),
-    ("signoff's own checks and the planted faults", 30, "signoff"),
+    ("signoff's own checks and the planted faults", 28, "signoff"),
     ("whole CI", 100, "whole"),
 ]
 
 TIME_FILES = ["install", "test", "extract", "char", "signoff"]
+
+# benches whose names start so have the power row, the rest the benches row
+POWER = "power_"
 
 # GNU time writes one of these before its figures when the command fails
 FAILED = re.compile(r"Command (exited with non-zero status|terminated by signal) \d+")
@@ -113,11 +117,14 @@ def characterisation_runs(build, config):
     return runs
 
 
-def bench_usage(build, config):
-    """Seconds and simulator runs of every bench at every corner, from the records that the benches wrote."""
+def bench_usage(build, config, power=False):
+    """Seconds and simulator runs of every bench at every corner, from the records that the benches wrote.
+
+    With power, the power benches alone; without it, every other bench.
+    """
     name, corners, benches = configuration(config)
     spent, runs, problems = 0.0, 0, []
-    for bench in benches:
+    for bench in [bench for bench in benches if bench.startswith(POWER) == power]:
         for corner in corners:
             try:
                 record = usage.read(Path(build) / "signoff" / name / "spec" / bench / corner / usage.NAME)
@@ -157,15 +164,16 @@ def measure(times, build, config):
         char.problems += (str(error),)
     figures["char"] = char
 
-    try:
-        spent, runs = bench_usage(build, config)
-        benches = Figure(spent, runs, counts_runs=True)
-    except Unknown as error:
-        benches = Figure(counts_runs=True, problems=(str(error),))
-    figures["benches"] = benches
+    for key, power in (("benches", False), ("power", True)):
+        try:
+            spent, runs = bench_usage(build, config, power)
+            figures[key] = Figure(spent, runs, counts_runs=True)
+        except Unknown as error:
+            figures[key] = Figure(counts_runs=True, problems=(str(error),))
 
     # signoff's time holds the benches', as they run under it
     total = files["signoff"]
+    benches = added(figures["benches"], figures["power"])
     own = Figure(problems=total.problems + benches.problems)
     if not own.problems:
         if benches.seconds > total.seconds:

@@ -66,8 +66,17 @@ def figures(library, source):
             "",
             f"Delays and energies at {slew * 1000:.0f} ps input slew and {load * 1000:.0f} fF on each output."
             f" Input capacitance (fF): {capacitances}.",
-            "",
         ]
+        own = []
+        for pin in cell.find("pin"):
+            for power in pin.find("internal_power") if pin.attributes.get("direction") == "input" else []:
+                label = f"{name} {pin.names[0]} internal power"
+                own.append(f"{pin.names[0]} {liberty.row_middle(power.find('rise_power')[0], label) * 1000:.2f} and "
+                           f"{liberty.row_middle(power.find('fall_power')[0], label) * 1000:.2f} "
+                           f"(when ``{power.attributes['when']}``)")
+        if own:
+            lines.append(f"Energy of an input edge that switches no output, rise and fall (fJ): {'; '.join(own)}.")
+        lines.append("")
     return "\n".join(lines)
 
 

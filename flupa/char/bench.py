@@ -4,10 +4,14 @@ from dataclasses import dataclass, field, replace
 
 START = 0.1e-9
 # at slow an output that a degraded high pulls down takes over 2 ns to settle into 40 fF, so an
-# earlier edge comes 4 ns ahead and the transient runs 4 ns past the 50% point, beyond the energy window
+# earlier edge comes 4 ns ahead and the transient runs 4 ns past the 50% point
 HISTORY = 4e-9
-WINDOW = 2e-9
 SETTLE = 4e-9
+# the energy window closes WINDOW after the 50% point or once every switched output is within BAND of VDD
+# of its new rail, whichever is later; a run that has not settled by LATEST fails
+WINDOW = 2e-9
+BAND = 0.02
+LATEST = 10e-9
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -49,7 +53,7 @@ class Settings:
     max_step None is the rule of the first characteriser, a quarter of the input ramp and at most 20 ps.
     gmin_first starts each operating point with gmin stepping (ngspice's noopiter), which the pass
     networks need anyway after 100 plain iterations. settle is how long a run goes on past the input's
-    50% point; a run whose outputs have not settled by then is repeated SETTLE past it.
+    50% point; a run whose outputs have not settled by then is repeated LATEST past it.
     """
     reltol: float = 1e-4
     chgtol: float = 1e-17
@@ -62,8 +66,8 @@ class Settings:
     def __post_init__(self):
         if self.method not in ("gear", "trap"):
             raise ValueError(f"unknown integration method '{self.method}'")
-        if not WINDOW <= self.settle <= SETTLE:
-            raise ValueError(f"a run must go on {WINDOW * 1e9:g} to {SETTLE * 1e9:g} ns past the 50% point, "
+        if not WINDOW <= self.settle <= LATEST:
+            raise ValueError(f"a run must go on {WINDOW * 1e9:g} to {LATEST * 1e9:g} ns past the 50% point, "
                              f"not {self.settle * 1e9:g} ns")
 
     def options(self):
@@ -77,7 +81,7 @@ class Settings:
         return min(step * 5, 20e-12) if self.max_step is None else self.max_step
 
     def lengthened(self):
-        return replace(self, settle=SETTLE)
+        return replace(self, settle=LATEST)
 
 
 def exponent(value):
@@ -152,6 +156,7 @@ class Timing:
 
     @property
     def window(self):
+        """The shortest energy window, which a late output stretches."""
         return self.edge_start, self.middle + WINDOW
 
 
@@ -205,7 +210,7 @@ def transient_commands(event, pairs, switching, vdd, slew, load_value, outputs, 
 
 
 def measure_commands(event, switching, vdd, timing):
-    """Measurements of a transient that has run: delays, slews, starting levels and the charges of the window."""
+    """Measurements of a transient that has run: delays, slews and starting levels."""
     after = timing.edge_start * 0.999
     trigger = "rise" if event.rising else "fall"
     commands, names = [], []
@@ -218,10 +223,30 @@ def measure_commands(event, switching, vdd, timing):
                         f"targ v({node(output)}) val={second * vdd:.6g} {edge}=1 td={after:.6g}")
         commands.append(f"meas tran v_{node(output)} find v({node(output)}) at={timing.edge_start:.6g}")
         names += [delay, slew_name, f"v_{node(output)}"]
-    start, stop = timing.window
+    return commands, names
+
+
+def band_commands(switching, vdd):
+    """The time at which each switched output last enters the band about its new rail."""
+    commands, names = [], []
+    for output, edge in switching.items():
+        level = (1 - BAND) * vdd if edge == "rise" else BAND * vdd
+        commands.append(f"meas tran t_{node(output)} when v({node(output)})={level:.6g} {edge}=last")
+        names.append(f"t_{node(output)}")
+    return commands, names
+
+
+def window_end(timing, entered):
+    """End of the energy window, from the times at which the switched outputs entered their bands."""
+    return max([timing.window[1], *entered])
+
+
+def charge_commands(timing, stop):
+    """The charge that VDD and every input source deliver from the start of the edge to stop."""
+    commands, names = [], []
     for pin in ["VDD"] + list(timing.points):
         name = f"q_{node(pin)}"
-        commands.append(f"meas tran {name} integ i({source(pin)}) from={start:.6g} to={stop:.6g}")
+        commands.append(f"meas tran {name} integ i({source(pin)}) from={timing.edge_start:.6g} to={stop:.6g}")
         names.append(name)
     return commands, names
 

@@ -76,20 +76,80 @@ def switching(functions, pairs, event):
     return edges
 
 
-def events(functions, pairs):
-    """Every edge of every pair in every side state and history, with the outputs that it switches."""
-    trues = list(pairs)
-    found = []
-    for pair in trues:
-        others = [pin for pin in trues if pin != pair]
+def edges_from_dc(pairs):
+    for pair in pairs:
+        others = [pin for pin in pairs if pin != pair]
         for rising in (True, False):
             for values in itertools.product((0, 1), repeat=len(others)):
-                side = tuple(zip(others, values))
-                edges = switching(functions, pairs, Event(pair, rising, side))
-                if not edges:
-                    continue
-                for history in ["dc", "own"] + others:
-                    found.append((Event(pair, rising, side, history), edges))
+                yield Event(pair, rising, tuple(zip(others, values))), others
+
+
+def events(functions, pairs):
+    """Every edge of every pair in every side state and history, with the outputs that it switches."""
+    found = []
+    for event, others in edges_from_dc(pairs):
+        edges = switching(functions, pairs, event)
+        if edges:
+            found += [(dataclasses.replace(event, history=history), edges) for history in ["dc", "own"] + others]
+    return found
+
+
+def quiet_events(functions, pairs):
+    """Every edge from DC that switches no output."""
+    return [event for event, _ in edges_from_dc(pairs) if not switching(functions, pairs, event)]
+
+
+def energy_shares(middle):
+    """The mean share of every arc's energy at the middle grid point, from the edges that leave DC.
+
+    Each side state's edge energy is shared equally among the outputs that the edge switches there, and
+    an arc takes the mean of those shares over the side states in which its output makes its edge.
+    """
+    found = {}
+    for event, (edges, figures) in middle.items():
+        if event.history == "dc":
+            for output, edge in edges.items():
+                found.setdefault(Arc(event.pair, output, edge), []).append(figures["energy"] / len(edges))
+    return {arc: sum(values) / len(values) for arc, values in found.items()}
+
+
+def scaled(grid, share, label, middle_point):
+    """The kept edge's energies over the grid, scaled so that its middle point meets share."""
+    reference = grid[middle_point]["energy"]
+    if not reference > 0:
+        raise CharError(f"{label}: the kept edge gives {reference * 1e15:.3g} fJ at the middle point, so its energies "
+                        f"cannot be scaled to the mean share")
+    return {point: figures["energy"] * share / reference for point, figures in grid.items()}
+
+
+def pin_power(quiet, pairs, inputs):
+    """Internal power of the input pins, from the edges that switch no output.
+
+    quiet maps each such edge to its energies over the slews. A power analysis counts a toggle of each
+    rail of the pair, so each rail carries half of the mean over the side states, and only in those states.
+    """
+    found = {}
+    for true, complement in pairs.items():
+        rising = [energies for event, energies in quiet.items() if event.pair == true and event.rising]
+        falling = [energies for event, energies in quiet.items() if event.pair == true and not event.rising]
+        sides = {direction: sorted({event.side for event in quiet if event.pair == true and event.rising == direction})
+                 for direction in (True, False)}
+        if sides[True] != sides[False]:
+            raise CharError(f"{true} switches no output in other side states when it rises than when it falls")
+        if not rising:
+            continue
+        sides = sides[True]
+        states = []
+        for side in sides:
+            state = {}
+            for pin, value in side:
+                state[pin], state[pairs[pin]] = value, 1 - value
+            states.append(" & ".join(pin if state[pin] else f"!{pin}" for pin in inputs if pin in state))
+        condition = states[0] if len(states) == 1 else " | ".join(f"({state})" for state in states)
+        up = [sum(values) / len(values) / 2 for values in zip(*rising)]
+        down = [sum(values) / len(values) / 2 for values in zip(*falling)]
+        found[true] = {"when": condition, "rise": up, "fall": down}
+        found[complement] = {"when": condition, "rise": down, "fall": up}
     return found
 
 
@@ -233,12 +293,15 @@ class Characteriser:
                             histories=self.search != "dc")
             choice = choose(middle)
             kept = list(dict.fromkeys(choice.values()))
+            load_value = self.middle[1]
+            quiet = {event: [self.measure(session, event, {}, slew, load_value, leakage)["energy"] for slew in self.slews]
+                     for event in quiet_events(self.functions, self.pairs)}
             tables = None
             if sweep_all or len(kept) <= SHARE:
                 tables = self.sweep(session, kept, middle, leakage)
         finally:
             spice_seconds = session.close()
-        return {"leakage": leakage, "middle": middle, "choice": choice, "kept": kept, "full": full,
+        return {"leakage": leakage, "middle": middle, "choice": choice, "kept": kept, "full": full, "quiet": quiet,
                 "events": len(every), "tables": tables, "seconds": spice_seconds + time.process_time() - started,
                 "runs": self.count(session)}
 
@@ -261,6 +324,16 @@ class Characteriser:
         if missing:
             raise CharError(f"{self.name}: no tables for {', '.join(missing)}")
         capacitance = pin_capacitance(middle, self.inputs, self.pairs, self.vdd)
+        try:
+            powers = pin_power(plan["quiet"], self.pairs, self.inputs)
+        except CharError as error:
+            raise CharError(f"{self.name}: {error}") from None
+        inputs = {}
+        for pin in self.inputs:
+            inputs[pin] = {"capacitance": capacitance[pin]}
+            if pin in powers:
+                inputs[pin]["power"] = {"when": powers[pin]["when"], "rise": [value * 1e12 for value in powers[pin]["rise"]],
+                                        "fall": [value * 1e12 for value in powers[pin]["fall"]]}
         return {
             "cell": self.name,
             "corner": self.corner.name,
@@ -273,8 +346,8 @@ class Characteriser:
             "netlist": digest(self.extracted),
             "slews": [value * 1e9 for value in self.slews],
             "loads": [value * 1e12 for value in self.loads],
-            "inputs": {pin: {"capacitance": capacitance[pin]} for pin in self.inputs},
-            "outputs": self.output_views(choice, tables),
+            "inputs": inputs,
+            "outputs": self.output_views(choice, tables, energy_shares(middle)),
             "leakage": [{"when": when, "value": value} for when, value in plan["leakage"].items()],
             "choices": {f"{arc.pair} {arc.output} {arc.edge}": event.label() for arc, event in choice.items()},
             "search": {"kind": "full" if plan["full"] else self.search or "reduced", "events": plan["events"],
@@ -290,13 +363,14 @@ class Characteriser:
             commands, names, timing = bench.transient_commands(event, self.pairs, edges, self.vdd, slew, load_value,
                                                                self.outputs, settings)
             ends = session.values(commands, names)
-            late = settled(edges, {output: ends[f"e_{bench.node(output)}"] for output in edges}, self.vdd, final=True)
+            late = settled(edges, {output: ends[f"e_{bench.node(output)}"] for output in edges}, self.vdd, bench.BAND,
+                           final=True)
             if not late:
                 break
-            if settings.settle >= bench.SETTLE:
+            if settings.settle >= bench.LATEST:
                 raise CharError(f"{self.name}: {late} {settings.settle * 1e9:g} ns after {event.label()}, at "
                                 f"{slew * 1e9:g} ns and {load_value * 1e15:g} fF; the edge has not settled")
-            # a short run is never measured: the same edge runs again to the full length
+            # a short run is never measured: the same edge runs again to the longest length
             settings = settings.lengthened()
             self.lengthened += 1
         values = session.values(*bench.measure_commands(event, edges, self.vdd, timing))
@@ -305,17 +379,20 @@ class Characteriser:
         if unsettled:
             raise CharError(f"{self.name}: {unsettled} when {event.label()} starts, at {slew * 1e9:g} ns and "
                             f"{load_value * 1e15:g} fF; the earlier edge has not settled")
+        entered = session.values(*bench.band_commands(edges, self.vdd))
+        stop = bench.window_end(timing, entered.values())
+        charges = session.values(*bench.charge_commands(timing, stop))
         figures = {}
         for output in edges:
             figures[output] = {"delay": values[f"d_{bench.node(output)}"], "slew": values[f"s_{bench.node(output)}"]}
-        drawn = {pin: -values[f"q_{bench.node(pin)}"] for pin in timing.points}
-        start, stop = timing.window
+        drawn = {pin: -charges[f"q_{bench.node(pin)}"] for pin in timing.points}
         before = when(event.state(self.pairs), self.inputs)
         rises = sum(1 for edge in edges.values() if edge == "rise")
-        leaked = leakage[before] * 1e-12 * (stop - start)
-        energy = supply_energy(self.vdd, -values["q_vdd"], leaked, load_value * rises)
-        total = edge_energy(self.vdd, -values["q_vdd"], drawn, event.state(self.pairs, after=True), leaked, load_value * rises)
-        return {"outputs": figures, "energy": energy, "total": total, "drawn": drawn}
+        leaked = leakage[before] * 1e-12 * (stop - timing.edge_start)
+        energy = supply_energy(self.vdd, -charges["q_vdd"], leaked, load_value * rises)
+        total = edge_energy(self.vdd, -charges["q_vdd"], drawn, event.state(self.pairs, after=True), leaked,
+                            load_value * rises)
+        return {"outputs": figures, "energy": energy, "total": total, "drawn": drawn, "closes": stop - timing.middle}
 
     def sweep(self, session, kept, middle, leakage):
         tables = {}
@@ -338,8 +415,9 @@ class Characteriser:
             found[when(state, self.inputs)] = power * 1e12
         return found
 
-    def output_views(self, choice, tables):
+    def output_views(self, choice, tables, shares):
         views = {}
+        middle_point = (len(self.slews) // 2, len(self.loads) // 2)
         for output in self.outputs:
             function = self.functions[output]
             arcs = []
@@ -353,8 +431,9 @@ class Characteriser:
                     grid = tables[choice[key]]
                     arc[f"cell_{edge}"] = self.table(grid, lambda point: point["outputs"][output]["delay"] * 1e9)
                     arc[f"{edge}_transition"] = self.table(grid, lambda point: point["outputs"][output]["slew"] * 1e9)
-                    # each output that the edge switches carries an equal share of its energy
-                    arc[f"{edge}_power"] = self.table(grid, lambda point: point["energy"] / len(point["outputs"]) * 1e12)
+                    energies = scaled(grid, shares[key], f"{self.name} {pin} to {output} {edge}", middle_point)
+                    arc[f"{edge}_power"] = [[energies[i, j] * 1e12 for j in range(len(self.loads))]
+                                            for i in range(len(self.slews))]
                 arcs.append(arc)
             views[output] = {"function": function.liberty(), "arcs": arcs}
         return views

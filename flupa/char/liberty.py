@@ -21,6 +21,16 @@ def _table(name, template, slews, loads, values, indent):
     ]
 
 
+def _row(name, template, slews, values, indent):
+    pad = " " * indent
+    return [
+        f"{pad}{name} ({template}) {{",
+        f'{pad}  index_1 ("{_numbers(slews)}");',
+        f'{pad}  values ("{_numbers(values)}");',
+        f"{pad}}}",
+    ]
+
+
 def write(corner, results, generator):
     """Text of one corner's Liberty file; results are the cells' characterisation records, in library order."""
     if not results:
@@ -74,6 +84,10 @@ def write(corner, results, generator):
         f'    index_1 ("{_numbers(slews)}");',
         f'    index_2 ("{_numbers(loads)}");',
         "  }",
+        f"  power_lut_template (input_energy_{len(slews)}) {{",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{_numbers(slews)}");',
+        "  }",
     ]
     for result in results:
         lines += _cell(result, slews, loads)
@@ -88,6 +102,17 @@ def _pin(name, direction):
         '      related_power_pin : "VDD";',
         '      related_ground_pin : "VSS";',
     ]
+
+
+def _input_power(power, count, label):
+    """An input pin's own internal power from a stored result, refused unless it is whole."""
+    if not isinstance(power, dict) or not isinstance(power.get("when"), str) or not power["when"]:
+        raise CharError(f"{label}: internal power without its side states")
+    for edge in ("rise", "fall"):
+        values = power.get(edge)
+        if not isinstance(values, list) or len(values) != count or not all(isinstance(value, (int, float)) for value in values):
+            raise CharError(f"{label}: {edge} power is not {count} numbers, one for each slew")
+    return power
 
 
 def _cell(result, slews, loads):
@@ -105,7 +130,14 @@ def _cell(result, slews, loads):
         '    pg_pin (VSS) {', '      pg_type : primary_ground;', '      voltage_name : "VSS";', '    }',
     ]
     for pin, figures in result["inputs"].items():
-        lines += _pin(pin, "input") + [f"      capacitance : {figures['capacitance']:.6g};", "    }"]
+        lines += _pin(pin, "input") + [f"      capacitance : {figures['capacitance']:.6g};"]
+        if "power" in figures:
+            power = _input_power(figures["power"], len(slews), f"{result['cell']} {pin}")
+            lines += ["      internal_power () {", f'        when : "{power["when"]}";']
+            lines += _row("rise_power", f"input_energy_{len(slews)}", slews, power["rise"], 8)
+            lines += _row("fall_power", f"input_energy_{len(slews)}", slews, power["fall"], 8)
+            lines.append("      }")
+        lines.append("    }")
     for pin, view in result["outputs"].items():
         lines += _pin(pin, "output") + [
             f'      function : "{view["function"]}";',
@@ -322,3 +354,15 @@ def middle(group, label):
     if len({len(row) for row in values}) != 1:
         raise CharError(f"{label}: rows of unequal length")
     return values[len(values) // 2][len(values[0]) // 2]
+
+
+def row_middle(group, label):
+    """The middle value of a table over the input slew alone."""
+    rows = group.attributes.get("values")
+    if not rows or len(rows[0]) != 1:
+        raise CharError(f"{label}: not one row of values")
+    try:
+        values = [float(number) for number in rows[0][0].split(",")]
+    except ValueError:
+        raise CharError(f"{label}: values that are not numbers") from None
+    return values[len(values) // 2]

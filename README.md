@@ -17,7 +17,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all the set-u
 
     make          # virtual environment, every cell with its GDS, CDL, LEF and Verilog in build/,
                   # the extracted netlists and the Liberty files of both corners
-    make test     # unit tests
+    make test     # unit tests, after drawing and extracting the cells
 
 Either command first installs gdstk, networkx, klayout and pytest from PyPI into `.venv`. KLayout,
 Magic, Netgen, ngspice 45 and the kit are taken from the machine.
@@ -44,6 +44,7 @@ file holds a row.
     flupa size                         # the sizing sweep of npx_xor2 and the library's choice
     flupa series                       # series pass devices before each restoring inverter, every schematic
     flupa latch --corner typ,slow      # the adders from every select pair high, in every input state
+    flupa power fa_ll --corner typ,slow   # 64 random edges against a power analysis on the Liberty files
     flupa size --form one-stage --check   # the one-stage full adder's sum stage, swept
     flupa forms                        # both full adder forms compared
     flupa cost char                    # the characteriser's settings, accuracy against time
@@ -90,6 +91,12 @@ npx_cmp42) high in every legal input state, with the inputs driven by the librar
 prints `latch_held`, the count of states in which an output or a select still stands on the wrong side
 of VDD/2 10 ns later, with each such state. It exits with 1 when one holds, and it is the signoff bench
 of the spec rows latch_fa_ll and latch_cmp42 (`doc/study.rst`, Cells of two or more stages).
+
+`flupa power` drives a cell of two or more outputs with a fixed random sequence of 64 edges through
+the library's inverters, totals every supply and compares it with a power analysis of the same
+sequence on the Liberty file of the corner. It prints `bench_fj`, `analysis_fj`, `error_pct` and
+`edges`, works in `build/power/CELL/CORNER`, and is the signoff bench of the spec rows power_fa_ll and
+power_cmp42 (`doc/cells.rst`, Power bench).
 
 `flupa size --form one-stage` sweeps the sum stage of the one-stage full adder the same way, in
 `build/forms/POINT`, writes `doc/study/forms.csv` and never changes the library's sizing. With `--check`
@@ -185,5 +192,7 @@ step to N cores.
 After signoff's verdict CI prints the budget table of `tools/budget.py`: each of the project's budgets
 in core-minutes beside the user and system time that its step and the step's children took in this
 run, as GNU time measured it, with the benches of signoff's spec rows taken from the usage records
-that they write. A step whose time cannot be read fails CI; a step over its budget is only marked
+that they write. The power benches of the energy tables (DR42) have a row of their own, with 2 of
+the 30 core-minutes that the plan gave signoff's own checks, which took 16.55 to 20.08 in the runs of
+2026-12-20. A step whose time cannot be read fails CI; a step over its budget is only marked
 "over", since the time of one run varies with the machine.
