@@ -325,12 +325,13 @@ order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave ev
 sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time: at typ it
 measures 330 edges at the middle point and sweeps 44 kept edges over the grid, 1430 transients of 56
 transistors, against 199 for npx_xor2. The core-minutes of each cell in CI are in the budget table that
-every run of ``.ci/run`` prints. In the last run of 2026-12-20 on a clean clone held to two cores
-(``taskset -c 0,1``, JOBS=2) the characterisation took 61.84 core-minutes for 4563 transients, 55.06
-of them npx_cmp42 (29.03 at typ and 26.03 at slow), against a budget of 20 (``budget:char_cmp42`` in
-``signoff/pending``). The same transients took 69.64 core-minutes in an earlier two-core run of the
-same day and 50.21 in the run that wrote the Liberty files before the energy repair, so the core-minutes of one run say little about
-another, and settings are compared by their Newton iterations (Accuracy against time).
+every run of ``.ci/run`` prints. In the run of 2026-12-21 at 4bd5381 on a clean clone held to two
+cores (``taskset -c 0,1``, JOBS=2) the characterisation took 69.34 core-minutes for 4662 transients,
+62.61 of them npx_cmp42 (30.95 at typ and 31.66 at slow), against a budget of 20
+(``budget:char_cmp42`` in ``signoff/pending``). Before the energy repair the two-core runs of
+2026-12-20 took 61.84 and 69.64 core-minutes for the same 4563 transients, and the run that wrote the
+Liberty files then took 50.21, so the core-minutes of one run say little about another, and settings
+are compared by their Newton iterations (Accuracy against time).
 
 Run side by side on 2026-12-20, each held to two cores of its own with ``--jobs 2`` on the same
 extracted netlists, ``flupa char --corner typ,slow`` took 81.92 core-minutes (2530 s) at the first

@@ -313,9 +313,11 @@ other rule for leaving edges out was found. At the chosen settings the benches o
 (``budget:study_benches`` in ``signoff/pending``).
 
 The figures of the benches in CI are in the budget table that every run of ``.ci/run`` prints. In the
-last run of 2026-12-20 on a clean clone held to two cores (``taskset -c 0,1``, JOBS=2) the seven
+run of 2026-12-20 at 3196072 on a clean clone held to two cores (``taskset -c 0,1``, JOBS=2) the seven
 benches of signoff's spec rows took 13.86 core-minutes in 614 simulator runs, 10.92 of them the
-noise-margin bench of npx_cmp42 and 1.86 its forced-start bench.
+noise-margin bench of npx_cmp42 and 1.86 its forced-start bench. In the two-core run of 2026-12-21 at
+4bd5381 the same benches took 15.36 core-minutes, 12.39 of them the noise-margin bench of npx_cmp42, and
+the power benches of ``doc/cells.rst`` 0.74 in four runs, against a row of 2.
 
 Sizing
 ------
