@@ -685,7 +685,7 @@ signoff's arcs check
 signoff's arcs check judges each output's rise plus fall power of one arc at 20 ps and 1 fF, or at
 the top load where the table grows with the load. Its own runs of 2026-12-20
 (``signoff run signoff/npcpl.toml --only arcs``, decks in ``build/signoff/npcpl/models``) were run again
-by hand with ngspice and the figure recomputed from the waveforms that they wrote. Each run starts from
+in ngspice outside signoff, and the figure was recomputed from the waveforms that they wrote. Each run starts from
 DC, makes one edge of the related pair and lasts 2.1 ns (14.4 ns for npx_cmp42 at slow and 110 fF).
 Its energy is VDD times the charge from VDD less the current at the run's end over the whole run, less
 half of C V^2 for each output that the edge switches. The figure that signoff prints is the sum of one
