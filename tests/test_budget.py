@@ -210,26 +210,19 @@ def test_a_failed_command_still_has_its_time(budget, run, capsys, prefix):
     assert rows[EXTRACT] == ["2.00", "-"]
 
 
-def test_a_missing_bench_record_is_unknown(budget, run, capsys):
-    missing = record_path(run, "latch_fa_ll", "slow")
+@pytest.mark.parametrize("bench, corner, row, other", [
+    ("latch_fa_ll", "slow", BENCHES, (POWER, ["0.50", "2", "2"])),
+    ("power_fa_ll", "typ", POWER, (BENCHES, ["2.00", "3", str(BENCH_RUNS * 4)])),
+])
+def test_a_missing_bench_record_is_unknown(budget, run, capsys, bench, corner, row, other):
+    missing = record_path(run, bench, corner)
     missing.unlink()
     status, rows, lines = printed(budget, run, capsys)
     assert status == 1
-    assert rows[BENCHES] == ["?", "3", "?", "unknown"]
-    assert rows[POWER] == ["0.50", "2", "2"]
+    assert rows[row] == ["?", str(dict((text, allowed) for text, allowed, _ in budget.ROWS)[row]), "?", "unknown"]
+    assert rows[other[0]] == other[1]
     assert rows[SIGNOFF] == ["?", "28", "-", "unknown"]
     assert rows[WHOLE] == ["32.00", "100", "-"]
-    assert f"budget: unknown: no usage record {missing}" in lines
-
-
-def test_a_missing_power_record_is_unknown(budget, run, capsys):
-    missing = record_path(run, "power_fa_ll", "typ")
-    missing.unlink()
-    status, rows, lines = printed(budget, run, capsys)
-    assert status == 1
-    assert rows[POWER] == ["?", "2", "?", "unknown"]
-    assert rows[BENCHES] == ["2.00", "3", str(BENCH_RUNS * 4)]
-    assert rows[SIGNOFF] == ["?", "28", "-", "unknown"]
     assert f"budget: unknown: no usage record {missing}" in lines
 
 

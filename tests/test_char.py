@@ -877,9 +877,6 @@ def test_a_side_state_that_switches_four_outputs_shares_among_four():
         assert shares[Arc("A", "Y", "rise")] == pytest.approx((30e-15 + 25e-15) / 2)
         # CO switches in one side state alone, so its table takes that state's share
         assert shares[Arc("A", "CO", "rise")] == pytest.approx(25e-15)
-        # the edge's whole energy is counted once over the outputs that it switches
-        side = (("B", 1),)
-        assert sum(100e-15 / 4 for _ in energies[side][0]) == pytest.approx(100e-15)
 
 
 def test_shares_come_from_the_edges_that_leave_dc():

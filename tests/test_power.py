@@ -95,14 +95,15 @@ def test_a_sequence_books_every_part():
     assert parts["leakage"] == pytest.approx(6100 * 2e-9, rel=1e-12)
 
 
-def test_when_reads_liberty_operators():
+def test_when_reads_the_conditions_of_the_library():
     pins = {"A", "A_N", "B", "B_N"}
-    cases = [("A | B & !A_N", {"A": 0, "B": 1, "A_N": 1}, 0), ("A | B & !A_N", {"A": 1, "B": 0, "A_N": 1}, 1),
-             ("A' * B", {"A": 0, "B": 1}, 1), ("!(A + B)", {"A": 0, "B": 0}, 1), ("A ^ B & B_N", {"A": 1, "B": 0, "B_N": 0}, 0),
-             ("A B", {"A": 1, "B": 0}, 0), ("1 & !0", {}, 1)]
+    cases = [("A | B & !A_N", {"A": 0, "B": 1, "A_N": 1, "B_N": 0}, 0), ("A | B & !A_N", {"A": 1, "B": 0, "A_N": 1, "B_N": 1}, 1),
+             ("!(A | B)", {"A": 0, "B": 0, "A_N": 1, "B_N": 1}, 1),
+             ("(!B & B_N) | (B & !B_N)", {"A": 0, "B": 1, "A_N": 1, "B_N": 0}, 1)]
     for text, values, expected in cases:
         assert power.When(text, pins, "case").value(values) == expected, text
-    for text in ("A &", "(A | B", "A $ B", ""):
+    # Liberty's other spellings are not written by the characteriser, so they are refused rather than guessed
+    for text in ("A &", "(A | B", "A $ B", "", "A' & B", "A + B", "A * B", "A B", "1 & !B", "A ^ B & B_N"):
         with pytest.raises(StudyError, match="case: "):
             power.When(text, pins, "case")
     with pytest.raises(StudyError, match="names C, which is no pin"):

@@ -361,8 +361,4 @@ def row_middle(group, label):
     rows = group.attributes.get("values")
     if not rows or len(rows[0]) != 1:
         raise CharError(f"{label}: not one row of values")
-    try:
-        values = [float(number) for number in rows[0][0].split(",")]
-    except ValueError:
-        raise CharError(f"{label}: values that are not numbers") from None
-    return values[len(values) // 2]
+    return middle(group, label)

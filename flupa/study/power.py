@@ -15,17 +15,17 @@ from ..char.session import Session
 from ..library import lookup
 from ..module import SIZES
 from . import StudyError
-from .margins import driver, find_inverters, inverter_lines, read_cell
+from ..char.cell import LOADS
+from .margins import RAMP, START, TRAN_STEP, driver, find_inverters, inverter_lines, read_cell
 from .stages import stages
 
 SEED = 1
 EDGES = 64
-LOAD = 12e-15
-START = 0.1e-9
-RAMP = 0.05e-9
-TRAN_STEP = 5e-12
-# every output must stand within this share of VDD of its rail when the next edge starts
-SETTLED = 0.02
+# every output carries the middle load of the characterisation grid
+LOAD = LOADS[len(LOADS) // 2]
+# every output must stand within this share of VDD of its rail when the next edge starts, as at the close of
+# the characteriser's energy window
+SETTLED = bench.BAND
 SLEW_LOW, SLEW_HIGH = bench.SLEW_LOW, bench.SLEW_HIGH
 # the period of a one-stage cell, and what each further stage adds
 FIRST = 1.2e-9
@@ -135,15 +135,19 @@ def deck(name, ports, inputs, outputs, netlist_path, drive, setting, edges, spac
     return "\n".join(lines) + "\n"
 
 
+def read_text(path, what):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise StudyError(f"no {what} {path}") from None
+    except (OSError, ValueError) as error:
+        raise StudyError(f"cannot read the {what} {path}: {error}") from None
+
+
 def read_waves(path, names):
     """Columns of a wrdata file written with one time scale and a header, as {name: values}."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise StudyError(f"no waveform file {path}") from None
-    except (OSError, ValueError) as error:
-        raise StudyError(f"cannot read the waveform file {path}: {error}") from None
+    text = read_text(path, "waveform file")
     lines = [line.split() for line in text.splitlines() if line.strip()]
     header = ["time"] + list(names)
     if not lines or [word.lower() for word in lines[0]] != [name.lower() for name in header]:
@@ -253,108 +257,28 @@ def edge_records(waves, edges, spacing, outputs, vdd):
 
 
 class When:
-    """A Liberty Boolean condition: ! and ' invert, ^ is exclusive or, & * and a space are and, | + are or."""
-
-    TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+    """A Liberty condition as this library writes it (! & | and parentheses), read as the Verilog of
+    netlist.evaluate. ^ is refused, because Liberty binds it tighter than & and Verilog looser."""
 
     def __init__(self, text, pins, label):
         self.text = text
-        self.label = label
-        self.tokens = []
-        for name, constant, mark in self.TOKEN.findall(text.strip()):
-            if name:
-                if name not in pins:
-                    raise StudyError(f"{label}: when {text!r} names {name}, which is no pin of the cell")
-                self.tokens.append(("pin", name))
-            elif constant:
-                self.tokens.append(("constant", int(constant)))
-            elif mark in "!'^&*|+()":
-                self.tokens.append(("mark", mark))
-            else:
-                raise StudyError(f"{label}: cannot read when {text!r} at {mark!r}")
-        if not self.tokens:
-            raise StudyError(f"{label}: an empty when")
-        self.tree = self._parse()
+        self.names = set(re.findall(r"\w+", text))
+        unknown = sorted(name for name in self.names if name not in pins)
+        if unknown:
+            raise StudyError(f"{label}: when {text!r} names {', '.join(unknown)}, which is no pin of the cell")
+        self.expression = text.replace("!", "~")
+        if "^" in text:
+            raise StudyError(f"{label}: cannot read when {text!r}")
+        try:
+            netlist.evaluate(self.expression, {pin: 0 for pin in pins})
+        except netlist.NetlistError:
+            raise StudyError(f"{label}: cannot read when {text!r}") from None
 
-    def pins(self, tree=None):
-        tree = self.tree if tree is None else tree
-        if tree[0] == "pin":
-            return {tree[1]}
-        if tree[0] == "constant":
-            return set()
-        return set().union(*(self.pins(part) for part in tree[1:]))
+    def pins(self):
+        return self.names
 
-    def value(self, state, tree=None):
-        tree = self.tree if tree is None else tree
-        kind = tree[0]
-        if kind == "pin":
-            return state[tree[1]]
-        if kind == "constant":
-            return tree[1]
-        if kind == "not":
-            return 1 - self.value(state, tree[1])
-        left, right = self.value(state, tree[1]), self.value(state, tree[2])
-        return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
-
-    def _parse(self):
-        self.position = 0
-        tree = self._or()
-        if self.position != len(self.tokens):
-            raise StudyError(f"{self.label}: cannot read when {self.text!r}")
-        return tree
-
-    def _peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def _take(self, mark):
-        if self._peek() == ("mark", mark):
-            self.position += 1
-            return True
-        return False
-
-    def _or(self):
-        tree = self._and()
-        while self._take("|") or self._take("+"):
-            tree = ("or", tree, self._and())
-        return tree
-
-    def _and(self):
-        tree = self._xor()
-        while True:
-            if self._take("&") or self._take("*"):
-                tree = ("and", tree, self._xor())
-                continue
-            following = self._peek()
-            # two terms side by side are an and
-            if following is not None and (following[0] != "mark" or following[1] in "!("):
-                tree = ("and", tree, self._xor())
-                continue
-            return tree
-
-    def _xor(self):
-        tree = self._not()
-        while self._take("^"):
-            tree = ("xor", tree, self._not())
-        return tree
-
-    def _not(self):
-        if self._take("!"):
-            return ("not", self._not())
-        token = self._peek()
-        if token is None:
-            raise StudyError(f"{self.label}: when {self.text!r} is cut off")
-        self.position += 1
-        if token == ("mark", "("):
-            tree = self._or()
-            if not self._take(")"):
-                raise StudyError(f"{self.label}: when {self.text!r} lacks a ')'")
-        elif token[0] in ("pin", "constant"):
-            tree = token
-        else:
-            raise StudyError(f"{self.label}: cannot read when {self.text!r} at {token[1]!r}")
-        while self._take("'"):
-            tree = ("not", tree)
-        return tree
+    def value(self, state):
+        return netlist.evaluate(self.expression, state)
 
 
 def _numbers(text, label):
@@ -573,12 +497,7 @@ class Analysis:
 
 def read_analysis(path, name, inputs, outputs):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise StudyError(f"no Liberty file {path}") from None
-    except (OSError, ValueError) as error:
-        raise StudyError(f"cannot read the Liberty file {path}: {error}") from None
+    text = read_text(path, "Liberty file")
     try:
         library = liberty.parse(text, str(path))
     except CharError as error:
