@@ -286,10 +286,14 @@ Every edge of every input pair is first simulated at the middle of the grid in e
 other inputs and from several starting points: the DC operating point, after the same pair made the
 opposite edge 4 ns earlier, and after each other pair entered its value 4 ns earlier. A pass node
 stands at its DC level in the first case and well below it in the others, so the starting point changes
-the delay. For each arc the slowest of these is kept, and only that one is swept over the grid. At
-the first sizing, an output that a degraded high pulls down into 40 fF at slow needed more than 2 ns
-to settle, which is why the earlier edge comes 4 ns ahead and each transient runs 4 ns past the 50%
-point. An edge whose switched outputs are not within 2% of VDD of their new rails by then runs again to
+the delay. For each arc the slowest of these is kept, and its energies give the power tables. The
+slowest side state at a corner of the grid is not always the slowest at its middle, so every edge within
+1% of the kept one's delay is also simulated at the four corners of the grid. The kept edges are swept
+over the whole grid, with as few more as give every arc at each of these five points an edge within
+0.5 ps of its slowest contender there, and each delay and transition entry is that of the slowest
+swept edge at its point. At the first sizing, an output that a degraded high
+pulls down into 40 fF at slow needed more than 2 ns to settle, which is why the earlier edge comes 4 ns
+ahead and each transient runs 4 ns past the 50% point. An edge whose switched outputs are not within 2% of VDD of their new rails by then runs again to
 10 ns past the 50% point. A measurement stops with an error that names the cell, the edge, the slew and
 the load when the outputs have not settled by 10 ns, or when an output that the edge switches is not
 within 10% of VDD of its starting rail as the edge begins.
@@ -319,25 +323,93 @@ npx_cmp42 at the middle grid point alone, run once on its schematic, took 26.82 
 slow, and its middle delays were at most 0.13% (typ) and 0.58% (slow, X1 falling into C_N rising)
 below the slowest.
 
-A cell whose arcs keep more than eight edges has its sweep shared out over the workers once every
-search is done, eight edges to a share and each share in an ngspice process of its own, in the same
-order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave every table of the
-sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time: at typ it
-measures 330 edges at the middle point and sweeps 44 kept edges over the grid, 1430 transients of 56
-transistors, against 199 for npx_xor2. The core-minutes of each cell in CI are in the budget table that
-every run of ``.ci/run`` prints. In the run of 2026-12-21 at 4bd5381 on a clean clone held to two
-cores (``taskset -c 0,1``, JOBS=2) the characterisation took 69.34 core-minutes for 4662 transients,
-62.61 of them npx_cmp42 (30.95 at typ and 31.66 at slow), against a budget of 20
-(``budget:char_cmp42`` in ``signoff/pending``). Before the energy repair the two-core runs of
-2026-12-20 took 61.84 and 69.64 core-minutes for the same 4563 transients, and the run that wrote the
-Liberty files then took 50.21, so the core-minutes of one run say little about another, and settings
-are compared by their Newton iterations (Accuracy against time).
+A cell whose contenders or swept edges number more than eight has their runs shared out over the
+workers once every search is done, eight edges to a share and each share in an ngspice process of its
+own, in the same order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave every
+table of the sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time. In
+the run that wrote the committed Liberty files (``make views`` on 2026-12-21, six workers on a shared
+machine) it measured 330 edges at the middle point at typ, ran 197 contenders at the corners and swept
+61 edges over the grid, 2338 transients of 56 transistors, against 564 for npx_fa_ll and 199 for
+npx_xor2. The whole run took 7159 transients and 108.15 core-minutes, 96.68 of them npx_cmp42. The
+core-minutes of each cell in CI are in the budget table that every run of ``.ci/run`` prints, and the
+figure of the two-core run stands in ``budget:char_cmp42`` in ``signoff/pending``, against a budget of
+20. The two-core runs of 2026-12-20 took 61.84 and 69.64 core-minutes for the same 4563 transients, and
+the run that wrote the Liberty files then took 50.21, so the core-minutes of one run say little about
+another, and settings are compared by their Newton iterations (Accuracy against time).
 
 Run side by side on 2026-12-20, each held to two cores of its own with ``--jobs 2`` on the same
 extracted netlists, ``flupa char --corner typ,slow`` took 81.92 core-minutes (2530 s) at the first
 settings (the code of e2dfe3b) and 66.55 (2034 s) at the present ones. That is 19% less, against 34% fewer
 Newton iterations in the sample. What the time that does not follow the iterations is spent on was
 not measured.
+
+Re-simulation of the grid
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's arcs check simulates each arc at the middle of the grid. ``flupa grid`` holds the other
+entries. It re-simulates a corner's committed Liberty file at the four corners and the middle of the
+grid, over every edge of each arc in every side state and from every starting point of the search, on
+the characteriser's own deck, and counts the delay and transition entries that lie more than 5% or 2 ps
+from the slowest edge there. The transition is held to that of the slowest edge or of any edge within
+1 ps of its delay, since the simulation cannot order edges that close. It is the signoff bench of the
+rows grid_and2, grid_or2, grid_xor2 and grid_fa_ll at typ and slow.
+
+.. list-table:: Committed Liberty entries at the corners and middle of the grid (flupa grid --corner typ,slow, 2026-12-21)
+   :header-rows: 1
+
+   * - cell
+     - edges
+     - edge runs a corner
+     - misses at typ
+     - misses at slow
+     - largest delay score
+     - largest transition score
+   * - npx_and2
+     - 12
+     - 60
+     - 0
+     - 0
+     - 0.006
+     - 0.000
+   * - npx_or2
+     - 12
+     - 60
+     - 0
+     - 0
+     - 0.008
+     - 0.000
+   * - npx_xor2
+     - 24
+     - 120
+     - 0
+     - 0
+     - 0.008
+     - 0.000
+   * - npx_fa_ll
+     - 96
+     - 480
+     - 0
+     - 0
+     - 0.239
+     - 0.645
+   * - npx_cmp42
+     - 960
+     - 4800
+     - 4
+     - 2
+     - 0.623
+     - 1.697
+
+A score is the entry's error over its limit, so 1 is at the limit. npx_cmp42's 9600 transients are
+too many for CI, so its row comes from the measurement and comparison of ``flupa/study/grid.py`` called
+from a script on 2026-12-21, which took 229 core-minutes on a shared machine. Its six misses are three
+arcs, each in both related pins. CI to S_N falling at 20 ps and 1 fF at typ has a transition of 73.8 ps
+against 77.7 ps, because the slowest edges there (CI falling with one of X1 to X4 high) trail by 3.5% at
+the middle and are no contenders. X2 to C_N falling at 600 ps and 1 fF at typ reads 101.6 ps against
+94.4 ps, because the slowest edge (X2 rising with X1, X3 and X4 high, after X3 switched) lies in a side
+state whose other starting points the reduced search does not try. X2 to S_N falling at 600 ps and
+1 fF at slow reads 147.2 ps against 135.7 ps, because the three edges tied slowest there trail by 1.8
+to 2.7% at the middle. They stand in ``check:grid_cmp42`` in ``signoff/pending``.
 
 Accuracy against time
 ~~~~~~~~~~~~~~~~~~~~~

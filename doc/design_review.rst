@@ -8,7 +8,8 @@ DR23 and DR24 of the review of the landed measurement code, DR25 of the probe of
 DR26 to DR28 of the review of the slice's timing view, and DR29 to DR34 of the review of the energy
 definition after the sizing sweep, and DR35 to DR41 of the review of the adders' carry mux and sizing
 after the adders were first drawn, and DR44 of the review of the adders' characterisation, energy and
-cost (DR42 with the energy repair, and DR43 joins the table with the work that covers it). Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+cost (DR42 with the energy repair, and DR43 joins the table with the work that covers it), and DR45 of
+the re-simulation of the Liberty tables at the corners of the grid. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -462,3 +463,9 @@ figures. They stand as estimates until the bench in the last column measures the
        npx_cmp42 when ``flupa qcrit`` is built, and the work of DR42 and DR43 comes with rows of its own.
      - the budget table that ``.ci/run`` prints (``tools/budget.py``, ``tests/test_budget.py``), and the
        two-core run of ``.ci/run`` (``taskset -c 0,1``, JOBS=2) at each review
+   * - DR45
+     - Each arc swept only its slowest edge at the middle, so npx_fa_ll's S_N transition from B read 15%
+       fast at 600 ps, 1 fF.
+     - high
+     - Close contenders also run at the corners, and the slowest are swept.
+     - ``flupa grid``

@@ -66,6 +66,14 @@ def main(argv=None):
     power.add_argument("--build", default="build", help="folder with extracted/ (default build)")
     power.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
 
+    grid = commands.add_parser("grid", help="re-simulate the delay and transition tables at the corners and middle of the "
+                                            "grid over every edge of each arc")
+    grid.add_argument("name", metavar="CELL", help="a cell, such as npx_fa_ll")
+    grid.add_argument("--corner", default=None, help="corners, such as typ,slow (default: every corner)")
+    grid.add_argument("--build", default="build", help="folder with extracted/ (default build)")
+    grid.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    grid.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
+
     size = commands.add_parser("size", help="sweep the widths of npx_xor2 on extracted layouts and choose the library's sizing")
     size.add_argument("--form", choices=("module", "one-stage", "two-stage"), default="module",
                       help="module: npx_xor2 for the library's sizing (default); one-stage: the full adder's sum stage; "
@@ -123,6 +131,8 @@ def main(argv=None):
             return latch_command(args)
         elif args.command == "power":
             return power_command(args)
+        elif args.command == "grid":
+            return grid_command(args)
     except (BuildError, KitError, LayoutError, ViewError, UnknownCell, CharError, NetlistError, StudyError,
             usage.UsageError) as error:
         print(f"flupa: {error}", file=sys.stderr)
@@ -203,6 +213,14 @@ def latch_command(args):
     return 1 if held else 0
 
 
+def signoff_corner(table):
+    """The corner, netlist and run folder that signoff gives a bench, with the corner's entry of the Liberty table."""
+    setting, extracted, folder = study_run.signoff_setting()
+    if setting.name not in table:
+        raise StudyError(f"signoff's corner {setting.name} has no Liberty file in {corners.CONFIG}")
+    return setting, extracted, folder, table[setting.name]
+
+
 def power_command(args):
     from .rules import Kit
     from .study import power
@@ -211,10 +229,8 @@ def power_command(args):
     if args.signoff:
         if args.corner:
             raise StudyError("--signoff takes its corner from signoff")
-        setting, extracted, folder = study_run.signoff_setting()
-        if setting.name not in table:
-            raise StudyError(f"signoff's corner {setting.name} has no Liberty file in {corners.CONFIG}")
-        check = power.Power(args.name, setting, extracted, power.liberty_path(table[setting.name]), Kit())
+        setting, extracted, folder, corner = signoff_corner(table)
+        check = power.Power(args.name, setting, extracted, power.liberty_path(corner), Kit())
         result = check.run(folder / "power")
         for line in power.lines(result):
             print(line)
@@ -231,6 +247,38 @@ def power_command(args):
             print(line)
         print(f"# {result['seconds']:.1f} core-seconds")
     return 0
+
+
+def grid_command(args):
+    from .study import grid, power
+
+    table = corners.load()
+    if args.jobs is not None and args.jobs < 1:
+        raise StudyError("--jobs must be at least 1")
+    if args.signoff:
+        if args.corner or args.jobs:
+            raise StudyError("--signoff takes its corner from signoff and runs in one process")
+        setting, extracted, folder, corner = signoff_corner(table)
+        if abs(corner.vdd - setting.vdd) > 1e-9:
+            raise StudyError(f"signoff gives {setting.vdd:g} V at {corner.name}, the Liberty file {corner.vdd:g} V")
+        check = grid.Grid(args.name, corner, extracted, power.liberty_path(corner), header=list(setting.header))
+        result = check.run(folder / "grid")
+        for line in grid.lines(result):
+            print(line)
+        usage.record(folder, study_run.runs(result))
+        return 0
+    chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
+    kind = study_run.lookup(args.name)
+    missed = 0
+    for corner in chosen:
+        check = grid.Grid(kind.name, corner, Path(args.build) / "extracted" / f"{kind.name}.spice",
+                          power.liberty_path(corner))
+        result = check.run(Path(args.build) / "grid" / kind.name / corner.name, args.jobs)
+        for line in grid.lines(result):
+            print(line)
+        print(f"# {result['seconds'] / 60:.2f} core-minutes")
+        missed += len(grid.misses(result))
+    return 1 if missed else 0
 
 
 def sizing_table():

@@ -16,9 +16,9 @@ import pytest
 from flupa import ROOT
 from flupa.char import CharError, bench, corners, run
 from flupa.char.bench import Event
-from flupa.char.cell import (SHARE, Arc, Characteriser, choose, edge_energy, energy_shares, events, full_search,
-                             pin_capacitance, pin_power, quiet_events, scaled, search, settled, slowest, supply_energy,
-                             when)
+from flupa.char.cell import (SHARE, Arc, Characteriser, choose, contenders, edge_energy, energy_shares, events, finalists,
+                             full_search, leader, pin_capacitance, pin_power, quiet_events, scaled, search, settled, slowest,
+                             supply_energy, when)
 from flupa.char.session import Session
 from flupa.cli import main
 
@@ -641,13 +641,15 @@ def test_char_report_names_each_run():
     def result(cell, corner, seconds, kind):
         measured = 66 if kind == "reduced" else 96
         return {"cell": cell, "corner": corner, "seconds": seconds,
-                "search": {"kind": kind, "events": 96, "measured": measured, "swept": 16},
-                "runs": {"transients": measured + 16 * 25, "points": 8, "lengthened": 0}}
+                "search": {"kind": kind, "events": 96, "measured": measured, "screened": 30, "swept": 16},
+                "runs": {"transients": measured + 30 * 4 + 16 * 20, "points": 8, "lengthened": 0}}
     lines = run.report([result("npx_fa_ll", "typ", 150.0, "reduced"), result("npx_fa_ll", "slow", 102.0, "full")], [], {}, 80.0)
     assert lines == [
-        "char: npx_fa_ll at typ: reduced search, 66 of 96 edges at the middle point, 16 swept, 466 transients, 2.50 core-minutes",
-        "char: npx_fa_ll at slow: full search, 96 of 96 edges at the middle point, 16 swept, 496 transients, 1.70 core-minutes",
-        "char: 2 cell and corner runs, 962 transients, 4.20 core-minutes, 80 s wall"]
+        "char: npx_fa_ll at typ: reduced search, 66 of 96 edges at the middle point, 30 at the corners, 16 swept, "
+        "506 transients, 2.50 core-minutes",
+        "char: npx_fa_ll at slow: full search, 96 of 96 edges at the middle point, 30 at the corners, 16 swept, "
+        "536 transients, 1.70 core-minutes",
+        "char: 2 cell and corner runs, 1042 transients, 4.20 core-minutes, 80 s wall"]
 
 
 # cells of two stages
@@ -937,10 +939,12 @@ class PlanSession:
 def test_a_plan_that_keeps_one_share_sweeps_in_its_own_process(tmp_path, typ, monkeypatch):
     characteriser = Characteriser("npx_and2", typ, stand_in(tmp_path, "npx_and2"))
     measured = []
+    order = {}
 
     def measure(session, event, edges, slew, load_value, leakage):
         measured.append((event, slew, load_value))
-        delay = 1e-10 + 1e-12 * len(measured)
+        # every edge a tenth slower than the one before, so that each arc has one contender
+        delay = 1e-10 * (1 + 0.1 * order.setdefault(event, len(order)))
         return {"outputs": {output: {"delay": delay, "slew": 1e-10} for output in edges}, "energy": 1e-14, "drawn": {}}
 
     monkeypatch.setattr(characteriser, "session", lambda folder: PlanSession())
@@ -948,9 +952,115 @@ def test_a_plan_that_keeps_one_share_sweeps_in_its_own_process(tmp_path, typ, mo
     monkeypatch.setattr(characteriser, "measure", measure)
     plan = characteriser.plan(tmp_path / "run")
     assert 0 < len(plan["kept"]) <= SHARE
+    assert plan["screened"] == plan["kept"]
     assert set(plan["tables"]) == set(plan["kept"])
     grid = len(characteriser.slews) * len(characteriser.loads)
     assert all(len(tables) == grid for tables in plan["tables"].values())
     # and the four edges that switch nothing are measured at every slew
     assert len(plan["quiet"]) == 4
     assert all(len(energies) == len(characteriser.slews) for energies in plan["quiet"].values())
+
+
+# the slowest edge of every grid point
+
+def point(delay_ps, slew_ps=100.0, output="Y"):
+    return {"outputs": {output: {"delay": delay_ps * 1e-12, "slew": slew_ps * 1e-12}}, "energy": 1e-14}
+
+
+def test_contenders_lie_within_one_percent_in_either_order():
+    first, second, third = (side_event("A", True, (("B", value),), history) for value, history in ((0, "dc"), (1, "dc"), (1, "own")))
+    delays = {first: 100.0, second: 99.1, third: 98.9}
+    for order in ((first, second, third), (third, second, first)):
+        middle = {event: ({"Y": "rise"}, point(delays[event])) for event in order}
+        assert contenders(middle) == {Arc("A", "Y", "rise"): [first, second]}
+
+
+def cover_case():
+    """A kept edge, two edges that each lead at one corner, one within 0.4 ps of both and one 0.6 ps behind both."""
+    kept, first, second, both, behind = (side_event("A", True, (("B", value),), history)
+                                         for value, history in ((0, "dc"), (1, "dc"), (0, "own"), (1, "own"), (0, "B")))
+    grids = {
+        kept: {(1, 1): point(100), (0, 0): point(50), (2, 2): point(300)},
+        first: {(1, 1): point(99.5), (0, 0): point(52), (2, 2): point(290)},
+        second: {(1, 1): point(99.4), (0, 0): point(40), (2, 2): point(305)},
+        both: {(1, 1): point(99.3), (0, 0): point(51.6), (2, 2): point(304.6)},
+        behind: {(1, 1): point(99.2), (0, 0): point(51.4), (2, 2): point(304.4)},
+    }
+    return kept, first, second, both, behind, grids
+
+
+POINTS = [(1, 1), (0, 0), (2, 2)]
+
+
+def test_finalists_take_the_fewest_edges_within_half_a_picosecond():
+    arc = Arc("A", "Y", "rise")
+    kept, first, second, both, behind, grids = cover_case()
+    for order in ([kept, first, second, both, behind], [behind, both, second, first, kept]):
+        found = finalists({arc: order}, grids, POINTS, kept=[kept])
+        assert found == {arc: [event for event in order if event in (kept, both)]}
+
+
+def test_an_edge_past_the_tie_serves_no_point():
+    arc = Arc("A", "Y", "rise")
+    kept, first, second, both, behind, grids = cover_case()
+    for order in ([kept, first, second, behind], [behind, second, first, kept]):
+        found = finalists({arc: order}, grids, POINTS, kept=[kept])
+        assert found == {arc: [event for event in order if event in (kept, first, second)]}
+
+
+def test_of_edges_that_serve_alike_the_first_in_contest_is_swept():
+    arc = Arc("A", "Y", "rise")
+    kept, first, _, both, _, grids = cover_case()
+    # both serves the lightest corner alone once the heaviest is the kept edge's
+    grids[kept][2, 2] = point(310)
+    for order in ([kept, first, both], [kept, both, first]):
+        found = finalists({arc: order}, grids, POINTS, kept=[kept])
+        assert found == {arc: [kept, order[1]]}
+
+
+def test_kept_edges_are_swept_where_they_lead_nowhere():
+    arc = Arc("A", "Y", "rise")
+    kept, first, second, _, _, grids = cover_case()
+    grids[kept] = {point_index: point(10) for point_index in POINTS}
+    grids[first][1, 1] = point(101)
+    for order in ([kept, first, second], [second, first, kept]):
+        found = finalists({arc: order}, grids, POINTS, kept=[kept])
+        assert found == {arc: [event for event in order if event in (kept, first, second)]}
+
+
+def test_leader_in_both_orders_and_the_first_of_equals():
+    arc = Arc("A", "Y", "rise")
+    early, late = side_event("A", True, (("B", 0),)), side_event("A", True, (("B", 1),))
+    grids = {early: {(0, 0): point(50), (1, 1): point(100)}, late: {(0, 0): point(52), (1, 1): point(100)}}
+    for order in ([early, late], [late, early]):
+        assert leader(arc, order, grids, (0, 0)) is late
+        assert leader(arc, order, grids, (1, 1)) is order[0]
+
+
+def test_each_entry_follows_the_slowest_finalist_there(tmp_path, typ):
+    characteriser = Characteriser("npx_and2", typ, stand_in(tmp_path, "npx_and2"), slews=(0.05e-9, 0.2e-9),
+                                  loads=(2e-15, 8e-15))
+    middle_point = characteriser.middle_point
+    assert middle_point == (1, 1)
+    assert characteriser.corner_points == [(0, 0), (0, 1), (1, 0)]
+    arcs = {}
+    for output in characteriser.outputs:
+        function = characteriser.functions[output]
+        for pin in function.pins():
+            for edge in ("rise", "fall"):
+                arcs[Arc(characteriser.pair_of(pin), output, edge)] = None
+    tables, finals, choice = {}, {}, {}
+    for number, arc in enumerate(arcs):
+        slow, fast = side_event(arc.pair, True, (("X", number),)), side_event(arc.pair, True, (("X", number), ("Z", 1)))
+        # the kept edge leads at the middle, the other at the fastest slew and lightest load, with a longer transition
+        tables[slow] = {(i, j): point(200 + 10 * i + j, 100, arc.output) for i in range(2) for j in range(2)}
+        tables[fast] = {(i, j): point(190 + 30 * (i == 0 and j == 0), 140, arc.output) for i in range(2) for j in range(2)}
+        tables[slow][1, 1]["energy"] = 4e-14
+        finals[arc], choice[arc] = [slow, fast], slow
+    shares = {arc: 2e-14 for arc in arcs}
+    views = characteriser.output_views(choice, finals, tables, shares)
+    arc = views["Y"]["arcs"][0]
+    assert [value for row in arc["cell_rise"] for value in row] == pytest.approx([0.22, 0.201, 0.21, 0.211])
+    assert [value for row in arc["rise_transition"] for value in row] == pytest.approx([0.14, 0.1, 0.1, 0.1])
+    # the energy follows the kept edge, scaled to the mean share
+    assert arc["rise_power"][1][1] == pytest.approx(0.02)

@@ -17,7 +17,7 @@ ROWS = [
     ("  install and unit tests", None, "tests"),
     ("  drawing and extraction", None, "extract"),
     ("characterisation of every cell at both corners", 20, "char"),
-    ("benches of signoff's spec rows (noise margins, switching points, latch)", 3, "benches"),
+    ("benches of signoff's spec rows (noise margins, switching points, latch, Liberty grid)", 3, "benches"),
     ("power benches of the energy tables", 2, "power"),
     ("critical charge of every node at both corners", 35, None),
     ("slice simulation at the transistor level and its STA", 5, None),

@@ -95,10 +95,11 @@ REFERENCE = Settings()
 SETTINGS = Settings(max_step=200e-12, gmin_first=True)
 
 
-def deck(cell, ports, inputs, outputs, netlist, corner, kit, settings=SETTINGS):
+def deck(cell, ports, inputs, outputs, netlist, corner, kit, settings=SETTINGS, header=None):
+    """The deck of one cell at one corner; header replaces the kit's model lines, as signoff gives them to a bench."""
     lines = [
         f"* {cell} characterisation at {corner.name}: {corner.describe()}",
-        *model_lines(corner, kit),
+        *(header if header is not None else model_lines(corner, kit)),
         f".include {netlist}",
         settings.options(),
         f"xdut {' '.join(node(port) for port in ports)} {cell}",

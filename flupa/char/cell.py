@@ -5,6 +5,7 @@ import hashlib
 import itertools
 import re
 import time
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,9 +21,15 @@ SLEWS = (0.02e-9, 0.05e-9, 0.12e-9, 0.3e-9, 0.6e-9)
 LOADS = (1e-15, 4e-15, 12e-15, 36e-15, 110e-15)
 # a cell with more edges than this finds each arc's slowest side state from DC before it tries the histories
 FULL_SEARCH = 100
-# kept edges swept in one ngspice process; a cell that keeps more has its sweep shared out over the workers
+# edges run in one ngspice process at the corners of the grid or over it; a cell with more has them shared
+# out over the workers
 SHARE = 8
 SEARCHES = ("full", "reduced", "dc")
+# an edge within this share of its arc's slowest at the middle point is run at the corners of the grid too,
+# because the slowest side state at a corner can trail at the middle (npx_cmp42's C_N from X4, 20 ps and 1 fF)
+CONTEST = 0.01
+# an edge this close to the slowest at a point holds that point's entry: the simulation cannot order them
+TIE = 0.5e-12
 
 
 @dataclass(frozen=True)
@@ -52,6 +59,49 @@ def choose(middle):
             arc = Arc(event.pair, output, edge)
             candidates.setdefault(arc, []).append((event, figures["outputs"][output]["delay"]))
     return {arc: slowest(found) for arc, found in candidates.items()}
+
+
+def contenders(middle, share=CONTEST):
+    """The edges of every arc whose delay at the middle point is within share of its slowest, slowest first."""
+    candidates = {}
+    for event, (edges, figures) in middle.items():
+        for output, edge in edges.items():
+            candidates.setdefault(Arc(event.pair, output, edge), []).append((event, figures["outputs"][output]["delay"]))
+    found = {}
+    for arc, measured in candidates.items():
+        worst = max(delay for _, delay in measured)
+        near = [(event, delay) for event, delay in measured if delay >= worst * (1 - share)]
+        found[arc] = [event for event, _ in sorted(near, key=lambda item: -item[1])]
+    return found
+
+
+def finalists(contest, grids, points, kept=(), tie=TIE):
+    """The edges of every arc that are swept, in their order of contest: the kept ones, then the fewest further
+    edges that give every arc at every point an edge within tie of its slowest contender there.
+
+    grids maps each contending edge to its figures at the points, by (slew, load) index. Each further edge is
+    the one that serves the most arcs and points still without one; of equal counts the first in contest wins.
+    """
+    order = list(dict.fromkeys([*kept, *(event for contending in contest.values() for event in contending)]))
+    needs = []
+    for arc, contending in contest.items():
+        for point in points:
+            delays = {event: grids[event][point]["outputs"][arc.output]["delay"] for event in contending}
+            worst = max(delays.values())
+            needs.append({event for event, delay in delays.items() if delay >= worst - tie})
+    chosen = set(kept)
+    needs = [need for need in needs if not need & chosen]
+    while needs:
+        served = Counter(event for need in needs for event in need)
+        best = max(order, key=lambda event: served[event])
+        chosen.add(best)
+        needs = [need for need in needs if best not in need]
+    return {arc: [event for event in contending if event in chosen] for arc, contending in contest.items()}
+
+
+def leader(arc, events, grid_of, point):
+    """The slowest of an arc's edges at one grid point; the first of equal delays wins."""
+    return slowest((event, grid_of[event][point]["outputs"][arc.output]["delay"]) for event in events)
 
 
 def pin_capacitance(middle, inputs, pairs, vdd):
@@ -231,7 +281,7 @@ def digest(path):
 
 class Characteriser:
     def __init__(self, name, corner, build, kit_name="ihp-sg13g2", slews=SLEWS, loads=LOADS, search=None,
-                 settings=None):
+                 settings=None, extracted=None, header=None):
         self.slews, self.loads = tuple(slews), tuple(loads)
         self.settings = settings or bench.SETTINGS
         self.lengthened = 0
@@ -242,10 +292,11 @@ class Characteriser:
         self.kind = lookup(name)
         self.name = self.kind.name
         self.corner = corner
-        self.build = Path(build)
-        self.extracted = self.build / "extracted" / f"{self.name}.spice"
+        self.build = Path(build) if build is not None else None
+        self.extracted = Path(extracted) if extracted is not None else self.build / "extracted" / f"{self.name}.spice"
         if not self.extracted.is_file():
             raise CharError(f"{self.name}: no extracted netlist {self.extracted} (run signoff extract first)")
+        self.header = header
         try:
             # ngspice passes over some garbled lines without a word, so the reader of the studies sees the netlist first
             extracted = netlist.parse(self.extracted.read_text(), str(self.extracted), name=self.name, parasitics=True).ports
@@ -261,27 +312,40 @@ class Characteriser:
         self.inputs = self.kind.inputs
         self.outputs = list(self.kind.outputs)
         self.pairs = netlist.pairs(self.inputs)
-        self.area = lef_area(self.build / "lef" / f"{self.name}.lef")
+        # a bench that measures edges alone has no build, and so no area
+        self.area = lef_area(self.build / "lef" / f"{self.name}.lef") if self.build is not None else None
         self.kit = Kit(kit_name)
         self.vdd = corner.vdd
 
     def deck(self):
         return bench.deck(self.name, self.ports, self.inputs, self.outputs, self.extracted.resolve(), self.corner, self.kit,
-                          self.settings)
+                          self.settings, self.header)
 
     def session(self, folder):
         return Session(Path(folder), self.deck(), bench.init_lines(self.kit))
 
     def run(self, folder):
         """The whole characterisation in one ngspice process."""
-        plan = self.plan(folder, sweep_all=True)
+        plan = self.plan(folder, every_phase=True)
         return self.result(plan, plan["tables"], plan["seconds"])
 
-    def plan(self, folder, sweep_all=False):
-        """Leakage, the search at the middle point and each arc's choice, in one ngspice process.
+    @property
+    def middle_point(self):
+        return len(self.slews) // 2, len(self.loads) // 2
 
-        The sweep follows in the same process when sweep_all is set or the kept edges fit one share;
-        otherwise the plan lists the kept edges for sweep_part to share out.
+    @property
+    def corner_points(self):
+        """The corners of the grid, by (slew, load) index, where they are not its middle."""
+        last = (len(self.slews) - 1, len(self.loads) - 1)
+        found = dict.fromkeys((i, j) for i in (0, last[0]) for j in (0, last[1]))
+        return [point for point in found if point != self.middle_point]
+
+    def plan(self, folder, every_phase=False):
+        """Leakage, the search at the middle point and each arc's contending edges, in one ngspice process.
+
+        The contenders' runs at the corners of the grid and the sweep of the finalists follow in the same
+        process when every_phase is set or the contenders fit one share; otherwise the plan lists them for
+        screen_part and sweep_part to share out.
         """
         started = time.process_time()
         session = self.session(folder)
@@ -292,28 +356,46 @@ class Characteriser:
             middle = search(every, lambda event, edges: self.measure(session, event, edges, *self.middle, leakage), full,
                             histories=self.search != "dc")
             choice = choose(middle)
-            kept = list(dict.fromkeys(choice.values()))
+            contest = contenders(middle)
+            screened = list(dict.fromkeys(event for contending in contest.values() for event in contending))
             load_value = self.middle[1]
             quiet = {event: [self.measure(session, event, {}, slew, load_value, leakage)["energy"] for slew in self.slews]
                      for event in quiet_events(self.functions, self.pairs)}
-            tables = None
-            if sweep_all or len(kept) <= SHARE:
-                tables = self.sweep(session, kept, middle, leakage)
+            plan = {"leakage": leakage, "middle": middle, "choice": choice, "contest": contest, "screened": screened,
+                    "full": full, "quiet": quiet, "events": len(every), "grids": None, "finals": None, "kept": None,
+                    "tables": None}
+            if every_phase or len(screened) <= SHARE:
+                self.settle(plan, self.screen(session, screened, middle, leakage))
+                plan["tables"] = self.sweep(session, plan["kept"], plan["grids"], middle, leakage)
         finally:
             spice_seconds = session.close()
-        return {"leakage": leakage, "middle": middle, "choice": choice, "kept": kept, "full": full, "quiet": quiet,
-                "events": len(every), "tables": tables, "seconds": spice_seconds + time.process_time() - started,
-                "runs": self.count(session)}
+        plan["seconds"] = spice_seconds + time.process_time() - started
+        plan["runs"] = self.count(session)
+        return plan
+
+    def settle(self, plan, grids):
+        """The finalists of a plan from its contenders' figures at the corners and middle of the grid."""
+        plan["grids"] = grids
+        plan["finals"] = finalists(plan["contest"], grids, [self.middle_point] + self.corner_points,
+                                   kept=plan["choice"].values())
+        plan["kept"] = list(dict.fromkeys(event for finals in plan["finals"].values() for event in finals))
+
+    def screen_part(self, folder, plan, screened):
+        """Some contenders of a plan at the corners of the grid, in an ngspice process of their own."""
+        return self._part(folder, lambda session: self.screen(session, screened, plan["middle"], plan["leakage"]))
 
     def sweep_part(self, folder, plan, kept):
-        """Tables of some of a plan's kept edges, in an ngspice process of their own, the seconds spent and the runs."""
+        """Tables of some of a plan's finalists, in an ngspice process of their own, the seconds spent and the runs."""
+        return self._part(folder, lambda session: self.sweep(session, kept, plan["grids"], plan["middle"], plan["leakage"]))
+
+    def _part(self, folder, job):
         started = time.process_time()
         session = self.session(folder)
         try:
-            tables = self.sweep(session, kept, plan["middle"], plan["leakage"])
+            found = job(session)
         finally:
             spice_seconds = session.close()
-        return tables, spice_seconds + time.process_time() - started, self.count(session)
+        return found, spice_seconds + time.process_time() - started, self.count(session)
 
     def count(self, session):
         return {"transients": session.runs["tran"], "points": session.runs["op"], "lengthened": self.lengthened}
@@ -347,11 +429,13 @@ class Characteriser:
             "slews": [value * 1e9 for value in self.slews],
             "loads": [value * 1e12 for value in self.loads],
             "inputs": inputs,
-            "outputs": self.output_views(choice, tables, energy_shares(middle)),
+            "outputs": self.output_views(choice, plan["finals"], tables, energy_shares(middle)),
             "leakage": [{"when": when, "value": value} for when, value in plan["leakage"].items()],
             "choices": {f"{arc.pair} {arc.output} {arc.edge}": event.label() for arc, event in choice.items()},
+            "finalists": {f"{arc.pair} {arc.output} {arc.edge}": [event.label() for event in events]
+                          for arc, events in plan["finals"].items()},
             "search": {"kind": "full" if plan["full"] else self.search or "reduced", "events": plan["events"],
-                       "measured": len(middle), "swept": len(tables)},
+                       "measured": len(middle), "screened": len(plan["screened"]), "swept": len(tables)},
             "settings": dataclasses.asdict(self.settings),
             "seconds": seconds,
             "runs": runs or plan["runs"],
@@ -394,15 +478,28 @@ class Characteriser:
                             load_value * rises)
         return {"outputs": figures, "energy": energy, "total": total, "drawn": drawn, "closes": stop - timing.middle}
 
-    def sweep(self, session, kept, middle, leakage):
+    def screen(self, session, screened, middle, leakage):
+        """Figures of the contenders at the corners of the grid, beside those of the search at its middle."""
+        grids = {}
+        for event in screened:
+            edges, figures = middle[event]
+            grid = {self.middle_point: figures}
+            for i, j in self.corner_points:
+                grid[i, j] = self.measure(session, event, edges, self.slews[i], self.loads[j], leakage)
+            grids[event] = grid
+        return grids
+
+    def sweep(self, session, kept, grids, middle, leakage):
+        """Figures of the finalists over the whole grid, beside those already run."""
         tables = {}
         for event in kept:
             edges = middle[event][0]
-            grid = {}
+            grid = dict(grids[event])
             for i, slew in enumerate(self.slews):
                 for j, load_value in enumerate(self.loads):
-                    grid[i, j] = self.measure(session, event, edges, slew, load_value, leakage)
-            tables[event] = grid
+                    if (i, j) not in grid:
+                        grid[i, j] = self.measure(session, event, edges, slew, load_value, leakage)
+            tables[event] = {(i, j): grid[i, j] for i in range(len(self.slews)) for j in range(len(self.loads))}
         return tables
 
     def leakage(self, session):
@@ -415,9 +512,10 @@ class Characteriser:
             found[when(state, self.inputs)] = power * 1e12
         return found
 
-    def output_views(self, choice, tables, shares):
+    def output_views(self, choice, finals, tables, shares):
+        """Each arc's delay and transition from its slowest finalist at every grid point, and its energy from the edge
+        kept at the middle point."""
         views = {}
-        middle_point = (len(self.slews) // 2, len(self.loads) // 2)
         for output in self.outputs:
             function = self.functions[output]
             arcs = []
@@ -428,10 +526,11 @@ class Characteriser:
                     key = Arc(pair, output, edge)
                     if key not in choice:
                         raise CharError(f"{self.name}: no edge of {pin} makes {output} {edge}")
-                    grid = tables[choice[key]]
-                    arc[f"cell_{edge}"] = self.table(grid, lambda point: point["outputs"][output]["delay"] * 1e9)
-                    arc[f"{edge}_transition"] = self.table(grid, lambda point: point["outputs"][output]["slew"] * 1e9)
-                    energies = scaled(grid, shares[key], f"{self.name} {pin} to {output} {edge}", middle_point)
+                    leaders = {point: tables[leader(key, finals[key], tables, point)][point] for point in tables[choice[key]]}
+                    arc[f"cell_{edge}"] = self.table(leaders, lambda point: point["outputs"][output]["delay"] * 1e9)
+                    arc[f"{edge}_transition"] = self.table(leaders, lambda point: point["outputs"][output]["slew"] * 1e9)
+                    energies = scaled(tables[choice[key]], shares[key], f"{self.name} {pin} to {output} {edge}",
+                                      self.middle_point)
                     arc[f"{edge}_power"] = [[energies[i, j] * 1e12 for j in range(len(self.loads))]
                                             for i in range(len(self.slews))]
                 arcs.append(arc)

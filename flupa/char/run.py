@@ -21,6 +21,11 @@ def _plan(name, corner, build, grid):
     return Characteriser(name, corner, build, **grid).plan(_folder(build, name, corner))
 
 
+def _screen(name, corner, build, grid, plan, index, screened):
+    folder = _folder(build, name, corner) / f"screen{index}"
+    return Characteriser(name, corner, build, **grid).screen_part(folder, plan, screened)
+
+
 def _part(name, corner, build, grid, plan, index, kept):
     folder = _folder(build, name, corner) / f"sweep{index}"
     return Characteriser(name, corner, build, **grid).sweep_part(folder, plan, kept)
@@ -34,7 +39,7 @@ def _store(result, folder):
 
 
 def shares(kept, size=SHARE):
-    """The kept edges in shares of a fixed size, in order, so that a run's split never hangs on the core count."""
+    """Edges in shares of a fixed size, in order, so that a run's split never hangs on the core count."""
     return [kept[start:start + size] for start in range(0, len(kept), size)]
 
 
@@ -60,30 +65,37 @@ def characterise(names, corners, build="build", jobs=None, grid=None):
             # fail on a missing netlist or schematic before any worker starts
             Characteriser(kind.name, corner, build, **grid)
             _writable(build / "char" / kind.name / corner.name)
-    # the searches first, then the sweeps of the cells that keep more edges than one share, spread out
+    # the searches first, then the contenders at the corners of the grid and the sweeps of the finalists of the
+    # cells that have more edges than one share, spread out
     tasks = [(kind.name, corner, build, grid) for kind in kinds for corner in corners]
     plans, failures = spread(_plan, tasks, jobs, CharError, lambda task: f"{task[0]} at {task[1].name}")
     if failures:
         raise CharError("; ".join(failures))
-    parts = []
-    for task, plan in zip(tasks, plans):
-        if plan["tables"] is None:
-            parts += [task + (plan, index, kept) for index, kept in enumerate(shares(plan["kept"]))]
-    swept, failures = spread(_part, parts, jobs, CharError, lambda part: f"{part[0]} at {part[1].name}, share {part[5]}")
-    if failures:
-        raise CharError("; ".join(failures))
+    spent = [(plan["seconds"], dict(plan["runs"])) for plan in plans]
+    for job, listed, name in ((_screen, "screened", "screen"), (_part, "kept", "sweep")):
+        parts = []
+        for number, (task, plan) in enumerate(zip(tasks, plans)):
+            if plan["tables"] is None:
+                parts += [(number, task + (plan, index, share)) for index, share in enumerate(shares(plan[listed]))]
+        found, failures = spread(job, [part for _, part in parts], jobs, CharError,
+                                 lambda part: f"{part[0]} at {part[1].name}, {name} share {part[5]}")
+        if failures:
+            raise CharError("; ".join(failures))
+        gathered = {}
+        for (number, _), (figures, seconds, runs) in zip(parts, found):
+            gathered.setdefault(number, {}).update(figures)
+            total, counted = spent[number]
+            spent[number] = (total + seconds, {key: counted[key] + runs[key] for key in counted})
+        for number, figures in gathered.items():
+            task, plan = tasks[number], plans[number]
+            if job is _screen:
+                Characteriser(*task[:3], **task[3]).settle(plan, figures)
+            else:
+                plan["tables"] = figures
     results = []
-    for task, plan in zip(tasks, plans):
+    for task, plan, (seconds, runs) in zip(tasks, plans, spent):
         name, corner = task[0], task[1]
-        tables, seconds, runs = plan["tables"], plan["seconds"], dict(plan["runs"])
-        if tables is None:
-            tables = {}
-            for part, (found, spent, counted) in zip(parts, swept):
-                if part[0] == name and part[1] is corner:
-                    tables.update(found)
-                    seconds += spent
-                    runs = {key: runs[key] + counted[key] for key in runs}
-        result = Characteriser(name, corner, build, **grid).result(plan, tables, seconds, runs)
+        result = Characteriser(name, corner, build, **grid).result(plan, plan["tables"], seconds, runs)
         _store(result, _folder(build, name, corner))
         results.append(result)
     written, lacking = [], {}
@@ -137,7 +149,7 @@ def report(results, written, lacking, wall):
     for result in results:
         found = result["search"]
         lines.append(f"char: {result['cell']} at {result['corner']}: {found['kind']} search, {found['measured']} of "
-                     f"{found['events']} edges at the middle point, {found['swept']} swept, "
+                     f"{found['events']} edges at the middle point, {found['screened']} at the corners, {found['swept']} swept, "
                      f"{result['runs']['transients']} transients, {result['seconds'] / 60:.2f} core-minutes")
     seconds = sum(result["seconds"] for result in results)
     transients = sum(result["runs"]["transients"] for result in results)

@@ -45,6 +45,7 @@ file holds a row.
     flupa series                       # series pass devices before each restoring inverter, every schematic
     flupa latch --corner typ,slow      # the adders from every select pair high, in every input state
     flupa power fa_ll --corner typ,slow   # 64 random edges against a power analysis on the Liberty files
+    flupa grid fa_ll --corner typ,slow    # the Liberty tables at the corners and middle of the grid, every edge
     flupa size --form one-stage --check   # the one-stage full adder's sum stage, swept
     flupa forms                        # both full adder forms compared
     flupa cost char                    # the characteriser's settings, accuracy against time
@@ -97,6 +98,13 @@ the library's inverters, totals every supply and compares it with a power analys
 sequence on the Liberty file of the corner. It prints `bench_fj`, `analysis_fj`, `error_pct` and
 `edges`, works in `build/power/CELL/CORNER`, and is the signoff bench of the spec rows power_fa_ll and
 power_cmp42 (`doc/cells.rst`, Power bench).
+
+`flupa grid` re-simulates the committed Liberty file of a corner at the four corners and the middle of
+the grid, over every edge of each arc (every side state and starting point), and counts the delay and
+transition entries more than 5% or 2 ps from the slowest edge. It prints `grid_misses`, the largest
+score of each kind (1 at the limit) and each miss, works in `build/grid/CELL/CORNER`, exits with 1 on a
+miss, and is the signoff bench of the spec rows grid_and2, grid_or2, grid_xor2 and grid_fa_ll
+(`doc/cells.rst`, Characterisation). npx_cmp42 is run by hand and not in CI.
 
 `flupa size --form one-stage` sweeps the sum stage of the one-stage full adder the same way, in
 `build/forms/POINT`, writes `doc/study/forms.csv` and never changes the library's sizing. With `--check`
