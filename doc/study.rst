@@ -317,7 +317,10 @@ run of 2026-12-20 at 3196072 on a clean clone held to two cores (``taskset -c 0,
 benches of signoff's spec rows took 13.86 core-minutes in 614 simulator runs, 10.92 of them the
 noise-margin bench of npx_cmp42 and 1.86 its forced-start bench. In the two-core run of 2026-12-21 at
 4bd5381 the same benches took 15.36 core-minutes, 12.39 of them the noise-margin bench of npx_cmp42, and
-the power benches of ``doc/cells.rst`` 0.74 in four runs, against a row of 2.
+the power benches of ``doc/cells.rst`` 0.74 in four runs, against a row of 2. In the two-core run of 2026-12-21 at
+d11f301, with the Liberty grid benches of ``doc/cells.rst`` (Re-simulation of the grid) added, the benches
+took 27.55 core-minutes in 2054 simulator runs, 14.49 of them the noise-margin bench of npx_cmp42 and
+9.56 the grid benches, while other runs shared the machine's other six cores.
 
 Sizing
 ------
