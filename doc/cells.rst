@@ -283,6 +283,11 @@ runs one thread, set in its run folder's ``.spiceinit`` and again in its first c
      - 125 C
      - ``lib/npcpl_slow_1p08V_125C.lib``
 
+The Liberty files and the specification rows cover 25 to 125 C at these supplies. The slow corner does
+not bound colder operation. At ss, 1.08 V and -40 C the degraded-high pass nodes rise far more slowly,
+the cells are several times slower than the slow Liberty file and they fail the noise-margin rows, so
+cold operation is not covered (``corner:fast`` in ``signoff/pending``).
+
 The grid holds five input slews (20, 50, 120, 300 and 600 ps, 20 to 80%) and five loads (1, 4, 12, 36
 and 110 fF on each output). Inputs are straight ramps, and delays are taken between the 50% points.
 Every edge of every input pair is first simulated at the middle of the grid in every state of the

@@ -179,6 +179,11 @@ the project and runs `make cells` there, so `make signoff` takes only a `BUILD` 
 | npx_fa_ll | S = A ^ B ^ CI, CO = A & B \| CI & (A ^ B) | two-stage form, drawn from stages, characterised at typ and slow (`doc/cells.rst`, Adders) |
 | npx_cmp42 | S, C and CO of a 4-2 counter, CO independent of CI | two counters of the npx_fa_ll form in one cell, as npx_fa_ll |
 
+The Liberty files are `lib/npcpl_typ_1p20V_25C.lib` (tt, 1.20 V, 25 C) and
+`lib/npcpl_slow_1p08V_125C.lib` (ss, 1.08 V, 125 C). They and the specification rows cover 25 to 125 C.
+The slow corner does not bound colder operation: at ss, 1.08 V and -40 C the cells are several times
+slower than the slow Liberty file and fail the noise-margin rows, so cold operation is not covered.
+
 Everything else that the requirements name is listed in `signoff/pending`, which `.ci/run` prints.
 
 ## Layout of the repository
