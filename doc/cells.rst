@@ -122,12 +122,9 @@ column as ``doc/template.rst`` (Stages and columns) gives them. Pass transistors
 stages and the buffers take the library's inverters (Wn/Wp 4/1 um), and the sum and carry stages (S
 and CO, and M and C in npx_cmp42) take Wn/Wp 6/0.6 um, which ``flupa size --form two-stage`` chose on
 extracted layouts because the library's inverters leave the sum stage's NM_H at slow under the limit
-(``doc/study.rst``, Full adder forms). P2 of npx_cmp42 takes 6/0.6 um as well. While P2 and P2_N
-are both high its S stage joins CI to CI_N, and the wider nMOS and narrower pMOS shorten that overlap,
-so that a carry output of the next counter, which restores through 0.6 um, brings CI_N back in time
-for QS_N. The counter is slower for it (``doc/study.rst``, Cells of two or more stages).
+(``doc/study.rst``, Full adder forms).
 
-.. list-table:: Adders as drawn and characterised (flupa char --corner typ,slow, 2026-12-21); delays at typ
+.. list-table:: Adders as drawn and characterised (flupa char --corner typ,slow, 2026-12-20); delays at typ
    :header-rows: 1
 
    * - cell
@@ -151,13 +148,13 @@ for QS_N. The counter is slower for it (``doc/study.rst``, Cells of two or more 
      - 362.88
      - 56
      - 1
-     - 787 (X1, S falling)
-     - C 803 (X1, C_N falling), CO 399 (X2, CO_N falling)
-     - 229 (C_N rising)
+     - 694 (X1, S falling)
+     - C 709 (X1, C_N falling), CO 401 (X2, CO_N falling)
+     - 231 (C_N rising)
 
 Delays are those of the committed typical Liberty at the middle of its grid (120 ps input slew, 12 fF
 on each output), from the input's 50% point to the output's. At slow the same arcs are 582 and 611 ps
-for npx_fa_ll, 1237, 1266 and 641 ps for npx_cmp42, and 337 and 335 ps from CI. The series count is that of
+for npx_fa_ll, 1107, 1135 and 646 ps for npx_cmp42, and 337 ps from CI. The series count is that of
 ``flupa series`` below, and the transistor count that of the schematic, which signoff's lvs matched.
 The noise margins of both cells are in ``doc/study.rst`` (Cells of two or more stages).
 
@@ -336,9 +333,9 @@ workers once every search is done, eight edges to a share and each share in an n
 own, in the same order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave every
 table of the sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time. In
 the run that wrote the committed Liberty files (``make views`` on 2026-12-21, six workers on a shared
-machine) it measured 315 edges at the middle point at typ, ran 166 contenders at the corners and swept
-43 edges over the grid, 1839 transients of 56 transistors, against 564 for npx_fa_ll and 244 for
-npx_xor2. The whole run took 6301 transients and 86.90 core-minutes, 76.03 of them npx_cmp42. The
+machine) it measured 330 edges at the middle point at typ, ran 197 contenders at the corners and swept
+61 edges over the grid, 2338 transients of 56 transistors, against 564 for npx_fa_ll and 199 for
+npx_xor2. The whole run took 7159 transients and 108.15 core-minutes, 96.68 of them npx_cmp42. The
 core-minutes of each cell in CI are in the budget table that every run of ``.ci/run`` prints, and the
 figure of the two-core run stands in ``budget:char_cmp42`` in ``signoff/pending``, against a budget of
 20. The two-core runs of 2026-12-20 took 61.84 and 69.64 core-minutes for the same 4563 transients, and
@@ -362,7 +359,7 @@ from the slowest edge there. The transition is held to that of the slowest edge 
 1 ps of its delay, since the simulation cannot order edges that close. It is the signoff bench of the
 rows grid_and2, grid_or2, grid_xor2 and grid_fa_ll at typ and slow.
 
-.. list-table:: Liberty entries at the corners and middle of the grid (flupa grid --corner typ,slow, 2026-12-21, on the Liberty files of d11f301)
+.. list-table:: Committed Liberty entries at the corners and middle of the grid (flupa grid --corner typ,slow, 2026-12-21)
    :header-rows: 1
 
    * - cell
@@ -410,9 +407,8 @@ rows grid_and2, grid_or2, grid_xor2 and grid_fa_ll at typ and slow.
 
 A score is the entry's error over its limit, so 1 is at the limit. npx_cmp42's 9600 transients are
 too many for CI, so its row comes from the measurement and comparison of ``flupa/study/grid.py`` called
-from a script on 2026-12-21, which took 229 core-minutes on a shared machine. It was run on the cell
-and Liberty files of d11f301, before P2's stage took 6/0.6 um, and has not been run on the present
-cell. Its six misses are three arcs, each in both related pins. CI to S_N falling at 20 ps and 1 fF at typ has a transition of 73.8 ps
+from a script on 2026-12-21, which took 229 core-minutes on a shared machine. Its six misses are three
+arcs, each in both related pins. CI to S_N falling at 20 ps and 1 fF at typ has a transition of 73.8 ps
 against 77.7 ps, because the slowest edges there (CI falling with one of X1 to X4 high) trail by 3.5% at
 the middle and are no contenders. X2 to C_N falling at 600 ps and 1 fF at typ reads 101.6 ps against
 94.4 ps, because the slowest edge (X2 rising with X1, X3 and X4 high, after X3 switched) lies in a side
@@ -824,7 +820,7 @@ npx_fa_ll and 2.1 ns in npx_cmp42, and every output must stand within 2% of VDD 
 next edge. The specification rows ``power_fa_ll`` and ``power_cmp42`` hold the analysis within 10% of
 the bench at typ and slow.
 
-.. list-table:: Power bench with the Liberty files of this page, run by ``flupa power`` on 2026-12-20 (npx_fa_ll) and by signoff's spec run on 2026-12-21 (npx_cmp42)
+.. list-table:: Power bench, run by ``flupa power`` on 2026-12-20 with the Liberty files of this page
    :header-rows: 1
 
    * - cell and corner
@@ -846,20 +842,20 @@ the bench at typ and slow.
      - +1.38%
      - 1.62
    * - npx_cmp42 typ
-     - 16438.8
-     - 13027.5
-     - -20.75%
-     - -0.90%
-     - 2.06
+     - 18105.4
+     - 13228.4
+     - -26.94%
+     - -1.15%
+     - 2.55
    * - npx_cmp42 slow
-     - 13085.0
-     - 10229.7
-     - -21.82%
-     - -0.77%
-     - 2.11
+     - 14558.0
+     - 10424.6
+     - -28.39%
+     - -0.65%
+     - 2.65
 
 The cell's own VDD agrees with the power tables within 1.4% in all four runs, so the tables hold what
-they are defined to hold. The rows still miss, by 14 to 22%, because the drivers deliver 1.6 to 2.1
+they are defined to hold. The rows still miss, by 14 to 28%, because the drivers deliver 1.6 to 2.7
 times the charge that the pins' capacitance books for their toggles. A pass input held high delivers
 charge when another pair moves a pass node onto it, which no Liberty group books, and the drivers' own
 short-circuit current under load is in the bench's total as well. The two were not separated. Both

@@ -9,8 +9,7 @@ DR26 to DR28 of the review of the slice's timing view, and DR29 to DR34 of the r
 definition after the sizing sweep, and DR35 to DR41 of the review of the adders' carry mux and sizing
 after the adders were first drawn, and DR44 of the review of the adders' characterisation, energy and
 cost (DR42 with the energy repair, and DR43 joins the table with the work that covers it), and DR45 of
-the re-simulation of the Liberty tables at the corners of the grid, and DR46 of npx_cmp42 with CI
-driven by another counter's carry output. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+the re-simulation of the Liberty tables at the corners of the grid. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -470,9 +469,3 @@ figures. They stand as estimates until the bench in the last column measures the
      - high
      - Close contenders also run at the corners, and the slowest are swept.
      - ``flupa grid``
-   * - DR46
-     - P2 and P2_N stood high together, joining CI to CI_N, so with CI from a counter's carry output
-       npx_cmp42's NM_H at slow read 9.34%.
-     - high
-     - P2's stage takes Wn/Wp 6/0.6 um.
-     - row nm_h_cmp42_carry
