@@ -213,6 +213,17 @@ more. The least NM_L is 29.95% at typ and 29.66% at slow. The counter's own stag
 swept, so its margin at slow stands at the limit rather than 20 mV above it
 (``study:cmp42_sizing`` in ``signoff/pending``).
 
+In a row of counters CI comes from CO of the next bit's npx_cmp42, whose carry stage restores through
+a 0.6 um pMOS rather than the 1 um of the bench's drivers. ``flupa nm npx_cmp42 --carry`` drives CI
+and CI_N from CO and CO_N of a second npx_cmp42 whose X2 is high and X3, X4 and CI low, so that its CO
+follows its X1, and is the bench of the row nm_h_cmp42_carry. While P2 and P2_N are both high, the S
+stage joins CI to CI_N through QS and QS_N and the held-high rail dips. A carry output restores that
+rail more slowly than the bench's inverter, and QS_N charges from CI_N once P2 is low. The row fails
+at slow: ``flupa nm npx_cmp42 --carry --corner typ,slow --jobs 2`` on 2026-12-21 read QS_N at 0.565 V
+1 ns after P2_N rises as X4 falls with X1, X2, X3 and CI low, an NM_H of 9.34% against 10%, where
+the bench with its own inverter on CI gives 10.47%. At typ it reads 15.87%, and NM_L is 29.55% at
+slow. The row stands as unmet in ``signoff/pending``.
+
 The first drawing of the adders put A (X1 and X4 in npx_cmp42) straight on the carry mux and the
 library's inverters in every stage. There the bench stopped on npx_cmp42 at both corners. At typ the
 DC operating point of X1=1 X2=0 X3=0 X4=1 CI=0 held P2 and P2_N both high, and at slow the edge on
@@ -320,7 +331,9 @@ noise-margin bench of npx_cmp42 and 1.86 its forced-start bench. In the two-core
 the power benches of ``doc/cells.rst`` 0.74 in four runs, against a row of 2. In the two-core run of 2026-12-21 at
 d11f301, with the Liberty grid benches of ``doc/cells.rst`` (Re-simulation of the grid) added, the benches
 took 27.55 core-minutes in 2054 simulator runs, 14.49 of them the noise-margin bench of npx_cmp42 and
-9.56 the grid benches, while other runs shared the machine's other six cores.
+9.56 the grid benches, while other runs shared the machine's other six cores. The carry bench of
+nm_h_cmp42_carry, added after that run, took 16.34 core-minutes for both corners in the run above
+(two workers, 496 s, with other runs on the machine).
 
 Sizing
 ------

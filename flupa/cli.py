@@ -52,6 +52,8 @@ def main(argv=None):
         study.add_argument("--build", default="build", help="folder with extracted/ (default build)")
         study.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
         study.add_argument("--signoff", action="store_true", help="run as a signoff bench, on the corner and netlist that signoff gives")
+        study.add_argument("--carry", action="store_true",
+                           help="drive the carry input from the carry output of a second copy of the cell (npx_cmp42)")
 
     latch = commands.add_parser("latch", help="start every select pair high in every input state and read what holds")
     latch.add_argument("names", nargs="*", metavar="CELL", help="cells (default: every cell with a select pair)")
@@ -166,7 +168,7 @@ def study_command(args):
         if args.command == "nm":
             lines = study_run.bench_lines
         _, _, folder = study_run.signoff_setting()
-        results = study_run.bench(args.names[0])
+        results = study_run.bench(args.names[0], carry=args.carry)
         for result in results:
             for line in lines(result):
                 print(line)
@@ -176,7 +178,7 @@ def study_command(args):
     chosen = corners.select(args.corner, table) if args.corner is not None else list(table.values())
     if args.jobs is not None and args.jobs < 1:
         raise StudyError("--jobs must be at least 1")
-    results, wall = study_run.timed(args.names or list(CELLS), chosen, args.build, args.jobs)
+    results, wall = study_run.timed(args.names or list(CELLS), chosen, args.build, args.jobs, args.carry)
     for line in study_run.report(results, lines, wall):
         print(line)
     return 0

@@ -16,8 +16,9 @@ from flupa.study import StudyError, margins, stages
 from flupa.study import run as study_run
 from flupa.study.curves import (equation_one, greatest, least, read_sweep, read_table, square_law, switching_point,
                                 unity_gain)
-from flupa.study.margins import (RAMP, START, Setting, Study, deck, drive_levels, driver, edge_commands, edges,
-                                  find_inverters, load_connections, load_side, output_levels, project_setting)
+from flupa.study.margins import (CARRIES, RAMP, START, Carry, Setting, Study, carry_connections, deck, drive_levels,
+                                  driver, edge_commands, edges, find_inverters, load_connections, load_side,
+                                  output_levels, project_setting)
 
 VDD = 1.2
 CASES = ROOT / "tests" / "cases"
@@ -214,6 +215,43 @@ def test_load_takes_the_outputs_on_its_first_pair():
     assert held == {"load_b": 0, "load_b_n": 1}
     with pytest.raises(StudyError, match="no held value for the load's B_N"):
         load_connections(ports, inputs, ["Y", "Y_N"], {"B": 1})
+
+
+CMP42_PORTS = ["X1", "X1_N", "X2", "X2_N", "X3", "X3_N", "X4", "X4_N", "CI", "CI_N", "S", "S_N", "C", "C_N", "CO",
+               "CO_N", "VDD", "VSS"]
+
+
+def test_the_carry_takes_ci_from_its_co_and_its_x1_from_the_ci_drivers():
+    inputs = CMP42_PORTS[:10]
+    nets, held, driven = carry_connections(CMP42_PORTS, inputs, CMP42_PORTS[10:16], CARRIES["npx_cmp42"])
+    connected = dict(zip(CMP42_PORTS, nets))
+    assert (connected["CO"], connected["CO_N"]) == ("ci", "ci_n")
+    assert driven == {"CI": "carry_x1", "CI_N": "carry_x1_n"}
+    assert (connected["X1"], connected["X1_N"]) == ("carry_x1", "carry_x1_n")
+    assert held == {"carry_x2": 1, "carry_x2_n": 0, "carry_x3": 0, "carry_x3_n": 1, "carry_x4": 0, "carry_x4_n": 1,
+                    "carry_ci": 0, "carry_ci_n": 1}
+    assert connected["S"] == "carry_s" and connected["VDD"] == "vdd"
+
+
+@pytest.mark.parametrize("carry, message", [
+    (Carry("CI", "CO", "X1", (("X2", 1), ("X3", 0), ("X4", 0))), "no value for CI CI_N"),
+    (Carry("CI", "CO", "X1", (("X2", 1), ("X3", 0), ("X4", 0), ("CI", 0), ("CO", 1))), "holds CO"),
+    (Carry("CI", "Y", "X1", (("X2", 1), ("X3", 0), ("X4", 0), ("CI", 0))), "no pair Y"),
+])
+def test_a_carry_that_leaves_a_pin_open_or_names_no_pair_is_refused(carry, message):
+    with pytest.raises(StudyError, match=message):
+        carry_connections(CMP42_PORTS, CMP42_PORTS[:10], CMP42_PORTS[10:16], carry)
+
+
+def test_the_carry_deck_drives_the_second_cell_and_guesses_its_input(tmp_path, typ):
+    study = Study("npx_cmp42", project_setting(typ, Kit()), stand_in(tmp_path, "npx_cmp42"), Kit(), carry=True)
+    lines = study.deck().splitlines()
+    assert "xdrive_ci drive_ci carry_x1 vdd vss inv_p1" in lines
+    carry = next(line.split() for line in lines if line.startswith("xcarry "))
+    assert carry[15:17] == ["ci", "ci_n"] and carry[-1] == "npx_cmp42"
+    assert "v(carry_x1)=0" in next(line for line in lines if line.startswith(".nodeset"))
+    with pytest.raises(StudyError, match="npx_fa_ll has no carry output"):
+        Study("npx_fa_ll", project_setting(typ, Kit()), stand_in(tmp_path, "npx_fa_ll"), Kit(), carry=True)
 
 
 # cells of one stage, whose load's pass devices are gated by held pins alone

@@ -28,6 +28,20 @@ MODELS = {kind: model for model, kind in netlist.DEVICES.items()}
 
 
 @dataclass(frozen=True)
+class Carry:
+    """An input pair driven by the carry output of a second copy of the cell, as in a row of such cells."""
+    pair: str
+    output: str
+    follows: str
+    held: tuple
+
+
+# a row of counters: CI from CO of the next bit's npx_cmp42, whose X2 is high and X3, X4 and CI low, so
+# that its CO follows its X1
+CARRIES = {"npx_cmp42": Carry("CI", "CO", "X1", (("X2", 1), ("X3", 0), ("X4", 0), ("CI", 0)))}
+
+
+@dataclass(frozen=True)
 class Settings:
     """What the pass-node bench trades against time: the solver's method and step, and the length of each run.
 
@@ -252,7 +266,29 @@ def edge_commands(start, end):
     return commands
 
 
-def deck(cell, ports, inputs, outputs, netlist_path, drive, setting, side, settings=SETTINGS):
+def carry_connections(ports, inputs, outputs, carry):
+    """Nets of the carry instance and its held values, and the nets that the drivers of the carried pair take."""
+    input_pairs, output_pairs = netlist.pairs(inputs), netlist.pairs([port for port in ports if port not in inputs])
+    for pin, pairs_of in ((carry.pair, input_pairs), (carry.follows, input_pairs), (carry.output, output_pairs)):
+        if pin not in pairs_of:
+            raise StudyError(f"the cell has no pair {pin} for its carry")
+    taken = {carry.output: bench.node(carry.pair), output_pairs[carry.output]: bench.node(input_pairs[carry.pair])}
+    driven = {carry.pair: f"carry_{bench.node(carry.follows)}",
+              input_pairs[carry.pair]: f"carry_{bench.node(input_pairs[carry.follows])}"}
+    held = {}
+    for pin, value in carry.held:
+        if pin not in input_pairs or pin == carry.follows:
+            raise StudyError(f"the carry holds {pin}, which is no other input pair of the cell")
+        held[f"carry_{bench.node(pin)}"], held[f"carry_{bench.node(input_pairs[pin])}"] = value, 1 - value
+    named = {carry.follows: driven[carry.pair], input_pairs[carry.follows]: driven[input_pairs[carry.pair]], **taken}
+    nets = [named.get(port, bench.node(port) if port in ("VDD", "VSS") else f"carry_{bench.node(port)}") for port in ports]
+    missing = [pin for pin in inputs if pin not in named and f"carry_{bench.node(pin)}" not in held]
+    if missing:
+        raise StudyError(f"the carry holds no value for {' '.join(missing)}")
+    return nets, held, driven
+
+
+def deck(cell, ports, inputs, outputs, netlist_path, drive, setting, side, settings=SETTINGS, carry=None):
     vdd = setting.vdd
     lines = [f"* {cell} pass nodes at {setting.name}", *setting.header, f".include {netlist_path}", settings.options()]
     lines += inverter_lines(drive)
@@ -260,16 +296,25 @@ def deck(cell, ports, inputs, outputs, netlist_path, drive, setting, side, setti
 
     # inputs driven by restoring inverters from a legal state, outputs loaded by the same cell
     first = next(netlist.legal_states(inputs))
+    driven = {}
+    if carry is not None:
+        carry_nets, carry_held, driven = carry_connections(ports, inputs, outputs, carry)
     for pin in inputs:
         level = (1 - first[pin]) * vdd
         lines += [f"vdrive_{bench.node(pin)} drive_{bench.node(pin)} 0 pwl(0 {level:g} 1 {level:g})",
-                  f"xdrive_{bench.node(pin)} drive_{bench.node(pin)} {bench.node(pin)} vdd vss inv_{drive.key}"]
+                  f"xdrive_{bench.node(pin)} drive_{bench.node(pin)} {driven.get(pin, bench.node(pin))} vdd vss "
+                  f"inv_{drive.key}"]
+    if carry is not None:
+        lines.append(f"xcarry {' '.join(carry_nets)} {cell}")
+        lines += [f"vhold_{net} {net} 0 {value * vdd:g}" for net, value in carry_held.items()]
     lines.append(f"xdut {' '.join(bench.node(port) for port in ports)} {cell}")
     nets, held = load_connections(ports, inputs, outputs, side)
     lines.append(f"xload {' '.join(nets)} {cell}")
     lines += [f"vhold_{net} {net} 0 {value * vdd:g}" for net, value in held.items()]
     # without a first guess at the driven rails, KLU finds the matrix singular before gmin stepping recovers it
-    lines.append(".nodeset " + " ".join(f"v({bench.node(pin)})={first[pin] * vdd:g}" for pin in inputs))
+    guesses = {bench.node(pin): first[pin] for pin in inputs}
+    guesses.update({net: first[pin] for pin, net in driven.items()})
+    lines.append(".nodeset " + " ".join(f"v({net})={value * vdd:g}" for net, value in guesses.items()))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -331,7 +376,7 @@ class Study:
     """Both studies of one cell at one setting, in one ngspice process."""
 
     def __init__(self, name, setting, netlist_path, kit, sizes=None, kind=None, schematic=None, events=None,
-                 loaded=None, settings=None):
+                 loaded=None, settings=None, carry=False):
         self.kind = kind or lookup(name)
         self.settings = settings or SETTINGS
         self.lengthened = 0
@@ -349,6 +394,11 @@ class Study:
         self.loaded = list(loaded) if loaded is not None else list(self.kind.outputs)
         self.side = load_side(self.schematic, self.kind.inputs, self.loaded)
         self.events = list(events) if events is not None else None
+        self.carry = None
+        if carry:
+            if self.name not in CARRIES:
+                raise StudyError(f"{self.name} has no carry output to drive its carry input from")
+            self.carry = CARRIES[self.name]
 
     def probe(self, net):
         """The voltage of a rail: a cell input at the top level, a restored net inside the cell."""
@@ -366,7 +416,7 @@ class Study:
 
     def deck(self):
         return deck(self.name, self.cell.ports, self.kind.inputs, self.loaded, self.netlist.resolve(),
-                    self.drive, self.setting, self.side, self.settings)
+                    self.drive, self.setting, self.side, self.settings, self.carry)
 
     def plan(self):
         """Every edge that moves a pass node, with its index among all edges and its moves, and the count of all edges.
@@ -425,6 +475,7 @@ class Study:
             "vdd": self.vdd,
             "netlist": str(self.netlist),
             "driver": self.drive.output,
+            "carry": asdict(self.carry) if self.carry else None,
             "inverters": figures,
             "edges": transients,
             "edge_count": total,

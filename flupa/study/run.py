@@ -16,8 +16,8 @@ from .margins import Setting, Study, figures, project_setting
 SIGNOFF = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
-def _job(name, setting, netlist, folder):
-    study = Study(name, setting, netlist, Kit())
+def _job(name, setting, netlist, folder, carry=False):
+    study = Study(name, setting, netlist, Kit(), carry=carry)
     try:
         result = study.run(folder)
         files.write(Path(folder) / "result.json", json.dumps(result, indent=1) + "\n")
@@ -26,8 +26,9 @@ def _job(name, setting, netlist, folder):
     return result
 
 
-def study(names, corners, build="build", jobs=None):
-    """Run both studies of every cell at every corner; each run has its own folder under build/study."""
+def study(names, corners, build="build", jobs=None, carry=False):
+    """Run both studies of every cell at every corner; each run has its own folder under build/study, or under
+    build/study/carry with the carry input driven from a second cell's carry output."""
     build = Path(build)
     kit = Kit()
     tasks = []
@@ -37,13 +38,13 @@ def study(names, corners, build="build", jobs=None):
         for corner in corners:
             setting = project_setting(corner, kit)
             # fail on a missing or unreadable netlist before any worker starts
-            Study(kind.name, setting, netlist, kit)
-            folder = build / "study" / kind.name / corner.name
+            Study(kind.name, setting, netlist, kit, carry=carry)
+            folder = build / "study" / ("carry" if carry else "") / kind.name / corner.name
             try:
                 files.probe(folder)
             except OSError as error:
                 raise StudyError(f"cannot write to {folder}: {files.reason(error)}") from None
-            tasks.append((kind.name, setting, netlist, folder))
+            tasks.append((kind.name, setting, netlist, folder, carry))
     results, failures = spread(_job, tasks, jobs, StudyError, lambda task: f"{task[0]} at {task[1].name}")
     if failures:
         raise StudyError("; ".join(failures))
@@ -72,9 +73,9 @@ def runs(result):
     return sum(result["runs"][kind] for kind in ("transients", "points", "sweeps"))
 
 
-def bench(name, environment=None):
+def bench(name, environment=None, carry=False):
     setting, netlist, folder = signoff_setting(environment)
-    return [_job(name, setting, netlist, folder / "study")]
+    return [_job(name, setting, netlist, folder / "study", carry)]
 
 
 NOISE = (("v_il_{}", "v_il", 4), ("v_ih_{}", "v_ih", 4), ("v_oh_{}", "v_oh", 4), ("v_oh_dc_{}", "v_oh_dc", 4),
@@ -139,7 +140,7 @@ def report(results, lines, wall):
     return text
 
 
-def timed(names, corners, build="build", jobs=None):
+def timed(names, corners, build="build", jobs=None, carry=False):
     started = time.monotonic()
-    results = study(names, corners, build, jobs)
+    results = study(names, corners, build, jobs, carry)
     return results, time.monotonic() - started

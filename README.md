@@ -40,6 +40,7 @@ file holds a row.
     flupa char --corner typ,slow   # Liberty of every cell from build/extracted, in build/lib
     flupa char xor2 --corner typ   # one cell at one corner
     flupa nm xor2 --corner typ,slow    # noise margins of the restoring inverters
+    flupa nm cmp42 --carry --corner slow   # the same with CI from a second counter's CO
     flupa vm --corner typ,slow         # switching points and equation (1), every cell
     flupa size                         # the sizing sweep of npx_xor2 and the library's choice
     flupa series                       # series pass devices before each restoring inverter, every schematic
@@ -71,8 +72,11 @@ or unreadable netlist, an ngspice error or a curve that gives no figure. Their r
 `build/study/CELL/CORNER`. With `--signoff` they run as signoff's command benches; `flupa nm` then
 prints the switching points as well, so that one bench serves both rows of a cell, and writes its
 core time and simulator runs to `usage.json` in signoff's folder for CI's budget table (as `flupa latch
---signoff` does). Each stops with
-the edge and the rail named when a pass node cannot be timed from its own stage. `doc/study.rst`
+--signoff` does). With `--carry`, for npx_cmp42 alone, CI and CI_N are driven by CO and CO_N of a
+second npx_cmp42 whose X2 is high and X3, X4 and CI low, so that its CO follows its X1, as in a row of
+counters. That run is the bench of the row nm_h_cmp42_carry, and its folders are
+`build/study/carry/CELL/CORNER`. Each stops with the edge and the rail named when a pass node cannot be
+timed from its own stage. `doc/study.rst`
 describes the benches and gives the figures.
 
 `flupa size` draws npx_xor2 at every point of the sizing grid into `build/size/POINT`, extracts each
