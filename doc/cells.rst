@@ -122,9 +122,12 @@ column as ``doc/template.rst`` (Stages and columns) gives them. Pass transistors
 stages and the buffers take the library's inverters (Wn/Wp 4/1 um), and the sum and carry stages (S
 and CO, and M and C in npx_cmp42) take Wn/Wp 6/0.6 um, which ``flupa size --form two-stage`` chose on
 extracted layouts because the library's inverters leave the sum stage's NM_H at slow under the limit
-(``doc/study.rst``, Full adder forms).
+(``doc/study.rst``, Full adder forms). P2 of npx_cmp42 takes 6/0.6 um as well. While P2 and P2_N
+are both high its S stage joins CI to CI_N, and the wider nMOS and narrower pMOS shorten that overlap,
+so that a carry output of the next counter, which restores through 0.6 um, brings CI_N back in time
+for QS_N. The counter is slower for it (``doc/study.rst``, Cells of two or more stages).
 
-.. list-table:: Adders as drawn and characterised (flupa char --corner typ,slow, 2026-12-20); delays at typ
+.. list-table:: Adders as drawn and characterised (flupa char --corner typ,slow, 2026-12-21); delays at typ
    :header-rows: 1
 
    * - cell
@@ -148,13 +151,13 @@ extracted layouts because the library's inverters leave the sum stage's NM_H at 
      - 362.88
      - 56
      - 1
-     - 694 (X1, S falling)
-     - C 709 (X1, C_N falling), CO 401 (X2, CO_N falling)
-     - 231 (C_N rising)
+     - 787 (X1, S falling)
+     - C 803 (X1, C_N falling), CO 399 (X2, CO_N falling)
+     - 229 (C_N rising)
 
 Delays are those of the committed typical Liberty at the middle of its grid (120 ps input slew, 12 fF
 on each output), from the input's 50% point to the output's. At slow the same arcs are 582 and 611 ps
-for npx_fa_ll, 1107, 1135 and 646 ps for npx_cmp42, and 337 ps from CI. The series count is that of
+for npx_fa_ll, 1237, 1266 and 641 ps for npx_cmp42, and 337 and 335 ps from CI. The series count is that of
 ``flupa series`` below, and the transistor count that of the schematic, which signoff's lvs matched.
 The noise margins of both cells are in ``doc/study.rst`` (Cells of two or more stages).
 
@@ -332,10 +335,10 @@ A cell whose contenders or swept edges number more than eight has their runs sha
 workers once every search is done, eight edges to a share and each share in an ngspice process of its
 own, in the same order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave every
 table of the sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time. In
-the run that wrote the committed Liberty files (``make views`` on 2026-12-21, six workers on a shared
-machine) it measured 330 edges at the middle point at typ, ran 197 contenders at the corners and swept
-61 edges over the grid, 2338 transients of 56 transistors, against 564 for npx_fa_ll and 199 for
-npx_xor2. The whole run took 7159 transients and 108.15 core-minutes, 96.68 of them npx_cmp42. The
+the run that wrote the committed Liberty files (``make char`` on 2026-12-21, four workers on a shared
+machine) it measured 315 edges at the middle point at typ, ran 166 contenders at the corners and swept
+43 edges over the grid, 1839 transients of 56 transistors, against 564 for npx_fa_ll and 244 for
+npx_xor2. The whole run took 6301 transients and 57.52 core-minutes, 50.53 of them npx_cmp42. The
 core-minutes of each cell in CI are in the budget table that every run of ``.ci/run`` prints, and the
 figure of the two-core run stands in ``budget:char_cmp42`` in ``signoff/pending``, against a budget of
 20. The two-core runs of 2026-12-20 took 61.84 and 69.64 core-minutes for the same 4563 transients, and
@@ -674,10 +677,12 @@ Energy
        output that the edge switches enters the band of 2% of VDD about its new rail, whichever is
        later; only outputs are judged, because a degraded-high pass node creeps for hundreds of ns
    * - power table of an output and its related pair
-     - at the middle of the grid, the energy of the edge from DC in each side state shared equally
-       among the outputs that it switches there, averaged over the side states in which the edge makes
-       the output's transition; the other grid points are the kept edge's energies, scaled so that its
-       middle point meets that mean
+     - one ``internal_power`` group for each side state in which the pair's edge switches the output,
+       under a ``when`` of the other pins that holds in that state alone; at the middle of the grid it
+       holds the energy of the edge from DC in that state shared equally among the outputs that the
+       edge switches, and at the other grid points the kept edge's energies, scaled so that its middle
+       point meets that share; an arc that switches its output in one side state alone has a single
+       group and no ``when``
    * - internal power of an input pin
      - the energy of the pair's edges that switch no output, averaged over their side states at each
        input slew and halved between the pin and its complement, under a ``when`` of those side states
@@ -740,15 +745,22 @@ any energy entry was S of npx_cmp42 from X1 falling at slow, 600 ps and 110 fF, 
 The static-current study is to take its tail from where the window closes, so that no charge is
 counted twice.
 
-An edge of a multi-output cell switches different outputs in different side states. An A edge of
-npx_fa_ll switches S and S_N alone when B and CI are equal and CO and CO_N as well when they differ, and
-at typ and the middle of the grid its energy runs from 66.7 to 113.3 fJ over the eight side states. A
-power analysis adds the table of every output that toggles, so each output's table must hold a share,
-and that share must stand for every side state rather than for the kept edge alone, which is the
-slowest in delay. For S_N rising from A at typ the rule gives the mean of 25.2, 27.9, 33.4 and 50.1 fJ,
-34.1 fJ. Before it the table held 50.1 fJ, half of the kept edge (A falling with B and CI high), which
-switches two outputs, while a power analysis booked the same share in the side states that switch
-four.
+An edge of a multi-output cell switches different outputs in different side states, and its energy
+depends on the side state and on its direction. An A edge of npx_fa_ll switches S and S_N alone when B
+and CI are equal and CO and CO_N as well when they differ. In the committed typical Liberty file the
+groups of S_N from A at the middle of the grid hold 33.36, 25.17, 27.88 and 50.10 fJ for its rise and
+48.42, 28.32, 26.19 and 34.88 fJ for its fall, in the side states (B, CI) of 00, 01, 10 and 11. A power
+analysis that books each toggle by the state before it, as the power bench below does, takes the one
+group whose ``when`` holds. One that weights the groups by the probability of their states, as OpenSTA
+does, gets the mean over the side states. The ``when`` names neither rail of the related pair, so it
+holds alike before the pair's rise and its fall.
+
+A single table for each arc, the mean of those shares over the side states, gave a power analysis the
+right total over random states but missed each state by up to a factor of 1.5. In npx_cmp42 an X1 edge
+switches two, four or six outputs, and at typ, 20 ps and 1 fF the rise plus fall of S_N from X1 runs
+from 74 to 157 fJ over the side states, where a single table held 104.9 fJ. signoff's arcs check
+divides its runs by the outputs that one side state switches, so such a table passed or failed by a
+few percent as the circuit changed (design review DR46).
 
 Edges that switch no output occur in npx_and2 and npx_or2 (A with B low, and B with A low, in
 npx_and2). Their energy from the cell's own VDD is small and has opposite signs in the two directions
@@ -759,51 +771,44 @@ power analysis adds it only to the toggles that switch nothing.
 signoff's arcs check
 ~~~~~~~~~~~~~~~~~~~~
 
-signoff's arcs check judges each output's rise plus fall power of one arc at 20 ps and 1 fF, or at
-the top load where the table grows with the load. Its own runs of 2026-12-20
-(``signoff run signoff/npcpl.toml --only arcs``, decks in ``build/signoff/npcpl/models``) were run again
-in ngspice outside signoff, and the figure was recomputed from the waveforms that they wrote. Each run starts from
-DC, makes one edge of the related pair and lasts 2.1 ns (14.4 ns for npx_cmp42 at slow and 110 fF).
-Its energy is VDD times the charge from VDD less the current at the run's end over the whole run, less
-half of C V^2 for each output that the edge switches. The figure that signoff prints is the sum of one
-run in which the output falls and one in which it rises, over every such pair of side states, up to
-eight of each. The table passes within a factor of 1.35 of that sum, of the sum divided by the count of
-outputs that the first rising run switches, or of half of the latter. Each sum holds one edge of each direction once, so
-signoff's figure counts no edge twice, and the tables must pass on their own.
+signoff's arcs check judges each output's rise plus fall power of one arc and one of its groups at 20
+ps and 1 fF, or at the top load where the table grows with the load, in the side states that the
+group's ``when`` allows. Its own runs of 2026-12-20 (``signoff run signoff/npcpl.toml --only arcs``,
+decks in ``build/signoff/npcpl/models``) were run again in ngspice outside signoff, and the figure was
+recomputed from the waveforms that they wrote. Each run starts from DC, makes one edge of the related
+pair and lasts 2.1 ns (14.4 ns for npx_cmp42 at slow and 110 fF). Its energy is VDD times the charge
+from VDD less the current at the run's end over the whole run, less half of C V^2 for each output that
+the edge switches. The figure that signoff prints is the sum of one run in which the output falls and
+one in which it rises, over every such pair of side states, up to eight of each. The table passes
+within a factor of 1.35 of that sum, of the sum divided by the count of outputs that the first rising
+run switches, or of half of the latter. A group of one side state therefore meets signoff's runs of
+that state alone, and holds their sum divided by the count of outputs that they switch.
 
-.. list-table:: signoff's energy figure and its recomputation from the same waveforms (2026-12-20)
+.. list-table:: Energy items of signoff's arcs check on the committed Liberty files (signoff run signoff/npcpl.toml, 2026-12-21)
    :header-rows: 1
 
    * - item
-     - runs
+     - group
+     - table (fJ)
      - signoff (fJ)
-     - recomputed (fJ)
-     - table before (fJ)
-     - table now (fJ)
-   * - npx_xor2/typ/energy/Y
-     - B rises and falls with A low
-     - 31.51
-     - 31.51
-     - 18.64
-     - 18.72
+     - outputs switched
    * - npx_fa_ll/typ/energy/S_N
-     - four falls and four rises of A, two outputs in four side states and four in four
-     - 128.7 to 218.7
-     - 128.71 to 218.70
-     - 81.57
-     - 71.33
-   * - npx_cmp42/slow/energy/C_N
-     - eight falls and eight rises of X2 at 110 fF, four outputs in eight side states and six in eight
-     - 270.5 to 415.4
-     - 270.49 to 415.44
-     - 17.77
-     - 63.12 at 1 fF
+     - A_N, B high, CI low
+     - 56.24
+     - 209.5
+     - 4
+   * - npx_cmp42/typ/energy/S_N
+     - X1, X2 and CI high, X3 and X4 low
+     - 75.24
+     - 435.8
+     - 6
+   * - npx_cmp42/slow/energy/S
+     - X3_N, X1, X2, X4 and CI high
+     - 67.94
+     - 135.9
+     - 2
 
-The first rising run of S_N switches four outputs, so the band that passes S_N of npx_fa_ll runs from
-11.9 to 73.8 fJ and again from 95.3 fJ up. The old table, 81.57 fJ, fell between the two, and the new one,
-71.33 fJ, is 3% inside the first. At the same run every energy item of every cell passed, 852 of 854
-items in all, the other two being the pending rows of the two old misses. npx_cmp42's C_N is now judged at
-1 fF, because its table no longer moves much with the load.
+In that run the arcs check passed all of its 846 items.
 
 Power bench
 ~~~~~~~~~~~
@@ -814,13 +819,14 @@ copy of the library's own restoring inverter on a supply of its own, with 12 fF 
 bench's total is the energy from the cell's VDD plus that of the drivers' supply, less that of a second
 set of the same drivers that drive nothing. A power analysis of the same sequence takes from the
 Liberty file of the corner each toggled output's table at the measured slew of the moving rail and the
-load, each moving pin's own internal power where its ``when`` holds, half of C V^2 for each toggled net
+load, from the group whose ``when`` holds in the state before the edge (the analysis stops where none
+or two hold), each moving pin's own internal power where its ``when`` holds, half of C V^2 for each toggled net
 from the pin capacitance or the load, and the leakage of each held state. Edges are 1.5 ns apart in
 npx_fa_ll and 2.1 ns in npx_cmp42, and every output must stand within 2% of VDD of its rail before the
 next edge. The specification rows ``power_fa_ll`` and ``power_cmp42`` hold the analysis within 10% of
 the bench at typ and slow.
 
-.. list-table:: Power bench, run by ``flupa power`` on 2026-12-20 with the Liberty files of this page
+.. list-table:: Power bench with the Liberty files of this page, run by signoff's spec run on 2026-12-21
    :header-rows: 1
 
    * - cell and corner
@@ -831,47 +837,51 @@ the bench at typ and slow.
      - drivers' charge against the pins' capacitance
    * - npx_fa_ll typ
      - 9949.5
-     - 8518.3
-     - -14.38%
-     - +0.96%
+     - 8397.9
+     - -15.60%
+     - -1.07%
      - 1.59
    * - npx_fa_ll slow
      - 7949.8
-     - 6750.6
-     - -15.08%
-     - +1.38%
+     - 6660.2
+     - -16.22%
+     - -0.56%
      - 1.62
    * - npx_cmp42 typ
-     - 18105.4
-     - 13228.4
-     - -26.94%
-     - -1.15%
-     - 2.55
+     - 16438.8
+     - 12845.6
+     - -21.86%
+     - -2.72%
+     - 2.06
    * - npx_cmp42 slow
-     - 14558.0
-     - 10424.6
-     - -28.39%
-     - -0.65%
-     - 2.65
+     - 13085.0
+     - 10083.6
+     - -22.94%
+     - -2.65%
+     - 2.11
 
-The cell's own VDD agrees with the power tables within 1.4% in all four runs, so the tables hold what
-they are defined to hold. The rows still miss, by 14 to 28%, because the drivers deliver 1.6 to 2.7
+The cell's own VDD agrees with the power tables within 2.8% in all four runs, so the tables hold what
+they are defined to hold. The rows still miss, by 16 to 23%, because the drivers deliver 1.6 to 2.1
 times the charge that the pins' capacitance books for their toggles. A pass input held high delivers
 charge when another pair moves a pass node onto it, which no Liberty group books, and the drivers' own
 short-circuit current under load is in the bench's total as well. The two were not separated. Both
-rows stand in ``signoff/pending``. With the tables of the kept edge, before the sharing rule, the same
-bench gave -7.87% and -8.70% on npx_fa_ll, because those tables booked about 4% too much on the VDD
-side at typ, which hid part of the input side's shortfall.
+rows stand in ``signoff/pending``.
 
 A hand check in ``tests/test_power.py`` compares the power tables with C V^2 of the nodes that an A
 edge of npx_fa_ll moves (A rising with B and CI low, at typ). VDD charges AB, P and S there, with 38.3
 fJ of C V^2 from the extracted capacitors and the gate capacitance of the devices that they drive,
-against 68.9 fJ in the tables for S and S_N from A. It is a listed miss, since the two differ by a
-factor of 1.80 and the test holds them within 40%. The characteriser's transient of the same edge at
-the middle of the grid gives 96.85 fJ,
-so the hand sum, which leaves out the drain junctions, the crowbar current of the restoring inverters
-and the static current of the inverters on degraded highs, falls short of the tables and of the
-simulation alike.
+against 96.8 fJ in the groups of S and S_N from A for that side state, which share the characteriser's
+transient of the same edge at the middle of the grid (96.85 fJ) between the two outputs that it
+switches. It is a listed miss, since the two differ by a factor of 2.53 and the test holds them within
+40%. The hand sum leaves out the drain junctions, the crowbar current of the restoring inverters and
+the static current of the inverters on degraded highs.
+
+A second test there runs every A edge from DC that switches S at the top of the grid (600 ps, 110 fF)
+and holds each side state's share within 10% of its group in the committed typical Liberty file. It is
+a listed miss as well. The groups of the two side states whose edges were kept for S match their
+transients exactly, while the other six read 11 to 20% low (31.11 against 38.73 fJ for S rising as A
+rises with B and CI high), because every group is the kept edge's energies scaled from the middle of
+the grid. At the middle every group holds its own side state's share.
 
 The Verilog models take their assignments from the same functions and their path delays from the
 typical Liberty at the middle of each table, written by ``flupa/views.py`` when the cells are built.
@@ -880,9 +890,9 @@ Figures at the typical corner
 -----------------------------
 
 The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
-That file was written on 2026-12-20 by ``flupa char --corner typ,slow --jobs 6`` at the settings that
-Accuracy against time chose, with the energy window and sharing of Energy, and copied as ``make views``
-copies it. That run made ten cell and corner runs, 4662 transients, in 71.41 core-minutes (1201 s) on a
-machine that other runs shared.
+That file was written on 2026-12-21 by ``flupa char --corner typ,slow --jobs 4`` (``make char``) at the
+settings that Accuracy against time chose, with the energy window and the groups by side state of
+Energy, and copied as ``make views`` copies it. That run made ten cell and corner runs, 6301
+transients, in 57.52 core-minutes (1095 s) on a machine that other runs shared.
 
 .. include:: cell_figures.rst

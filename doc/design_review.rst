@@ -9,7 +9,8 @@ DR26 to DR28 of the review of the slice's timing view, and DR29 to DR34 of the r
 definition after the sizing sweep, and DR35 to DR41 of the review of the adders' carry mux and sizing
 after the adders were first drawn, and DR44 of the review of the adders' characterisation, energy and
 cost (DR42 with the energy repair, and DR43 joins the table with the work that covers it), and DR45 of
-the re-simulation of the Liberty tables at the corners of the grid. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
+the re-simulation of the Liberty tables at the corners of the grid, and DR46 of the power tables by
+side state. Items R2-1 to R2-4 come from a second reading of the plan and the specification, in which nothing
 was simulated. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row marked not yet covered names a part that is not built, and that part
 is a row of ``signoff/pending``.
@@ -432,7 +433,7 @@ figures. They stand as estimates until the bench in the last column measures the
      - The window closes 2 ns after the edge or once every switched output is within 2% of VDD of its
        rail, whichever is later, a run unsettled at 10 ns fails, and the static-current tail is to start
        there. Each side state's energy is shared equally among the outputs that it switches, and an
-       output's table takes the mean of those shares over the side states in which it switches. An edge
+       output takes that share in a group for each side state (DR46). An edge
        that switches no output goes to the input pin's own internal power. A power bench with random
        activity on npx_fa_ll and npx_cmp42 holds a power analysis on the Liberty files within 10%.
        signoff's figure was recomputed from its own waveforms and counts no edge twice
@@ -440,8 +441,8 @@ figures. They stand as estimates until the bench in the last column measures the
      - signoff's arcs energy items of every cell (all pass at the run of 2026-12-20); the specification
        rows power_fa_ll and power_cmp42 (``flupa power``, both missed and listed in
        ``signoff/pending``); ``tests/test_char.py`` (the window with an output just inside and just
-       outside the band at 10 ns in both orders, the window closing on the later output, the mean share
-       in both orders, states of two and four outputs, edges that switch nothing, the in-process sweep
+       outside the band at 10 ns in both orders, the window closing on the later output, the share of
+       each side state in both orders, states of two and four outputs, edges that switch nothing, the in-process sweep
        and the unsettled start); ``tests/test_liberty.py`` (garbled input power); ``tests/test_power.py``
        (the bench, and the hand check, a listed miss). npx_lat's PHI1 write waits for npx_lat
        (cell:npx_lat).
@@ -469,3 +470,9 @@ figures. They stand as estimates until the bench in the last column measures the
      - high
      - Close contenders also run at the corners, and the slowest are swept.
      - ``flupa grid``
+   * - DR46
+     - One power table per arc averaged its side states, so npx_cmp42's S_N from X1 booked 104.9 fJ
+       against shares of 74 to 158 fJ.
+     - high
+     - A group per side state, under its ``when``.
+     - signoff's arcs check; ``tests/test_power.py``

@@ -863,28 +863,21 @@ def energy_case(energies):
     return middle
 
 
-def test_mean_share_of_unequal_side_states_in_both_orders():
-    energies = {(("B", 0),): (["Y", "Y_N"], 40e-15), (("B", 1),): (["Y", "Y_N"], 20e-15)}
-    for order in (list(energies.items()), list(energies.items())[::-1]):
-        shares = energy_shares(energy_case(dict(order)))
-        assert shares[Arc("A", "Y", "rise")] == pytest.approx(15e-15)
-        assert shares[Arc("A", "Y_N", "fall")] == pytest.approx(15e-15)
-
-
-def test_a_side_state_that_switches_four_outputs_shares_among_four():
+def test_each_side_state_takes_its_edge_shared_among_the_outputs_it_switches():
     # two outputs switched in one side state and four in the other, as an A edge of npx_fa_ll does
     energies = {(("B", 0),): (["Y", "Y_N"], 60e-15), (("B", 1),): (["Y", "Y_N", "CO", "CO_N"], 100e-15)}
     for order in (list(energies.items()), list(energies.items())[::-1]):
         shares = energy_shares(energy_case(dict(order)))
-        assert shares[Arc("A", "Y", "rise")] == pytest.approx((30e-15 + 25e-15) / 2)
-        # CO switches in one side state alone, so its table takes that state's share
-        assert shares[Arc("A", "CO", "rise")] == pytest.approx(25e-15)
+        assert shares[Arc("A", "Y", "rise")] == {(("B", 0),): pytest.approx(30e-15), (("B", 1),): pytest.approx(25e-15)}
+        assert list(shares[Arc("A", "Y_N", "fall")]) == [(("B", 0),), (("B", 1),)]
+        # CO switches in one side state alone
+        assert shares[Arc("A", "CO", "rise")] == {(("B", 1),): pytest.approx(25e-15)}
 
 
 def test_shares_come_from_the_edges_that_leave_dc():
     middle = energy_case({(("B", 0),): (["Y", "Y_N"], 40e-15)})
     middle[side_event("A", True, (("B", 0),), "own")] = ({"Y": "rise", "Y_N": "fall"}, {"energy": 400e-15})
-    assert energy_shares(middle)[Arc("A", "Y", "rise")] == pytest.approx(20e-15)
+    assert energy_shares(middle)[Arc("A", "Y", "rise")] == {(("B", 0),): pytest.approx(20e-15)}
 
 
 def test_the_grid_follows_the_kept_edge_scaled_to_the_mean_share():
@@ -1057,10 +1050,27 @@ def test_each_entry_follows_the_slowest_finalist_there(tmp_path, typ):
         tables[fast] = {(i, j): point(190 + 30 * (i == 0 and j == 0), 140, arc.output) for i in range(2) for j in range(2)}
         tables[slow][1, 1]["energy"] = 4e-14
         finals[arc], choice[arc] = [slow, fast], slow
-    shares = {arc: 2e-14 for arc in arcs}
+    shares = {arc: {(("X", 1),): 2e-14} for arc in arcs}
     views = characteriser.output_views(choice, finals, tables, shares)
     arc = views["Y"]["arcs"][0]
     assert [value for row in arc["cell_rise"] for value in row] == pytest.approx([0.22, 0.201, 0.21, 0.211])
     assert [value for row in arc["rise_transition"] for value in row] == pytest.approx([0.14, 0.1, 0.1, 0.1])
-    # the energy follows the kept edge, scaled to the mean share
-    assert arc["rise_power"][1][1] == pytest.approx(0.02)
+    # the energy follows the kept edge, scaled to the mean share, in one group with no when
+    (group,) = arc["power"]
+    assert group["when"] is None
+    assert group["rise_power"][1][1] == pytest.approx(0.02)
+    assert group["rise_power"][0][0] == pytest.approx(0.005)
+
+    # an arc of two side states takes a group and a when for each, with that state's share at the middle point
+    pair = characteriser.pair_of(arc["related"])
+    shares[Arc(pair, "Y", "rise")] = {(("B", 0),): 1e-14, (("B", 1),): 3e-14}
+    shares[Arc(pair, "Y", "fall")] = {(("B", 0),): 2e-14, (("B", 1),): 5e-14}
+    groups = characteriser.output_views(choice, finals, tables, shares)["Y"]["arcs"][0]["power"]
+    assert [group["when"] for group in groups] == ["!B & B_N", "B & !B_N"]
+    assert [group["rise_power"][1][1] for group in groups] == pytest.approx([0.01, 0.03])
+    assert [group["fall_power"][1][1] for group in groups] == pytest.approx([0.02, 0.05])
+
+    # a fall in other side states than the rise has no group to share
+    shares[Arc(pair, "Y", "fall")] = {(("B", 0),): 1e-14}
+    with pytest.raises(CharError, match="npx_and2: .* switches Y in other side states when it rises than when it falls"):
+        characteriser.output_views(choice, finals, tables, shares)

@@ -17,7 +17,8 @@ def arc(delay=0.3, slew=0.2, energy=0.02):
         value = {"delay": delay, "slew": slew, "energy": energy}[kind]
         for name in names:
             tables[name] = [[value, value], [value, value]]
-    return dict(tables, related="A", sense="positive_unate")
+    power = {name: tables.pop(name) for name in char_cost.TABLES["energy"]}
+    return dict(tables, related="A", sense="positive_unate", power=[dict(power, when=None)])
 
 
 def result(kept="from DC", **values):
@@ -61,11 +62,28 @@ def test_largest_change_in_both_orders():
 def test_changed_energy_and_where_it_stands():
     reference = {("npx_cmp42", "slow"): result()}
     changed = result()
-    changed["outputs"]["Y"]["arcs"][0]["fall_power"][1][0] = 0.0206
+    changed["outputs"]["Y"]["arcs"][0]["power"][0]["fall_power"][1][0] = 0.0206
     worst, _, _ = char_cost.compare(reference, {("npx_cmp42", "slow"): changed})
     assert worst["energy", True][0] == pytest.approx(1.5)
     assert char_cost.describe("energy", worst["energy", True]) == \
         "npx_cmp42 slow Y from A fall_power [1][0]: 20 to 20.6 fJ"
+
+
+def test_an_energy_entry_of_a_second_group_is_named_by_its_number():
+    def grouped():
+        found = result()
+        (group,) = found["outputs"]["Y"]["arcs"][0]["power"]
+        found["outputs"]["Y"]["arcs"][0]["power"] = [dict(group, when="B"), json.loads(json.dumps(dict(group, when="!B")))]
+        return found
+
+    changed = grouped()
+    changed["outputs"]["Y"]["arcs"][0]["power"][1]["rise_power"][0][1] = 0.0194
+    worst, _, _ = char_cost.compare({("npx_cmp42", "slow"): grouped()}, {("npx_cmp42", "slow"): changed})
+    assert char_cost.describe("energy", worst["energy", True]) == \
+        "npx_cmp42 slow Y from A rise_power 2 [0][1]: 20 to 19.4 fJ"
+    # a result with another count of groups has other tables than its reference
+    with pytest.raises(CharError, match="npx_cmp42 at slow has other tables than its reference"):
+        char_cost.compare({("npx_cmp42", "slow"): result()}, {("npx_cmp42", "slow"): changed})
 
 
 def test_an_arc_whose_kept_edge_moved_is_counted_apart():

@@ -32,10 +32,9 @@ def record(cell, slews, loads):
             "sense": sense,
             "cell_rise": table(0.1 + offset),
             "rise_transition": table(0.05),
-            "rise_power": table(1.5),
             "cell_fall": table(0.2 + offset),
             "fall_transition": table(0.06),
-            "fall_power": table(1.7),
+            "power": [{"when": None, "rise_power": table(1.5), "fall_power": table(1.7)}],
         }
 
     return {
@@ -122,6 +121,43 @@ def test_middle_of_an_input_power_row():
 def test_garbled_input_power_is_refused(garble, message):
     found = powered(SLEWS[5])
     garble(found["inputs"]["A"]["power"])
+    with pytest.raises(CharError, match=re.escape(message)):
+        liberty.write(CORNER, [found], "flupa tests")
+
+
+def grouped(slews):
+    found = record("npx_buf", slews, LOADS[5])
+    (group,) = found["outputs"]["Y"]["arcs"][0]["power"]
+    other = {"when": "!B & B_N", "rise_power": [[value * 2 for value in row] for row in group["rise_power"]],
+             "fall_power": group["fall_power"]}
+    found["outputs"]["Y"]["arcs"][0]["power"] = [dict(group, when="B & !B_N"), other]
+    return found
+
+
+def test_output_power_is_written_a_group_to_each_when():
+    text = liberty.write(CORNER, [grouped(SLEWS[3])], "flupa tests")
+    pins = {pin.names[0]: pin for pin in liberty.parse(text, "written").find("cell")[0].find("pin")}
+    groups = pins["Y"].find("internal_power")
+    assert [group.attributes["related_pin"] for group in groups] == ["A_N", "A_N"]
+    assert [group.attributes["when"] for group in groups] == ["B & !B_N", "!B & B_N"]
+    assert groups[1].find("rise_power")[0].attributes["values"] == [["3, 3.002, 3.004, 3.006, 3.008",
+                                                                      "3.02, 3.022, 3.024, 3.026, 3.028",
+                                                                      "3.04, 3.042, 3.044, 3.046, 3.048"]]
+    # an arc of one group books every toggle, with no when
+    (single,) = pins["Y_N"].find("internal_power")
+    assert "when" not in single.attributes
+
+
+@pytest.mark.parametrize(("garble", "message"), [
+    (lambda groups: groups.clear(), "npx_buf Y from A_N: no internal power groups"),
+    (lambda groups: groups[0].pop("when"), "npx_buf Y from A_N: 2 internal power groups, where each of several needs a when"),
+    (lambda groups: groups.pop(), "npx_buf Y from A_N: 1 internal power groups, where each of several needs a when and one alone has none"),
+    (lambda groups: groups[1]["rise_power"].pop(), "npx_buf Y from A_N: rise_power is not 3 rows of 5 numbers"),
+    (lambda groups: groups[1]["fall_power"][0].__setitem__(0, "n/a"), "npx_buf Y from A_N: fall_power is not 3 rows of 5 numbers"),
+])
+def test_garbled_output_power_is_refused(garble, message):
+    found = grouped(SLEWS[3])
+    garble(found["outputs"]["Y"]["arcs"][0]["power"])
     with pytest.raises(CharError, match=re.escape(message)):
         liberty.write(CORNER, [found], "flupa tests")
 

@@ -6,6 +6,7 @@ import pytest
 
 from flupa import ROOT, netlist
 from flupa.char import corners
+from flupa.char.cell import Characteriser, events
 from flupa.cli import main
 from flupa.library import CELLS, lookup
 from flupa.study import StudyError, power
@@ -22,7 +23,9 @@ def analysis(path=CASE):
 
 
 def table(output, related, edge):
-    return analysis().output_tables[output][related][edge]
+    (condition, tables), = analysis().output_tables[output][related]
+    assert condition is None
+    return tables[edge]
 
 
 def state(**values):
@@ -270,7 +273,9 @@ def test_a_missing_liberty_fails():
     ('index_1 ("0.02, 0.12, 0.6");\n          index_2', 'index_1 ("0.02, 0.6, 0.12");\n          index_2', r"index_1 does not rise"),
     ("  }\n}\n", "  }\n", r"expected '}' but found 'the end'"),
     ('related_pin : "B";', 'related_pin : "A";', r"Y internal_power from A: a second group"),
-    ('related_pin : "B_N";', 'related_pin : "B_N";\n        when : "A & !A_N";', r"Y_N internal_power from B_N: a when on an output"),
+    ('related_pin : "B";', 'related_pin : "A";\n        when : "B & !B_N";', r"Y internal_power from A: a second group, where one"),
+    ('related_pin : "B_N";', 'related_pin : "B_N";\n        when : "A & !B";',
+     r"Y_N internal_power from B_N: when 'A & !B' names B, which moves with B_N"),
     ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);", r"capacitive_load_unit is not \(1, pf\)"),
 ])
 def test_a_garbled_liberty_fails(tmp_path, old, new, message):
@@ -285,11 +290,43 @@ def test_a_garbled_liberty_fails(tmp_path, old, new, message):
 def test_an_output_toggled_without_a_table_fails():
     found = analysis()
     rails = {"B": {"direction": "rise", "slew": 0.1e-9}, "B_N": {"direction": "fall", "slew": 0.1e-9}}
-    assert found.output_energy("Y_N", "fall", rails) == pytest.approx(
+    before = state(A=1, B=0)
+    assert found.output_energy("Y_N", "fall", rails, before) == pytest.approx(
         table("Y_N", "B_N", "fall").lookup({"input_transition_time": 0.1, "total_output_net_capacitance": 0.012}))
     del found.output_tables["Y_N"]["B_N"]
     with pytest.raises(StudyError, match="npx_and2 Y_N has no internal_power from B or B_N, which toggled it"):
-        found.output_energy("Y_N", "fall", rails)
+        found.output_energy("Y_N", "fall", rails, before)
+
+
+def grouped(tmp_path, other="!B & B_N"):
+    """The case with Y's group from A split in two: as it stands where B is high, and doubled under other."""
+    text = CASE.read_text()
+    related = text.index('related_pin : "A";')
+    start = text.rindex("      internal_power () {", 0, related)
+    end = text.index("      internal_power () {", related)
+    group = text[start:end]
+    held = group.replace('related_pin : "A";', 'related_pin : "A";\n        when : "B & !B_N";')
+    doubled = group.replace('related_pin : "A";', f'related_pin : "A";\n        when : "{other}";')
+    doubled = doubled.replace('"0.028, 0.029, 0.031"', '"0.056, 0.058, 0.062"')
+    path = tmp_path / "grouped.lib"
+    path.write_text(text[:start] + held + doubled + text[end:])
+    return analysis(path)
+
+
+def test_an_output_group_is_booked_only_where_its_when_holds(tmp_path):
+    found = grouped(tmp_path)
+    rails = {"A": {"direction": "rise", "slew": 0.12e-9}}
+    assert found.output_energy("Y", "rise", rails, state(A=0, B=1)) == pytest.approx(0.029, rel=1e-12)
+    assert found.output_energy("Y", "rise", rails, state(A=0, B=0)) == pytest.approx(0.058, rel=1e-12)
+
+
+@pytest.mark.parametrize("other, values, count", [("B & B_N", state(A=0, B=0), 0), ("B | B_N", state(A=0, B=1), 2)])
+def test_an_output_toggle_needs_exactly_one_group_that_holds(tmp_path, other, values, count):
+    found = grouped(tmp_path, other)
+    rails = {"A": {"direction": "rise", "slew": 0.12e-9}}
+    with pytest.raises(StudyError, match=f"npx_and2 Y from A has {count} internal_power groups whose when holds at "
+                                         f"A={values['A']} A_N={values['A_N']} B={values['B']}"):
+        found.output_energy("Y", "rise", rails, values)
 
 
 PROBES = ["v(a)", "v(a_n)", "v(y)"]
@@ -378,11 +415,10 @@ EPSILON = 3.9 * 8.854e-12
 
 
 @pytest.mark.xfail(raises=AssertionError, reason=(
-    "listed miss: the Liberty share is 68.9 fJ against 38.3 fJ of C V^2, a factor of 1.80; a transient of the same "
-    "edge with ideal inputs (slew 0.12 ns, 12 fF on each output) takes 96.9 fJ from VDD less the load's C V^2, so the "
-    "hand sum misses most of it: the drain junctions, the crowbar current of the wide restoring inverters and the "
-    "static current of the inverters on the degraded highs at QP and QS (4 uA at 1.5 ns); the Liberty share is the "
-    "mean over the side states of A's edges, and those that switch four outputs give each a smaller share"))
+    "listed miss: the Liberty share is 96.8 fJ against 38.3 fJ of C V^2, a factor of 2.53; the characteriser's "
+    "transient of the same edge (slew 0.12 ns, 12 fF on each output) takes 96.85 fJ from VDD less the load's C V^2, "
+    "so the hand sum misses most of it: the drain junctions, the crowbar current of the wide restoring inverters and "
+    "the static current of the inverters on the degraded highs at QP and QS (4 uA at 1.5 ns)"))
 def test_hand_check_of_an_a_edge_of_the_full_adder():
     """Energy of A rising with B and CI low in npx_fa_ll at typ, by the Liberty file and by C V^2.
 
@@ -416,6 +452,47 @@ def test_hand_check_of_an_a_edge_of_the_full_adder():
     hand = sum(wire[net] + gates(net) for net in nodes) * typ.vdd ** 2 * 1e15
 
     found = power.read_analysis(ROOT / typ.liberty, "npx_fa_ll", lookup("npx_fa_ll").inputs, list(lookup("npx_fa_ll").outputs))
-    point = {"input_transition_time": 0.12, "total_output_net_capacitance": 0.012}
-    share = (found.output_tables["S"]["A"]["rise"].lookup(point) + found.output_tables["S_N"]["A"]["fall"].lookup(point)) * 1e3
+    before = {"A": 0, "A_N": 1, "B": 0, "B_N": 1, "CI": 0, "CI_N": 1}
+    rails = {"A": {"direction": "rise", "slew": 0.12e-9}}
+    share = (found.output_energy("S", "rise", rails, before) + found.output_energy("S_N", "fall", rails, before)) * 1e3
     assert share / hand == pytest.approx(1.0, abs=0.4)
+
+
+@pytest.mark.xfail(raises=AssertionError, reason=(
+    "listed miss: at 600 ps and 110 fF the groups of the two side states whose edges were kept match their "
+    "transients exactly, and the other six read 11 to 20% low (S rising as A rises with B and CI high: 31.11 "
+    "against 38.73 fJ), because every group is scaled over the grid by the kept edge's energies"))
+def test_each_group_of_an_a_edge_of_the_full_adder_against_its_own_side_state(tmp_path):
+    """S's energy from A in npx_fa_ll at typ and the top of the grid (600 ps, 110 fF), by each group of the
+    Liberty file and by a fresh transient of that group's side state.
+
+    The characteriser takes a side state's share at the middle of the grid and scales it over the grid by
+    the kept edge, which is one side state's edge alone. Here every A edge from DC that switches S runs at
+    the top point, its energy shared among the outputs that it switches, and must lie within 10% of the
+    entry of the one group whose when holds in its side state.
+    """
+    typ = corners.load()["typ"]
+    cell = lookup("npx_fa_ll")
+    found = power.read_analysis(ROOT / typ.liberty, "npx_fa_ll", cell.inputs, list(cell.outputs))
+    characteriser = Characteriser("npx_fa_ll", typ, None, extracted=EXTRACTED)
+    slew, load = characteriser.slews[-1], characteriser.loads[-1]
+    point = {"input_transition_time": slew * 1e9, "total_output_net_capacitance": load * 1e12}
+    checked = []
+    session = characteriser.session(tmp_path / "run")
+    try:
+        leakage = characteriser.leakage(session)
+        for event, edges in events(characteriser.functions, characteriser.pairs):
+            if event.pair != "A" or event.history != "dc" or "S" not in edges:
+                continue
+            share = characteriser.measure(session, event, edges, slew, load, leakage)["energy"] / len(edges)
+            before = event.state(characteriser.pairs)
+            held = [tables for condition, tables in found.output_tables["S"]["A"]
+                    if condition is None or condition.value(before)]
+            assert len(held) == 1, event.label()
+            checked.append((event.label(), held[0][edges["S"]].lookup(point) * 1e-12, share))
+    finally:
+        session.close()
+
+    assert len(checked) == 8
+    for label, entry, share in checked:
+        assert entry == pytest.approx(share, rel=0.1, abs=0), label

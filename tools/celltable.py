@@ -45,11 +45,11 @@ def figures(library, source):
         for pin in cell.find("pin"):
             if pin.attributes.get("direction") != "output":
                 continue
-            energies = {group.attributes["related_pin"]: group for group in pin.find("internal_power")}
+            energies = grouped(pin)
             for timing in pin.find("timing"):
                 related = timing.attributes["related_pin"]
                 label = f"{name} {related} -> {pin.names[0]}"
-                power = energies[related]
+                groups = energies[related]
                 lines += [
                     f"   * - {pin.names[0]}",
                     f"     - ``{pin.attributes['function']}``",
@@ -57,8 +57,8 @@ def figures(library, source):
                     f"     - {timing.attributes['timing_sense'].replace('_', ' ')}",
                     f"     - {liberty.middle(timing.find('cell_rise')[0], label) * 1000:.0f}",
                     f"     - {liberty.middle(timing.find('cell_fall')[0], label) * 1000:.0f}",
-                    f"     - {liberty.middle(power.find('rise_power')[0], label) * 1000:.2f}",
-                    f"     - {liberty.middle(power.find('fall_power')[0], label) * 1000:.2f}",
+                    f"     - {spread(groups, 'rise_power', label)}",
+                    f"     - {spread(groups, 'fall_power', label)}",
                 ]
         capacitances = ", ".join(f"{pin.names[0]} {float(pin.attributes['capacitance']) * 1000:.2f}"
                                  for pin in cell.find("pin") if pin.attributes.get("direction") == "input")
@@ -67,6 +67,9 @@ def figures(library, source):
             f"Delays and energies at {slew * 1000:.0f} ps input slew and {load * 1000:.0f} fF on each output."
             f" Input capacitance (fF): {capacitances}.",
         ]
+        if any(len(groups) > 1 for pin in cell.find("pin") for groups in grouped(pin).values()):
+            lines.append("An energy given as a range is the least and greatest over the side states in which the "
+                         "arc switches its output, each a group under its own when.")
         own = []
         for pin in cell.find("pin"):
             for power in pin.find("internal_power") if pin.attributes.get("direction") == "input" else []:
@@ -78,6 +81,22 @@ def figures(library, source):
             lines.append(f"Energy of an input edge that switches no output, rise and fall (fJ): {'; '.join(own)}.")
         lines.append("")
     return "\n".join(lines)
+
+
+def grouped(pin):
+    """An output pin's internal_power groups by related pin."""
+    found = {}
+    for group in pin.find("internal_power") if pin.attributes.get("direction") == "output" else []:
+        found.setdefault(group.attributes["related_pin"], []).append(group)
+    return found
+
+
+def spread(groups, name, label):
+    """fJ at the middle of an arc's energy table, or the least and greatest over its side-state groups."""
+    values = sorted(liberty.middle(group.find(name)[0], label) * 1000 for group in groups)
+    if len(values) == 1:
+        return f"{values[0]:.2f}"
+    return f"{values[0]:.2f} to {values[-1]:.2f}"
 
 
 def main(argv=None):

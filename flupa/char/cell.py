@@ -150,17 +150,27 @@ def quiet_events(functions, pairs):
 
 
 def energy_shares(middle):
-    """The mean share of every arc's energy at the middle grid point, from the edges that leave DC.
-
-    Each side state's edge energy is shared equally among the outputs that the edge switches there, and
-    an arc takes the mean of those shares over the side states in which its output makes its edge.
+    """Every arc's share of the edge energy at the middle grid point in each side state in which its output
+    makes its edge, from the edges that leave DC: the edge's energy shared equally among the outputs that it
+    switches there. Returns {arc: {side state: share}}.
     """
     found = {}
     for event, (edges, figures) in middle.items():
         if event.history == "dc":
             for output, edge in edges.items():
-                found.setdefault(Arc(event.pair, output, edge), []).append(figures["energy"] / len(edges))
-    return {arc: sum(values) / len(values) for arc, values in found.items()}
+                found.setdefault(Arc(event.pair, output, edge), {})[event.side] = figures["energy"] / len(edges)
+    return {arc: dict(sorted(states.items())) for arc, states in found.items()}
+
+
+def side_condition(sides, pairs, inputs):
+    """A Liberty when that holds in the given side states alone."""
+    states = []
+    for side in sides:
+        state = {}
+        for pin, value in side:
+            state[pin], state[pairs[pin]] = value, 1 - value
+        states.append(" & ".join(pin if state[pin] else f"!{pin}" for pin in inputs if pin in state))
+    return states[0] if len(states) == 1 else " | ".join(f"({state})" for state in states)
 
 
 def scaled(grid, share, label, middle_point):
@@ -188,14 +198,7 @@ def pin_power(quiet, pairs, inputs):
             raise CharError(f"{true} switches no output in other side states when it rises than when it falls")
         if not rising:
             continue
-        sides = sides[True]
-        states = []
-        for side in sides:
-            state = {}
-            for pin, value in side:
-                state[pin], state[pairs[pin]] = value, 1 - value
-            states.append(" & ".join(pin if state[pin] else f"!{pin}" for pin in inputs if pin in state))
-        condition = states[0] if len(states) == 1 else " | ".join(f"({state})" for state in states)
+        condition = side_condition(sides[True], pairs, inputs)
         up = [sum(values) / len(values) / 2 for values in zip(*rising)]
         down = [sum(values) / len(values) / 2 for values in zip(*falling)]
         found[true] = {"when": condition, "rise": up, "fall": down}
@@ -513,8 +516,8 @@ class Characteriser:
         return found
 
     def output_views(self, choice, finals, tables, shares):
-        """Each arc's delay and transition from its slowest finalist at every grid point, and its energy from the edge
-        kept at the middle point."""
+        """Each arc's delay and transition from its slowest finalist at every grid point, and its energy in each
+        side state from the edge kept at the middle point, scaled to that state's share."""
         views = {}
         for output in self.outputs:
             function = self.functions[output]
@@ -529,13 +532,29 @@ class Characteriser:
                     leaders = {point: tables[leader(key, finals[key], tables, point)][point] for point in tables[choice[key]]}
                     arc[f"cell_{edge}"] = self.table(leaders, lambda point: point["outputs"][output]["delay"] * 1e9)
                     arc[f"{edge}_transition"] = self.table(leaders, lambda point: point["outputs"][output]["slew"] * 1e9)
-                    energies = scaled(tables[choice[key]], shares[key], f"{self.name} {pin} to {output} {edge}",
-                                      self.middle_point)
-                    arc[f"{edge}_power"] = [[energies[i, j] * 1e12 for j in range(len(self.loads))]
-                                            for i in range(len(self.slews))]
+                arc["power"] = self.power_groups(pair, pin, output, choice, tables, shares)
                 arcs.append(arc)
             views[output] = {"function": function.liberty(), "arcs": arcs}
         return views
+
+    def power_groups(self, pair, pin, output, choice, tables, shares):
+        """The internal power of one arc, a group for each side state in which the pair's edge switches the output.
+
+        A group's when holds in its side state alone; an arc of one side state needs none.
+        """
+        states = {edge: shares.get(Arc(pair, output, edge), {}) for edge in ("rise", "fall")}
+        if not states["rise"] or list(states["rise"]) != list(states["fall"]):
+            raise CharError(f"{self.name}: {pin} switches {output} in other side states when it rises than when it falls")
+        found = []
+        for side in states["rise"]:
+            group = {"when": side_condition([side], self.pairs, self.inputs) if len(states["rise"]) > 1 else None}
+            for edge in ("rise", "fall"):
+                energies = scaled(tables[choice[Arc(pair, output, edge)]], states[edge][side],
+                                  f"{self.name} {pin} to {output} {edge}", self.middle_point)
+                group[f"{edge}_power"] = [[energies[i, j] * 1e12 for j in range(len(self.loads))]
+                                          for i in range(len(self.slews))]
+            found.append(group)
+        return found
 
     def pair_of(self, pin):
         for true, complement in self.pairs.items():

@@ -115,6 +115,28 @@ def _input_power(power, count, label):
     return power
 
 
+def _output_power(arc, rows, columns, label):
+    """An arc's internal power groups from a stored result, refused unless they are whole.
+
+    A single group books every toggle of the arc and has no when; several groups each hold a when.
+    """
+    groups = arc.get("power")
+    if not isinstance(groups, list) or not groups:
+        raise CharError(f"{label}: no internal power groups")
+    for group in groups:
+        when = group.get("when") if isinstance(group, dict) else None
+        if len(groups) == 1 and when is not None or len(groups) > 1 and (not isinstance(when, str) or not when):
+            raise CharError(f"{label}: {len(groups)} internal power groups, where each of several needs a when and "
+                            f"one alone has none")
+        for name in ("rise_power", "fall_power"):
+            values = group.get(name)
+            if (not isinstance(values, list) or len(values) != rows
+                    or not all(isinstance(row, list) and len(row) == columns
+                               and all(isinstance(value, (int, float)) for value in row) for row in values)):
+                raise CharError(f"{label}: {name} is not {rows} rows of {columns} numbers")
+    return groups
+
+
 def _cell(result, slews, loads):
     size = f"{len(slews)}x{len(loads)}"
     leakage = [entry["value"] for entry in result["leakage"]]
@@ -154,10 +176,14 @@ def _cell(result, slews, loads):
                 lines += _table(name, f"delay_{size}", slews, loads, arc[name], 8)
             lines.append("      }")
         for arc in view["arcs"]:
-            lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
-            for name in ("rise_power", "fall_power"):
-                lines += _table(name, f"energy_{size}", slews, loads, arc[name], 8)
-            lines.append("      }")
+            label = f"{result['cell']} {pin} from {arc['related']}"
+            for group in _output_power(arc, len(slews), len(loads), label):
+                lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
+                if group["when"] is not None:
+                    lines.append(f'        when : "{group["when"]}";')
+                for name in ("rise_power", "fall_power"):
+                    lines += _table(name, f"energy_{size}", slews, loads, group[name], 8)
+                lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines

@@ -89,16 +89,28 @@ def entries(result):
     for output, view in result["outputs"].items():
         for arc in view["arcs"]:
             pair = arc["related"][:-2] if arc["related"].endswith("_N") else arc["related"]
-            for kind, names in TABLES.items():
-                for name in names:
-                    kept = result["choices"].get(f"{pair} {output} {'rise' if 'rise' in name else 'fall'}")
-                    if kept is None:
-                        raise CharError(f"{result.get('cell')} at {result.get('corner')}: no kept edge for {output} "
-                                        f"from {arc['related']}")
-                    for i, row in enumerate(arc[name]):
-                        for j, value in enumerate(row):
-                            found[(output, arc["related"], name, i, j)] = (kind, value, kept)
+            for kind, name, table in arc_tables(arc):
+                kept = result["choices"].get(f"{pair} {output} {'rise' if 'rise' in name else 'fall'}")
+                if kept is None:
+                    raise CharError(f"{result.get('cell')} at {result.get('corner')}: no kept edge for {output} "
+                                    f"from {arc['related']}")
+                for i, row in enumerate(table):
+                    for j, value in enumerate(row):
+                        found[(output, arc["related"], name, i, j)] = (kind, value, kept)
     return found
+
+
+def arc_tables(arc):
+    """Every table of an arc with its kind and name; the energy tables of an arc of several side-state groups are
+    numbered by group."""
+    groups = arc["power"]
+    for kind, names in TABLES.items():
+        for name in names:
+            if kind != "energy":
+                yield kind, name, arc[name]
+                continue
+            for number, group in enumerate(groups, 1):
+                yield kind, name if len(groups) == 1 else f"{name} {number}", group[name]
 
 
 def compare(references, results, cut_short=lambda key, kept, i, j: False):

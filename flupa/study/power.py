@@ -392,7 +392,7 @@ class Analysis:
         self.capacitance = {pin: _value(pins[pin].attributes.get("capacitance"), f"{origin}: {name} {pin} capacitance")
                             for pin in self.inputs}
 
-        # output tables by related pin, input tables with their conditions
+        # output tables by related pin, each group with its condition, and input tables with theirs
         self.output_tables = {}
         for output in self.outputs:
             found = {}
@@ -401,28 +401,22 @@ class Analysis:
                 if related not in names:
                     raise StudyError(f"{origin}: {name} {output} has an internal_power related to {related!r}")
                 label = f"{origin}: {name} {output} internal_power from {related}"
-                if related in found:
-                    raise StudyError(f"{label}: a second group")
-                # a when on an output's group is refused, because booking the group in every state would overcount
-                if "when" in group.attributes:
-                    raise StudyError(f"{label}: a when on an output's internal_power is not read")
-                found[related] = {edge: read_table(tables[0], templates, f"{label} {edge}_power")
-                                  for edge in ("rise", "fall")
-                                  for tables in [group.find(f"{edge}_power")] if tables}
+                condition = self.condition(group, related, label)
+                groups = found.setdefault(related, [])
+                # a group without a when beside others would be booked in every state, on top of theirs
+                if groups and (condition is None or groups[0][0] is None):
+                    raise StudyError(f"{label}: a second group, where one of them has no when")
+                tables = {edge: read_table(tables[0], templates, f"{label} {edge}_power")
+                          for edge in ("rise", "fall")
+                          for tables in [group.find(f"{edge}_power")] if tables}
+                groups.append((condition, tables))
             self.output_tables[output] = found
         self.input_tables = {}
         for pin in self.inputs:
             found = []
             for group in pins[pin].find("internal_power"):
                 label = f"{origin}: {name} {pin} internal_power"
-                text = group.attributes.get("when")
-                condition = None
-                if text is not None:
-                    condition = When(text, names, label)
-                    moving = condition.pins() & {pin, self.partner[pin]}
-                    if moving:
-                        raise StudyError(f"{label}: when {text!r} names {', '.join(sorted(moving))}, "
-                                         f"which moves with {pin}")
+                condition = self.condition(group, pin, label)
                 tables = {edge: read_table(group.find(f"{edge}_power")[0], templates, f"{label} {edge}_power")
                           for edge in ("rise", "fall") if group.find(f"{edge}_power")}
                 found.append((condition, tables))
@@ -438,14 +432,32 @@ class Analysis:
         if "cell_leakage_power" in cell.attributes:
             self.cell_leakage = _value(cell.attributes["cell_leakage_power"], f"{origin}: {name} cell_leakage_power")
 
-    def output_energy(self, output, edge, rails):
-        """pJ of an output's toggle, an equal share from the table of each rail of the moved pair that has one."""
+    def condition(self, group, pin, label):
+        """The when of an internal_power group of pin or related to it, which must not name pin's own pair."""
+        text = group.attributes.get("when")
+        if text is None:
+            return None
+        condition = When(text, set(self.inputs), label)
+        moving = condition.pins() & {pin, self.partner[pin]}
+        if moving:
+            raise StudyError(f"{label}: when {text!r} names {', '.join(sorted(moving))}, which moves with {pin}")
+        return condition
+
+    def output_energy(self, output, edge, rails, state):
+        """pJ of an output's toggle, an equal share from the table of each rail of the moved pair that has one,
+        each from the one group whose when holds in the state before the edge."""
         found = self.output_tables.get(output, {})
         shares = []
         for rail, figures in rails.items():
-            tables = found.get(rail)
-            if tables is None:
+            groups = found.get(rail)
+            if groups is None:
                 continue
+            held = [tables for condition, tables in groups if condition is None or condition.value(state)]
+            if len(held) != 1:
+                values = " ".join(f"{pin}={state[pin]}" for pin in self.inputs if pin in state)
+                raise StudyError(f"{self.origin}: {self.name} {output} from {rail} has {len(held)} internal_power "
+                                 f"groups whose when holds at {values}, where one must")
+            tables = held[0]
             if edge not in tables:
                 raise StudyError(f"{self.origin}: {self.name} {output} from {rail} has no {edge}_power")
             shares.append(tables[edge].lookup({SLEW_VARIABLE: figures["slew"] * 1e9, LOAD_VARIABLE: LOAD * 1e12}))
@@ -482,7 +494,7 @@ class Analysis:
         parts = {"internal": 0.0, "input": 0.0, "switching": 0.0, "leakage": 0.0}
         shares = []
         for edge, record in zip(edges, records):
-            internal = sum(self.output_energy(output, direction, record["rails"])
+            internal = sum(self.output_energy(output, direction, record["rails"], edge.before)
                            for output, direction in record["outputs"].items())
             own = sum(self.input_energy(rail, figures["direction"], figures["slew"] * 1e9, edge.before)
                       for rail, figures in record["rails"].items())
