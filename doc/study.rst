@@ -335,9 +335,11 @@ noise-margin bench of npx_cmp42 and 1.86 its forced-start bench. In the two-core
 the power benches of ``doc/cells.rst`` 0.74 in four runs, against a row of 2. In the two-core run of 2026-12-21 at
 d11f301, with the Liberty grid benches of ``doc/cells.rst`` (Re-simulation of the grid) added, the benches
 took 27.55 core-minutes in 2054 simulator runs, 14.49 of them the noise-margin bench of npx_cmp42 and
-9.56 the grid benches, while other runs shared the machine's other six cores. The carry bench of
-nm_h_cmp42_carry, added after that run, took 19.42 core-minutes for both corners in signoff's run of
-2026-12-21 above, on four cores with other runs on the machine.
+9.56 the grid benches, while other runs shared the machine's other six cores. In the two-core run at
+49893d5, with the carry bench of nm_h_cmp42_carry added, they took 28.84 core-minutes in 2508 runs,
+13.53 of them the carry bench, 7.69 the noise-margin bench of npx_cmp42 and 5.81 the grid benches, and
+the whole of CI took 93.21 core-minutes and 2892 s, while another run of CI shared the other six cores
+for its first 1615 s.
 
 Sizing
 ------
