@@ -339,7 +339,8 @@ took 27.55 core-minutes in 2054 simulator runs, 14.49 of them the noise-margin b
 49893d5, with the carry bench of nm_h_cmp42_carry added, they took 28.84 core-minutes in 2508 runs,
 13.53 of them the carry bench, 7.69 the noise-margin bench of npx_cmp42 and 5.81 the grid benches, and
 the whole of CI took 93.21 core-minutes and 2892 s, while another run of CI shared the other six cores
-for its first 1615 s.
+for its first 1615 s. Clean-clone runs of the same code on six and eight cores took 101.61 and 103.30
+core-minutes (``budget:whole_ci`` in ``signoff/pending``).
 
 Sizing
 ------
