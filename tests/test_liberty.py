@@ -150,6 +150,7 @@ def test_output_power_is_written_a_group_to_each_when():
 
 @pytest.mark.parametrize(("garble", "message"), [
     (lambda groups: groups.clear(), "npx_buf Y from A_N: no internal power groups"),
+    (lambda groups: groups.__setitem__(1, "n/a"), "npx_buf Y from A_N: an internal power group that is no table of figures"),
     (lambda groups: groups[0].pop("when"), "npx_buf Y from A_N: 2 internal power groups, where each of several needs a when"),
     (lambda groups: groups.pop(), "npx_buf Y from A_N: 1 internal power groups, where each of several needs a when and one alone has none"),
     (lambda groups: groups[1]["rise_power"].pop(), "npx_buf Y from A_N: rise_power is not 3 rows of 5 numbers"),

@@ -124,7 +124,9 @@ def _output_power(arc, rows, columns, label):
     if not isinstance(groups, list) or not groups:
         raise CharError(f"{label}: no internal power groups")
     for group in groups:
-        when = group.get("when") if isinstance(group, dict) else None
+        if not isinstance(group, dict):
+            raise CharError(f"{label}: an internal power group that is no table of figures")
+        when = group.get("when")
         if len(groups) == 1 and when is not None or len(groups) > 1 and (not isinstance(when, str) or not when):
             raise CharError(f"{label}: {len(groups)} internal power groups, where each of several needs a when and "
                             f"one alone has none")
