@@ -39,10 +39,10 @@ XMQ13 QP2 M_N X4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ14 QP2 M X4_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ15 QP2_N M_N X4_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQ16 QP2_N M X4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMN9 P2_N QP2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
-XMP9 P2_N QP2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN10 P2 QP2_N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
-XMP10 P2 QP2_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMN9 P2_N QP2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMP9 P2_N QP2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMN10 P2 QP2_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMP10 P2 QP2_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * X4B = X4, restored apart from the pass network of P2 for the carry mux
 XMN11 X4B X4_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMP11 X4B X4_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1

@@ -122,10 +122,8 @@ column as ``doc/template.rst`` (Stages and columns) gives them. Pass transistors
 stages and the buffers take the library's inverters (Wn/Wp 4/1 um), and the sum and carry stages (S
 and CO, and M and C in npx_cmp42) take Wn/Wp 6/0.6 um, which ``flupa size --form two-stage`` chose on
 extracted layouts because the library's inverters leave the sum stage's NM_H at slow under the limit
-(``doc/study.rst``, Full adder forms). P2 of npx_cmp42 takes 6/0.6 um as well. While P2 and P2_N
-are both high its S stage joins CI to CI_N, and the wider nMOS and narrower pMOS shorten that overlap,
-so that a carry output of the next counter, which restores through 0.6 um, brings CI_N back in time
-for QS_N. The counter is slower for it (``doc/study.rst``, Cells of two or more stages).
+(``doc/study.rst``, Full adder forms). At these sizes npx_cmp42 fails nm_h_cmp42_carry at slow, with
+CI from a counter's carry output (``doc/study.rst``, Cells of two or more stages).
 
 .. list-table:: Adders as drawn and characterised (flupa char --corner typ,slow, 2026-12-21); delays at typ
    :header-rows: 1
@@ -151,13 +149,13 @@ for QS_N. The counter is slower for it (``doc/study.rst``, Cells of two or more 
      - 362.88
      - 56
      - 1
-     - 787 (X1, S falling)
-     - C 803 (X1, C_N falling), CO 399 (X2, CO_N falling)
-     - 229 (C_N rising)
+     - 694 (X1, S falling)
+     - C 709 (X1, C_N falling), CO 401 (X2, CO_N falling)
+     - 231 (C_N rising)
 
 Delays are those of the committed typical Liberty at the middle of its grid (120 ps input slew, 12 fF
 on each output), from the input's 50% point to the output's. At slow the same arcs are 582 and 611 ps
-for npx_fa_ll, 1237, 1266 and 641 ps for npx_cmp42, and 337 and 335 ps from CI. The series count is that of
+for npx_fa_ll, 1107, 1135 and 646 ps for npx_cmp42, and 337 ps from CI. The series count is that of
 ``flupa series`` below, and the transistor count that of the schematic, which signoff's lvs matched.
 The noise margins of both cells are in ``doc/study.rst`` (Cells of two or more stages).
 
@@ -336,9 +334,9 @@ workers once every search is done, eight edges to a share and each share in an n
 own, in the same order whatever the number of cores. On npx_fa_ll at typ the shared sweep gave every
 table of the sweep in one process exactly. npx_cmp42 holds nearly all of the characteriser's time. In
 the run that wrote the committed Liberty files (``make char`` on 2026-12-21, four workers on a shared
-machine) it measured 315 edges at the middle point at typ, ran 166 contenders at the corners and swept
-43 edges over the grid, 1839 transients of 56 transistors, against 564 for npx_fa_ll and 244 for
-npx_xor2. The whole run took 6301 transients and 57.52 core-minutes, 50.53 of them npx_cmp42. The
+machine) it measured 330 edges at the middle point at typ, ran 197 contenders at the corners and swept
+61 edges over the grid, 2338 transients of 56 transistors, against 564 for npx_fa_ll and 244 for
+npx_xor2. The whole run took 7159 transients and 65.00 core-minutes, 58.38 of them npx_cmp42. The
 core-minutes of each cell in CI are in the budget table that every run of ``.ci/run`` prints, and the
 figure of the two-core run stands in ``budget:char_cmp42`` in ``signoff/pending``, against a budget of
 20. The two-core runs of 2026-12-20 took 61.84 and 69.64 core-minutes for the same 4563 transients, and
@@ -408,16 +406,20 @@ rows grid_and2, grid_or2, grid_xor2 and grid_fa_ll at typ and slow.
      - 0.623
      - 1.697
 
-A score is the entry's error over its limit, so 1 is at the limit. npx_cmp42's 9600 transients are
-too many for CI, so its row comes from the measurement and comparison of ``flupa/study/grid.py`` called
-from a script on 2026-12-21, which took 229 core-minutes on a shared machine. Its six misses are three
-arcs, each in both related pins. CI to S_N falling at 20 ps and 1 fF at typ has a transition of 73.8 ps
-against 77.7 ps, because the slowest edges there (CI falling with one of X1 to X4 high) trail by 3.5% at
-the middle and are no contenders. X2 to C_N falling at 600 ps and 1 fF at typ reads 101.6 ps against
-94.4 ps, because the slowest edge (X2 rising with X1, X3 and X4 high, after X3 switched) lies in a side
-state whose other starting points the reduced search does not try. X2 to S_N falling at 600 ps and
-1 fF at slow reads 147.2 ps against 135.7 ps, because the three edges tied slowest there trail by 1.8
-to 2.7% at the middle. They stand in ``check:grid_cmp42`` in ``signoff/pending``.
+A score is the entry's error over its limit, so 1 is at the limit. npx_cmp42's 9600 transients are too
+many for CI, so its row comes from the measurement and comparison of ``flupa/study/grid.py`` called from
+a script on 2026-12-21, which took 229 core-minutes on a shared machine. That run read the Liberty files
+of d11f301, whose delay and transition tables the committed files repeat entry for entry. On the
+committed files and the cell as drawn, the three grid points of its misses were run again over all 960
+edges by the same module (2880 transients, 38.69 core-minutes, 2026-12-21) and gave the same six misses
+to the tenth of a picosecond. The six are three arcs, each in both related pins. CI to S_N falling at 20
+ps and 1 fF at typ has a transition of 73.8 ps against 77.7 ps, because the slowest edges there (CI
+falling with one of X1 to X4 high) trail by 3.5% at the middle and are no contenders. X2 to C_N falling
+at 600 ps and 1 fF at typ reads 101.6 ps against 94.4 ps, because the slowest edge (X2 rising with X1,
+X3 and X4 high, after X3 switched) lies in a side state whose other starting points the reduced search
+does not try. X2 to S_N falling at 600 ps and 1 fF at slow reads 147.2 ps against 135.7 ps, because the
+three edges tied slowest there trail by 1.8 to 2.7% at the middle. They stand in ``check:grid_cmp42`` in
+``signoff/pending``.
 
 Accuracy against time
 ~~~~~~~~~~~~~~~~~~~~~
@@ -758,7 +760,7 @@ holds alike before the pair's rise and its fall.
 A single table for each arc, the mean of those shares over the side states, gave a power analysis the
 right total over random states but missed each state by up to a factor of 1.5. In npx_cmp42 an X1 edge
 switches two, four or six outputs, and at typ, 20 ps and 1 fF the rise plus fall of S_N from X1 runs
-from 74 to 157 fJ over the side states, where a single table held 104.9 fJ. signoff's arcs check
+from 79 to 157 fJ over the side states, where a single table held 107.7 fJ. signoff's arcs check
 divides its runs by the outputs that one side state switches, so such a table passed or failed by a
 few percent as the circuit changed (design review DR46).
 
@@ -799,16 +801,16 @@ that state alone, and holds their sum divided by the count of outputs that they 
      - 4
    * - npx_cmp42/typ/energy/S_N
      - X1, X2 and CI high, X3 and X4 low
-     - 75.24
-     - 435.8
+     - 80.12
+     - 459.7
      - 6
    * - npx_cmp42/slow/energy/S
      - X3_N, X1, X2, X4 and CI high
-     - 67.94
-     - 135.9
+     - 67.32
+     - 132.9
      - 2
 
-In that run the arcs check passed all of its 846 items.
+In that run the arcs check passed all of its 852 items.
 
 Power bench
 ~~~~~~~~~~~
@@ -848,20 +850,20 @@ the bench at typ and slow.
      - -0.56%
      - 1.62
    * - npx_cmp42 typ
-     - 16438.8
-     - 12845.6
-     - -21.86%
-     - -2.72%
-     - 2.06
+     - 18105.4
+     - 13097.8
+     - -27.66%
+     - -2.42%
+     - 2.55
    * - npx_cmp42 slow
-     - 13085.0
-     - 10083.6
-     - -22.94%
-     - -2.65%
-     - 2.11
+     - 14558.0
+     - 10324.5
+     - -29.08%
+     - -1.90%
+     - 2.65
 
-The cell's own VDD agrees with the power tables within 2.8% in all four runs, so the tables hold what
-they are defined to hold. The rows still miss, by 16 to 23%, because the drivers deliver 1.6 to 2.1
+The cell's own VDD agrees with the power tables within 2.5% in all four runs, so the tables hold what
+they are defined to hold. The rows still miss, by 16 to 29%, because the drivers deliver 1.6 to 2.7
 times the charge that the pins' capacitance books for their toggles. A pass input held high delivers
 charge when another pair moves a pass node onto it, which no Liberty group books, and the drivers' own
 short-circuit current under load is in the bench's total as well. The two were not separated. Both
@@ -892,7 +894,7 @@ Figures at the typical corner
 The figures below are read from the committed ``lib/npcpl_typ_1p20V_25C.lib`` by ``tools/celltable.py``.
 That file was written on 2026-12-21 by ``flupa char --corner typ,slow --jobs 4`` (``make char``) at the
 settings that Accuracy against time chose, with the energy window and the groups by side state of
-Energy, and copied as ``make views`` copies it. That run made ten cell and corner runs, 6301
-transients, in 57.52 core-minutes (1095 s) on a machine that other runs shared.
+Energy, and copied as ``make views`` copies it. That run made ten cell and corner runs, 7159
+transients, in 65.00 core-minutes (1218 s) on a machine that other runs shared.
 
 .. include:: cell_figures.rst

@@ -204,14 +204,14 @@ sum stage sets the least NM_H at slow, 12.35%, 25 mV over the limit. On its edge
 after B_N and only then raises the sum stage's pass node, so a reading 1 ns after the cell's input
 would give the node more time and a higher level.
 
-npx_cmp42 is drawn with P2's stage at Wn/Wp 6/0.6 um as well (``doc/cells.rst``, Adders). In signoff's
-run of 2026-12-21 (``signoff run signoff/npcpl.toml``, on the drawn cell) the bench measured all 160
-edges at each corner, with no state held and no edge left unsettled, in 5.00 core-minutes at typ and
-5.17 at slow. The least NM_H is 16.33% at typ, in the inverter that drives P1, and 11.62% at slow, in
-the one that drives CO_N, whose pass node reads 0.590 V 1 ns after P1_N crosses 50%, 17 mV over the
-limit. The sum S of the second counter reads 11.68% and P2 14.79%. The least NM_L is 30.01% at typ and
-29.67% at slow. The counter's own stage sizes have not been swept, so its margin at slow stands short
-of the 20 mV guard that the adder's forms were chosen with (``study:cmp42_sizing`` in
+In signoff's run of 2026-12-21 (``signoff run signoff/npcpl.toml``, on the drawn npx_cmp42) the bench
+measured all 160 edges of npx_cmp42 at each corner, with no state held and no edge left unsettled, in
+4.26 core-minutes at typ and 4.29 at slow. The least NM_H is 15.88% at typ and 10.47% at slow, both in
+the inverter that drives P2. That stage is switched by M, the first counter's sum, which its stage
+restores through a 0.6 um pMOS, so at slow P2's pass node reads 0.624 V 1 ns after M_N crosses 50%, 5
+mV over the limit. The sum S of the second counter reads 10.70%, and every other inverter 11.45% or
+more. The least NM_L is 29.95% at typ and 29.66% at slow. The counter's own stage sizes have not been
+swept, so its margin at slow stands at the limit rather than 20 mV above it (``study:cmp42_sizing`` in
 ``signoff/pending``).
 
 In a row of counters CI comes from CO of the next bit's npx_cmp42, whose carry stage restores through
@@ -219,14 +219,11 @@ a 0.6 um pMOS rather than the 1 um of the bench's drivers. ``flupa nm npx_cmp42 
 and CI_N from CO and CO_N of a second npx_cmp42 whose X2 is high and X3, X4 and CI low, so that its CO
 follows its X1, and is the bench of the row nm_h_cmp42_carry. While P2 and P2_N are both high, the S
 stage joins CI to CI_N through QS and QS_N and the held-high rail dips. A carry output restores that
-rail more slowly than the bench's inverter, and QS_N charges from CI_N once P2 is low. With P2's stage
-at the library's 4/1 um, ``flupa nm npx_cmp42 --carry --corner typ,slow --jobs 2`` on 2026-12-21 read
-QS_N at 0.565 V at slow 1 ns after P2_N rises as X4 falls with X1, X2, X3 and CI low, an NM_H of 9.34%,
-where the bench with its own inverter on CI gave 10.47%. At 6/0.6 um the wider nMOS and narrower pMOS
-of P2's stage shorten the time that both rails stand high, and in signoff's run above the carry bench
-gave 16.33% at typ and 11.33% at slow, set by QS_N at 0.587 V 1 ns after P2 rises as X4 falls with X2
-and CI high, in 9.63 and 9.79 core-minutes. The same stage makes the counter slower: its worst delays
-to S and C_N at the middle of the typical Liberty grow from 694 and 709 ps to 787 and 803 ps.
+rail more slowly than the bench's inverter, and QS_N charges from CI_N once P2 is low. The row fails at
+slow with CI from a counter's carry output. In signoff's run above the carry bench read QS_N at 0.565 V
+1 ns after P2_N rises as X4 falls with X1, X2, X3 and CI low, an NM_H of 9.34% against 10%, where the
+bench with its own inverter on CI gives S 10.70%. At typ it reads 15.87%, and NM_L is 29.55% at slow.
+The two corners took 7.48 and 7.68 core-minutes. The row stands as unmet in ``signoff/pending``.
 
 The first drawing of the adders put A (X1 and X4 in npx_cmp42) straight on the carry mux and the
 library's inverters in every stage. There the bench stopped on npx_cmp42 at both corners. At typ the

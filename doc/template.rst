@@ -292,11 +292,11 @@ remainder is left above the top stage or band.
 npx_and2, npx_or2 and npx_xor2 are each one stage with its terminals pinned, at the sizes given under
 Pins. npx_fa_ll and npx_cmp42 are stacked as follows, top first. Each stage and buffer is drawn at its
 entry of ``adders.ADDER_SIZES``, in which the P stages and the buffers keep ``module.SIZES`` and the
-sum and carry stages (S and CO of npx_fa_ll, M, CO, C and S of npx_cmp42) and P2 of npx_cmp42 take
-Wn/Wp 6/0.6 um, the point that ``flupa size --form two-stage`` chose (``doc/study.rst``, Full adder
-forms). Wp 0.6 um
-and 1 um give the same row pitch (0.255 um), and an nMOS of 6 um still fits the nMOS region, so the
-stage heights do not depend on either.
+sum and carry stages (S and CO of npx_fa_ll, M, CO, C and S of npx_cmp42) take Wn/Wp 6/0.6 um, the
+point that ``flupa size --form two-stage`` chose (``doc/study.rst``, Full adder forms). At these sizes
+npx_cmp42 fails nm_h_cmp42_carry at slow, with CI from a counter's carry output (``doc/study.rst``,
+Cells of two or more stages). Wp 0.6 um and 1 um give the same row pitch (0.255 um), and an nMOS of
+6 um still fits the nMOS region, so the stage heights do not depend on either.
 ``full_adder`` and ``compressor`` take another table of the same form, and a stage missing from it is
 refused.
 

@@ -3,14 +3,12 @@ from .draw import LayoutError
 from .module import SIZES, Buffer, Stage
 
 # the sum and carry stages restore at Wn/Wp 6/0.6 um, chosen by flupa size --form two-stage to keep the
-# adders' high noise margin at the slow corner (design review DR35 to DR41); the P stages and buffers keep SIZES,
-# but for P2 of npx_cmp42, whose rails must not stand high together for long: while they do, its S stage joins
-# CI to CI_N, and a counter's carry output then restores CI_N too slowly for QS_N (design review DR46)
+# adders' high noise margin at the slow corner (design review DR35 to DR41); the P stages and buffers keep SIZES
 OUTPUT_SIZES = dict(SIZES, inverter_n=6.00, inverter_p=0.60)
 ADDER_SIZES = {
     "npx_fa_ll": {"P": SIZES, "AB": SIZES, "CO": OUTPUT_SIZES, "S": OUTPUT_SIZES},
     "npx_cmp42": {"P1": SIZES, "X1B": SIZES, "CO": OUTPUT_SIZES, "M": OUTPUT_SIZES,
-                  "P2": OUTPUT_SIZES, "X4B": SIZES, "C": OUTPUT_SIZES, "S": OUTPUT_SIZES},
+                  "P2": SIZES, "X4B": SIZES, "C": OUTPUT_SIZES, "S": OUTPUT_SIZES},
 }
 
 

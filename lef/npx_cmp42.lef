@@ -260,12 +260,12 @@ MACRO npx_cmp42
       RECT 1.96 12.17 6.865 12.38 ;
       RECT 1.775 12.67 2.545 12.88 ;
       RECT 2.735 12.67 4.945 12.88 ;
-      RECT 1.76 13.17 3.505 13.38 ;
-      RECT 0.915 13.58 8.315 13.79 ;
-      RECT 0.19 14.09 1.175 14.3 ;
-      RECT 2.615 14.09 9.41 14.3 ;
-      RECT 0.915 14.6 8.315 14.81 ;
-      RECT 1.76 15.01 6.385 15.22 ;
+      RECT 1.96 13.17 3.505 13.38 ;
+      RECT 0.775 13.58 6.295 13.79 ;
+      RECT 0.19 14.09 1.715 14.3 ;
+      RECT 2.635 14.09 9.41 14.3 ;
+      RECT 0.775 14.6 6.295 14.81 ;
+      RECT 1.96 15.01 6.385 15.22 ;
       RECT 2.255 15.42 4.945 15.63 ;
       RECT 2.485 15.83 4.475 16.04 ;
       RECT 5.125 15.83 7.115 16.04 ;

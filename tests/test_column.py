@@ -278,7 +278,7 @@ def test_adder_sizes_per_stage(kit, drawings):
     assert pmos_widths(drawing, "S") == [0.6]
     counter = drawings["npx_cmp42"]
     for stage, width in (("P1", 1.0), ("X1B", 1.0), ("CO", 0.6), ("M", 0.6),
-                         ("P2", 0.6), ("X4B", 1.0), ("C", 0.6), ("S", 0.6)):
+                         ("P2", 1.0), ("X4B", 1.0), ("C", 0.6), ("S", 0.6)):
         assert pmos_widths(counter, stage) == [width], stage
 
     # a table of the caller's replaces the cell's own, stage by stage
