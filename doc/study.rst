@@ -337,7 +337,10 @@ took 27.55 core-minutes in 2054 simulator runs, 14.49 of them the noise-margin b
 13.53 of them the carry bench, 7.69 the noise-margin bench of npx_cmp42 and 5.81 the grid benches, and
 the whole of CI took 93.21 core-minutes and 2892 s, while another run of CI shared the other six cores
 for its first 1615 s. Clean-clone runs of the same code on six and eight cores took 101.61 and 103.30
-core-minutes (``budget:whole_ci`` in ``signoff/pending``).
+core-minutes. In the two-core run at db25079, with P2's stage of npx_cmp42 at 4/1 um, the benches
+took 31.67 core-minutes in 2508 runs, 15.50 of them the carry bench, 8.55 the noise-margin bench of
+npx_cmp42 and 5.59 the grid benches, and the whole of CI took 106.91 core-minutes and 3279 s, over
+both limits (``budget:whole_ci`` in ``signoff/pending``).
 
 Sizing
 ------
