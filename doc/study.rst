@@ -214,16 +214,16 @@ more. The least NM_L is 29.95% at typ and 29.66% at slow. The counter's own stag
 swept, so its margin at slow stands at the limit rather than 20 mV above it (``study:cmp42_sizing`` in
 ``signoff/pending``).
 
-In a row of counters CI comes from CO of the next bit's npx_cmp42, whose carry stage restores through
-a 0.6 um pMOS rather than the 1 um of the bench's drivers. ``flupa nm npx_cmp42 --carry`` drives CI
-and CI_N from CO and CO_N of a second npx_cmp42 whose X2 is high and X3, X4 and CI low, so that its CO
+In a row of counters CI comes from CO of the next bit's npx_cmp42, whose carry stage restores through a
+0.6 um pMOS rather than the 1 um of the bench's drivers. ``flupa nm npx_cmp42 --carry`` drives CI and
+CI_N from CO and CO_N of a second npx_cmp42 whose X2 is high and X3, X4 and CI low, so that its CO
 follows its X1, and is the bench of the row nm_h_cmp42_carry. While P2 and P2_N are both high, the S
 stage joins CI to CI_N through QS and QS_N and the held-high rail dips. A carry output restores that
 rail more slowly than the bench's inverter, and QS_N charges from CI_N once P2 is low. The row fails at
 slow with CI from a counter's carry output. In signoff's run above the carry bench read QS_N at 0.565 V
-1 ns after P2_N rises as X4 falls with X1, X2, X3 and CI low, an NM_H of 9.34% against 10%, where the
-bench with its own inverter on CI gives S 10.70%. At typ it reads 15.87%, and NM_L is 29.55% at slow.
-The two corners took 7.48 and 7.68 core-minutes. The row stands as unmet in ``signoff/pending``.
+1 ns after P2_N rises as X4 falls with X1, X2, X3 and CI low, an NM_H of 9.34% against 10%, where S
+reads 10.70% on the bench with its own inverter on CI. At typ it reads 15.87%, and NM_L is 29.55% at
+slow. The two corners took 7.48 and 7.68 core-minutes. The row stands as unmet in ``signoff/pending``.
 
 The first drawing of the adders put A (X1 and X4 in npx_cmp42) straight on the carry mux and the
 library's inverters in every stage. There the bench stopped on npx_cmp42 at both corners. At typ the
